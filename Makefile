@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+CORNER ?= typical
+SCHEMATICS := $(wildcard cells/*/*.sch)
+NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
+HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
+
+vpath %.sch $(sort $(dir $(SCHEMATICS)))
+
+.PHONY: all netlists headers test unit signoff sim clean
+all: netlists headers build/spice/.spiceinit
+
+netlists: $(NETLISTS)
+
+headers: $(HEADERS)
+
+# xschem keeps its undo files in memory, so several netlists can be made at once
+build/netlist/%.spice: %.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $< >/dev/null
+	@grep -q '^\.subckt' $@ || { echo "netlist $@ has no .subckt"; rm -f $@; exit 1; }
+
+build/header/%.spice: signoff/serfrac.limits.toml benches/header.tcl
+	@mkdir -p $(@D)
+	tclsh benches/header.tcl $* $< > $@
+
+build/spice/.spiceinit:
+	@mkdir -p $(@D)
+	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set numdgt=10'; \
+	  for f in $(KIT)/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; \
+	  echo 'setcs sourcepath = ( $$sourcepath '"'$(CURDIR)'"' )'; } > $@
+
+# one deck by hand: make sim DECK=benches/ring/ring_tran.sp CORNER=typical
+sim: all
+	tclsh benches/sim.tcl $(DECK) $(CORNER)
+
+unit: all
+	tclsh tests/all.tcl
+
+test: unit
+	tclsh tests/signoff.tcl $(CONFIGS)
+
+clean:
+	rm -rf build runs
