@@ -22,6 +22,10 @@ foreach netlist [lsort [glob -nocomplain build/netlist/*.spice]] {
     puts $cells [read $file]
     close $file
 }
+# kit cells that leaves use, which signoff adds to the netlist of its own
+set file [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+puts $cells [read $file]
+close $file
 close $cells
 file copy -force $header $folder/header.spice
 

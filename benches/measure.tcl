@@ -1,0 +1,286 @@
+namespace eval measure {}
+
+# wrdata writes a time and a value column for every vector
+proc measure::read_wrdata {path names} {
+    set count [llength $names]
+    if {$count == 0} {
+        error "read_wrdata: no vector names given"
+    }
+    if {![file readable $path]} {
+        error "read_wrdata: cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    set time {}
+    foreach name $names { set column($name) {} }
+    set row 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $count} {
+            error "read_wrdata: $path row $row has [llength $fields] fields, expected [expr {2 * $count}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "read_wrdata: $path row $row holds '$field', not a number"
+            }
+        }
+        set now [lindex $fields 0]
+        lappend time $now
+        set index 1
+        foreach name $names {
+            if {[lindex $fields [expr {$index - 1}]] != $now} {
+                error "read_wrdata: $path row $row has unequal time columns"
+            }
+            lappend column($name) [lindex $fields $index]
+            incr index 2
+        }
+    }
+    if {$row == 0} {
+        error "read_wrdata: $path is empty"
+    }
+
+    set result [dict create time $time]
+    foreach name $names { dict set result $name $column($name) }
+    return $result
+}
+
+proc measure::crossings {time values level direction} {
+    if {[llength $time] != [llength $values]} {
+        error "crossings: [llength $time] times against [llength $values] values"
+    }
+    if {$direction ni {rise fall}} {
+        error "crossings: direction must be rise or fall, not '$direction'"
+    }
+    set edges {}
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$hit} {
+            lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $edges
+}
+
+proc measure::periods {edges} {
+    set result {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        lappend result [expr {$later - $earlier}]
+    }
+    return $result
+}
+
+# mean frequency of the whole periods inside the window
+proc measure::frequency {edges from to} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} { lappend inside $edge }
+    }
+    if {[llength $inside] < 2} {
+        error "frequency: fewer than two edges between $from and $to"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+proc measure::ppm {frequency target} {
+    if {$target <= 0} {
+        error "ppm: target frequency must be positive"
+    }
+    return [expr {1e6 * ($frequency / $target - 1.0)}]
+}
+
+# windows of a whole number of periods, counted back from the last edge
+proc measure::window_errors {edges cycles target windows} {
+    set needed [expr {$cycles * $windows + 1}]
+    if {[llength $edges] < $needed} {
+        error "window_errors: [llength $edges] edges, $needed needed for $windows windows of $cycles cycles"
+    }
+    set errors {}
+    for {set window $windows} {$window >= 1} {incr window -1} {
+        set last [expr {[llength $edges] - 1 - ($window - 1) * $cycles}]
+        set span [expr {[lindex $edges $last] - [lindex $edges [expr {$last - $cycles}]]}]
+        lappend errors [ppm [expr {$cycles / $span}] $target]
+    }
+    return $errors
+}
+
+proc measure::lock_ppm {edges cycles target {windows 4}} {
+    set worst 0.0
+    foreach error [window_errors $edges $cycles $target $windows] {
+        if {abs($error) > $worst} { set worst [expr {abs($error)}] }
+    }
+    return $worst
+}
+
+# end of the last sliding window outside the limit
+proc measure::settling_time {edges cycles target limit} {
+    set count [llength $edges]
+    if {$count < $cycles + 1} {
+        error "settling_time: [llength $edges] edges, fewer than one window of $cycles cycles"
+    }
+    set settled [lindex $edges 0]
+    for {set last $cycles} {$last < $count} {incr last} {
+        set span [expr {[lindex $edges $last] - [lindex $edges [expr {$last - $cycles}]]}]
+        if {abs([ppm [expr {$cycles / $span}] $target]) > $limit} {
+            set settled [lindex $edges $last]
+            set failed $last
+        }
+    }
+    if {[info exists failed] && $failed == $count - 1} {
+        error "settling_time: the final window is still outside $limit ppm"
+    }
+    return $settled
+}
+
+# feedback edge minus the nearest reference edge, positive when the reference leads
+proc measure::phase_errors {reference feedback} {
+    if {[llength $reference] == 0} {
+        error "phase_errors: no reference edge"
+    }
+    if {[llength $feedback] == 0} {
+        error "phase_errors: no feedback edge"
+    }
+    set errors {}
+    set index 0
+    set last [expr {[llength $reference] - 1}]
+    foreach edge $feedback {
+        while {$index < $last && abs([lindex $reference [expr {$index + 1}]] - $edge) <= abs([lindex $reference $index] - $edge)} {
+            incr index
+        }
+        lappend errors [expr {$edge - [lindex $reference $index]}]
+    }
+    return $errors
+}
+
+# feedback periods after `from` that miss ratio times the ring period by more than fraction of T/8
+proc measure::period_errors {feedback ring ratio from {fraction 0.01}} {
+    set errors 0
+    set cycles 0
+    set index 0
+    set total [llength $ring]
+    foreach start [lrange $feedback 0 end-1] stop [lrange $feedback 1 end] {
+        if {$start < $from} { continue }
+        while {$index < $total && [lindex $ring $index] < $start} { incr index }
+        set inside {}
+        for {set next $index} {$next < $total && [lindex $ring $next] <= $stop} {incr next} {
+            lappend inside [lindex $ring $next]
+        }
+        if {[llength $inside] < 2} {
+            error "period_errors: fewer than two ring edges in the feedback cycle at $start"
+        }
+        set period [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+        if {abs(($stop - $start) - $ratio * $period) > $fraction * $period / 8.0} {
+            incr errors
+        }
+        incr cycles
+    }
+    if {$cycles == 0} {
+        error "period_errors: no feedback cycle after $from"
+    }
+    return $errors
+}
+
+# ring edges in each cycle of a slower clock, from one of its edges up to the next
+# a cycle that ends after the last ring edge is left out, since its count is not known
+proc measure::cycle_counts {edges ring from} {
+    set counts {}
+    set index 0
+    set total [llength $ring]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        if {$start < $from || $total == 0 || $stop > [lindex $ring end]} { continue }
+        while {[lindex $ring $index] < $start} { incr index }
+        set count 0
+        while {[lindex $ring $index] < $stop} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    if {[llength $counts] == 0} {
+        error "cycle_counts: no whole cycle after $from inside the ring edges"
+    }
+    return $counts
+}
+
+# distinct feedback edge positions within the ring period, in eighths from the first one
+proc measure::pointer_positions {feedback ring from} {
+    set positions {}
+    set index 0
+    set last [expr {[llength $ring] - 1}]
+    foreach edge $feedback {
+        if {$edge < $from} { continue }
+        while {$index < $last && [lindex $ring [expr {$index + 1}]] <= $edge} { incr index }
+        if {$index >= $last || [lindex $ring $index] > $edge} { continue }
+        set early [lindex $ring $index]
+        set period [expr {[lindex $ring [expr {$index + 1}]] - $early}]
+        set phase [expr {8.0 * ($edge - $early) / $period}]
+        if {![info exists first]} { set first $phase }
+        lappend positions [expr {round($phase - $first) % 8}]
+    }
+    if {[llength $positions] == 0} {
+        error "pointer_positions: no feedback edge after $from between two ring edges"
+    }
+    return [lsort -integer -unique $positions]
+}
+
+proc measure::average {time values from to} {
+    if {[llength $time] != [llength $values]} {
+        error "average: [llength $time] times against [llength $values] values"
+    }
+    if {$to <= $from || $from < [lindex $time 0] || $to > [lindex $time end]} {
+        error "average: window $from to $to is not inside the waveform"
+    }
+    set area 0.0
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set left [expr {max($t0, $from)}]
+        set right [expr {min($t1, $to)}]
+        if {$right > $left} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set a [expr {$v0 + $slope * ($left - $t0)}]
+            set b [expr {$v0 + $slope * ($right - $t0)}]
+            set area [expr {$area + 0.5 * ($a + $b) * ($right - $left)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# supplies: pairs of a voltage (number or waveform) and the current it delivers
+proc measure::average_power {time supplies from to} {
+    if {[llength $supplies] == 0 || [llength $supplies] % 2} {
+        error "average_power: supplies must be voltage and current pairs"
+    }
+    set power 0.0
+    foreach {voltage current} $supplies {
+        if {[llength $voltage] == 1} {
+            if {![string is double -strict $voltage]} {
+                error "average_power: voltage '$voltage' is not a number"
+            }
+            set product {}
+            foreach value $current { lappend product [expr {$voltage * $value}] }
+        } else {
+            if {[llength $voltage] != [llength $current]} {
+                error "average_power: voltage and current differ in length"
+            }
+            set product {}
+            foreach v $voltage value $current { lappend product [expr {$v * $value}] }
+        }
+        set power [expr {$power + [average $time $product $from $to]}]
+    }
+    return $power
+}

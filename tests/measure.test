@@ -1,0 +1,215 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
+proc edges_from {start periods} {
+    set edges [list $start]
+    foreach period $periods { lappend edges [expr {[lindex $edges end] + $period}] }
+    return $edges
+}
+
+proc repeat_period {count period} {
+    return [lrepeat $count $period]
+}
+
+proc close_to {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+
+# wrdata files
+
+test read-columns {two vectors with their own time columns} -setup {
+    set path [makeFile " 0.0 1.0 0.0 -1.0\n 1e-9 2.5 1e-9 -2.5\n 2e-9 3.0 2e-9 -3.0\n" wrdata_good.txt]
+} -body {
+    set data [measure::read_wrdata $path {a b}]
+    list [dict get $data time] [dict get $data a] [dict get $data b]
+} -result {{0.0 1e-9 2e-9} {1.0 2.5 3.0} {-1.0 -2.5 -3.0}}
+
+test read-unequal-time {time columns that disagree fail} -setup {
+    set path [makeFile " 0.0 1.0 0.0 -1.0\n 1e-9 2.5 2e-9 -2.5\n" wrdata_unequal.txt]
+} -body {
+    measure::read_wrdata $path {a b}
+} -returnCodes error -match glob -result {*unequal time*}
+
+test read-missing {a missing file fails} -body {
+    measure::read_wrdata [file join [temporaryDirectory] no_such_file.txt] {a}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-empty {an empty file fails} -setup {
+    set path [makeFile "" wrdata_empty.txt]
+} -body {
+    measure::read_wrdata $path {a}
+} -returnCodes error -match glob -result {*empty*}
+
+test read-short-row {a short row fails} -setup {
+    set path [makeFile " 0.0 1.0 0.0 -1.0\n 1e-9 2.5 1e-9\n" wrdata_short.txt]
+} -body {
+    measure::read_wrdata $path {a b}
+} -returnCodes error -match glob -result {*row 2 has 3 fields*}
+
+test read-garbled {a field that is not a number fails} -setup {
+    set path [makeFile " 0.0 1.0\n 1e-9 x2.5\n" wrdata_garbled.txt]
+} -body {
+    measure::read_wrdata $path {a}
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-nan {a nan from a failed run fails} -setup {
+    set path [makeFile " 0.0 1.0\n 1e-9 nan\n" wrdata_nan.txt]
+} -body {
+    measure::read_wrdata $path {a}
+} -returnCodes error -match glob -result {*not a number*}
+
+# edges and frequency
+
+test crossings-rise {rising crossings of a triangle} -body {
+    measure::crossings {0 1 2 3 4} {0 2 0 2 0} 1.0 rise
+} -result {0.5 2.5}
+
+test crossings-fall {falling crossings of the same triangle} -body {
+    measure::crossings {0 1 2 3 4} {0 2 0 2 0} 1.0 fall
+} -result {1.5 3.5}
+
+test crossings-interpolated {the level is interpolated, not taken at the sample} -body {
+    measure::crossings {0.0 4.0} {0.0 4.0} 1.0 rise
+} -result {1.0}
+
+test crossings-direction {an unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test frequency-window {mean frequency of the edges inside the window} -body {
+    set edges [edges_from 0.0 [concat [repeat_period 10 0.8e-9] [repeat_period 10 0.4e-9]]]
+    list [close_to [measure::frequency $edges 0.0 8.0e-9] 1.25e9] \
+        [close_to [measure::frequency $edges 8.0e-9 12.0e-9] 2.5e9]
+} -result {1 1}
+
+test frequency-too-few {one edge in the window fails} -body {
+    measure::frequency {1.0 2.0 3.0} 1.5 2.5
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test ppm-sign {a fast clock reads positive, a slow one negative} -body {
+    list [close_to [measure::ppm 1.0001e9 1e9] 100.0 1e-6] [close_to [measure::ppm 0.9998e9 1e9] -200.0 1e-6]
+} -result {1 1}
+
+# lock over the final windows
+
+proc windows_with {errors {cycles 16} {period 1e-9}} {
+    set periods [repeat_period $cycles [expr {$period * 2}]]
+    foreach error $errors {
+        set periods [concat $periods [repeat_period $cycles [expr {$period / (1.0 + $error * 1e-6)}]]]
+    }
+    return [edges_from 0.0 $periods]
+}
+
+test lock-worst-last {the worst of the final four windows, negative error last} -body {
+    close_to [measure::lock_ppm [windows_with {50 30 0 -120}] 16 1e9] 120.0 1e-6
+} -result 1
+
+test lock-worst-first {the same errors in the other order} -body {
+    close_to [measure::lock_ppm [windows_with {-120 0 30 50}] 16 1e9] 120.0 1e-6
+} -result 1
+
+test lock-positive {a positive worst beside a smaller negative one} -body {
+    close_to [measure::lock_ppm [windows_with {-40 90 0 10}] 16 1e9] 90.0 1e-6
+} -result 1
+
+test lock-older-window {a window before the final four is left out} -body {
+    close_to [measure::lock_ppm [windows_with {900 10 -20 5 15}] 16 1e9] 20.0 1e-6
+} -result 1
+
+test lock-too-few-edges {fewer than four windows of edges fails} -body {
+    measure::lock_ppm [edges_from 0.0 [repeat_period 63 1e-9]] 16 1e9
+} -returnCodes error -match glob -result {*64 edges, 65 needed*}
+
+test settle-time {end of the last window outside the limit} -body {
+    set edges [edges_from 0.0 [concat [repeat_period 40 [expr {1e-9 / 1.0005}]] [repeat_period 40 1e-9]]]
+    expr {[measure::settling_time $edges 8 1e9 100] == [lindex $edges 46]}
+} -result 1
+
+test settle-never {a final window outside the limit fails} -body {
+    measure::settling_time [edges_from 0.0 [repeat_period 40 [expr {1e-9 / 1.0005}]]] 8 1e9 100
+} -returnCodes error -match glob -result {*still outside*}
+
+# phase and feedback periods
+
+test phase-sign {positive when the reference edge comes first} -body {
+    set errors [measure::phase_errors {0.0 10.0 20.0 30.0} {1.0 9.0 21.5}]
+    list [close_to [lindex $errors 0] 1.0] [close_to [lindex $errors 1] -1.0] [close_to [lindex $errors 2] 1.5]
+} -result {1 1 1}
+
+test phase-no-reference {no reference edge fails} -body {
+    measure::phase_errors {} {1.0}
+} -returnCodes error -match glob -result {*no reference*}
+
+test period-one-error {one feedback period off by 2% of T/8} -body {
+    set ring [edges_from 0.0 [repeat_period 40 1.0]]
+    set feedback [edges_from 0.3 {4.5 4.5 4.5025 4.4975 4.5 4.5}]
+    list [measure::period_errors $feedback $ring 4.5 0.0] [measure::period_errors $feedback $ring 4.5 14.0]
+} -result {2 0}
+
+test period-within {an error of 0.5% of T/8 passes} -body {
+    set ring [edges_from 0.0 [repeat_period 40 1.0]]
+    measure::period_errors [edges_from 0.3 {4.5 4.500625 4.499375 4.5}] $ring 4.5 0.0
+} -result 0
+
+test period-wrong-ratio {a ratio off by a factor of 2 fails every cycle} -body {
+    set ring [edges_from 0.0 [repeat_period 40 1.0]]
+    measure::period_errors [edges_from 0.3 {4.5 4.5 4.5}] $ring 9.0 0.0
+} -result 3
+
+test period-none {no feedback cycle after the start fails} -body {
+    measure::period_errors {0.3 4.8} [edges_from 0.0 [repeat_period 10 1.0]] 4.5 5.0
+} -returnCodes error -match glob -result {*no feedback cycle*}
+
+test counts-moduli {ring edges between terminal counts of 4 and 5} -body {
+    set ring [edges_from 0.0 [lrepeat 40 1.0]]
+    measure::cycle_counts [edges_from 0.5 {4.0 5.0 4.0 5.0 5.0}] $ring 0.0
+} -result {4 5 4 5 5}
+
+test counts-from {cycles before the start are left out} -body {
+    set ring [edges_from 0.0 [lrepeat 40 1.0]]
+    measure::cycle_counts [edges_from 0.5 {4.0 5.0 4.0}] $ring 4.0
+} -result {5 4}
+
+test counts-short-ring {a cycle beyond the last ring edge is left out} -body {
+    measure::cycle_counts {0.5 4.5 9.5} [edges_from 0.0 [lrepeat 6 1.0]] 0.0
+} -result {4}
+
+test counts-none {no cycle inside the ring edges fails} -body {
+    measure::cycle_counts {0.5 9.5} [edges_from 0.0 [lrepeat 6 1.0]] 0.0
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test pointer-all-eight {an odd fraction visits every eighth} -body {
+    measure::pointer_positions [edges_from 0.3 [repeat_period 9 4.375]] [edges_from 0.0 [repeat_period 50 1.0]] 0.0
+} -result {0 1 2 3 4 5 6 7}
+
+test pointer-half {a fraction of one half visits two} -body {
+    measure::pointer_positions [edges_from 0.45 [repeat_period 9 4.5]] [edges_from 0.0 [repeat_period 50 1.0]] 0.0
+} -result {0 4}
+
+# averages and power
+
+test average-ramp {trapezoidal mean over a part of a ramp} -body {
+    list [close_to [measure::average {0 1 2} {0 1 2} 0.0 2.0] 1.0] [close_to [measure::average {0 1 2} {0 1 2} 0.5 2.0] 1.25]
+} -result {1 1}
+
+test average-outside {a window beyond the waveform fails} -body {
+    measure::average {0 1 2} {0 1 2} 1.0 3.0
+} -returnCodes error -match glob -result {*not inside*}
+
+test power-two-supplies {a fixed and a waveform voltage} -body {
+    set time {0.0 1e-9 2e-9}
+    set power [measure::average_power $time [list 2.5 {0.010 0.010 0.010} {1.2 1.2 1.2} {0.001 0.003 0.001}] 0.0 2e-9]
+    close_to $power [expr {0.025 + 0.0024}] 1e-9
+} -result 1
+
+test power-garbled {a voltage that is not a number fails} -body {
+    measure::average_power {0 1} {avdd {0.01 0.01}} 0 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test power-unpaired {an odd supply list fails} -body {
+    measure::average_power {0 1} {2.5} 0 1
+} -returnCodes error -match glob -result {*pairs*}
+
+cleanupTests
