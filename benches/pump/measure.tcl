@@ -1,0 +1,199 @@
+namespace eval pump {}
+
+# figures printed as "name = number" in an ngspice log
+proc pump::figures {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {![dict exists $found $name]} { dict set found $name $value }
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} { error "figure $name missing" }
+        set value [dict get $found $name]
+        if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# offset where a charge that rises with the offset crosses zero, from the two
+# points that bracket it, or from the two nearest to zero when none does
+proc pump::zero_offset {points} {
+    if {[llength $points] < 2} { error "need two points, got [llength $points]" }
+    foreach point $points {
+        if {[llength $point] != 2} { error "point '$point' is not an offset and a charge" }
+        foreach value $point {
+            if {![string is double -strict $value]} { error "point '$point' is not numeric" }
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set pair {}
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] x0 q0
+        lassign [lindex $points $i] x1 q1
+        if {$q0 <= 0 && $q1 >= 0 && $q1 > $q0} {
+            set pair [list $x0 $q0 $x1 $q1]
+            break
+        }
+    }
+    if {$pair eq ""} {
+        set nearest [lrange [lsort -command {apply {{a b} {
+            expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : 1}
+        }}} $points] 0 1]
+        set nearest [lsort -real -index 0 $nearest]
+        set pair [concat {*}$nearest]
+    }
+    lassign $pair x0 q0 x1 q1
+    if {$x1 == $x0 || $q1 <= $q0} { error "charge does not rise with the offset: $points" }
+    return [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
+}
+
+# pump gain as the slope of the net charge between two offsets
+proc pump::slope {first second} {
+    foreach point [list $first $second] {
+        if {[llength $point] != 2} { error "point '$point' is not an offset and a charge" }
+        foreach value $point {
+            if {![string is double -strict $value]} { error "point '$point' is not numeric" }
+        }
+    }
+    lassign $first x0 q0
+    lassign $second x1 q1
+    if {$x1 == $x0} { error "both points at offset $x0" }
+    return [expr {($q1 - $q0) / ($x1 - $x0)}]
+}
+
+# pwl text of one side of a cml pair: rising edges centred on the given
+# times, high for half a period
+proc pump::cml_pwl {edges period high low rise} {
+    set points [list 0 $low]
+    foreach t $edges {
+        set fall [expr {$t + $period / 2.0}]
+        foreach {time value} [list [expr {$t - $rise / 2}] $low [expr {$t + $rise / 2}] $high \
+                                  [expr {$fall - $rise / 2}] $high [expr {$fall + $rise / 2}] $low] {
+            lappend points [format %.9g $time] $value
+        }
+    }
+    return $points
+}
+
+# netlist text as subcircuits: name -> {ports instances}
+proc pump::subcircuits {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result {}
+    set current {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt {
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} { lappend ports $word }
+                }
+                set current [lindex $words 1]
+                dict set result $current [list $ports {}]
+            }
+            .ends { set current {} }
+            default {
+                if {$current eq "" || [string index [lindex $words 0] 0] ne "x"} { continue }
+                set plain {}
+                foreach word $words {
+                    if {[string first = $word] < 0} { lappend plain $word }
+                }
+                lassign [dict get $result $current] ports instances
+                lappend instances [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end]]
+                dict set result $current [list $ports $instances]
+            }
+        }
+    }
+    return $result
+}
+
+set pump::primitives {npn13g2 {c b e s} sg13_lv_nmos {d g s b} sg13_lv_pmos {d g s b}
+                      sg13_hv_nmos {d g s b} sg13_hv_pmos {d g s b}}
+set pump::passives {rppd rhigh rsil cap_cmim cparasitic}
+
+# kit devices below one instance, each as {model path pins}, nets named as ngspice saves them
+proc pump::flatten {subcircuits instance nets cell {path ""}} {
+    set cell [string tolower $cell]
+    set name [string tolower $instance]
+    set here [expr {$path eq "" ? $name : "$path.$name"}]
+    if {[dict exists $pump::primitives $cell]} {
+        set pins [dict get $pump::primitives $cell]
+        if {[llength $pins] != [llength $nets]} { error "$here: $cell takes [llength $pins] nets" }
+        return [list [list $cell $here [lmap pin $pins net $nets {list $pin $net}]]]
+    }
+    if {$cell in $pump::passives} { return {} }
+    if {![dict exists $subcircuits $cell]} { error "$here: no subcircuit $cell" }
+    lassign [dict get $subcircuits $cell] ports instances
+    if {[llength $ports] != [llength $nets]} {
+        error "$here: $cell has [llength $ports] ports, given [llength $nets]"
+    }
+    set map {}
+    foreach port $ports net $nets { dict set map $port $net }
+    set devices {}
+    foreach inner $instances {
+        lassign $inner inner_name inner_nets inner_cell
+        set mapped {}
+        foreach net $inner_nets {
+            if {[dict exists $map $net]} {
+                lappend mapped [dict get $map $net]
+            } elseif {$net eq "0"} {
+                lappend mapped 0
+            } else {
+                lappend mapped $here.$net
+            }
+        }
+        lappend devices {*}[pump::flatten $subcircuits $inner_name $mapped $inner_cell $here]
+    }
+    return $devices
+}
+
+proc pump::difference {a b} {
+    if {$a eq $b} { return "" }
+    if {$b eq "0"} { return "v($a)" }
+    if {$a eq "0"} { return "v($b)" }
+    return "v($a)-v($b)"
+}
+
+# ngspice control lines that leave worst_lv_v, worst_vce_v and worst_hv_vdb_v,
+# each only when such devices are present
+proc pump::stress_lines {devices} {
+    set body [dict create worst_lv_v {} worst_vce_v {} worst_hv_vdb_v {}]
+    foreach device $devices {
+        lassign $device model path pins
+        set net [dict create {*}[concat {*}$pins]]
+        switch -glob -- $model {
+            npn13g2 { set figure worst_vce_v; set pairs {{c e}} }
+            sg13_lv_* { set figure worst_lv_v; set pairs {{g s} {d s} {g d}} }
+            sg13_hv_* { set figure worst_hv_vdb_v; set pairs {{d b}} }
+        }
+        foreach pair $pairs {
+            set expression [pump::difference [dict get $net [lindex $pair 0]] [dict get $net [lindex $pair 1]]]
+            if {$expression ne ""} { dict lappend body $figure $expression }
+        }
+    }
+    set lines {}
+    dict for {figure expressions} $body {
+        if {![llength $expressions]} { continue }
+        lappend lines "let ${figure}_each = vector([llength $expressions]) * 0"
+        set i 0
+        foreach expression $expressions {
+            lappend lines "let ${figure}_each\[$i\] = vecmax(abs($expression))"
+            incr i
+        }
+        lappend lines "let $figure = vecmax(${figure}_each)" "echo \"$figure = \$&$figure\""
+    }
+    return $lines
+}

@@ -1,0 +1,148 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=avdd}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=nb}
+C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=up_n}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=dn_n}
+C {devices/opin.sym} -400 -500 0 0 {name=p6 lab=rst}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RV1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {reference at mid swing, tracks the loads} 40 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=avdd}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vref}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RV3 w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes 1 V off the source vce} 340 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=vref}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=xv}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
+T {reference current 50 uA} 640 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=xv}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=nb}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=sv}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RV2 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.2 V} 940 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=sv}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RA1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.3 V at 100 uA} 1240 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=avdd}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=a_p}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RA2 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.3 V at 100 uA} 1540 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l13 lab=avdd}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l14 lab=a_n}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+T {up and dn load the gate alike} 40 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l15 lab=a_p}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=up_n}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=ta}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+T {up and dn load the gate alike} 340 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l19 lab=a_p}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l20 lab=dn_n}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l21 lab=ta}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
+T {reference side} 640 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l23 lab=a_n}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l24 lab=vref}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l25 lab=ta}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RA4 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes 0.3 V off the tail source vce} 940 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l27 lab=ta}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l28 lab=ca}
+C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=2}
+T {tail 100 uA} 1240 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=ca}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=nb}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=sa}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RA3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.2 V} 1540 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l33 lab=sa}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.3 V at 100 uA} 40 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l35 lab=avdd}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l36 lab=r_p}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RD2 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.3 V at 100 uA} 340 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l37 lab=avdd}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l38 lab=r_n}
+C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+T {buffer adds reset delay} 640 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l39 lab=r_p}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=a_n}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l41 lab=tr}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+T {buffer adds reset delay} 940 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l43 lab=r_n}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l44 lab=a_p}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l45 lab=tr}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RD4 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes 0.3 V off the tail source vce} 1240 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l47 lab=tr}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l48 lab=cr}
+C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=2}
+T {tail 100 uA} 1540 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l49 lab=cr}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l50 lab=nb}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l51 lab=sr}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RD3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.2 V} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l53 lab=sr}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CD1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+T {stretches the reset pulse to about 200 ps} 340 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l55 lab=r_p}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CD2 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+T {balances CD1} 640 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 570 0 0 {name=l57 lab=r_n}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 600 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+T {reset follower for four latch tails} 940 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l59 lab=avdd}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l60 lab=r_p}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l61 lab=rst}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RR2 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes 0.3 V off the source vce} 1240 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l63 lab=rst}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l64 lab=crf}
+C {sg13g2_pr/npn13G2.sym} 1500 600 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=2}
+T {follower source, 100 uA} 1540 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l65 lab=crf}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l66 lab=nb}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l67 lab=trf}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RR1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.2 V} 40 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l69 lab=trf}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_a_p model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} 340 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 770 0 0 {name=l71 lab=a_p}
+C {devices/lab_pin.sym} 300 830 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW_a_n model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} 640 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l73 lab=a_n}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW_r_p model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} 940 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l75 lab=r_p}
+C {devices/lab_pin.sym} 900 830 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW_rst model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} 1240 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l77 lab=rst}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l78 lab=vss}

@@ -1,0 +1,135 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches pump measure.tcl]
+
+# figures from a log
+
+test figures-known {reads each named figure once} -body {
+    set log "q2 = -7.9e-16\nnoise line\nq3                  =  3.7e-16 from=  1e-08 to=  1.3e-08\nq3 = 3.7E-16\n"
+    pump::figures $log {q2 q3}
+} -result {q2 -7.9e-16 q3 3.7e-16}
+
+test figures-missing {a figure absent from the log fails} -body {
+    pump::figures "q2 = 1e-15\n" {q2 q3}
+} -returnCodes error -result {figure q3 missing}
+
+test figures-garbled {a figure that is not a number fails} -body {
+    pump::figures "q2 = 1.2.3e-15\n" {q2}
+} -returnCodes error -match glob -result {figure q2 is not a number*}
+
+# zero crossing of the net charge
+
+test zero-known {charge of 25 uA per second of offset crossing at +7 ps} -body {
+    set points {}
+    foreach offset {-20e-12 20e-12} {
+        lappend points [list $offset [expr {25e-6 * ($offset - 7e-12)}]]
+    }
+    format %.3f [expr {[pump::zero_offset $points] * 1e12}]
+} -result 7.000
+
+test zero-order {the order of the points does not matter} -body {
+    set points {{20e-12 3e-16} {-20e-12 -1e-16} {200e-12 5e-15}}
+    set forward [pump::zero_offset $points]
+    set backward [pump::zero_offset [lreverse $points]]
+    list [format %.3f [expr {$forward * 1e12}]] [expr {$forward == $backward}]
+} -result {-10.000 1}
+
+test zero-bracket {the bracketing pair wins over a far point} -body {
+    # a straight line through the far point would give -2.5 ps
+    set points {{-20e-12 -1e-15} {0 1e-15} {200e-12 2e-15}}
+    format %.3f [expr {[pump::zero_offset $points] * 1e12}]
+} -result -10.000
+
+test zero-outside {no bracket uses the two points nearest to zero charge} -body {
+    set points {{-20e-12 1e-15} {20e-12 2e-15} {200e-12 6e-15}}
+    format %.3f [expr {[pump::zero_offset $points] * 1e12}]
+} -result -60.000
+
+test zero-sign {a charge that falls with the offset fails} -body {
+    pump::zero_offset {{-20e-12 1e-15} {20e-12 -1e-15}}
+} -returnCodes error -match glob -result {charge does not rise*}
+
+test zero-missing {one point is not enough} -body {
+    pump::zero_offset {{-20e-12 1e-15}}
+} -returnCodes error -result {need two points, got 1}
+
+test zero-garbled {a point that is not numeric fails} -body {
+    pump::zero_offset {{-20e-12 nan-ish} {20e-12 1e-15}}
+} -returnCodes error -match glob -result {point * is not numeric}
+
+# pump gain from two offsets
+
+# up of 26 uA, dn of 24 uA, reset pulse of 200 ps
+proc charge {offset} {
+    set reset 200e-12
+    if {$offset >= 0} { return [expr {26e-6 * ($offset + $reset) - 24e-6 * $reset}] }
+    return [expr {26e-6 * $reset - 24e-6 * (-$offset + $reset)}]
+}
+
+test slope-up {the lead side gives the up current} -body {
+    format %.3f [expr {1e6 * [pump::slope [list 20e-12 [charge 20e-12]] [list 200e-12 [charge 200e-12]]]}]
+} -result 26.000
+
+test slope-dn {the lag side gives the dn current, in either order} -body {
+    set a [pump::slope [list -200e-12 [charge -200e-12]] [list -20e-12 [charge -20e-12]]]
+    set b [pump::slope [list -20e-12 [charge -20e-12]] [list -200e-12 [charge -200e-12]]]
+    list [format %.3f [expr {1e6 * $a}]] [expr {$a == $b}]
+} -result {24.000 1}
+
+test slope-both {across zero it gives the mean of up and dn} -body {
+    format %.3f [expr {1e6 * [pump::slope [list -200e-12 [charge -200e-12]] [list 200e-12 [charge 200e-12]]]}]
+} -result 25.000
+
+test slope-same {two points at one offset fail} -body {
+    pump::slope {20e-12 1e-15} {20e-12 2e-15}
+} -returnCodes error -result {both points at offset 20e-12}
+
+test slope-garbled {a missing charge fails} -body {
+    pump::slope {20e-12 {}} {200e-12 2e-15}
+} -returnCodes error -match glob -result {point * is not*}
+
+# source waveform
+
+test pwl-edges {one edge centred on 1 ns, high for half of 3.2 ns} -body {
+    pump::cml_pwl {1e-9} 3.2e-9 H L 40e-12
+} -result {0 L 9.8e-10 L 1.02e-09 H 2.58e-09 H 2.62e-09 L}
+
+# netlist walk and stress lines
+
+set netlist {
+.subckt leaf avdd vss in out
+XQ1 avdd in out vss npn13G2 Nx=1
+XM1 out in vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XR1 out vss vss rppd w=0.5e-6 l=1e-6 m=1 b=0
+.ends
+.subckt top avdd vss a b
+x1 avdd vss a mid leaf
+x2 avdd vss mid b
++ leaf
+.ends
+}
+
+test flatten-names {nets below an instance carry its path, ports map up} -body {
+    set devices [pump::flatten [pump::subcircuits $netlist] xdut {vdd 0 in out} top]
+    lmap device $devices { list [lindex $device 0] [lindex $device 1] [lindex $device 2] }
+} -result {{npn13g2 xdut.x1.xq1 {{c vdd} {b in} {e xdut.mid} {s 0}}} {sg13_lv_nmos xdut.x1.xm1 {{d xdut.mid} {g in} {s 0} {b 0}}} {npn13g2 xdut.x2.xq1 {{c vdd} {b xdut.mid} {e out} {s 0}}} {sg13_lv_nmos xdut.x2.xm1 {{d out} {g xdut.mid} {s 0} {b 0}}}}
+
+test flatten-missing {an unknown subcircuit fails} -body {
+    pump::flatten [pump::subcircuits $netlist] xdut {vdd 0 in out} nosuchcell
+} -returnCodes error -result {xdut: no subcircuit nosuchcell}
+
+test flatten-ports {a wrong port count fails} -body {
+    pump::flatten [pump::subcircuits $netlist] xdut {vdd 0 in} top
+} -returnCodes error -result {xdut: top has 4 ports, given 3}
+
+test stress-lines {one check per terminal pair, none for absent kinds} -body {
+    set devices [pump::flatten [pump::subcircuits $netlist] xdut {vdd 0 in out} top]
+    set lines [pump::stress_lines $devices]
+    list [llength [lsearch -all $lines {let worst_vce_v_each\[*}]] \
+        [llength [lsearch -all $lines {let worst_lv_v_each\[*}]] \
+        [llength [lsearch -all $lines *worst_hv_vdb_v*]] \
+        [lindex $lines [lsearch $lines {let worst_vce_v_each\[0\]*}]]
+} -result {2 6 0 {let worst_vce_v_each[0] = vecmax(abs(v(vdd)-v(xdut.mid)))}}
+
+cleanupTests
