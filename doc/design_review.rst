@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and
+read only the specification, the locked limits and the plan. A second review
+of the plan added cases 13 to 16. The changes made while the blocks were built
+as transistors (the window chain, the ring's fixed main-pair share, hold tied
+to vcm, the loop bench's word) were reviewed the same way and added cases 17
+to 19. Each finding below is a failing case worked by hand, with its fix and
+the test or run that covers it. A test marked pending is listed in the pending
+list (signoff/pending) until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Bands of 1.06 to 1.9 GHz at typical with ±18% over corners miss
+       1.5625 GHz at slow and 1.25 GHz at fast, and a search that keeps the
+       centre below the target sends W = 37 to 40 at slow to FAIL.
+     - fatal
+     - Band centres from 1.07 GHz or lower to 1.84 GHz or higher in steps
+       of about 8%, nearest-band search, FAIL judged on the fine reach, band
+       0 counted once more.
+     - Ring bench rows range_low, range_high and band_overlap at three
+       corners. Model bench coldstart and logic bench cases of band 0 and 7
+       are pending.
+   * - 2
+     - W = 39 to 33 at slow: the slowest pole of about 170 ns gives 1.1 us
+       and the PFD slips cycles.
+     - fatal
+     - Fast mode (4 Icp, R/2) after every word write and in ACQUIRE.
+     - Model bench relock_us (pending, model not built).
+   * - 3
+     - The -3 dB bandwidth is 1.44 times the crossover, and 62 degrees of
+       margin allows 2.2 dB of peaking.
+     - serious
+     - Crossover held within 3.1 to 5.1 MHz with at least 63.5 degrees of
+       margin at every corner, word and band.
+     - Model bench bandwidth and peaking (pending, model not built).
+   * - 4
+     - The search left under 1% of fine span for temperature drift.
+     - serious
+     - Nearest-band search leaves at least 4% each way, beyond which lol is
+       set.
+     - Model run calibrated at one temperature extreme and run at the other
+       (pending, model not built).
+   * - 5
+     - A large in-band word change sets lol during the slew.
+     - serious
+     - The detector's first window starts 128 cycles after ACQUIRE or a
+       word write.
+     - Logic bench case and model bench lol_pass (pending, logic not built).
+   * - 6
+     - Single-level CML gates put 1.4 to 1.85 V across an LV tail.
+     - serious
+     - Every tail carries rppd degeneration or is an HBT source with
+       emitter degeneration.
+     - Each block bench prints its worst LV MOS terminal voltage and worst
+       HBT collector-emitter voltage.
+   * - 7
+     - A stopped reference freezes the logic with locked high.
+     - serious
+     - Watchdog in the ring_div16 domain.
+     - Logic bench case (pending, logic not built).
+   * - 8
+     - Continuous differential currents were left out of the static phase
+       budget; the worst of 10 seeds is about 29 ps.
+     - serious
+     - Idle branches steer fully to a replica-biased dump, and continuous
+       terms stay under 0.3% of Icp.
+     - Pump bench spe_ps with 10 mismatch seeds at each corner.
+   * - 9
+     - The closed loop on transistors does not fit 30 minutes at slow and
+       fast.
+     - serious
+     - CPU time measured at typical first, and a two-run form where a corner
+       exceeds 30 minutes.
+     - Loop bench rows lock_typical, lock, lock_count and lock_sign, with
+       the CPU time of each run in the datasheet.
+   * - 10
+     - A carry flip-flop would lag the modulus by a cycle at W = 33.
+     - minor
+     - The carry of P + k is combinational.
+     - Ten-cycle transistor runs check each feedback period against the
+       word. The spur bench is pending.
+   * - 11
+     - A word written during SEARCH leaves a wrong band and no cal_fail.
+     - minor
+     - A word written during BIAS or SEARCH restarts the search.
+     - Logic bench case (pending, logic not built).
+   * - 12
+     - The power count left out emitter followers (45 mA, 113 mW).
+     - minor
+     - Design target 105 mW, and each block bench prints its current.
+     - Loop bench power_mw at typical.
+   * - 13
+     - At cold start nothing charges the control common mode before the
+       band search counts, so the first counts read a starved ring.
+     - serious
+     - hold also ties both control nodes to the buffered common-mode
+       reference vcm of the bias block.
+     - Start-up bench of bias, cmfb, filter and ring from 0 V (pending, not
+       built yet).
+   * - 14
+     - The transistor loop can pass every row at W = 40, where the pointer
+       never moves.
+     - serious
+     - The loop bench runs its settling and ten-cycle runs at W = 39, where
+       all eight pointer values and both moduli occur, and measures power
+       in a separate short run at W = 40.
+     - Loop bench rows lock_typical, lock_count and lock_sign.
+   * - 15
+     - A stopped reference drives the control far beyond its range, the
+       cross-coupled pairs take the whole tail, the ring stops and the
+       watchdog with it.
+     - serious
+     - The main pair of every stage keeps a fixed share of the tail.
+     - Ring bench figure oscillates_steered at both fully steered points on
+       bands 0 and 7 at every corner, held by the project's own row
+       ring_steered.
+   * - 16
+     - The plan does not say that locked drops when a new word is written,
+       so the serializer can start on a stale locked.
+     - serious
+     - An accepted word write clears locked before the new word reaches the
+       divider, and only a good detector window for that word sets it again.
+     - Logic bench case (pending, logic not built).
+   * - 17
+     - The accumulator clears its k and n5 synchronisers with run, so the
+       first feedback period after the divider is released is 4T at every
+       word (at W = 39 the second feedback edge comes 574 ps early).
+     - serious
+     - Not fixed yet. The loop bench lines its runs up on the second
+       feedback edge and prints first_period_ratio. The fix is to clear
+       only P and let the synchronisers follow k and n5 while run is low.
+     - Loop bench figure first_period_ratio (1 when fixed); pending row
+       first_period.
+   * - 18
+     - With band steps growing from 7% to 11%, the nearest-band search at
+       slow and W = 38 can end on band 6 with 3.4% of fine span left, under
+       the 4% that drift needs.
+     - serious
+     - Not fixed yet. A threshold for each trial band from its measured
+       step, or capacitor banks with equal frequency ratios.
+     - Search over every word and corner in the model or logic bench
+       (pending, not built).
+   * - 19
+     - During SEARCH the divider is held, so the PFD holds UP and the pump
+       drives 24 uA through the hold switches: 23 mV of differential control
+       at typical, which offsets every band count by about 0.7% (about 1.1%
+       at slow).
+     - serious
+     - Not fixed yet. Hold the PFD in reset, or steer the pump fully to its
+       dumps, while hold is high.
+     - Bench of refbuf, PFD, pump, filter and ring with hold high and the
+       reference running (pending, not built).
