@@ -44,7 +44,18 @@ unit: all
 	tclsh tests/all.tcl
 
 test: unit
-	tclsh tests/signoff.tcl $(CONFIGS)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build runs
+
+RING_TYPICAL ?= runs/ring-typical/command.log
+RING_SLOW ?= runs/ring-slow/command.log
+RING_FAST ?= runs/ring-fast/command.log
+BEHAVIOURAL_W39 ?= runs/behavioural-typical/behavioural_w39.txt
+
+# plots from runs already made; nothing is simulated here
+.PHONY: plots
+plots:
+	python3 doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)
+	python3 doc/plots/lock.py -w 39 -o doc/lock_transient.png $(BEHAVIOURAL_W39)
