@@ -54,7 +54,7 @@ RING_SLOW ?= runs/ring-slow/command.log
 RING_FAST ?= runs/ring-fast/command.log
 BEHAVIOURAL_W39 ?= runs/behavioural-typical/behavioural_w39.txt
 
-# plots from runs already made; nothing is simulated here
+# redrawn from runs already made, with no simulation
 .PHONY: plots
 plots:
 	python3 doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)

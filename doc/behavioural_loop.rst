@@ -219,8 +219,8 @@ also run at word 39. It read 142 period errors while lock_ppm stayed at
 0.07 ppm, so a wrong modulus timing shows in period_errors and not in the
 frequency figure.
 
-A plot of the lock transient is not included, because matplotlib is not
-installed on this machine.
+The lock transient at word 39 is drawn in doc/lock_transient.png by
+doc/plots/lock.py (``make plots``) from the same run's waveform file.
 
 Measurement library
 -------------------

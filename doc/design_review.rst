@@ -160,3 +160,24 @@ list (signoff/pending) until its part is built.
        dumps, while hold is high.
      - Bench of refbuf, PFD, pump, filter and ring with hold high and the
        reference running (pending, not built).
+
+Changes found sound
+-------------------
+
+The window chain was changed while it was built: flip-flops 0 and 1 both
+sample TC, and flip-flop i from 2 on samples W[i-2] on phase i, which gives
+every stage a quarter ring period for clock-to-output and setup instead of an
+eighth. Each W[i] is still TC delayed by i/8 of a ring period. Worked at
+2.72 GHz (fast, fully steered) and 1.72 GHz (slow), the setup left is at least
+75 ps and 113 ps against 25 ps needed, and flip-flops 0 and 1 catch the same
+TC pulse while the divider's delay from the fall of tap0 stays under half a
+period less the setup (about 77 ps to spare at fast). The plan's remark that a
+slow flip-flop catches TC a period late but never loses it no longer holds for
+the interleaved chain, since W4 or W6 could then still be open when W7 falls.
+The margins make that case unreachable. The selector bench drives TC 30 ps
+after phase 0 falls, while the divider gives 80 to 150 ps, so the stage 0 and
+1 margin is not yet printed by a bench.
+
+The ring's fixed main-pair share and hold tied to vcm keep the common mode and
+the oscillation at both fully steered points. The loop bench's choice of
+W = 39 was found sound.

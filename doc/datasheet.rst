@@ -1,0 +1,668 @@
+serfrac fractional-N transmit clock PLL
+=======================================
+
+serfrac is a fractional-N clock synthesizer on IHP SG13G2 for the serializer
+of a 2.5 to 3.125 Gb/s backplane transmitter. From a 312.5 MHz reference it
+makes the 1.25 to 1.5625 GHz half-rate clock. The output frequency is
+(N + k/8) times the reference, set by the word W = 8N + k from 32 (N = 4,
+k = 0) to 40 (N = 5, k = 0), in steps of f_ref/8 (39.0625 MHz).
+
+The fraction is made by direct digital period synthesis. A four-stage, fully
+differential HBT CML ring gives eight phases 45 degrees apart. A CML
+divide-by-4/5 counts tap0 and raises a terminal count (TC) every M ring
+periods. TC runs down a window chain of eight CML flip-flops, flip-flop i
+clocked by phase i, and an 8:1 mux passes window W[P] to the PFD as the
+feedback edge. The 3-bit pointer P advances by k on the falling edge of W[7],
+when every window is closed, and the carry of P + k sets M = 5 for the next
+count. Each feedback period is then M·T + (P' - P)·T/8 = (N + k/8)·T, and the
+pointer never moves while the mux output is high, so no edge is lost or
+shortened.
+
+The ring is band-switched with 3-bit binary capacitor banks (band 7 is the
+fastest) and tuned by steering part of every stage tail between the main pair
+and the cross-coupled pair. A CML tristate PFD drives a differential charge
+pump whose sources never turn off, with common-mode feedback, and an RC filter
+on each side. The differential control vctl_p - vctl_n goes straight to the
+steering pairs, with no conversion to single-ended. A fast mode runs the pump
+at 4 Icp with the filter resistor halved, and a hold switch ties both control
+nodes to the common-mode reference vcm during band search. A Brokaw bandgap
+sets every tail current as Vbg/R in rppd, so the pump's Icp·R follows Vbg
+alone. The HBT and CML blocks run from avdd (2.5 V), the logic interface from
+dvdd (1.2 V).
+
+The logic that runs on clk_logic (ref/4) holds the start-up sequencer, the
+binary band search, the lock and loss-of-lock detector with its watchdog and
+the register block. It is not built yet. The analog top level (spice/serfrac.spice)
+brings its control inputs out as dvdd ports, and every figure in this datasheet
+comes from the analog blocks alone or from the behavioural loop.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Process
+     - avdd, dvdd (V)
+     - Temperature (C)
+   * - typical
+     - tt
+     - 2.5, 1.2
+     - 27
+   * - slow
+     - ss, res, cap and hbt wcs
+     - 2.375, 1.14
+     - 125
+   * - fast
+     - ff, res, cap and hbt bcs
+     - 2.625, 1.26
+     - -40
+
+Both supplies may vary by 5% either way, and the IP must work from -40 to
+125 C. The three corners are those of the sign-off configuration.
+
+Ports
+-----
+
+The analog top level is the subcircuit ``serfrac``. Its ports are listed
+below. The control inputs in the second half of the table are driven by the
+logic once it is built, and by the testbench until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 20 48
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - avdd, dvdd, vss
+     - supply
+     - 2.5 V, 1.2 V, 0
+     - HBT and CML supply, logic supply, ground
+   * - ref_in
+     - in
+     - dvdd CMOS
+     - 312.5 MHz reference
+   * - reset_n
+     - in
+     - dvdd
+     - asynchronous reset, at present of the ref/4 divider alone
+   * - clk_p, clk_n
+     - out
+     - CML, 300 mV per side minimum
+     - output clock
+   * - clk_logic
+     - out
+     - dvdd
+     - ref/4 (78.125 MHz) for the logic
+   * - ring_div16
+     - out
+     - dvdd
+     - tap0 divided by 16, counted by the band search and the lock detector
+   * - band0, band1, band2
+     - in
+     - dvdd
+     - ring band, band 7 the fastest
+   * - k0, k1, k2, n5
+     - in
+     - dvdd
+     - word bits, W = 8·(4 + n5) + k
+   * - hold
+     - in
+     - dvdd
+     - shorts vctl_p to vctl_n and ties both to vcm
+   * - fast
+     - in
+     - dvdd
+     - pump at 4 Icp and filter resistor at R/2
+   * - run
+     - in
+     - dvdd
+     - releases the divider and the pointer register
+   * - bias_en
+     - in
+     - dvdd
+     - enables the bias block and with it every tail
+
+The complete IP adds the logic and its ports, which are planned as follows
+and are not built yet. The band, word, hold, fast, run and bias_en inputs
+above then become internal, and reset_n is released through a synchronizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 38
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - psel, penable, pwrite, paddr[2:0], pwdata[7:0]
+     - in
+     - dvdd
+     - register bus (APB), synchronous to clk_logic
+   * - prdata[7:0], pready, pslverr
+     - out
+     - dvdd
+     - pslverr is asserted on a refused write
+   * - locked, lol, cal_fail
+     - out
+     - dvdd
+     - status, valid even when clk_logic has stopped
+
+.. list-table:: Registers (planned, not built)
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Register
+     - Address
+     - Fields
+   * - CTRL
+     - 0
+     - enable, restart (self-clearing), auto_recal, band_force
+   * - WORD
+     - 1
+     - word[5:0], 32 to 40
+   * - BAND
+     - 2
+     - band[2:0], the forced value, reads back the band in use
+   * - STATUS
+     - 3
+     - locked, lol (sticky, write 1 to clear), cal_fail, busy, state[2:0]
+   * - COUNT
+     - 4, 5
+     - last detector count, 10 bits
+
+Frequency plan
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - W
+     - N, k
+     - f_out (MHz)
+     - Divider M
+     - Detector count 16W
+     - Search count 2W
+   * - 32
+     - 4, 0
+     - 1250.000
+     - 4
+     - 512
+     - 64
+   * - 33 to 39
+     - 4, 1 to 7
+     - 1289.063 to 1523.438
+     - 4 or 5
+     - 528 to 624
+     - 66 to 78
+   * - 40
+     - 5, 0
+     - 1562.500
+     - 5
+     - 640
+     - 80
+
+Any other word is refused by the register block, which keeps the old one.
+At W = 39 all eight pointer values and both moduli occur, which is why the
+loop benches run at that word.
+
+Blocks
+------
+
+Every leaf cell is an xschem schematic, and the blocks above them are
+hand-written SPICE in spice/. The currents below are avdd and dvdd currents at
+the typical corner from each block's own testbench, with estimated wire loads
+and no layout (schematic). The bias row includes the eleven 50 uA outputs that
+feed the other blocks through their ib pins. The planned column is the current of the architecture's block budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 10 10 10 20
+
+   * - Block
+     - Contents
+     - avdd (mA)
+     - dvdd (mA)
+     - Planned (mA)
+     - Testbench (schematic, typical)
+   * - bias
+     - Brokaw bandgap with start-up, 14 mirror units of Vbg/R, vcm buffer
+     - 1.071 (0.521 own)
+     - 0
+     - 1.0
+     - bias_op
+   * - ring
+     - four stages with steering pairs and band banks
+     - 5.95
+     - 0
+     - 6.0
+     - ring bench
+   * - ring buffers
+     - four phase and four tap buffers, three dummy tap loads
+     - 5.31
+     - 0
+     - 6.0
+     - ring bench
+   * - selector
+     - window chain of eight flip-flops, decoder, one-hot 8:1 mux
+     - 8.46
+     - 0
+     - 8.0
+     - selector_tran at 1.72 GHz
+   * - divider
+     - CML /4,/5 with its modulus flip-flop
+     - 2.90
+     - 0
+     - 3.5
+     - divider_tran
+   * - accumulator
+     - 3-bit pointer register and adder, k and n5 synchronizers
+     - 3.04
+     - 0
+     - 3.0
+     - accumulator_tran
+   * - pfd
+     - two CML flip-flops, AND, reset delay
+     - 1.118
+     - 0
+     - 1.2
+     - pfd_tran
+   * - pump_filter
+     - charge pump, cmfb, loop filter, fast and hold switches
+     - 0.643
+     - 0
+     - 0.7
+     - pump bench
+   * - out_driver
+     - two CML stages into 150 fF per side
+     - 4.30
+     - 0
+     - 5.0
+     - out_driver_tran at 1.5625 GHz
+   * - div16
+     - CML /16 of tap0
+     - 1.63
+     - 0
+     - 2.5 with cml2cmos
+     - div16_tran
+   * - cml2cmos
+     - CML to dvdd CMOS converter for ring_div16
+     - 0.165
+     - 0.105
+     - (with div16)
+     - cml2cmos_tran at 97.66 MHz
+   * - refbuf, refdiv4
+     - dvdd CMOS reference to CML, ref/4 for clk_logic
+     - 0.392
+     - 0.017, 0.027
+     - 0.8
+     - refbuf_tran
+   * - level shifters
+     - hv_shift for band, hold, fast, run, bias_en, cml_shift for k and n5
+     - 0.193
+     - 0.006
+     - 0.2
+     - shift_tran
+
+The divider and accumulator draw 2.90 and 3.10 mA when clocked at 1.25 GHz
+instead of 2.3 GHz. Each testbench is a deck of benches/<block>/ and each
+figure is read from that deck's log in runs/<deck>-typical/, except for the
+ring and the pump, whose command benches (benches/ring.tcl and
+benches/pump.tcl) write runs/ring-typical/ and runs/pump-typical/. Together
+the blocks draw about 35 mA from avdd and 0.14 mA from dvdd (88 mW). This is a
+sum of block testbenches, not a closed-loop figure, and power is judged only on
+the closed loop.
+
+The output driver delivers 453 mV per side with 34.6 ps rise and 33.0 ps fall
+times and a duty-cycle error of 0.07% at 1.5625 GHz into 150 fF per side
+(out_driver_tran, typical, schematic).
+
+Ring tuning
+-----------
+
+The ring testbench (benches/ring.tcl) runs every band at vctl_p - vctl_n of
+-0.4, 0 and +0.4 V with the control common mode at 1.2 V, and bands 0 and 7
+fully steered at -1.2 and +1.2 V. Each phase is loaded by two follower inputs
+and tap0 by three, as in the IP. The figures below come from the schematic
+with estimated wire loads (no layout), one run of the ring bench at each
+corner, as printed in runs/ring-<corner>/command.log.
+
+.. figure:: tuning.png
+   :width: 100%
+
+   Ring frequency against differential control for the eight bands at the
+   typical, slow and fast corners, with 1.25 and 1.5625 GHz dashed. Ring
+   bench, schematic. Drawn by ``make plots`` (doc/plots/tuning.py).
+
+.. list-table:: Band centres and gain (ring bench, schematic)
+   :header-rows: 1
+
+   * - Band
+     - Centre, typical (GHz)
+     - Centre, slow (GHz)
+     - Centre, fast (GHz)
+     - Slope, typical (MHz/V)
+     - Fine span, typical (±%)
+   * - 0
+     - 1.0320
+     - 0.8352
+     - 1.2821
+     - 308.7
+     - 11.96
+   * - 1
+     - 1.1064
+     - 0.8950
+     - 1.3756
+     - 330.1
+     - 11.93
+   * - 2
+     - 1.1962
+     - 0.9671
+     - 1.4871
+     - 355.8
+     - 11.90
+   * - 3
+     - 1.2947
+     - 1.0462
+     - 1.6078
+     - 382.9
+     - 11.83
+   * - 4
+     - 1.4234
+     - 1.1483
+     - 1.7687
+     - 418.3
+     - 11.76
+   * - 5
+     - 1.5597
+     - 1.2560
+     - 1.9383
+     - 452.6
+     - 11.61
+   * - 6
+     - 1.7311
+     - 1.3893
+     - 2.1557
+     - 493.1
+     - 11.39
+   * - 7
+     - 1.9218
+     - 1.5353
+     - 2.3940
+     - 531.5
+     - 11.06
+
+.. list-table:: Range figures (ring bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - fmin_ghz, band 0 at -0.4 V
+     - 1.25 max
+     - 0.911
+     - 0.750
+     - 1.116
+   * - fmax_ghz, band 7 at +0.4 V
+     - 1.5625 min
+     - 2.136
+     - 1.682
+     - 2.692
+   * - overlap_pct, least of adjacent bands
+     - 10 min
+     - 55.7
+     - 50.0
+     - 60.5
+   * - fine span over ±0.4 V (%)
+     -
+     - ±11.1 to ±12.0
+     - ±9.5 to ±10.4
+     - ±12.3 to ±13.3
+   * - largest slope ratio within a band
+     -
+     - 1.036
+     - 1.044
+     - 1.054
+   * - band 0 at -1.2 and +1.2 V (GHz)
+     -
+     - 0.888, 1.176
+     - 0.723, 0.949
+     - 1.093, 1.473
+   * - band 7 at -1.2 and +1.2 V (GHz)
+     -
+     - 1.671, 2.167
+     - 1.345, 1.722
+     - 2.062, 2.718
+   * - oscillates_steered
+     - 1 min
+     - 1
+     - 1
+     - 1
+
+The limits are the specification's, except oscillates_steered, which is the
+project's own row. The frequency rises with vctl_p - vctl_n, and the step
+between bands grows from about 7% at band 0 to about 11% at band 7 because the
+frequency goes with the inverse of the capacitance. At the slow corner the
+fine span of bands 6 and 7 falls below ±10%, and at the fast corner band 7
+runs above the 2.3 GHz that the counting blocks are designed for. Both are
+described in the Results section of the ring's cell notes
+(cells/ring/README.md). The ring keeps running when the control is driven far
+past its range, as it is when the reference stops, because the main pair of
+every stage keeps a fixed share of the tail.
+
+Behavioural lock transient
+--------------------------
+
+The behavioural loop is a testbench in which every block is a behavioural
+stand-in and the divider, window chain, mux and pointer register follow the
+IP's signal path. It shows that the feedback arithmetic closes the loop at
+integer and fractional words. It uses the nominal loop values (Kvco
+360 MHz/V, Icp 25 uA, R 6.4 kohm, C1 31 pF and C2 1.2 pF per side), not values
+fitted to the block testbenches. Each run starts with the ring 2% off its
+target and the first reference edge 80 ps ahead of the first feedback edge.
+
+.. figure:: lock_transient.png
+   :width: 80%
+
+   Frequency error of each feedback cycle against the reference (top, ±100 ppm
+   dashed) and differential control (bottom) at W = 39, ring started 2% fast.
+   Behavioural model, not transistors, behavioural bench at the typical
+   corner (runs/behavioural-typical/behavioural_w39.txt). Drawn by
+   ``make plots`` (doc/plots/lock.py).
+
+.. list-table:: Lock of the behavioural loop (behavioural bench, typical, model)
+   :header-rows: 1
+
+   * - W
+     - lock_ppm
+     - period_errors
+     - Pointers
+     - Moduli
+     - Settle (us)
+   * - 32
+     - 0.004
+     - 0
+     - 1
+     - 1
+     - 0.710
+   * - 36
+     - 0.002
+     - 0
+     - 2
+     - 2
+     - 0.713
+   * - 39
+     - 0.002
+     - 0
+     - 8
+     - 2
+     - 0.717
+   * - 40
+     - 0.001
+     - 0
+     - 1
+     - 1
+     - 0.711
+
+The figures and their definitions are those of the Results section of
+Behavioural loop. The slow and fast runs give the same figures, because no
+fitted parameters are passed in yet. These are not relock or cold-start
+figures. Those need the phase-domain model with fast mode and the band search,
+which is not built.
+
+Closed loop on transistors
+--------------------------
+
+The closed loop on transistors does not run yet. The loop testbench
+(benches/loop.tcl) instantiates the whole IP and must start each run from
+preset codes and control voltages, and no run of the whole IP has reached that
+state. The dc operating point fails under gmin and source stepping, with and
+without HBT self-heating, and a power-up from zero stops on a time step that
+is too small in the emitter follower of cml2cmos_core. With reltol=1e-4 the
+power-up reached 80 ns at about 10 s of CPU time a nanosecond. The runs and
+the ways still open are described in Closed loop: no operating point for the
+whole IP, among the failure notes in doc/failures/.
+
+For this reason the CPU time of the closed loop on transistors has not been
+measured at any corner, and it is not known yet whether a corner needs the
+two-run form (a settling run with behavioural ring and dividers fitted to the
+corner, and ten reference cycles on transistors started in lock). The rows
+lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
+figure.
+
+Sign-off results
+----------------
+
+The figures below come from the ``signoff run`` of signoff/serfrac.toml made
+by .ci/run on a clean clone of commit 3259637 (schematic, with estimated wire
+loads). Its verdict was SIGNOFF OPEN: every failed item stands in the pending
+list. A row with no bench yet has no figure.
+
+.. list-table:: Sign-off results
+   :header-rows: 1
+   :widths: 20 14 11 11 11 33
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Bench, source
+   * - range_low
+     - 1.25 GHz max
+     - 0.911
+     - 0.750
+     - 1.116
+     - ring, schematic
+   * - range_high
+     - 1.5625 GHz min
+     - 2.136
+     - 1.682
+     - 2.692
+     - ring, schematic
+   * - band_overlap
+     - 10% min
+     - 55.7
+     - 50.0
+     - 60.5
+     - ring, schematic
+   * - ring_steered
+     - 1 min
+     - 1
+     - 1
+     - 1
+     - ring, schematic (the project's own row)
+   * - static_phase, worst seed
+     - 25 ps max
+     - 20.3
+     - 36.8 (missed)
+     - 11.9 (8 of 10 seeds ran)
+     - pump, 10 mismatch seeds, schematic
+   * - relock, coldstart, bandwidth, peaking, jitter, lol_flag, lol_pass
+     - as specified
+     - no bench
+     - no bench
+     - no bench
+     - model, not built
+   * - spur
+     - -35 dBc max
+     - no bench
+     - no bench
+     - no bench
+     - spur, not built
+   * - power, lock_typical, lock, lock_count, lock_sign, model_agreement
+     - as specified
+     - no bench
+     - no bench
+     - no bench
+     - loop, not running
+   * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
+     - as specified
+     - no bench
+     - no bench
+     - no bench
+     - logic and flow, not built
+
+At the fast corner two of the ten mismatch samples of the pump bench stopped
+in ngspice, because the operating point of the PFD bias did not converge at
+that draw. They count as failed runs of the static_phase row.
+
+The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
+the run and gate nothing.
+
+Not built and not met
+---------------------
+
+Every item below stands in the pending list (signoff/pending), and no release
+is made while one does.
+
+* The phase-domain loop model (NumPy and SciPy) fitted to the block
+  testbenches at each corner, and its bench, which would give relock, cold
+  start, bandwidth, peaking, jitter and the loss-of-lock rows.
+* The RTL (sequencer, band search, lock detector with watchdog, register
+  block), its self-checking bench, its Icarus reset test and its OpenROAD
+  flow.
+* The spur bench at ten mismatch seeds a corner.
+* The ring and phase buffers drawn in Magic Tcl, their configuration of kind
+  analog and the extracted ring in the loop. Every ring figure above is
+  therefore schematic.
+* The closed loop on transistors, its ten-cycle runs, power at W = 40 and the
+  model agreement, for the reason given above.
+* The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
+* Transistor loop runs at W = 32, 36 and 40 showing the feedback period.
+* The planted faults of the filter resistor, the loss-of-lock threshold and
+  the ring contact, which come with the model, the logic and the drawn ring.
+  The fault of the reversed band bits is in place and moves band_overlap.
+* Each block's shortest bench run once slow and cold, fast and hot at
+  2.375 V, and with passives against transistors.
+
+Four design faults are known and not fixed yet. They are cases of the design
+review and stand in the pending list.
+
+* The first feedback period after run is released is 4T at every word,
+  because the accumulator clears its k and n5 synchronizers with run.
+* The band search thresholds do not allow for band steps that grow from 7% to
+  11%, so at the slow corner the search can leave less than the 4% of fine
+  span that temperature drift needs.
+* While hold is high the PFD holds UP and the pump drives 24 uA through the
+  hold switches. This offsets every band count by about 0.7% and lifts vcm.
+* Static phase error under mismatch reached 36.8 ps at the slow corner in one
+  of ten seeds of the sign-off run (pump bench, schematic), against the
+  specification's 25 ps. Without mismatch the pump bench gives 0.001 ps at
+  typical and slow and 0.003 ps at fast.
+
+Plots
+-----
+
+``make plots`` redraws both figures from runs already made and simulates
+nothing. The logs default to runs/ring-typical/, runs/ring-slow/,
+runs/ring-fast/ and runs/behavioural-typical/, and each can be overridden
+(RING_TYPICAL, RING_SLOW, RING_FAST, BEHAVIOURAL_W39). The scripts need NumPy
+and matplotlib. Either script stops with an error on a missing file or a log
+that lacks a point.
