@@ -34,6 +34,15 @@ table: with hold set, vcm rises from 1.2 V to about 1.54 V while the PFD holds
 UP and the pump drives into the hold switches, and the first feedback period
 after run is released is 4T at every word.
 
+Each block was then given its own operating point with the bias block in
+place, its other bias outputs into 10 kohm and its CML inputs held at static
+levels through 1 kohm. Ring, selector, accumulator, div16, pump and filter,
+output driver, refbuf, cml2cmos and the shifters converge. The divider and
+the PFD do not, under the sparse and KLU solvers and with a larger gmin. In
+that test both PFD clocks sat high, where set and reset of the tristate PFD
+fight each other, so the PFD case may be the test's own. The divider case is
+not explained yet.
+
 The ways still open are a start from one power-up kept as an ngspice snapshot
 (snsave, snload and resume, with the sources altered between runs), which
 needs a preset of the control through the design's own hold and pump paths,
