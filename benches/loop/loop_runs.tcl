@@ -102,11 +102,15 @@ proc simulate {name options} {
     return $seconds
 }
 
+# control block that saves the given vectors and writes them to NAME.txt
+proc saved_body {name saves vectors} {
+    return [list ".save [join $saves]" ".control" "run" "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]
+}
+
 proc waveform_body {name} {
-    set vectors {v(xdut.tap0_p)-v(xdut.tap0_n) v(xdut.fb_p)-v(xdut.fb_n) v(xdut.ref_p)-v(xdut.ref_n)
-                 v(xdut.vctl_p)-v(xdut.vctl_n) i(vavdd) i(vdvdd)}
-    return [list ".save v(xdut.tap0_p) v(xdut.tap0_n) v(xdut.fb_p) v(xdut.fb_n) v(xdut.ref_p) v(xdut.ref_n) v(xdut.vctl_p) v(xdut.vctl_n) i(vavdd) i(vdvdd)" \
-        ".control" "run" "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]
+    return [saved_body $name \
+        {v(xdut.tap0_p) v(xdut.tap0_n) v(xdut.fb_p) v(xdut.fb_n) v(xdut.ref_p) v(xdut.ref_n) v(xdut.vctl_p) v(xdut.vctl_n) i(vavdd) i(vdvdd)} \
+        {v(xdut.tap0_p)-v(xdut.tap0_n) v(xdut.fb_p)-v(xdut.fb_n) v(xdut.ref_p)-v(xdut.ref_n) v(xdut.vctl_p)-v(xdut.vctl_n) i(vavdd) i(vdvdd)}]
 }
 
 # edges of the ring, the feedback and the reference; the rest as waveforms
@@ -156,8 +160,7 @@ proc correction_errors {wave reference sign} {
 # in reset and no reference, so that nothing moves the control
 proc ring_frequency {word band common differential step} {
     set name ring_b${band}_[format %+.0f [expr {$differential * 1e3}]]mv
-    set body [list ".save v(xdut.tap0_p) v(xdut.tap0_n) v(xdut.vcm)" ".control" "run" "rusage time" \
-        "wrdata $name.txt v(xdut.tap0_p)-v(xdut.tap0_n) v(xdut.vcm)" ".endc"]
+    set body [saved_body $name {v(xdut.tap0_p) v(xdut.tap0_n) v(xdut.vcm)} {v(xdut.tap0_p)-v(xdut.tap0_n) v(xdut.vcm)}]
     set cpu [simulate $name [dict create word $word band $band common $common differential $differential \
         release never reference none stop 8e-9 step $step body $body]]
     set wave [measure::read_wrdata $name.txt {ring vcm}]
@@ -212,8 +215,7 @@ proc find_preset {word step} {
 # reference, and the delay from ref_in to the PFD's reference input
 proc first_feedback {word band common differential release step} {
     set name first_w$word
-    set body [list ".save v(xdut.fb_p) v(xdut.fb_n)" ".control" "run" "rusage time" \
-        "wrdata $name.txt v(xdut.fb_p)-v(xdut.fb_n)" ".endc"]
+    set body [saved_body $name {v(xdut.fb_p) v(xdut.fb_n)} {v(xdut.fb_p)-v(xdut.fb_n)}]
     set cpu [simulate $name [dict create word $word band $band common $common differential $differential \
         release $release reference none stop [expr {$release + 3.0 * $tref}] step $step body $body]]
     set wave [measure::read_wrdata $name.txt fb]
@@ -229,8 +231,7 @@ proc first_feedback {word band common differential release step} {
 
     set name reference_w$word
     set source 1e-9
-    set body [list ".save v(xdut.ref_p) v(xdut.ref_n)" ".control" "run" "rusage time" \
-        "wrdata $name.txt v(xdut.ref_p)-v(xdut.ref_n)" ".endc"]
+    set body [saved_body $name {v(xdut.ref_p) v(xdut.ref_n)} {v(xdut.ref_p)-v(xdut.ref_n)}]
     set cpu [expr {$cpu + [simulate $name [dict create word $word band $band common $common differential $differential \
         release never reference $source stop 2e-9 step $step body $body]]}]
     set wave [measure::read_wrdata $name.txt ref]
@@ -244,10 +245,11 @@ proc first_feedback {word band common differential release step} {
 }
 
 # A dc operating point of the CML latches often fails to converge, so every
-# run finds its operating point from node sets taken at the end of one
-# power-up of the whole IP, with hold set so that the control settles to
-# vcm. Device-internal nodes and the control nodes, which the runs preset,
-# are left out.
+# run is meant to start with uic from the node voltages at the end of one
+# power-up of the whole IP, with hold set so that the control settles to vcm.
+# Device-internal nodes cannot be given this way and start at zero, which
+# still stops the first time point, so this start does not work yet.
+# The control nodes, which the runs preset, are left out.
 proc startup_state {word band step} {
     set name startup
     set stop 80e-9
