@@ -134,7 +134,8 @@ list (signoff/pending) until its part is built.
    * - 17
      - The accumulator clears its k and n5 synchronisers with run, so the
        first feedback period after the divider is released is 4T at every
-       word (at W = 39 the second feedback edge comes 574 ps early).
+       word (at W = 39 the second feedback edge comes 574 ps early, worked
+       by hand from the accumulator's schematic and its bench).
      - serious
      - Not fixed yet. The loop bench lines its runs up on the second
        feedback edge and prints first_period_ratio. The fix is to clear
@@ -153,8 +154,9 @@ list (signoff/pending) until its part is built.
    * - 19
      - During SEARCH the divider is held, so the PFD holds UP and the pump
        drives 24 uA through the hold switches: 23 mV of differential control
-       at typical, which offsets every band count by about 0.7% (about 1.1%
-       at slow).
+       at typical (a dc run of the loop filter schematic with 24 uA forced
+       through it), which offsets every band count by about 0.7%, and by
+       about 1.1% at slow (estimated from that run, not simulated).
      - serious
      - Not fixed yet. Hold the PFD in reset, or steer the pump fully to its
        dumps, while hold is high.
