@@ -235,6 +235,102 @@ proc measure::pointer_positions {feedback ring from} {
     return [lsort -integer -unique $positions]
 }
 
+# output frequency over windows of whole reference cycles, counted back from the last reference edge
+proc measure::output_window_errors {output reference cycles target windows} {
+    set needed [expr {$cycles * $windows + 1}]
+    if {[llength $reference] < $needed} {
+        error "output_window_errors: [llength $reference] reference edges, $needed needed for $windows windows of $cycles cycles"
+    }
+    set errors {}
+    for {set window $windows} {$window >= 1} {incr window -1} {
+        set last [expr {[llength $reference] - 1 - ($window - 1) * $cycles}]
+        set from [lindex $reference [expr {$last - $cycles}]]
+        set to [lindex $reference $last]
+        lappend errors [ppm [frequency $output $from $to] $target]
+    }
+    return $errors
+}
+
+proc measure::output_lock_ppm {output reference cycles target {windows 4}} {
+    set worst 0.0
+    foreach error [output_window_errors $output $reference $cycles $target $windows] {
+        if {abs($error) > $worst} { set worst [expr {abs($error)}] }
+    }
+    return $worst
+}
+
+# nearest feedback edge minus each reference edge, positive when the reference leads
+proc measure::edge_offsets {reference feedback} {
+    if {[llength $reference] == 0 || [llength $feedback] == 0} {
+        error "edge_offsets: [llength $reference] reference and [llength $feedback] feedback edges"
+    }
+    set offsets {}
+    set index 0
+    set last [expr {[llength $feedback] - 1}]
+    foreach edge $reference {
+        while {$index < $last && abs([lindex $feedback [expr {$index + 1}]] - $edge) <= abs([lindex $feedback $index] - $edge)} {
+            incr index
+        }
+        lappend offsets [expr {[lindex $feedback $index] - $edge}]
+    }
+    return $offsets
+}
+
+proc measure::value_at {time values at} {
+    if {[llength $time] != [llength $values] || [llength $time] < 2} {
+        error "value_at: [llength $time] times against [llength $values] values"
+    }
+    if {$at < [lindex $time 0] || $at > [lindex $time end]} {
+        error "value_at: $at is outside the waveform"
+    }
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        if {$t1 >= $at} {
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# change of a waveform over each reference cycle, sampled a fraction of a period ahead of
+# every edge so that the pump pulses of one cycle all fall between two samples
+proc measure::cycle_steps {time values reference {fraction 0.25}} {
+    if {[llength $reference] < 3} {
+        error "cycle_steps: [llength $reference] reference edges, at least three needed"
+    }
+    set period [expr {[lindex $reference 1] - [lindex $reference 0]}]
+    set samples {}
+    foreach edge $reference {
+        set at [expr {$edge - $fraction * $period}]
+        if {$at < [lindex $time 0] || $at > [lindex $time end]} { continue }
+        lappend samples [value_at $time $values $at]
+    }
+    if {[llength $samples] < 2} {
+        error "cycle_steps: fewer than two samples inside the waveform"
+    }
+    set steps {}
+    foreach before [lrange $samples 0 end-1] after [lrange $samples 1 end] {
+        lappend steps [expr {$after - $before}]
+    }
+    return $steps
+}
+
+# corrections whose sign differs from the cycle's phase offset; a step of zero is no correction
+proc measure::sign_errors {offsets steps} {
+    if {[llength $offsets] == 0 || [llength $offsets] != [llength $steps]} {
+        error "sign_errors: [llength $offsets] offsets against [llength $steps] steps"
+    }
+    set wrong 0
+    foreach offset $offsets step $steps {
+        if {$offset * $step <= 0} { incr wrong }
+    }
+    return $wrong
+}
+
 proc measure::average {time values from to} {
     if {[llength $time] != [llength $values]} {
         error "average: [llength $time] times against [llength $values] values"

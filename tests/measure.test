@@ -188,6 +188,117 @@ test pointer-half {a fraction of one half visits two} -body {
     measure::pointer_positions [edges_from 0.45 [repeat_period 9 4.5]] [edges_from 0.0 [repeat_period 50 1.0]] 0.0
 } -result {0 4}
 
+# output lock against the reference windows
+
+# output edges at 1 GHz times (1 + error) in each window of `cycles` reference periods of 10 ns
+proc output_with {errors {cycles 4} {period 10e-9}} {
+    set reference {}
+    set output {}
+    set count [expr {[llength $errors] * $cycles}]
+    for {set edge 0} {$edge <= $count} {incr edge} { lappend reference [expr {$edge * $period}] }
+    set window 0
+    foreach error $errors {
+        set from [expr {$window * $cycles * $period}]
+        set step [expr {1e-9 / (1.0 + $error * 1e-6)}]
+        for {set index 0} {$index < 37} {incr index} { lappend output [expr {$from + 0.3e-9 + $index * $step}] }
+        incr window
+    }
+    return [list $output $reference]
+}
+
+test output-lock-worst-last {the worst of the final four windows, negative error last} -body {
+    lassign [output_with {900 50 30 0 -120}] output reference
+    close_to [measure::output_lock_ppm $output $reference 4 1e9] 120.0 1e-6
+} -result 1
+
+test output-lock-worst-first {the same errors in the other order} -body {
+    lassign [output_with {900 -120 0 30 50}] output reference
+    close_to [measure::output_lock_ppm $output $reference 4 1e9] 120.0 1e-6
+} -result 1
+
+test output-lock-positive {a positive worst beside a smaller negative one, the first window left out} -body {
+    lassign [output_with {-900 -40 90 0 10}] output reference
+    close_to [measure::output_lock_ppm $output $reference 4 1e9] 90.0 1e-6
+} -result 1
+
+test output-lock-double {an output at twice the target reads a million ppm} -body {
+    lassign [output_with {0 0 0 0}] output reference
+    close_to [measure::output_lock_ppm $output $reference 4 0.5e9] 1e6 1e-6
+} -result 1
+
+test output-lock-few-references {fewer reference edges than four windows fails} -body {
+    lassign [output_with {0 0 0}] output reference
+    measure::output_lock_ppm $output $reference 4 1e9
+} -returnCodes error -match glob -result {*13 reference edges, 17 needed*}
+
+test output-lock-no-output {a window with no output edge fails} -body {
+    lassign [output_with {0 0 0 0}] output reference
+    measure::output_lock_ppm [lrange $output 0 40] $reference 4 1e9
+} -returnCodes error -match glob -result {*fewer than two edges*}
+
+# phase offsets and corrections
+
+test offsets-sign {positive where the feedback edge follows the reference edge} -body {
+    measure::edge_offsets {0.0 10.0 20.0 30.0} {1.0 9.0 21.5}
+} -result {1.0 -1.0 1.5 -8.5}
+
+test offsets-empty {no feedback edge fails} -body {
+    measure::edge_offsets {0.0 10.0} {}
+} -returnCodes error -match glob -result {*0 feedback edges*}
+
+test value-at-ramp {linear between points} -body {
+    measure::value_at {0 1 2} {0.0 10.0 30.0} 1.5
+} -result 20.0
+
+test value-at-outside {a time beyond the waveform fails} -body {
+    measure::value_at {0 1 2} {0.0 10.0 30.0} 2.5
+} -returnCodes error -match glob -result {*outside*}
+
+# a charge that steps by the given amounts 0.2 ns after each reference edge at 1, 2, 3 ... ns
+proc charge_staircase {steps} {
+    set time {}
+    set values {}
+    set level 0.0
+    for {set index 0} {$index <= [llength $steps]} {incr index} {
+        lappend time [expr {($index + 1.2) * 1e-9}] [expr {($index + 1.3) * 1e-9}]
+        lappend values $level
+        if {$index < [llength $steps]} { set level [expr {$level + [lindex $steps $index]}] }
+        lappend values $level
+    }
+    return [list [concat 0.0 $time] [concat 0.0 $values]]
+}
+
+test steps-known {the change over each cycle, not the level} -body {
+    lassign [charge_staircase {2.0 -1.0 0.5}] time values
+    measure::cycle_steps $time $values {1e-9 2e-9 3e-9 4e-9}
+} -result {2.0 -1.0 0.5}
+
+test steps-few-edges {two reference edges are too few} -body {
+    lassign [charge_staircase {2.0}] time values
+    measure::cycle_steps $time $values {1e-9 2e-9}
+} -returnCodes error -match glob -result {*at least three*}
+
+test sign-agree {corrections that follow the offsets} -body {
+    measure::sign_errors {80e-12 75e-12 -70e-12} {1.0 0.9 -0.8}
+} -result 0
+
+test sign-one-wrong-either-place {one wrong correction counts once, first or last} -body {
+    list [measure::sign_errors {80e-12 75e-12 70e-12} {-1.0 0.9 0.8}] \
+         [measure::sign_errors {80e-12 75e-12 70e-12} {1.0 0.9 -0.8}]
+} -result {1 1}
+
+test sign-reversed {a reversed pump is wrong every cycle} -body {
+    measure::sign_errors {80e-12 -75e-12 70e-12} {-1.0 0.9 -0.8}
+} -result 3
+
+test sign-flat {no correction at all is wrong} -body {
+    measure::sign_errors {80e-12 75e-12} {0.0 0.0}
+} -result 2
+
+test sign-unequal {offsets and steps of unequal length fail} -body {
+    measure::sign_errors {80e-12 75e-12} {1.0}
+} -returnCodes error -match glob -result {*2 offsets against 1 steps*}
+
 # averages and power
 
 test average-ramp {trapezoidal mean over a part of a ramp} -body {
