@@ -26,7 +26,7 @@ proc read_text {path} {
 set cells [pump::subcircuits [join [list [read_text $netlist] [read_text $root/spice/pfd.spice] \
                                        [read_text $root/spice/pump_filter.spice]] \n]]
 set devices [concat \
-    [pump::flatten $cells xpfd {avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n} pfd] \
+    [pump::flatten $cells xpfd {avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n} pfd] \
     [pump::flatten $cells xdut {avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n} pump_filter]]
 
 proc window {k} {
@@ -64,8 +64,9 @@ proc write_deck {name offsets measured options} {
         lappend deck "v${net}n ${net}_sn 0 pwl([join [pump::cml_pwl $edges $::period $low $high $::rise]])"
         lappend deck "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
     }
-    lappend deck "vfast fast 0 pwl([join $fast])" "vhold hold 0 pwl([join $hold])"
-    lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n pfd"
+    # the pfd shares hold with the filter, as at the top level
+    lappend deck "vfast fast 0 pwl([join $fast])" "vhold hold 0 pwl([join $hold])" "vrun run 0 {vdd}"
+    lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     if {[dict exists $options ic]} { lappend deck ".ic [dict get $options ic]" }
     set currents {}

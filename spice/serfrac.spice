@@ -23,7 +23,7 @@ xrefbuf avdd dvdd vss ib_ref ref_in ref_p ref_n refbuf
 xrefdiv dvdd vss ref_in reset_n clk_logic refdiv4
 
 * phase detector, pump and filter
-xpfd avdd vss ib_pfd ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n pfd
+xpfd avdd vss ib_pfd ref_p ref_n fb_p fb_n hold_hv run_hv up_p up_n dn_p dn_n pfd
 xpump avdd vss ib_pump vcm up_p up_n dn_p dn_n fast_hv hold_hv vctl_p vctl_n pump_filter
 
 * oscillator
@@ -32,7 +32,7 @@ xring avdd vss ib_ring vctl_p vctl_n band0_hv band1_hv band2_hv
 
 * feedback path
 xdivider avdd vss ib_div tap0_p tap0_n m5_p m5_n run_hv tc_p tc_n divider
-xselector avdd vss ib_sel tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+xselector avdd vss ib_sel run_hv tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + p0_p p0_n p1_p p1_n p2_p p2_n fb_p fb_n w7_p w7_n selector
 xaccumulator avdd vss ib_acc w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n run_hv
 + p0_p p0_n p1_p p1_n p2_p p2_n m5_p m5_n accumulator

@@ -15,6 +15,9 @@ vvss vss 0 0
 ibias source ib 50u
 xbias vss ib selector_bias
 
+* run is released before the first phase edge, so the run starts from the cleared operating point
+vrun run 0 pwl(0 0 {start/2} 0 {start/2+100p} {vdd})
+
 * clock, and data that toggles once a period but arrives a little later each time
 vclockp drive_clock_p 0 pulse({low} {high} {start-edge/2} {edge} {edge} {period/2-edge} {period})
 vclockn drive_clock_n 0 pulse({high} {low} {start-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -26,8 +29,8 @@ xr_data_p drive_data_p data_p vss rppd w=1e-6 l=3.6e-6 m=1 b=0
 xr_data_n drive_data_n data_n vss rppd w=1e-6 l=3.6e-6 m=1 b=0
 
 * stage under test, loaded by a master latch and a mux data pair
-xflop avdd vss ib data_p data_n clock_p clock_n q_p q_n selector_flop
-xnext avdd vss ib q_p q_n next_clock_p next_clock_n next_p next_n selector_latch
+xflop avdd vss ib run data_p data_n clock_p clock_n q_p q_n selector_flop
+xnext avdd vss ib q_p q_n next_clock_p next_clock_n next_p next_n run selector_latch
 xclock avdd vss clock_n clock_p next_clock_p next_clock_n selector_clock
 xmux_pair avdd vss ib q_p q_n mux_p mux_n selector_buffer
 

@@ -16,6 +16,9 @@ vsource source 0 {vdd}
 vvss vss 0 0
 ibias source ib 50u
 
+* run is released before the first phase edge, so the run starts from the cleared operating point
+vrun run 0 pwl(0 0 {start/2} 0 {start/2+100p} {vdd})
+
 * ring phases through the phase buffer load resistance
 vph0p drive_ph0_p 0 pulse({low} {high} {start+0*period/8-edge/2} {edge} {edge} {period/2-edge} {period})
 vph0n drive_ph0_n 0 pulse({high} {low} {start+0*period/8-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -54,7 +57,7 @@ vp2n drive_p2_n 0 pulse({high} {low} {start+15.2*period-edge/2} {edge} {edge} {1
 xrp2p drive_p2_p p2_p vss rppd w=1e-6 l=3.6e-6 m=1 b=0
 xrp2n drive_p2_n p2_n vss rppd w=1e-6 l=3.6e-6 m=1 b=0
 
-xsel avdd vss ib tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+xsel avdd vss ib run tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + p0_p p0_n p1_p p1_n p2_p p2_n fb_p fb_n w7_p w7_n selector
 
 * pfd clock input on fb, three register inputs on w7
@@ -401,51 +404,67 @@ let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xbias.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop0.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop0.xmaster.tail) - v(xsel.xflop0.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop0.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop0.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop0.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop0.xslave.tail) - v(xsel.xflop0.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop0.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop0.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop1.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop1.xmaster.tail) - v(xsel.xflop1.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop1.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop1.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop1.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop1.xslave.tail) - v(xsel.xflop1.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop1.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop1.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop2.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop2.xmaster.tail) - v(xsel.xflop2.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop2.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop2.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop2.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop2.xslave.tail) - v(xsel.xflop2.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop2.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop2.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop3.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop3.xmaster.tail) - v(xsel.xflop3.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop3.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop3.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop3.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop3.xslave.tail) - v(xsel.xflop3.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop3.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop3.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop4.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop4.xmaster.tail) - v(xsel.xflop4.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop4.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop4.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop4.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop4.xslave.tail) - v(xsel.xflop4.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop4.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop4.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop5.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop5.xmaster.tail) - v(xsel.xflop5.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop5.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop5.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop5.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop5.xslave.tail) - v(xsel.xflop5.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop5.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop5.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop6.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop6.xmaster.tail) - v(xsel.xflop6.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop6.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop6.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop6.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop6.xslave.tail) - v(xsel.xflop6.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop6.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop6.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop7.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop7.xmaster.tail) - v(xsel.xflop7.xmaster.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop7.xmaster.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop7.xmaster.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop7.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xflop7.xslave.tail) - v(xsel.xflop7.xslave.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xflop7.xslave.tail))))
+let mos = bigger(mos, vecmax(v(xsel.xflop7.xslave.tail)))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xdummy.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xdummy.drain) - v(xsel.xdummy.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xdummy.drain))))

@@ -16,6 +16,9 @@ vsource source 0 {vdd}
 vvss vss 0 0
 ibias source ib 50u
 
+* run is released before the first phase edge, so the run starts from the cleared operating point
+vrun run 0 pwl(0 0 {start/2} 0 {start/2+100p} {vdd})
+
 * ring phases through the phase buffer load resistance
 vph0p drive_ph0_p 0 pulse({low} {high} {start+0*period/8-edge/2} {edge} {edge} {period/2-edge} {period})
 vph0n drive_ph0_n 0 pulse({high} {low} {start+0*period/8-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -48,7 +51,7 @@ vp1n p1_n 0 {low}
 vp2p p2_p 0 {high}
 vp2n p2_n 0 {low}
 
-xsel avdd vss ib tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+xsel avdd vss ib run tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + p0_p p0_n p1_p p1_n p2_p p2_n fb_p fb_n w7_p w7_n selector
 
 * pfd clock input on fb, three register inputs on w7

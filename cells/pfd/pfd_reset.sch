@@ -10,6 +10,8 @@ C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=nb}
 C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=up_n}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=dn_n}
 C {devices/opin.sym} -400 -500 0 0 {name=p6 lab=rst}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=hold}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=run}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RV1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {reference at mid swing, tracks the loads} 40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=avdd}
@@ -116,8 +118,8 @@ C {devices/lab_pin.sym} 920 570 0 0 {name=l59 lab=avdd}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l60 lab=r_p}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l61 lab=rst}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RR2 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {takes 0.3 V off the source vce} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RR2 w=0.5e-6 l=7.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {takes 0.38 V off the source vce, since rst overshoots by up to 0.25 V when hd is released} 1240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l63 lab=rst}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l64 lab=crf}
 C {sg13g2_pr/npn13G2.sym} 1500 600 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=2}
@@ -146,3 +148,37 @@ C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW_rst model=cparasitic C=5f spic
 T {wire estimate} 1240 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l77 lab=rst}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MI1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hold inverter, hv because hold swings to avdd, rail to rail output, so drain to bulk reaches avdd, above VDB_MAX} 40 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l79 lab=hold_n}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l80 lab=hold}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MI2 w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twice MI1, rail to rail output, so drain to bulk reaches avdd, above VDB_MAX} 340 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l83 lab=hold_n}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l84 lab=hold}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l85 lab=avdd}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l86 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MH1 w=8u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {on while run is low, 8u keeps hd within 20 mV of avdd} 640 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l87 lab=hd}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l88 lab=run}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l89 lab=avdd}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l90 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MH2 w=8u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {on while hold is high, 8u keeps hd within 20 mV of avdd} 940 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l91 lab=hd}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l92 lab=hold_n}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l93 lab=avdd}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l94 lab=avdd}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RH1 w=0.5e-6 l=55.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {29 kohm parks hd at rst, so QR3 is off with no reverse vbe} 1240 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l95 lab=hd}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l96 lab=rst}
+C {sg13g2_pr/npn13G2.sym} 1500 1000 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
+T {holds rst asserted beside QR1 while every tail keeps its current} 1540 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l97 lab=avdd}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l98 lab=hd}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l99 lab=rst}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l100 lab=vss}

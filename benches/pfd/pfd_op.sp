@@ -1,0 +1,120 @@
+pfd operating point with the bias block, held in reset, clocks balanced or static high
+.include header.spice
+.include cells.spice
+.include spice/bias.spice
+.include spice/pfd.spice
+
+vdd avdd 0 {vdd}
+ven en 0 {vdd}
+xb avdd 0 en ib_ring ib_sel ib_div ib_acc ib_pfd ib_pump ib_out ib_div16 ib_c2c ib_ref ib_shift vcm bias
+
+* other outputs into 0.7 V
+vload load 0 0.7
+vring ib_ring load 0
+vsel ib_sel load 0
+vdiv ib_div load 0
+vacc ib_acc load 0
+vpump ib_pump load 0
+vout ib_out load 0
+vdiv16 ib_div16 load 0
+vc2c ib_c2c load 0
+vref ib_ref load 0
+vshift ib_shift load 0
+
+* clocks at the cml common mode through 1 kohm
+vpfd avdd_pfd 0 {vdd}
+vhold hold 0 0
+vrun run 0 0
+vref_p ref_sp 0 {vdd-0.15}
+vref_n ref_sn 0 {vdd-0.15}
+vfb_p fb_sp 0 {vdd-0.15}
+vfb_n fb_sn 0 {vdd-0.15}
+rref_p ref_sp ref_p 1k
+rref_n ref_sn ref_n 1k
+rfb_p fb_sp fb_p 1k
+rfb_n fb_sn fb_n 1k
+xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd
+
+.option method=trap
+.control
+* run low, balanced
+op
+let up_v_run_low = v(up_p) - v(up_n)
+let dn_v_run_low = v(dn_p) - v(dn_n)
+let iavdd_ma_run_low = -1e3 * i(vpfd)
+echo "up_v_run_low = $&up_v_run_low"
+echo "dn_v_run_low = $&dn_v_run_low"
+echo "iavdd_ma_run_low = $&iavdd_ma_run_low"
+
+* hold high and run high, balanced
+alter vhold dc = 2.5
+alter vrun dc = 2.5
+op
+let up_v_hold = v(up_p) - v(up_n)
+let dn_v_hold = v(dn_p) - v(dn_n)
+let iavdd_ma_hold = -1e3 * i(vpfd)
+echo "up_v_hold = $&up_v_hold"
+echo "dn_v_hold = $&dn_v_hold"
+echo "iavdd_ma_hold = $&iavdd_ma_hold"
+
+* hold high and run high, both clocks static high
+alter vref_p dc = 2.5
+alter vref_n dc = 2.2
+alter vfb_p dc = 2.5
+alter vfb_n dc = 2.2
+op
+let up_v_hold_high = v(up_p) - v(up_n)
+let dn_v_hold_high = v(dn_p) - v(dn_n)
+let iavdd_ma_hold_high = -1e3 * i(vpfd)
+echo "up_v_hold_high = $&up_v_hold_high"
+echo "dn_v_hold_high = $&dn_v_hold_high"
+echo "iavdd_ma_hold_high = $&iavdd_ma_hold_high"
+
+* run low, both clocks static high
+alter vhold dc = 0
+alter vrun dc = 0
+op
+let up_v_run_low_high = v(up_p) - v(up_n)
+let dn_v_run_low_high = v(dn_p) - v(dn_n)
+let iavdd_ma_run_low_high = -1e3 * i(vpfd)
+echo "up_v_run_low_high = $&up_v_run_low_high"
+echo "dn_v_run_low_high = $&dn_v_run_low_high"
+echo "iavdd_ma_run_low_high = $&iavdd_ma_run_low_high"
+
+let iavdd_bias_ma = -1e3 * i(vdd)
+echo "iavdd_bias_ma = $&iavdd_bias_ma"
+
+* stress of each point; source replaces the circuit, so it comes after the last analysis
+set avdd = avdd_pfd
+set ib = ib_pfd
+set up_p = up_p
+set up_n = up_n
+set dn_p = dn_p
+set dn_n = dn_n
+set pfd = xpfd
+setplot op1
+source benches/pfd/pfd_stress.inc
+echo "worst_vce_v_run_low = $&vce_case"
+echo "worst_hv_vdb_v_run_low = $&hv_vdb_case"
+echo "hv_switch_vdb_v_run_low = $&switch_vdb_case"
+setplot op2
+source benches/pfd/pfd_stress.inc
+echo "worst_vce_v_hold = $&vce_case"
+echo "worst_hv_vdb_v_hold = $&hv_vdb_case"
+echo "hv_switch_vdb_v_hold = $&switch_vdb_case"
+setplot op3
+source benches/pfd/pfd_stress.inc
+echo "worst_vce_v_hold_high = $&vce_case"
+echo "worst_hv_vdb_v_hold_high = $&hv_vdb_case"
+echo "hv_switch_vdb_v_hold_high = $&switch_vdb_case"
+setplot op4
+source benches/pfd/pfd_stress.inc
+echo "worst_vce_v_run_low_high = $&vce_case"
+echo "worst_hv_vdb_v_run_low_high = $&hv_vdb_case"
+echo "hv_switch_vdb_v_run_low_high = $&switch_vdb_case"
+let window = 1
+source benches/bias/bias_stress.inc
+echo "worst_lv_v = $&lv_worst"
+echo "worst_vce_v_bias = $&hbt_worst"
+.endc
+.end
