@@ -13,108 +13,226 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
         exit 1
     }
 }
+
+# The image's ngspice is built with the predictor and stops decks of several
+# CML blocks, so these decks run on Debian's ngspice 44.2.
+set ngspice /usr/bin/ngspice
+if {![file executable $ngspice] || ![string match {*ngspice-44.2*} [exec $ngspice -v]]} {
+    puts stderr "loop: $ngspice is not Debian's ngspice 44.2"
+    exit 1
+}
+
 set corner $env(SIGNOFF_CORNER)
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
-
 set fref 312.5e6
 set tref [expr {1.0 / $fref}]
 set blocks {bias shift refbuf pfd pump_filter ring divider selector accumulator out_driver div16 cml2cmos serfrac}
 
-# word of the settling and ten-cycle runs: odd k, so that every pointer value
-# and both moduli occur
-set word 39
+# settling word with odd k, so that every pointer value and both moduli occur;
+# ten-cycle words that set each k bit alone, the lowest word and the settling word
+set settle_word 39
+set ten_words {32 33 34 36 39}
 set power_word 40
 set lead 80e-12
-set settle_cycles 320
+set settle_cycles 160
 set ten_cycles 10
-
+set release 6e-9
+set early 1e-9
 cd $folder
-set cpu {}
-set ring_step [expr {1.0 / (50 * $word * $fref / 8)}]
 
-# state after power-up, and presets at this corner
-set state [startup_state $word 4 $ring_step]
-set state_file [dict get $state file]
-set vcm [dict get $state vcm]
-set vring [dict get $state ring]
-dict set cpu startup [dict get $state cpu]
-puts "vcm_v = $vcm"
-set preset [find_preset $word $ring_step]
-set band [dict get $preset band]
-set differential [dict get $preset differential]
-set common [dict get $preset common]
-dict set cpu presets [dict get $preset cpu]
-
-# feedback edge of the first cycle and the reference buffer's delay
-set release 2e-9
-set timing [first_feedback $word $band $common $differential $release $ring_step]
-dict set cpu timing [dict get $timing cpu]
-set delay [dict get $timing delay]
-
-# The first feedback period after the release is 4T at every word, because
-# the accumulator clears its k and n5 synchronisers with run. The runs are
-# therefore lined up on the second feedback edge, with one reference edge
-# ahead of the first.
-set aligned [dict get $timing second]
-puts "first_period_ratio = [expr {([dict get $timing second] - [dict get $timing first]) / ($tref * 8.0 / $word)}]"
-
-puts "preset_band = $band"
-puts "preset_vctl_v = $differential"
-puts "reference_delay_ps = [expr {$delay * 1e12}]"
-
-# settling run at the typical corner
-if {$corner eq "typical"} {
-    set start [expr {$aligned - $lead - $delay - $tref}]
-    set stop [expr {$start + $settle_cycles * $tref}]
-    set name settle
-    dict set cpu settle [simulate $name [dict create word $word band $band common $common differential $differential \
-        release $release reference $start stop $stop step $ring_step body [waveform_body $name]]]
-    set wave [read_waves $name]
-    set fb [dict get $wave fb]
-    set ref [dict get $wave ref]
-    set errors [measure::phase_errors $ref [lrange $fb 0 3]]
-    puts "initial_phase_error_ps = [expr {[lindex $errors 1] * 1e12}]"
-    puts "lock_ppm = [measure::lock_ppm $fb 16 $fref 4]"
-    puts "settle_us = [expr {([measure::settling_time $fb 16 $fref 100] - $start) * 1e6}]"
-    puts "settle_period_errors = [measure::period_errors $fb [dict get $wave ring] [expr {$word / 8.0}] [expr {$stop - 64 * $tref}]]"
-    puts "final_phase_error_ps = [expr {[lindex [measure::phase_errors $ref [lrange $fb end-3 end]] end] * 1e12}]"
+proc ring_step {word} {
+    return [expr {1.0 / (50 * $word * $::fref / 8)}]
 }
 
-# ten reference cycles from lock with a lead and with a lag
+# operating point with run low
+set op [operating_point]
+set vcm [dict get $op vcm_v]
+set ring [dict get $op ring_v]
+set c1 [dict get $op c1_f]
+set c2 [dict get $op c2_f]
+dict set cpu op [dict get $op cpu]
+puts "vcm_v = $vcm"
+puts "filter_c1_pf = [expr {$c1 * 1e12}]"
+puts "filter_c2_pf = [expr {$c2 * 1e12}]"
+
+# band centres, then the chosen bands at +-0.2 V
+set step [ring_step 40]
+set tuning [ring_tuning {{0 0.0} {1 0.0} {2 0.0} {3 0.0} {4 0.0} {5 0.0} {6 0.0} {7 0.0}} $vcm $ring $step]
+set points [dict get $tuning points]
+dict set cpu centres [dict get $tuning cpu]
+set bands {}
+foreach word [lsort -integer -unique [concat $ten_words $settle_word $power_word]] {
+    lappend bands [nearest_band $points [expr {$word * $fref / 8}]]
+}
+set slopes {}
+foreach band [lsort -integer -unique $bands] {
+    lappend slopes [list $band -0.2] [list $band 0.2]
+}
+set tuning [ring_tuning $slopes $vcm $ring $step]
+set points [concat $points [dict get $tuning points]]
+dict set cpu slopes [dict get $tuning cpu]
+foreach point [lsort -integer -index 0 $points] {
+    lassign $point band differential frequency
+    puts "ring_b${band}_[tuning_tag $differential]_ghz = [expr {$frequency / 1e9}]"
+}
+
+# presets, each checked and corrected once along the band's mean slope
+set checks {}
+foreach word [lsort -integer -unique [concat $ten_words $settle_word $power_word]] {
+    lassign [choose_preset $points [expr {$word * $fref / 8}]] band differential
+    dict set preset $word [list $band $differential]
+    lappend checks [list $band $differential]
+}
+set tuning [ring_tuning $checks $vcm $ring $step]
+dict set cpu presets [dict get $tuning cpu]
+foreach word [dict keys $preset] check [dict get $tuning points] {
+    lassign $check band differential frequency
+    set target [expr {$word * $fref / 8}]
+    set curve [band_curve $points $band]
+    set slope [expr {([lindex $curve 2 1] - [lindex $curve 0 1]) / ([lindex $curve 2 0] - [lindex $curve 0 0])}]
+    set corrected [expr {$differential + ($target - $frequency) / $slope}]
+    dict set preset $word [list $band $corrected]
+    puts "preset_band_w$word = $band"
+    puts "preset_vctl_w${word}_v = $corrected"
+    puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
+}
+
+# pre-runs: the first feedback edges after the release, with no reference
+# edge after it, and the delay of the reference path from the early pulse
+proc loop_options {word extra} {
+    lassign [dict get $::preset $word] band differential
+    set options [dict create word $word band $band common $::vcm differential $differential ring $::ring \
+        release $::release early $::early step [ring_step $word]]
+    return [dict merge $options $extra]
+}
+
+set names {}
+foreach word [dict keys $preset] {
+    set name first_w$word
+    set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
+    dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
+    write_deck $name $options
+    lappend names $name
+}
+set cpu [dict merge $cpu [run_decks $names]]
+set drift 0.0
+foreach word [dict keys $preset] {
+    set wave [read_loop first_w$word]
+    set fb [edges_after [dict get $wave fb] $release]
+    set output [dict get $wave output]
+    if {[llength $fb] < 2} {
+        error "first feedback edges: [llength $fb] after the release at word $word"
+    }
+    dict set first $word [lrange $fb 0 1]
+    set reference [dict get $wave ref]
+    if {![llength $reference] || [lindex $reference 0] > $release} {
+        error "the early reference pulse never reached the PFD at word $word"
+    }
+    dict set delay $word [expr {[lindex $reference 0] - $early - 25e-12}]
+
+    # control before the first feedback edge, which the held PFD must leave alone
+    set time [dict get $wave time]
+    set vdiff {}
+    foreach p [dict get $wave vctl_p] n [dict get $wave vctl_n] { lappend vdiff [expr {$p - $n}] }
+    set moved [expr {[measure::value_at $time $vdiff [lindex $fb 0]] - [lindex $vdiff 0]}]
+    if {abs($moved) > abs($drift)} { set drift $moved }
+
+    set periods [measure::periods [edges_after $output [lindex $fb 0]]]
+    set ring_period [expr {[tcl::mathop::+ {*}[lrange $periods 0 3]] / 4.0}]
+    puts "first_period_w${word}_ring_periods = [expr {([lindex $fb 1] - [lindex $fb 0]) / $ring_period}]"
+}
+puts "reference_delay_ps = [expr {[dict get $delay $settle_word] * 1e12}]"
+puts "preset_drift_mv = [expr {$drift * 1e3}]"
+
+# The first feedback period after the release is 4T at every word, because
+# run clears the accumulator's word synchronisers. The reference is therefore
+# placed on the second feedback edge, with one reference edge ahead of it.
+proc placed_options {word sign cycles} {
+    lassign [dict get $::first $word] - second
+    set start [expr {$second - $sign * $::lead - [dict get $::delay $word] - $::tref}]
+    if {$start < $::release + 0.5e-9} {
+        error "word $word: the first reference edge would come before the release of run"
+    }
+    return [loop_options $word [dict create first $start stop [expr {$start + ($cycles + 1.5) * $::tref}]]]
+}
+
+set runs {}
+if {$corner eq "typical"} {
+    dict set runs settle [placed_options $settle_word 1 $settle_cycles]
+}
+foreach word $ten_words {
+    dict set runs ten_w${word}_lead [placed_options $word 1 $ten_cycles]
+    dict set runs ten_w${word}_lag [placed_options $word -1 $ten_cycles]
+}
+dict set runs power [placed_options $power_word 1 $ten_cycles]
+dict for {name options} $runs {
+    dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
+    write_deck $name $options
+}
+set cpu [dict merge $cpu [run_decks [dict keys $runs]]]
+
+# settling run: output frequency over windows of 16 reference cycles
+if {[dict exists $runs settle]} {
+    set wave [read_loop settle]
+    set target [expr {$settle_word * $fref / 8}]
+    set reference [dict get $wave ref]
+    set offsets [measure::edge_offsets $reference [dict get $wave fb]]
+    puts "initial_offset_ps = [expr {[lindex $offsets 1] * 1e12}]"
+    puts "lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
+    set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
+    set index 0
+    foreach error $windows {
+        puts "lock_window${index}_ppm = $error"
+        incr index
+    }
+    puts "settle_period_errors = [measure::period_errors [dict get $wave fb] [dict get $wave output] [expr {$settle_word / 8.0}] [expr {[lindex [dict get $first $settle_word] 1] - $tref / 4}] 0.4]"
+    puts "final_offset_ps = [expr {[lindex $offsets end] * 1e12}]"
+}
+
+# ten-cycle runs: every feedback period against the word, and each cycle's
+# change of filter charge against its measured phase offset
 set count_errors 0
 set sign_errors 0
-foreach case {lead lag} sign {1 -1} {
-    set start [expr {$aligned - $sign * $lead - $delay - $tref}]
-    set stop [expr {$start + ($ten_cycles + 1.5) * $tref}]
-    set name ten_$case
-    dict set cpu $name [simulate $name [dict create word $word band $band common $common differential $differential \
-        release $release reference $start stop $stop step $ring_step body [waveform_body $name]]]
-    set wave [read_waves $name]
+dict for {name options} $runs {
+    set wave [read_loop $name]
+    set word [dict get $options word]
     set fb [dict get $wave fb]
-    set ring [dict get $wave ring]
-    incr count_errors [measure::period_errors $fb $ring [expr {$word / 8.0}] [expr {$start + 0.5 * $tref}]]
-    set wrong [correction_errors $wave [lrange [dict get $wave ref] 1 end] $sign]
+    lassign [dict get $first $word] - second
+    if {$name ne "settle"} {
+        incr count_errors [measure::period_errors $fb [dict get $wave output] [expr {$word / 8.0}] [expr {$second - $tref / 4}] 0.4]
+    }
+
+    set time [dict get $wave time]
+    set common [expr {([lindex [dict get $wave vctl_p] end] + [lindex [dict get $wave vctl_n] end]) / 2.0}]
+    puts "control_common_${name}_v = $common"
+    puts "vcm_${name}_v = [lindex [dict get $wave vcm] end]"
+    if {![string match ten_* $name]} { continue }
+
+    set reference [dict get $wave ref]
+    set offsets [measure::edge_offsets $reference $fb]
+    puts "initial_offset_${name}_ps = [expr {[lindex $offsets 1] * 1e12}]"
+    foreach offset $offsets {
+        if {$offset < -0.2 * $tref || $offset > 0.6 * $tref} {
+            error "$name: a phase offset of [expr {$offset * 1e12}] ps puts a pump pulse across a charge sample"
+        }
+    }
+    set steps [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference]
+    set wrong [measure::sign_errors [lrange $offsets 0 [expr {[llength $steps] - 1}]] $steps]
+    puts "sign_errors_$name = $wrong"
     incr sign_errors $wrong
-    puts "sign_errors_$case = $wrong"
 }
 puts "count_errors = $count_errors"
 puts "sign_errors = $sign_errors"
 
 # power at the highest word, in lock
-set preset [find_preset $power_word [expr {1.0 / (50 * $power_word * $fref / 8)}]]
-dict set cpu power_presets [dict get $preset cpu]
-set step [expr {1.0 / (50 * $power_word * $fref / 8)}]
-set timing [first_feedback $power_word [dict get $preset band] [dict get $preset common] [dict get $preset differential] $release $step]
-set start [expr {[dict get $timing second] - [dict get $timing delay] - $tref}]
-set stop [expr {$start + 12 * $tref}]
-dict set cpu power [simulate power [dict create word $power_word band [dict get $preset band] common [dict get $preset common] \
-    differential [dict get $preset differential] release $release reference $start stop $stop step $step body [waveform_body power]]]
-set wave [read_waves power]
+set wave [read_loop power]
+set stop [dict get $runs power stop]
 set supplies [list $vdd [negate [dict get $wave iavdd]] $dvdd [negate [dict get $wave idvdd]]]
 puts "power_mw = [expr {1e3 * [measure::average_power [dict get $wave time] $supplies [expr {$stop - 8 * $tref}] $stop]}]"
 
 dict for {run seconds} $cpu {
     puts "cpu_s_$run = $seconds"
 }
+puts stderr "every deck ran on [lindex [split [exec $ngspice -v] \n] 1]"

@@ -248,8 +248,9 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 6.0
      - ring bench
    * - selector
-     - window chain of eight flip-flops, decoder, one-hot 8:1 mux
-     - 8.46
+     - window chain of eight flip-flops cleared by run, decoder, one-hot
+       8:1 mux
+     - 8.39
      - 0
      - 8.0
      - selector_tran at 1.72 GHz
@@ -266,7 +267,8 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 3.0
      - accumulator_tran
    * - pfd
-     - two CML flip-flops, AND, reset delay
+     - two CML flip-flops, AND, reset delay, held in reset while hold is
+       high or run is low
      - 1.118
      - 0
      - 1.2
@@ -519,22 +521,53 @@ which is not built.
 Closed loop on transistors
 --------------------------
 
-The closed loop on transistors does not run yet. The loop testbench
-(benches/loop.tcl) instantiates the whole IP and must start each run from
-preset codes and control voltages, and no run of the whole IP has reached that
-state. The dc operating point fails under gmin and source stepping, with and
-without HBT self-heating, and a power-up from zero stops on a time step that
-is too small in the emitter follower of cml2cmos_core. With reltol=1e-4 the
-power-up reached 80 ns at about 10 s of CPU time a nanosecond. The runs and
-the ways still open are described in Closed loop: no operating point for the
-whole IP, among the failure notes in doc/failures/.
+The loop testbench (benches/loop.tcl, bench loop) runs the whole IP on
+Debian's ngspice 44.2, which .ci/run installs, because the image's ngspice 45
+stops decks of several CML blocks. At each corner it finds the operating
+point with hold high (vcm, the ring's balanced level and the filter
+capacitances), measures every band's centre and the chosen bands at
++-0.2 V of control, sets band and control for each word along the tuning
+curve and checks each preset once. A short pre-run for each word releases run
+with no reference edge after it, which gives the first feedback edges and
+the delay of the reference path. The reference is then placed on the second
+feedback edge, with a lead of 80 ps or a lag of 80 ps, for a settling run of
+160 reference cycles at W = 39 (typical only), ten-cycle runs with a lead
+and a lag at W = 32, 33, 34, 36 and 39, and a ten-cycle run at W = 40 for
+the power. Up to four runs go at once, one thread each.
 
-For this reason the CPU time of the closed loop on transistors has not been
-measured at any corner, and it is not known yet whether a corner needs the
-two-run form (a settling run with behavioural ring and dividers fitted to the
-corner, and ten reference cycles on transistors started in lock). The rows
-lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
-figure.
+.. list-table:: Figures of the loop bench
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - lock_ppm
+     - Worst frequency error of tap0 over the final four windows of 16
+       reference cycles, against W/8 times f_ref (settling run)
+   * - count_errors
+     - Feedback periods of the ten-cycle and power runs, from the second
+       feedback edge on, that differ from W/8 ring periods by 0.4 of an
+       eighth or more
+   * - sign_errors
+     - Reference cycles of the ten-cycle runs whose change of differential
+       filter charge, C1 v(c1) + C2 v(vctl) on each side, differs in sign
+       from the measured offset of the feedback edge from the reference edge
+   * - power_mw
+     - Mean power from avdd and dvdd over the last eight reference cycles of
+       the run at W = 40
+   * - preset_drift_mv
+     - Change of the differential control between the start and the first
+       feedback edge, while the PFD is held in reset
+   * - initial_offset_ps
+     - Measured offset of the first placed cycle of each run
+
+The bench does not run yet. ngspice finds no dc operating point of the whole
+IP with run low, under any of the solver settings and seeds tried, although
+every block finds its own. The runs and what converges are listed in Closed
+loop: no operating point for the whole IP, among the failure notes in
+doc/failures/. The CPU time of the closed loop on transistors is therefore
+still unmeasured, and the rows lock_typical, lock, lock_count, lock_sign,
+model_agreement and power have no figure.
 
 Sign-off results
 ----------------
@@ -642,20 +675,22 @@ is made while one does.
 * Each block's shortest bench run once slow and cold, fast and hot at
   2.375 V, and with passives against transistors.
 
-Four design faults are known and not fixed yet. They are cases of the design
-review and stand in the pending list.
+Design faults known and not fixed yet stand in the pending list as cases of
+the design review. The main ones are these.
 
 * The first feedback period after run is released is 4T at every word,
-  because the accumulator clears its k and n5 synchronizers with run.
+  because the accumulator clears its k and n5 synchronizers with run, and a
+  word change can be captured half old and half new.
+* The divider's latches are not cleared by run, so the divider has no dc
+  state while run is low.
 * The band search thresholds do not allow for band steps that grow from 7% to
   11%, so at the slow corner the search can leave less than the 4% of fine
   span that temperature drift needs.
-* While hold is high the PFD holds UP and the pump drives 24 uA through the
-  hold switches. This offsets every band count by about 0.7% and lifts vcm.
 * Static phase error under mismatch reached 36.8 ps at the slow corner in one
-  of ten seeds of the sign-off run (pump bench, schematic), against the
-  specification's 25 ps. Without mismatch the pump bench gives 0.001 ps at
-  typical and slow and 0.003 ps at fast.
+  of ten seeds of the last sign-off run (pump bench, schematic), against the
+  specification's 25 ps.
+* At the fast corner the first feedback edge after run is released does not
+  set DN (PFD tristate bench, schematic).
 
 Plots
 -----

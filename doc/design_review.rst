@@ -8,7 +8,9 @@ as transistors (the window chain, the ring's fixed main-pair share, hold tied
 to vcm, the loop bench's word) were reviewed the same way and added cases 17
 to 19. Each finding below is a failing case worked by hand, with its fix and
 the test or run that covers it. A test marked pending is listed in the pending
-list (signoff/pending) until its part is built.
+list (signoff/pending) until its part is built. The first transistor build
+was then reviewed as a whole, which added findings B1 to B17 in the second
+table.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +164,148 @@ list (signoff/pending) until its part is built.
        dumps, while hold is high.
      - Bench of refbuf, PFD, pump, filter and ring with hold high and the
        reference running (pending, not built).
+
+Review of the first transistor build
+------------------------------------
+
+The first build (every block as first-cut transistors, the behavioural loop,
+the ring and pump benches) was reviewed by reviewers who had no part in it,
+who read the schematics and benches and ran short simulations of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - With run low and tap0 static or balanced, the divider's holding
+       latches and the sixteen window latches have no defined dc state, so
+       the whole IP has no operating point.
+     - fatal
+     - run clears every window latch (an HV PMOS steals the latch tail into
+       q_p while run is low) and the PFD is held in reset. The divider's
+       latches are not cleared yet.
+     - Selector and PFD operating points with run low converge at typical
+       (selector and PFD benches, schematic). The whole IP's operating point
+       still fails under gmin and source stepping with both solvers (see
+       the note on the loop's operating point), so the loop bench has no
+       start yet; pending rows loop_bench and divider_clear.
+   * - B2
+     - lock_ppm compared the feedback with the reference, which a locked
+       loop equalises whatever the divide ratio.
+     - serious
+     - lock_ppm is the output (tap0) frequency over windows of 16 reference
+       cycles against W/8 times f_ref.
+     - Loop bench figure lock_ppm, measured by output_lock_ppm with its
+       unit tests. The run with two k bits swapped is pending until the
+       loop runs.
+   * - B3
+     - The sign test read the rippled control, which cannot tell a correct
+       pump from a reversed one.
+     - serious
+     - The correction of each cycle is the change of the differential
+       filter charge C1 v(c1) + C2 v(vctl) between reference edges, judged
+       against that cycle's measured edge offset; the ten-cycle runs start
+       in lock at W = 32, 33, 34, 36 and 39.
+     - Loop bench figures sign_errors and count_errors (cycle_steps,
+       edge_offsets and sign_errors with their unit tests); pending until
+       the loop runs.
+   * - B4
+     - k and n5 cross in four channels and are sampled separately, so a word
+       change can be captured half old and half new.
+     - serious
+     - Not fixed yet. One word register loaded by a synchronised strobe.
+     - Accumulator bench of the changes 39 to 40 and 40 to 33 (pending row
+       word_register).
+   * - B5
+     - A series resistor slows the PFD clock edge, which turns HBT mismatch
+       into static phase error (36.8 ps at slow, seed 3).
+     - serious
+     - Not fixed yet. A level shift with no slow RC.
+     - Pump bench spe_ps, ten seeds a corner (static_phase pending).
+   * - B6
+     - The pump's dumps return to vcm rather than to a replica of the
+       control, which moves charge when the control sits off centre.
+     - serious
+     - Not fixed yet. Each dump follows its own side's control.
+     - Pump bench spe_ps at -0.4, 0 and +0.4 V (pending row pump_dump).
+   * - B7
+     - The ring's steering drains sit up to 1.76 V above their bulk at fast.
+     - serious
+     - Not fixed yet.
+     - Block benches' LV figure with the bulk pairs (pending row
+       ring_steering_bulk).
+   * - B8, B16
+     - Icp R of 0.16 V puts the fast corner's -3 dB bandwidth at 7.6 MHz.
+     - serious
+     - Not fixed yet. Icp R centred on the measured gain. The pump bench now
+       measures 23.4 to 24.6 uA of gain at typical, not 27.5 uA.
+     - Model bench bandwidth and peaking (pending, model not built).
+   * - B9
+     - The ring's range margin will not survive extraction.
+     - serious
+     - Not fixed yet. Wire loads from the planned placement and a second
+       trim.
+     - Ring bench range rows on the extracted ring (pending, ring not
+       drawn).
+   * - B10
+     - The behavioural loop does not follow the circuit's chain, modulus
+       latch, word register and clears.
+     - minor
+     - Not fixed yet.
+     - Behavioural runs across a word change and the release of run
+       (pending row behavioural_circuit).
+   * - B11
+     - The image's ngspice 45, built with the predictor, stops decks of
+       several CML blocks with a time step that is too small.
+     - fatal, tool
+     - The loop bench calls Debian's ngspice 44.2 at /usr/bin/ngspice,
+       which .ci/run installs; the bench fails if that simulator is
+       missing. A whole-IP power-up from 0 V ran 40 ns on it (schematic,
+       typical, 158 s of CPU).
+     - Loop bench runs on that simulator.
+   * - B12
+     - In the first closed loop the control common mode sat near 0.2 V
+       while vcm was 1.2 to 1.6 V.
+     - serious, to be confirmed
+     - In a power-up from 0 V the bias needs over 30 ns to deliver current,
+       and the filter's preset charge is lost through junctions while the
+       supplies ramp, so that start cannot hold a preset. From a dc
+       operating point with the preset forced, bias, pump, cmfb and filter
+       alone hold vcm at 1.201 V and the control within 0.1 mV over 200 ns
+       (schematic, typical, hand-run deck).
+     - The loop bench prints the control common mode and vcm at the end of
+       each run; pending until the loop runs.
+   * - B13
+     - The word register cannot be loaded while run is low.
+     - fatal
+     - Not fixed yet. Transparent while run is low.
+     - Logic and accumulator bench cases (pending row word_register).
+   * - B14
+     - The PFD pumps before run is released.
+     - serious
+     - The PFD is held in reset while hold is high or run is low, by a
+       second follower on rst that keeps every tail running.
+     - PFD tristate bench: no UP or DN pulse while held, normal first pulses
+       after the release of run and of hold, worst HBT Vce 1.455 V at
+       typical and 1.532 V at fast (schematic). The loop bench prints
+       preset_drift_mv once it runs.
+   * - B15
+     - The ring's free-running phase, not the bench, set the starting phase
+       error.
+     - serious
+     - A pre-run finds the first feedback edges and places the reference.
+     - Loop bench figures initial_offset_ps (pending until the loop runs).
+   * - B17
+     - The search no longer leaves 4% for drift.
+     - serious
+     - Not fixed yet.
+     - Model or logic bench search over every word and corner (pending row
+       search_thresholds).
 
 Changes found sound
 -------------------

@@ -1,50 +1,69 @@
 Closed loop: no operating point for the whole IP
 ================================================
 
-The loop bench (benches/loop.tcl) instantiates the whole IP, serfrac, and must
-start each run from a state with its control voltages preset. No run of the
-whole IP has reached that state yet, so the bench is not in the sign-off
-configuration and its rows stand in the pending list.
+The loop bench (benches/loop.tcl) starts every run from the dc operating
+point of the whole IP with run low, with initial conditions only on the
+filter capacitors (the preset control) and on one ring node. ngspice has not
+found that operating point yet, so the bench stops at its first run and the
+rows lock_typical, lock, lock_count, lock_sign and power stand in the pending
+list.
 
-What was run, at the typical corner, with the netlists of 08:20 to 09:40 on
-the day the loop was first assembled:
+Cause, as far as it is known
+----------------------------
 
-* The dc operating point of the whole IP fails. Dynamic and true gmin stepping
-  and source stepping all fail, and ngspice's transient fallback did not end
-  within 10 minutes. The same happens with the HBT self-heating switched off
-  (selft=0 on every npn13G2, tried on a copy of the netlist only), so the
-  cause is not the thermal node. The divider, accumulator and div16 benches
-  already start with ``uic`` from a supply ramp for the same reason (see the
-  note on the divider's operating point).
-* A power-up from zero with ``uic`` and a 1 ns supply ramp stops between 57 and
-  68 ns with "timestep too small" in the emitter follower Q2 of cml2cmos_core,
-  under the plain and the damped trapezoidal rule (xmu=0.49), under gear, and
-  with both the sparse and the KLU solver. The converter's own bench does not
-  stop, and neither does a reduced deck of bias, div16 and cml2cmos driven by a
-  CML source. With reltol=1e-4 and trtol=1 the power-up reaches 80 ns, at about
-  10 s of CPU time a nanosecond (765 s).
-* An operating point with every node of that power-up's last point given as
-  .ic fails at the first time point (released nodes jump), and the same values
-  given as .nodeset send Newton to NaN. With ``uic`` and every node's .ic, the
-  run stops at its first time point, because the devices' internal nodes
-  cannot be set and start at zero.
+The first build had latches with no dc state (the divider's holding latches,
+the sixteen window latches and the PFD's flip-flops while the clocks are
+static). The window latches are now cleared by run and the PFD is held in
+reset while run is low, and each of those blocks finds its own operating
+point with the bias block in place (selector and PFD operating-point decks,
+typical). The divider's latches are not cleared yet.
 
-The power-up also showed two faults of the design, both in the design review
-table: with hold set, vcm rises from 1.2 V to about 1.54 V while the PFD holds
-UP and the pump drives into the hold switches, and the first feedback period
-after run is released is 4T at every word.
+The whole IP still fails. Every run below is at typical on Debian's ngspice
+44.2, with run low, the schematic of the commit that holds this note and the
+old divider.
 
-Each block was then given its own operating point with the bias block in
-place, its other bias outputs into 10 kohm and its CML inputs held at static
-levels through 1 kohm. Ring, selector, accumulator, div16, pump and filter,
-output driver, refbuf, cml2cmos and the shifters converge. The divider and
-the PFD do not, under the sparse and KLU solvers and with a larger gmin. In
-that test both PFD clocks sat high, where set and reset of the tristate PFD
-fight each other, so the PFD case may be the test's own. The divider case is
-not explained yet.
+* The operating point fails under dynamic, true and spice3 gmin stepping
+  (also with 200 steps) and under source stepping, with the KLU and the
+  sparse solver, with gmin raised to 1e-9, with rshunt of 1e9 and 1e8, with
+  self-heating switched off on every HBT (selft=0 on a copy of the netlist),
+  with .nodeset on the five holding latches of the divider, with .nodeset on
+  every node from the last point of a 40 ns power-up, and with the ring's
+  nodes or the selector's and accumulator's latch outputs forced by .ic.
+* The transient operating point (optran) stops at its first step with KLU,
+  and with the sparse solver it ran for more than 15 minutes of CPU time
+  without ending.
+* Removing blocks from a copy of the top level: with the divider, selector
+  and accumulator removed (fb held by a source) the operating point
+  converges with the sparse solver and fails with KLU. Adding back the
+  selector alone (tc and the pointer held by sources) or the accumulator
+  alone makes it fail again, with run low and with run high. The failure is
+  therefore not the clear of those latches. With the PFD removed as well as
+  the three feedback blocks it converges under KLU's gmin stepping.
+* A power-up from 0 V cannot stand in. With the filter preset by .ic under
+  uic the preset charge drains through the pump's junctions while the
+  supplies ramp, and the control falls to 0.6 V within 2 ns. The bias
+  delivers no pump current for the first 30 ns (its reference mirror sits
+  at 0.16 V at 2 ns and 0.31 V at 28 ns), so every run would need a long
+  power-up.
 
-The ways still open are a start from one power-up kept as an ngspice snapshot
-(snsave, snload and resume, with the sources altered between runs), which
-needs a preset of the control through the design's own hold and pump paths,
-and finding the latch whose operating point diverges, block by block with the
-bias in place.
+What does work
+--------------
+
+Bias, pump, cmfb and filter alone, started from their operating point with
+the preset forced by .ic and the PFD's outputs idle, hold vcm at 1.201 V and
+the control within 0.1 mV of the preset over 200 ns. The collapse of the
+control to about 0.2 V seen in the first closed loop came from the
+power-up start, not from the cmfb.
+
+A 40 ns power-up of the whole IP runs on ngspice 44.2 with uic and a 1 ns
+supply ramp (158 s of CPU), and the sparse solver costs about 1.4 times
+KLU's CPU time in transient (12 ns of power-up, 74 s against 51 s).
+
+Next steps
+----------
+
+Clear the divider's latches, then build the operating point up block by
+block from the converging subset (each added block given .nodeset values
+from its own operating point), or start from every node of a long settled
+power-up given as .ic without uic, which is recorded here as a departure
+from the start that the review asked for if it is used.
