@@ -561,9 +561,11 @@ the power. Up to four runs go at once, one thread each.
    * - initial_offset_ps
      - Measured offset of the first placed cycle of each run
 
-The bench does not run yet. ngspice finds no dc operating point of the whole
-IP with run low, under any of the solver settings and seeds tried, although
-every block finds its own. The runs and what converges are listed in Closed
+The bench does not run yet, and it is not in the sign-off configuration.
+ngspice finds no dc operating point of the whole IP with run low, under any
+of the solver settings tried, although every block finds its own, and after
+the failed operating point ngspice falls back to a transient operating point
+that outlasts any time limit the bench could have. The runs and what converges are listed in Closed
 loop: no operating point for the whole IP, among the failure notes in
 doc/failures/. The CPU time of the closed loop on transistors is therefore
 still unmeasured, and the rows lock_typical, lock, lock_count, lock_sign,

@@ -45,9 +45,8 @@ proc deck_text {name options} {
         lappend lines $ic
     }
 
-    # The operating point of the whole IP fails under KLU's gmin and source
-    # stepping, and converges with the sparse solver, which costs about 1.4
-    # times the CPU time in transient.
+    # The sparse solver reaches the operating point of a larger part of the
+    # IP than KLU does, at about 1.4 times KLU's CPU time in transient.
     lappend lines ".option method=trap sparse"
     lappend lines {*}[dict get $options body]
     lappend lines ".end"

@@ -37,9 +37,10 @@ met or not built yet is listed in signoff/pending.
 | static phase error, worst of 10 mismatch seeds (ps) | 25 max | 20.3 | 36.8 | 11.9, 2 seeds did not run | pump bench, schematic |
 | behavioural loop, worst lock at W = 32, 36, 39, 40 (ppm) | 100 max | 0.004 | | | behavioural bench, model |
 
-The closed loop on transistors does not run yet, because the whole IP has no
-operating point in ngspice. doc/datasheet.rst gives its state, and
-doc/failures/loop_operating_point.rst what was tried.
+The closed loop on transistors does not run yet, because ngspice finds no dc
+operating point of the whole IP with run low. doc/datasheet.rst describes the
+loop bench and its state, and doc/failures/loop_operating_point.rst what was
+tried.
 
 ## Setting up and testing
 
@@ -62,8 +63,10 @@ runs one bench by hand at one corner.
 
 ## Required tools
 
-ngspice 45, xschem, Tcl 8.6 with tcllib, GNU make, and `signoff`, the
-project's sign-off command. `signoff run` ends with one verdict line. Only
+ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop bench runs
+its decks of several CML blocks on it, because the image's ngspice 45 is
+built with the predictor and stops them; .ci/run installs it), xschem, Tcl 8.6
+with tcllib, GNU make, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on
 the pending list, which is how this project stands until every row of the
 specification is built and met.
