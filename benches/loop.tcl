@@ -6,6 +6,7 @@
 set root [pwd]
 source $root/benches/measure.tcl
 source $root/benches/loop/loop_runs.tcl
+source $root/benches/simulator.tcl
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DVDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -14,11 +15,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
     }
 }
 
-# The image's ngspice is built with the predictor and stops decks of several
-# CML blocks, so these decks run on Debian's ngspice 44.2.
-set ngspice /usr/bin/ngspice
-if {![file executable $ngspice] || ![string match {*ngspice-44.2*} [exec $ngspice -v]]} {
-    puts stderr "loop: $ngspice is not Debian's ngspice 44.2"
+if {[catch {debian_ngspice} ngspice]} {
+    puts stderr "loop: $ngspice"
     exit 1
 }
 
