@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 set root [pwd]
 source [file join $root benches pump measure.tcl]
-source [file join $root benches simulator.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -10,12 +9,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set dir $::env(SIGNOFF_DIR)
-
-# the image's ngspice stops the operating point of some fast-corner samples
-if {[catch {debian_ngspice} ngspice]} {
-    puts stderr "pump.tcl: $ngspice"
-    exit 1
-}
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 
@@ -105,7 +98,7 @@ proc write_deck {name offsets measured options} {
 }
 
 proc run_deck {name figures} {
-    set status [catch {exec $::ngspice -b $name.sp > $name.log 2>@1} message]
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
     set text [read_text [file join $::dir $name.log]]
     if {$status} { error "ngspice $name failed: $message" }
     if {[regexp -line {^.*(simulation\(s\) aborted|Error: .*|Timestep too small.*)$} $text line]} {
