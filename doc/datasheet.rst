@@ -575,7 +575,7 @@ Sign-off results
 ----------------
 
 The figures below come from the ``signoff run`` of signoff/serfrac.toml made
-by .ci/run on a clean clone of commit 3259637 (schematic, with estimated wire
+by .ci/run on a clean clone of commit 773bf1f (schematic, with estimated wire
 loads). Its verdict was SIGNOFF OPEN: every failed item stands in the pending
 list. A row with no bench yet has no figure.
 
@@ -615,9 +615,9 @@ list. A row with no bench yet has no figure.
      - ring, schematic (the project's own row)
    * - static_phase, worst seed
      - 25 ps max
-     - 20.3
-     - 36.8 (missed)
-     - 11.9 (8 of 10 seeds ran)
+     - 11.9
+     - 19.0
+     - 9.3 (7 of 10 seeds ran)
      - pump, 10 mismatch seeds, schematic
    * - relock, coldstart, bandwidth, peaking, jitter, lol_flag, lol_pass
      - as specified
@@ -644,9 +644,13 @@ list. A row with no bench yet has no figure.
      - no bench
      - logic and flow, not built
 
-At the fast corner two of the ten mismatch samples of the pump bench stopped
-in ngspice, because the operating point of the PFD bias did not converge at
-that draw. They count as failed runs of the static_phase row.
+At the fast corner three of the ten mismatch samples of the pump bench
+(1, 4 and 5) stopped in ngspice, because the operating point of the PFD and
+pump did not converge at that draw (the PFD's operating point at fast needs
+true gmin stepping even without mismatch). They count as failed runs of the
+static_phase row. On Debian's ngspice 44.2 five samples fail instead. The
+worst sample at slow fell from 36.8 ps to 19.0 ps when the PFD's held reset
+went in, with no change to its clock path.
 
 The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
 the run and gate nothing.
@@ -688,9 +692,8 @@ the design review. The main ones are these.
 * The band search thresholds do not allow for band steps that grow from 7% to
   11%, so at the slow corner the search can leave less than the 4% of fine
   span that temperature drift needs.
-* Static phase error under mismatch reached 36.8 ps at the slow corner in one
-  of ten seeds of the last sign-off run (pump bench, schematic), against the
-  specification's 25 ps.
+* Three of the ten mismatch samples of the pump bench at the fast corner
+  find no operating point, so static_phase has no figure there.
 * At the fast corner the first feedback edge after run is released does not
   set DN (PFD tristate bench, schematic).
 

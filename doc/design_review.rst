@@ -189,11 +189,13 @@ who read the schematics and benches and ran short simulations of their own.
      - run clears every window latch (an HV PMOS steals the latch tail into
        q_p while run is low) and the PFD is held in reset. The divider's
        latches are not cleared yet.
-     - Selector and PFD operating points with run low converge at typical
-       (selector and PFD benches, schematic). The whole IP's operating point
-       still fails under gmin and source stepping with both solvers (see
-       the note on the loop's operating point), so the loop bench has no
-       start yet; pending rows loop_bench and divider_clear.
+     - The selector's and the PFD's own operating-point decks converge with
+       run low and their clocks from sources (typical, schematic). With the
+       clocks at the ring's balanced level the divider and the selector do
+       not converge, nor does the whole IP under gmin and source stepping
+       with either solver (see the note on the loop's operating point), so
+       the loop bench has no start yet; pending rows loop_bench and
+       divider_clear.
    * - B2
      - lock_ppm compared the feedback with the reference, which a locked
        loop equalises whatever the divide ratio.
@@ -225,8 +227,12 @@ who read the schematics and benches and ran short simulations of their own.
      - A series resistor slows the PFD clock edge, which turns HBT mismatch
        into static phase error (36.8 ps at slow, seed 3).
      - serious
-     - Not fixed yet. A level shift with no slow RC.
-     - Pump bench spe_ps, ten seeds a corner (static_phase pending).
+     - Not fixed yet. A level shift with no slow RC. After the held reset
+       went into the PFD, with the clock path unchanged, the worst of ten
+       seeds at slow is 19.0 ps (pump bench, schematic, sign-off run of
+       commit 773bf1f).
+     - Pump bench spe_ps, ten seeds a corner (static_phase pending, three
+       fast seeds give no figure).
    * - B6
      - The pump's dumps return to vcm rather than to a replica of the
        control, which moves charge when the control sits off centre.

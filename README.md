@@ -22,7 +22,7 @@ bias (bandgap, V/R current, vcm) -> every block     ref_in -> refdiv4 -> clk_log
 
 ## Results
 
-The figures below come from the `signoff run` of commit 3259637 on a clean
+The figures below come from the `signoff run` of commit 773bf1f on a clean
 clone (schematic: transistors with estimated wire loads, no layout), except
 the last row, which comes from the behavioural loop bench (model). The
 specification's limits are in signoff/serfrac.limits.toml, and everything not
@@ -34,7 +34,7 @@ met or not built yet is listed in signoff/pending.
 | highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, schematic |
 | least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, schematic |
 | ring runs fully steered | 1 | 1 | 1 | 1 | ring bench, schematic |
-| static phase error, worst of 10 mismatch seeds (ps) | 25 max | 20.3 | 36.8 | 11.9, 2 seeds did not run | pump bench, schematic |
+| static phase error, worst of 10 mismatch seeds (ps) | 25 max | 11.9 | 19.0 | 9.3, 3 seeds did not run | pump bench, schematic |
 | behavioural loop, worst lock at W = 32, 36, 39, 40 (ppm) | 100 max | 0.004 | | | behavioural bench, model |
 
 The closed loop on transistors does not run yet, because ngspice finds no dc
