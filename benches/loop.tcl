@@ -21,6 +21,13 @@ if {[catch {debian_ngspice} ngspice]} {
 }
 
 set corner $env(SIGNOFF_CORNER)
+
+# Every run at one corner takes about an hour of four cores, so the slow and
+# fast corners are not run yet; their rows stand in the pending list.
+if {$corner ne "typical"} {
+    puts stderr "loop: no closed-loop runs at the $corner corner yet"
+    exit 0
+}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
@@ -29,14 +36,16 @@ set tref [expr {1.0 / $fref}]
 set blocks {bias shift refbuf pfd pump_filter ring divider selector accumulator out_driver div16 cml2cmos serfrac}
 
 # settling word with odd k, so that every pointer value and both moduli occur;
-# ten-cycle words that set each k bit alone, the lowest word and the settling word
+# ten-cycle words that set each k bit alone, the lowest word and the settling
+# word; power at the highest word
 set settle_word 39
 set ten_words {32 33 34 36 39}
 set power_word 40
+set run_words [concat $ten_words $power_word]
 set lead 80e-12
-set settle_cycles 160
+set settle_cycles 320
 set ten_cycles 10
-set release 6e-9
+set release 9e-9
 set early 1e-9
 cd $folder
 
@@ -44,7 +53,7 @@ proc ring_step {word} {
     return [expr {1.0 / (50 * $word * $::fref / 8)}]
 }
 
-# operating point with run low
+# dc state with run low
 set op [operating_point]
 set vcm [dict get $op vcm_v]
 set ring [dict get $op ring_v]
@@ -52,49 +61,25 @@ set c1 [dict get $op c1_f]
 set c2 [dict get $op c2_f]
 dict set cpu op [dict get $op cpu]
 puts "vcm_v = $vcm"
+puts "cleared_swing_v = [dict get $op cleared_v]"
 puts "filter_c1_pf = [expr {$c1 * 1e12}]"
 puts "filter_c2_pf = [expr {$c2 * 1e12}]"
 
-# band centres, then the chosen bands at +-0.2 V
+# every band at its centre and at +-0.2 V of control, one run for each control
 set step [ring_step 40]
-set tuning [ring_tuning {{0 0.0} {1 0.0} {2 0.0} {3 0.0} {4 0.0} {5 0.0} {6 0.0} {7 0.0}} $vcm $ring $step]
+set requests {}
+foreach differential {0.0 -0.2 0.2} {
+    for {set band 0} {$band < 8} {incr band} { lappend requests [list $band $differential] }
+}
+set tuning [ring_tuning $requests $vcm $ring $step]
 set points [dict get $tuning points]
-dict set cpu centres [dict get $tuning cpu]
-set bands {}
-foreach word [lsort -integer -unique [concat $ten_words $settle_word $power_word]] {
-    lappend bands [nearest_band $points [expr {$word * $fref / 8}]]
-}
-set slopes {}
-foreach band [lsort -integer -unique $bands] {
-    lappend slopes [list $band -0.2] [list $band 0.2]
-}
-set tuning [ring_tuning $slopes $vcm $ring $step]
-set points [concat $points [dict get $tuning points]]
-dict set cpu slopes [dict get $tuning cpu]
+dict set cpu tuning [dict get $tuning cpu]
 foreach point [lsort -integer -index 0 $points] {
     lassign $point band differential frequency
     puts "ring_b${band}_[tuning_tag $differential]_ghz = [expr {$frequency / 1e9}]"
 }
-
-# presets, each checked and corrected once along the band's mean slope
-set checks {}
-foreach word [lsort -integer -unique [concat $ten_words $settle_word $power_word]] {
-    lassign [choose_preset $points [expr {$word * $fref / 8}]] band differential
-    dict set preset $word [list $band $differential]
-    lappend checks [list $band $differential]
-}
-set tuning [ring_tuning $checks $vcm $ring $step]
-dict set cpu presets [dict get $tuning cpu]
-foreach word [dict keys $preset] check [dict get $tuning points] {
-    lassign $check band differential frequency
-    set target [expr {$word * $fref / 8}]
-    set curve [band_curve $points $band]
-    set slope [expr {([lindex $curve 2 1] - [lindex $curve 0 1]) / ([lindex $curve 2 0] - [lindex $curve 0 0])}]
-    set corrected [expr {$differential + ($target - $frequency) / $slope}]
-    dict set preset $word [list $band $corrected]
-    puts "preset_band_w$word = $band"
-    puts "preset_vctl_w${word}_v = $corrected"
-    puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
+foreach word [lsort -integer -unique $run_words] {
+    dict set preset $word [choose_preset $points [expr {$word * $fref / 8}]]
 }
 
 # pre-runs: the first feedback edges after the release, with no reference
@@ -114,10 +99,23 @@ foreach word [dict keys $preset] {
     write_deck $name $options
     lappend names $name
 }
-set cpu [dict merge $cpu [run_decks $names]]
+set cpu [dict merge $cpu [run_loop_decks $names]]
 set drift 0.0
 foreach word [dict keys $preset] {
     set wave [read_loop first_w$word]
+
+    # the preset, checked by the ring before the release and corrected once
+    # along the band's mean slope
+    lassign [dict get $preset $word] band differential
+    set target [expr {$word * $fref / 8}]
+    set frequency [measure::frequency [dict get $wave output] [expr {$release - 5e-9}] $release]
+    set curve [band_curve $points $band]
+    set slope [expr {([lindex $curve 2 1] - [lindex $curve 0 1]) / ([lindex $curve 2 0] - [lindex $curve 0 0])}]
+    dict set preset $word [list $band [expr {$differential + ($target - $frequency) / $slope}]]
+    puts "preset_band_w$word = $band"
+    puts "preset_vctl_w${word}_v = [lindex [dict get $preset $word] 1]"
+    puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
+
     set fb [edges_after [dict get $wave fb] $release]
     set output [dict get $wave output]
     if {[llength $fb] < 2} {
@@ -157,9 +155,7 @@ proc placed_options {word sign cycles} {
 }
 
 set runs {}
-if {$corner eq "typical"} {
-    dict set runs settle [placed_options $settle_word 1 $settle_cycles]
-}
+dict set runs settle [placed_options $settle_word 1 $settle_cycles]
 foreach word $ten_words {
     dict set runs ten_w${word}_lead [placed_options $word 1 $ten_cycles]
     dict set runs ten_w${word}_lag [placed_options $word -1 $ten_cycles]
@@ -169,25 +165,23 @@ dict for {name options} $runs {
     dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
     write_deck $name $options
 }
-set cpu [dict merge $cpu [run_decks [dict keys $runs]]]
+set cpu [dict merge $cpu [run_loop_decks [dict keys $runs]]]
 
 # settling run: output frequency over windows of 16 reference cycles
-if {[dict exists $runs settle]} {
-    set wave [read_loop settle]
-    set target [expr {$settle_word * $fref / 8}]
-    set reference [dict get $wave ref]
-    set offsets [measure::edge_offsets $reference [dict get $wave fb]]
-    puts "initial_offset_ps = [expr {[lindex $offsets 1] * 1e12}]"
-    puts "lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
-    set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
-    set index 0
-    foreach error $windows {
-        puts "lock_window${index}_ppm = $error"
-        incr index
-    }
-    puts "settle_period_errors = [measure::period_errors [dict get $wave fb] [dict get $wave output] [expr {$settle_word / 8.0}] [expr {[lindex [dict get $first $settle_word] 1] - $tref / 4}] 0.4]"
-    puts "final_offset_ps = [expr {[lindex $offsets end] * 1e12}]"
+set wave [read_loop settle]
+set target [expr {$settle_word * $fref / 8}]
+set reference [dict get $wave ref]
+set offsets [measure::edge_offsets $reference [dict get $wave fb]]
+puts "initial_offset_ps = [expr {[lindex $offsets 1] * 1e12}]"
+puts "lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
+set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
+set index 0
+foreach error $windows {
+    puts "lock_window${index}_ppm = $error"
+    incr index
 }
+puts "settle_period_errors = [measure::period_errors [dict get $wave fb] [dict get $wave output] [expr {$settle_word / 8.0}] [expr {[lindex [dict get $first $settle_word] 1] - $tref / 4}] 0.4]"
+puts "final_offset_ps = [expr {[lindex $offsets end] * 1e12}]"
 
 # ten-cycle runs: every feedback period against the word, and each cycle's
 # change of filter charge against its measured phase offset

@@ -49,6 +49,60 @@ proc measure::read_wrdata {path names} {
     return $result
 }
 
+# last point of an ngspice binary raw file (real data), as vector name to value
+proc measure::raw_last_point {path} {
+    if {![file readable $path]} {
+        error "raw_last_point: cannot read $path"
+    }
+    set file [open $path rb]
+    set count -1
+    set points -1
+    set real 0
+    set names {}
+    set data -1
+    while {[gets $file line] >= 0} {
+        if {$line eq "Binary:"} {
+            set data [tell $file]
+            break
+        }
+        if {[regexp {^No\. Variables: (\d+)$} $line -> count]} { continue }
+        if {[regexp {^No\. Points: (\d+)$} $line -> points]} { continue }
+        if {[regexp {^Flags: (.*)$} $line -> flags]} {
+            set real [expr {[string trim $flags] eq "real"}]
+            continue
+        }
+        if {$line eq "Variables:"} {
+            for {set index 0} {$index < $count} {incr index} {
+                if {[gets $file line] < 0 || ![regexp {^\s+(\d+)\s+(\S+)\s+\S+} $line -> number name] || $number != $index} {
+                    close $file
+                    error "raw_last_point: $path has a garbled variable list"
+                }
+                lappend names $name
+            }
+        }
+    }
+    if {$data < 0 || $count < 1 || $points < 1 || [llength $names] != $count || !$real} {
+        close $file
+        error "raw_last_point: $path is not a binary raw file of real data"
+    }
+    if {[file size $path] != $data + 8 * $count * $points} {
+        close $file
+        error "raw_last_point: $path holds [file size $path] bytes, not $count vectors of $points points"
+    }
+    seek $file [expr {$data + 8 * $count * ($points - 1)}]
+    set bytes [read $file [expr {8 * $count}]]
+    close $file
+    binary scan $bytes q$count values
+    set result {}
+    foreach name $names value $values {
+        if {$value != $value} {
+            error "raw_last_point: $name is not a number in $path"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 proc measure::crossings {time values level direction} {
     if {[llength $time] != [llength $values]} {
         error "crossings: [llength $time] times against [llength $values] values"

@@ -255,7 +255,7 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 8.0
      - selector_tran at 1.72 GHz
    * - divider
-     - CML /4,/5 with its modulus flip-flop
+     - CML /4,/5 with its modulus flip-flop, every latch cleared by run
      - 2.90
      - 0
      - 3.5
@@ -311,7 +311,9 @@ feed the other blocks through their ib pins. The planned column is the current o
      - shift_tran
 
 The divider and accumulator draw 2.90 and 3.10 mA when clocked at 1.25 GHz
-instead of 2.3 GHz. Each testbench is a deck of benches/<block>/ and each
+instead of 2.3 GHz. With run low every divider latch is cleared, and the
+divider_clear_op deck finds each of them at least 0.33 V in its cleared
+direction with tap0 balanced, high or low (typical, schematic). Each testbench is a deck of benches/<block>/ and each
 figure is read from that deck's log in runs/<deck>-typical/, except for the
 ring and the pump, whose command benches (benches/ring.tcl and
 benches/pump.tcl) write runs/ring-typical/ and runs/pump-typical/. Together
@@ -523,17 +525,27 @@ Closed loop on transistors
 
 The loop testbench (benches/loop.tcl, bench loop) runs the whole IP on
 Debian's ngspice 44.2, which .ci/run installs, because the image's ngspice 45
-stops decks of several CML blocks. At each corner it finds the operating
-point with hold high (vcm, the ring's balanced level and the filter
-capacitances), measures every band's centre and the chosen bands at
-+-0.2 V of control, sets band and control for each word along the tuning
-curve and checks each preset once. A short pre-run for each word releases run
-with no reference edge after it, which gives the first feedback edges and
-the delay of the reference path. The reference is then placed on the second
+stops decks of several CML blocks. Every run starts from the dc state with run
+low. A dc sweep of avdd from 0 V with the run's inputs reaches that state, and
+while ngspice solves the run's operating point every node outside the pump
+and filter is held there by .ic, with the preset control on the filter
+capacitors and a 20 mV offset on one ring node. The reasons are given in
+Closed loop: no operating point for the whole IP, among the failure notes in
+doc/failures/.
+
+The bench reads vcm, the ring's balanced level, the filter capacitances and
+the cleared feedback outputs from the sweep with hold high. Three runs step
+the ring through its eight bands at 0 and +-0.2 V of control, and band and
+control for each word follow from the nearest band centre and a parabola
+through its three points. A short pre-run for each word checks the preset on
+the ring before the release of run, corrects it once along the band's mean
+slope, and gives the first feedback edges and the delay of the reference path
+from one early reference pulse. The reference is then placed on the second
 feedback edge, with a lead of 80 ps or a lag of 80 ps, for a settling run of
-160 reference cycles at W = 39 (typical only), ten-cycle runs with a lead
-and a lag at W = 32, 33, 34, 36 and 39, and a ten-cycle run at W = 40 for
-the power. Up to four runs go at once, one thread each.
+320 reference cycles at W = 39, ten-cycle runs with a lead and a lag at
+W = 32, 33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to
+four runs go at once, one thread each. The bench runs at the typical corner
+alone for now.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
@@ -561,15 +573,60 @@ the power. Up to four runs go at once, one thread each.
    * - initial_offset_ps
      - Measured offset of the first placed cycle of each run
 
-The bench does not run yet, and it is not in the sign-off configuration.
-ngspice finds no dc operating point of the whole IP with run low, under any
-of the solver settings tried, although every block finds its own, and after
-the failed operating point ngspice falls back to a transient operating point
-that outlasts any time limit the bench could have. The runs and what converges are listed in Closed
-loop: no operating point for the whole IP, among the failure notes in
-doc/failures/. The CPU time of the closed loop on transistors is therefore
-still unmeasured, and the rows lock_typical, lock, lock_count, lock_sign,
-model_agreement and power have no figure.
+The settling run is long because the behavioural loop takes 0.71 us to
+settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
+16 reference cycles after that. The runs use gear integration, because
+trapezoidal integration stopped three of the six pre-runs a few nanoseconds
+after the release of run with NaN in the cml2cmos followers (typical,
+schematic). The start, the ring tuning and the preset checks have run by hand
+at typical, but no complete run of the bench has been checked yet, so it is
+not in the sign-off configuration, and the rows lock_typical, lock,
+lock_count, lock_sign, model_agreement and power have no figure.
+
+.. list-table:: Ring tuning in the whole IP (loop bench by hand, typical, schematic, trapezoidal integration)
+   :header-rows: 1
+
+   * - Band
+     - -0.2 V (GHz)
+     - 0 V (GHz)
+     - +0.2 V (GHz)
+   * - 0
+     - 0.960
+     - 1.031
+     - 1.104
+   * - 1
+     - 1.029
+     - 1.105
+     - 1.183
+   * - 2
+     - 1.113
+     - 1.195
+     - 1.279
+   * - 3
+     - 1.204
+     - 1.293
+     - 1.383
+   * - 4
+     - 1.324
+     - 1.421
+     - 1.519
+   * - 5
+     - 1.451
+     - 1.556
+     - 1.662
+   * - 6
+     - 1.612
+     - 1.726
+     - 1.841
+   * - 7
+     - 1.792
+     - 1.915
+     - 2.038
+
+The dc state from the sweep has vcm at 1.2011 V and every feedback output
+(tc, fb, w7, m5 and the pointer) cleared, the smallest cleared swing being
+0.297 V. The operating point of each run takes about 200 s of CPU and the
+sweep about 35 s.
 
 Sign-off results
 ----------------
@@ -636,7 +693,7 @@ list. A row with no bench yet has no figure.
      - no bench
      - no bench
      - no bench
-     - loop, not running
+     - loop, by hand at typical, not in the sign-off configuration
    * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
@@ -671,8 +728,11 @@ is made while one does.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The closed loop on transistors, its ten-cycle runs, power at W = 40 and the
-  model agreement, for the reason given above.
+* The closed loop on transistors in the sign-off configuration, with its
+  ten-cycle runs, power at W = 40 and the model agreement, for the reason
+  given above, and its runs at the slow and fast corners. Its start holds
+  every node at the dc state of a sweep by .ic, which the design review does
+  not yet accept.
 * The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
 * Transistor loop runs at W = 32, 36 and 40 showing the feedback period.
 * The planted faults of the filter resistor, the loss-of-lock threshold and
@@ -687,8 +747,9 @@ the design review. The main ones are these.
 * The first feedback period after run is released is 4T at every word,
   because the accumulator clears its k and n5 synchronizers with run, and a
   word change can be captured half old and half new.
-* The divider's latches are not cleared by run, so the divider has no dc
-  state while run is low.
+* Releasing the divider's ten run clears at once dips its tail bias line by
+  56 mV for about 7 ns, which takes the follower sinks to 1.308 V from drain
+  to bulk, close to the LV rule of 1.32 V (divider_tran, typical, schematic).
 * The band search thresholds do not allow for band steps that grow from 7% to
   11%, so at the slow corner the search can leave less than the 4% of fine
   span that temperature drift needs.

@@ -186,16 +186,18 @@ who read the schematics and benches and ran short simulations of their own.
        latches and the sixteen window latches have no defined dc state, so
        the whole IP has no operating point.
      - fatal
-     - run clears every window latch (an HV PMOS steals the latch tail into
-       q_p while run is low) and the PFD is held in reset. The divider's
-       latches are not cleared yet.
-     - The selector's and the PFD's own operating-point decks converge with
-       run low and their clocks from sources (typical, schematic). With the
-       clocks at the ring's balanced level the divider and the selector do
-       not converge, nor does the whole IP under gmin and source stepping
-       with either solver (see the note on the loop's operating point), so
-       the loop bench has no start yet; pending rows loop_bench and
-       divider_clear.
+     - run clears every window latch and every divider latch (an HV PMOS
+       steals the latch tail into q_p while run is low), as it clears the
+       accumulator, and the PFD is held in reset.
+     - The divider clear deck holds every divider latch at least 0.33 V in
+       its cleared direction with tap0 balanced, high or low (typical,
+       schematic). A dc sweep of avdd reaches the whole IP's dc state with
+       every feedback output cleared (loop bench, cleared_swing_v). ngspice
+       still finds no operating point of the whole IP from its own guess,
+       so every loop run holds all nodes at that dc state by .ic while the
+       operating point is solved; the review's start, with initial
+       conditions on the filter and one ring node alone, is pending (row
+       loop_start).
    * - B2
      - lock_ppm compared the feedback with the reference, which a locked
        loop equalises whatever the divide ratio.

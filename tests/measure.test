@@ -19,6 +19,69 @@ proc close_to {value expected {tolerance 1e-9}} {
 
 # wrdata files
 
+# binary raw files, as ngspice writes them for a dc sweep
+
+proc write_raw {name flags names points {cut 0}} {
+    set path [file join [temporaryDirectory] $name]
+    set file [open $path wb]
+    puts $file "Title: * sweep\nPlotname: DC transfer characteristic\nFlags: $flags"
+    puts $file "No. Variables: [llength $names]\nNo. Points: [llength $points]\nVariables:"
+    set index 0
+    foreach vector $names {
+        puts $file "\t$index\t$vector\tvoltage"
+        incr index
+    }
+    puts $file "Binary:"
+    set bytes ""
+    foreach point $points { append bytes [binary format q* $point] }
+    puts -nonewline $file [string range $bytes 0 end-$cut]
+    close $file
+    return $path
+}
+
+test raw-last {the last point, each value under its own name} -setup {
+    set path [write_raw last.raw real {v(v-sweep) v(a) v(b)} {{0.0 0.1 0.2} {1.0 1.1 1.2} {2.5 2.4 -0.3}}]
+} -body {
+    set point [measure::raw_last_point $path]
+    list [dict get $point v(v-sweep)] [dict get $point v(a)] [dict get $point v(b)]
+} -cleanup {
+    file delete $path
+} -result {2.5 2.4 -0.3}
+
+test raw-truncated {a file cut short fails} -setup {
+    set path [write_raw cut.raw real {v(a) v(b)} {{1.0 2.0} {3.0 4.0}} 3]
+} -body {
+    measure::raw_last_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not 2 vectors of 2 points*}
+
+test raw-missing {a missing file fails} -body {
+    measure::raw_last_point [file join [temporaryDirectory] no_such.raw]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test raw-ascii {a file with no binary section fails} -setup {
+    set path [makeFile "Flags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n" ascii.raw]
+} -body {
+    measure::raw_last_point $path
+} -returnCodes error -match glob -result {*not a binary raw file*}
+
+test raw-complex {complex data fails} -setup {
+    set path [write_raw complex.raw complex {v(a)} {{1.0}}]
+} -body {
+    measure::raw_last_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not a binary raw file*}
+
+test raw-nan {a nan in the last point fails} -setup {
+    set path [write_raw nan.raw real {v(a) v(b)} {{1.0 2.0} {NaN 4.0}}]
+} -body {
+    measure::raw_last_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*v(a) is not a number*}
+
 test read-columns {two vectors with their own time columns} -setup {
     set path [makeFile " 0.0 1.0 0.0 -1.0\n 1e-9 2.5 1e-9 -2.5\n 2e-9 3.0 2e-9 -3.0\n" wrdata_good.txt]
 } -body {

@@ -1,9 +1,15 @@
 # Decks, presets and waveform reading of the loop bench. The caller sets root,
 # folder, blocks, dvdd, tref and ngspice.
 
-# Every run starts from the dc operating point with run low. Initial
-# conditions stand only on the filter capacitors (the preset control) and on
-# one ring node, whose offset starts the oscillator from its balanced point.
+# Every run starts from the dc state with run low, with the preset control on
+# the filter capacitors and an offset on one ring node, which starts the
+# oscillator from its balanced point. ngspice finds no operating point of the
+# whole IP from its own first guess, nor reliably from nodesets of the exact
+# solution, so a dc sweep of avdd from 0 V with the run's inputs reaches the
+# dc state first. While ngspice solves the run's operating point, every other
+# node of the IP is held by .ic at the sweep's last point, latches included,
+# which is a start that the design review does not yet accept. A sweep deck
+# leaves out the initial conditions, which a dc sweep would ignore.
 proc deck_text {name options} {
     global root env blocks dvdd tref
     set lines [list "* serfrac loop: $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
@@ -19,7 +25,7 @@ proc deck_text {name options} {
     set band [dict get $options band]
     set k [expr {$word % 8}]
     foreach bit {0 1 2} {
-        lappend lines "vband$bit band$bit 0 [expr {($band >> $bit) & 1 ? $dvdd : 0}]"
+        lappend lines "vband$bit band$bit 0 [band_source $options $bit]"
         lappend lines "vk$bit k$bit 0 [expr {($k >> $bit) & 1 ? $dvdd : 0}]"
     }
     set hold [expr {[dict exists $options hold] && [dict get $options hold] ? $dvdd : 0}]
@@ -34,7 +40,8 @@ proc deck_text {name options} {
     lappend lines "vref ref_source 0 pwl([reference_points $options])" "rref ref_source ref_in 50"
 
     # preset control and the ring's start
-    if {[dict exists $options common]} {
+    set sweep [expr {[dict exists $options sweep] && [dict get $options sweep]}]
+    if {!$sweep && [dict exists $options common]} {
         set common [dict get $options common]
         set differential [dict get $options differential]
         set ic ".ic"
@@ -45,12 +52,39 @@ proc deck_text {name options} {
         lappend lines $ic
     }
 
-    # The sparse solver reaches the operating point of a larger part of the
-    # IP than KLU does, at about 1.4 times KLU's CPU time in transient.
-    lappend lines ".option method=trap sparse"
+    # The sweep converges with the sparse solver. KLU reaches the held
+    # operating point in about half the sparse solver's time, and runs the
+    # transient in about 0.7 times its CPU time. Plain Newton iteration never
+    # reaches it, so noopiter goes straight to gmin stepping. Trapezoidal
+    # integration stops runs a few nanoseconds after the release of run with
+    # NaN in the cml2cmos followers, and gear integration does not.
+    if {$sweep} {
+        lappend lines ".option method=trap sparse"
+    } else {
+        lappend lines ".include [start_file $name]" ".option method=gear klu noopiter"
+    }
     lappend lines {*}[dict get $options body]
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+# one band bit, held, or stepped through a list of bands one slot each
+proc band_source {options bit} {
+    global dvdd
+    set band [dict get $options band]
+    if {![dict exists $options slot]} {
+        return [expr {($band >> $bit) & 1 ? $dvdd : 0}]
+    }
+    set slot [dict get $options slot]
+    set points {}
+    set start 0.0
+    foreach value $band {
+        set level [expr {($value >> $bit) & 1 ? $dvdd : 0}]
+        if {$start > 0} { lappend points [expr {$start + 50e-12}] $level }
+        lappend points [expr {$start + $slot}] $level
+        set start [expr {$start + $slot}]
+    }
+    return "pwl(0 [expr {([lindex $band 0] >> $bit) & 1 ? $dvdd : 0}] [join $points])"
 }
 
 # pwl points of the reference source: one early pulse while run is low, which
@@ -81,11 +115,72 @@ proc transient_body {name options saves vectors} {
     return [list ".save [join $saves]" ".control" "tran 1p $stop 0 $step" "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]
 }
 
+# the run's deck, and the sweep deck that seeds its operating point
 proc write_deck {name options} {
     global folder
     set file [open $folder/$name.sp w]
     puts -nonewline $file [deck_text $name $options]
     close $file
+    set sweep [dict merge $options [dict create sweep 1 body [sweep_body ${name}_sweep]]]
+    set file [open $folder/${name}_sweep.sp w]
+    puts -nonewline $file [deck_text ${name}_sweep $sweep]
+    close $file
+    set ::held($name) [held_nodes $options]
+}
+
+proc sweep_body {name} {
+    global vdd
+    return [list ".control" "dc vavdd 0 $vdd 0.01" "rusage time" "write $name.raw" ".endc"]
+}
+
+proc start_file {name} {
+    return ${name}_start.inc
+}
+
+# nodes that carry an initial condition in the run
+proc held_nodes {options} {
+    if {![dict exists $options common]} { return {} }
+    set nodes {xdut.xring.r0_p}
+    foreach side {p n} {
+        lappend nodes xdut.vctl_$side xdut.xpump.xfilter.c1_$side xdut.xpump.xfilter.mid_$side
+    }
+    return $nodes
+}
+
+# initial conditions from the sweep's last point on every node of the IP but
+# the pump's and the filter's, which the operating point solves around the
+# preset, and those that the run sets itself; nodes inside device models take
+# none
+proc write_start {name} {
+    global folder vdd
+    set point [measure::raw_last_point $folder/${name}_sweep.raw]
+    if {![dict exists $point v(avdd)] || abs([dict get $point v(avdd)] - $vdd) > 1e-6} {
+        error "the sweep of $name did not reach avdd = $vdd V"
+    }
+    set lines {}
+    dict for {vector value} $point {
+        if {![regexp {^v\((xdut\.[^#()]+)\)$} $vector -> node]} { continue }
+        if {$node in $::held($name) || [string match xdut.xpump.* $node]} { continue }
+        lappend lines ".ic v($node)=$value"
+    }
+    if {![llength $lines]} {
+        error "the sweep of $name holds no node of the IP"
+    }
+    set file [open $folder/[start_file $name] w]
+    puts $file [join $lines \n]
+    close $file
+    file delete $folder/${name}_sweep.raw
+    return $point
+}
+
+# Sweeps first, then the runs from their held operating points. Returns the
+# CPU time of each deck.
+proc run_loop_decks {names {width 4}} {
+    set sweeps {}
+    foreach name $names { lappend sweeps ${name}_sweep }
+    set cpu [run_decks $sweeps $width]
+    foreach name $names { dict set ::sweep_point $name [write_start $name] }
+    return [dict merge $cpu [run_decks $names $width]]
 }
 
 # Runs the named decks, at most `width` at once with one thread each, and
@@ -144,54 +239,89 @@ proc check_log {name} {
     return $seconds
 }
 
-# vcm, the ring's balanced level and the filter capacitors, from the
-# operating point with hold high and no initial condition
+# vcm, the ring's balanced level, the filter capacitors and the cleared
+# outputs, from the dc state with hold high and run low that the sweep reaches
 proc operating_point {} {
+    global folder vdd
     set name op
     set capacitor @c.xdut.xpump.xfilter
-    set body [list ".control" "op" "rusage time" \
-        "echo vcm_v = \$&v(xdut.vcm)" \
-        "echo ring_v = \$&v(xdut.xring.r0_p)" \
-        "echo ring_n_v = \$&v(xdut.xring.r0_n)" \
+    set body [list ".control" "dc vavdd 0 $vdd 0.01" "rusage time" "write $name.raw" \
         "echo c1_f = \$&$capacitor.xc1_p.c1\[capacitance\]" \
         "echo c2_f = \$&$capacitor.xc2_p.c1\[capacitance\]" ".endc"]
-    write_deck $name [dict create word 39 band 4 hold 1 release never body $body]
+    set file [open $folder/$name.sp w]
+    puts -nonewline $file [deck_text $name [dict create word 39 band 4 hold 1 release never sweep 1 body $body]]
+    close $file
     set cpu [dict get [run_decks $name] $name]
-    set file [open $name.log]
+    set file [open $folder/$name.log]
     set log [read $file]
     close $file
     set result [dict create cpu $cpu]
-    foreach key {vcm_v ring_v ring_n_v c1_f c2_f} {
+    foreach key {c1_f c2_f} {
         if {![regexp "(?m)^$key = (\\S+)" $log -> value] || ![string is double -strict $value]} {
             error "operating_point: no $key in $name.log"
         }
         dict set result $key $value
     }
+    set point [measure::raw_last_point $folder/$name.raw]
+    foreach {key vector} {vcm_v v(xdut.vcm) ring_v v(xdut.xring.r0_p) ring_n_v v(xdut.xring.r0_n)} {
+        if {![dict exists $point $vector]} {
+            error "operating_point: no $vector in $name.raw"
+        }
+        dict set result $key [dict get $point $vector]
+    }
     if {abs([dict get $result ring_v] - [dict get $result ring_n_v]) > 0.05} {
         error "operating_point: the ring is not at its balanced point"
     }
+    dict set result cleared_v [cleared_swing $point]
+    file delete $folder/$name.raw
     return $result
 }
 
+# smallest n - p over the cleared outputs of the feedback path, which is
+# negative when one of them is not low
+proc cleared_swing {point} {
+    set smallest ""
+    foreach net {tc fb w7 p0 p1 p2 m5} {
+        foreach side {p n} {
+            if {![dict exists $point v(xdut.${net}_$side)]} {
+                error "cleared_swing: no v(xdut.${net}_$side) in the operating point"
+            }
+        }
+        set swing [expr {[dict get $point v(xdut.${net}_n)] - [dict get $point v(xdut.${net}_p)]}]
+        if {$smallest eq "" || $swing < $smallest} { set smallest $swing }
+    }
+    return $smallest
+}
+
 # ring frequency at each band and control, with run low and no reference,
-# so that nothing moves the control
+# so that nothing moves the control; one run for each control steps through
+# its bands, a slot each, and counts the last half of every slot
 proc ring_tuning {points common ring step} {
-    set names {}
+    set slot 10e-9
+    set groups [dict create]
     foreach point $points {
         lassign $point band differential
-        set name ring_b${band}_[tuning_tag $differential]
-        set options [dict create word 39 band $band common $common differential $differential ring $ring \
-            release never stop 9e-9 step $step]
+        dict lappend groups $differential $band
+    }
+    set names {}
+    dict for {differential bands} $groups {
+        set name ring_[tuning_tag $differential]
+        set options [dict create word 39 band $bands slot $slot common $common differential $differential \
+            ring $ring release never stop [expr {$slot * [llength $bands]}] step $step]
         dict set options body [transient_body $name $options {v(xdut.tap0_p) v(xdut.tap0_n)} {v(xdut.tap0_p)-v(xdut.tap0_n)}]
         write_deck $name $options
         lappend names $name
     }
-    set cpu [run_decks $names]
+    set cpu [run_loop_decks $names]
     set result {}
-    foreach point $points name $names {
+    foreach name $names differential [dict keys $groups] {
         set wave [measure::read_wrdata $name.txt {ring}]
         set edges [measure::crossings [dict get $wave time] [dict get $wave ring] 0.0 rise]
-        lappend result [list {*}$point [measure::frequency $edges 4e-9 9e-9]]
+        set start 0.0
+        foreach band [dict get $groups $differential] {
+            lappend result [list $band $differential [measure::frequency $edges [expr {$start + $slot / 2}] [expr {$start + $slot}]]]
+            set start [expr {$start + $slot}]
+        }
     }
     return [dict create points $result cpu [tcl::mathop::+ 0.0 {*}[dict values $cpu]]]
 }

@@ -3,97 +3,85 @@ Closed loop: no operating point for the whole IP
 
 The loop bench (benches/loop.tcl) starts every run from the dc operating
 point of the whole IP with run low, with initial conditions only on the
-filter capacitors (the preset control) and on one ring node. ngspice has not
-found that operating point yet, so the bench stops at its first run and the
-rows lock_typical, lock, lock_count, lock_sign and power stand in the pending
-list.
+filter capacitors (the preset control) and on one ring node. ngspice 44.2
+does not find that operating point from its own first guess. The loop bench
+therefore reaches it in two steps, described under Fix below.
 
 Cause, as far as it is known
 ----------------------------
 
-The first build had latches with no dc state (the divider's holding latches,
-the sixteen window latches and the PFD's flip-flops while the clocks are
-static). The window latches are now cleared by run and the PFD is held in
-reset while run is low. The selector's and the PFD's own operating-point
-decks converge, with their clocks driven from sources. With bias, shifters
-and the divider or the selector alone, and the clocks held at the ring's
-balanced level, the operating point fails, and so it does for the divider
-with its clocks 0.15 V apart. The divider's latches are not cleared yet.
+The first build had latches with no dc state (the divider's holding
+latches, the sixteen window latches and the PFD's flip-flops while the
+clocks are static). The window latches, the accumulator and now every
+divider latch are cleared by run, and the PFD is held in reset while run is
+low. The divider alone, with tap0 static or at the ring's balanced level,
+then has one dc state in which every latch output sits at least 0.33 V in
+its cleared direction (divider clear operating-point deck, typical,
+schematic).
 
-A dc sweep of the supply of the three feedback blocks alone (divider,
-selector, accumulator on their own avdd source, swept from 0 V with the rest
-of the IP at 2.5 V, sparse solver) shows where it goes wrong. With the ring
-driving their clocks the sweep fails at 1.46 V, and in the steps before that
-the latch pairs of the divider and the accumulator drift apart while their
-clock sits at the ring's balanced level (divider bm from -7 to -14 mV). With
-the selector's and divider's clocks held by sources at the ring's balanced
-level instead, the sweep reaches 2.5 V in 53 s of CPU, which is the dc
-solution of the IP except for the ring's load by those clock inputs. Its
-states are the cleared ones: tc, m5, w7 and fb low, the pointer at 0, the
-divider's a, b and run synchroniser low, vcm at 1.2011 V.
+The whole IP still has no operating point from ngspice's first guess. Every
+run below is at typical, on Debian's ngspice 44.2, with run low and the
+cleared divider.
 
-The whole IP still fails. Every run below is at typical on Debian's ngspice
-44.2, with run low, the schematic of the commit that holds this note and the
-old divider.
+* Plain Newton iteration, dynamic, true and spice3 gmin stepping and source
+  stepping fail with the KLU and the sparse solver, also with gmin raised
+  to 1e-10, with 200 gmin or source steps, with rshunt of 1e7 to 1e9, and
+  with the inputs at dvdd tied to a dvdd that source stepping does not
+  scale. The first iterations put NaN on the temperature nodes of the
+  npn13G2 models, and KLU reports singular rows on a tap buffer's tail and
+  on internal nodes of HV PMOS models.
+* Newton iteration fails even when every node is seeded by nodesets with
+  the exact solution. The nodes inside the device models (the HBT's and the
+  PSP and r3_cmc models' internal nodes) take no nodeset and start from
+  ngspice's own junction guess.
+* Removing blocks from a copy of the top level does not single one out.
+  With the divider, selector and accumulator removed the operating point
+  converges (sparse solver, 12 s of CPU), and adding any one of the three
+  back makes it fail, although each of them converges on its own bench.
+* A start from every node given by .ic under uic stops at its first time
+  point, because the nodes inside the device models start at 0 V.
 
-* The operating point fails under dynamic, true and spice3 gmin stepping
-  (also with 200 steps) and under source stepping, with the KLU and the
-  sparse solver, with gmin raised to 1e-9, with rshunt of 1e9 and 1e8, with
-  self-heating switched off on every HBT (selft=0 on a copy of the netlist),
-  with .nodeset on the five holding latches of the divider, with .nodeset on
-  every node from the last point of a 40 ns power-up, and with the ring's
-  nodes or the selector's and accumulator's latch outputs forced by .ic.
-* The transient operating point (optran) stops at its first step with KLU,
-  and with the sparse solver it ran for more than 15 minutes of CPU time
-  without ending.
-* Removing blocks from a copy of the top level: with the divider, selector
-  and accumulator removed (fb held by a source) the operating point
-  converges with the sparse solver and fails with KLU. Adding back the
-  selector alone (tc and the pointer held by sources) or the accumulator
-  alone makes it fail again, with run low and with run high. The failure is
-  therefore not the clear of those latches. With the PFD removed as well as
-  the three feedback blocks it converges under KLU's gmin stepping.
-* .nodeset does not carry a solution into the operating point here: the
-  plain Newton iteration fails even from the exact operating point of decks
-  that converge without nodesets, and seeding the whole IP with the sweep's
-  solution above (2869 nodes, both solvers) failed too.
-* A power-up from 0 V cannot stand in. With the filter preset by .ic under
-  uic the preset charge drains through the pump's junctions while the
-  supplies ramp, and the control falls to 0.6 V within 2 ns. The bias
-  delivers no pump current for the first 30 ns (its reference mirror sits
-  at 0.16 V at 2 ns and 0.31 V at 28 ns), so every run would need a long
-  power-up.
+A dc sweep of avdd from 0 V to 2.5 V in steps of 10 mV, with run low and
+dvdd at 1.2 V, does converge at every step (sparse solver, 31 to 39 s of
+CPU). Its last point is the dc state of the IP: vcm 1.2011 V, the ring at
+its balanced point (2.3413 V on both sides), and tc, fb, w7, m5 and the
+pointer cleared, with 0.297 V as the smallest swing among them.
 
-What does work
---------------
+Fix
+---
 
-A start from every node of a settled power-up does run. A 300 ns power-up
-from 0 V with hold high (KLU, 1505 s of CPU) ends with the bias settled and
-vcm at 1.2011 V. With every node of its last point given as .ic, except the
-filter's, which carry the preset, and no uic, KLU's gmin stepping reaches the
-operating point and a 10 ns transient follows (376 s of CPU in all, most of
-it in the operating point). The ring runs from the start and fb stays low.
-The control moves 30 mV on one side within the first 0.6 ns and recovers
-toward the C1 voltage with the filter's 7 ns ripple pole, because nodes next
-to the filter keep their power-up values. This start places .ic on every
-latch, which the review's start does not allow, and it costs a 25 minute
-power-up a corner and five minutes a run, so it is recorded here and not
-used by the loop bench.
+Each loop run is preceded by a sweep deck with the same inputs. While
+ngspice solves the run's operating point, every node of the IP is held by
+.ic at the sweep's last point, except the seven nodes that carry the preset
+control and the ring's start. With every outer node held, only the nodes
+inside the device models are free, and KLU's dynamic gmin stepping reaches
+the operating point. The ring then starts from its offset within 1 ns, the
+control holds its value and the cleared outputs stay low. A run that steps
+the ring through its eight bands at the preset control, with hold low, ran
+this way in 706 s of CPU for the operating point and 80 ns (typical,
+schematic), with band centres from 1.024 to 1.900 GHz.
 
-Bias, pump, cmfb and filter alone, started from their operating point with
-the preset forced by .ic and the PFD's outputs idle, hold vcm at 1.201 V and
-the control within 0.1 mV of the preset over 200 ns. The collapse of the
-control to about 0.2 V seen in the first closed loop came from the
-power-up start, not from the cmfb.
+This start still places .ic on every latch, at the cleared states of the dc
+solution, and the design review's start allows initial conditions on the
+filter and one ring node alone. Seeding the operating point with the same
+values as .nodeset instead does converge for one set of inputs (hold high,
+band 4: plain Newton fails in 130 s, dynamic gmin stepping fails, true gmin
+stepping converges, 505 s of CPU with 2 ns), but not for the ring tuning run
+(hold low, band 0), where true gmin and source stepping fail as well. The
+review's start therefore stays in the pending list.
 
-A 40 ns power-up of the whole IP runs on ngspice 44.2 with uic and a 1 ns
-supply ramp (158 s of CPU), and the sparse solver costs about 1.4 times
-KLU's CPU time in transient (12 ns of power-up, 74 s against 51 s).
+With this start, three of the six pre-runs (W = 32, 36 and 40) stopped 4 to
+7 ns after the release of run with a time step too small and NaN in the
+npn13G2 followers of the cml2cmos converter, under trapezoidal integration
+(KLU, typical). The same pre-run at W = 34 runs to its end under gear
+integration (332 s of CPU), so every loop run now uses gear integration.
 
-Next steps
-----------
+Other starts that were tried
+----------------------------
 
-Clear the divider's latches first, and give every latch a clear that wins
-with its clock at the ring's balanced level, since that is where the sweep
-shows the pairs drifting. If the operating point still fails, the start from
-a settled power-up above is the one known to run.
+A start from every node of a settled 300 ns power-up, given as .ic without
+uic, runs too (KLU, 376 s of CPU for the operating point and 10 ns), but it
+places .ic on every latch, which the review's start does not allow. A
+power-up from 0 V cannot stand in either. With the filter preset by .ic
+under uic the preset charge drains through the pump's junctions while the
+supplies ramp, and the bias delivers no pump current for the first 30 ns.
