@@ -49,8 +49,11 @@ set release 9e-9
 set early 1e-9
 cd $folder
 
+# At 1/50 of the ring period three of six pre-runs stopped a few nanoseconds
+# after the release of run with NaN in an npn13G2 model, under trapezoidal and
+# gear integration alike; at 1/100 the failing run passes that point.
 proc ring_step {word} {
-    return [expr {1.0 / (50 * $word * $::fref / 8)}]
+    return [expr {1.0 / (100 * $word * $::fref / 8)}]
 }
 
 # dc state with run low

@@ -575,13 +575,14 @@ alone for now.
 
 The settling run is long because the behavioural loop takes 0.71 us to
 settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
-16 reference cycles after that. The runs use gear integration, because
-trapezoidal integration stopped three of the six pre-runs a few nanoseconds
-after the release of run with NaN in the cml2cmos followers (typical,
-schematic). The start, the ring tuning and the preset checks have run by hand
-at typical, but no complete run of the bench has been checked yet, so it is
-not in the sign-off configuration, and the rows lock_typical, lock,
-lock_count, lock_sign, model_agreement and power have no figure.
+16 reference cycles after that. The runs use gear integration with a
+maximum step of 1/100 of the ring period, because at 1/50 half of the
+pre-runs stopped a few nanoseconds after the release of run with NaN in an
+npn13G2 model (see the failure note). The start, the ring tuning and the
+preset checks have run by hand at typical, but no complete run of the bench
+has been made yet, so it is not in the sign-off configuration, and the rows
+lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
+figure.
 
 .. list-table:: Ring tuning in the whole IP (loop bench by hand, typical, schematic, trapezoidal integration)
    :header-rows: 1

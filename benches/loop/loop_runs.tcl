@@ -55,9 +55,7 @@ proc deck_text {name options} {
     # The sweep converges with the sparse solver. KLU reaches the held
     # operating point in about half the sparse solver's time, and runs the
     # transient in about 0.7 times its CPU time. Plain Newton iteration never
-    # reaches it, so noopiter goes straight to gmin stepping. Trapezoidal
-    # integration stops runs a few nanoseconds after the release of run with
-    # NaN in the cml2cmos followers, and gear integration does not.
+    # reaches it, so noopiter goes straight to gmin stepping.
     if {$sweep} {
         lappend lines ".option method=trap sparse"
     } else {

@@ -70,11 +70,22 @@ stepping converges, 505 s of CPU with 2 ns), but not for the ring tuning run
 (hold low, band 0), where true gmin and source stepping fail as well. The
 review's start therefore stays in the pending list.
 
+Transient after the release of run
+----------------------------------
+
 With this start, three of the six pre-runs (W = 32, 36 and 40) stopped 4 to
-7 ns after the release of run with a time step too small and NaN in the
-npn13G2 followers of the cml2cmos converter, under trapezoidal integration
-(KLU, typical). The same pre-run at W = 34 runs to its end under gear
-integration (332 s of CPU), so every loop run now uses gear integration.
+7 ns after the release of run with a time step too small and NaN in an
+npn13G2 model, reported at the followers of the cml2cmos converter, under
+trapezoidal integration with a maximum step of 1/50 of the ring period (KLU,
+typical). Under gear integration at the same step three pre-runs stopped the
+same way (W = 32, 34 and 39), while one pre-run at W = 34 from the earlier
+tuning had run to its end (332 s of CPU). The converter's nodes are static
+and in range up to the failure (W = 39, saved to 11 ns), so the NaN does not
+start there. More Newton iterations a time point (itl4 = 100) did not help.
+The failing W = 39 pre-run passes the failure point at 11 ns with the
+maximum step halved to 1/100 of the ring period, and also with reltol at
+1e-4, each run to 12 ns. The loop bench now takes the halved step under gear
+integration. No complete run of the bench has been made with it yet.
 
 Other starts that were tried
 ----------------------------
