@@ -579,7 +579,7 @@ settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
 maximum step of 1/100 of the ring period, because at 1/50 half of the
 pre-runs stopped a few nanoseconds after the release of run with NaN in an
 npn13G2 model (see the failure note). The start, the ring tuning and the
-preset checks have run by hand at typical, but no complete run of the bench
+pre-runs have run by hand at typical, but no complete run of the bench
 has been made yet, so it is not in the sign-off configuration, and the rows
 lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
 figure.
@@ -623,6 +623,53 @@ figure.
      - 1.792
      - 1.915
      - 2.038
+
+.. list-table:: Pre-runs of the loop bench (by hand at commit e522ea7, typical, schematic)
+   :header-rows: 1
+
+   * - W
+     - Band
+     - Preset check (ppm)
+     - Corrected control (V)
+     - First feedback period (ring periods)
+   * - 32
+     - 3
+     - -2327
+     - -0.090
+     - 3.966
+   * - 33
+     - 3
+     - -1222
+     - -0.005
+     - 3.965
+   * - 34
+     - 3
+     - 19
+     - 0.078
+     - 3.966
+   * - 36
+     - 4
+     - -1422
+     - -0.026
+     - 3.967
+   * - 39
+     - 5
+     - -1492
+     - -0.058
+     - 3.970
+   * - 40
+     - 5
+     - -321
+     - 0.013
+     - 3.970
+
+The preset check is the ring's frequency before the release of run against
+W/8 times f_ref, at the control chosen from the tuning runs. The first
+feedback period after the release is four ring periods at every word, as the
+pending row first_period describes. The reference path delay is 104.8 ps and
+the control moves 0.16 mV before the first feedback edge while the PFD is
+held in reset. No figure of that run's settling and ten-cycle runs is given
+here.
 
 The dc state from the sweep has vcm at 1.2011 V and every feedback output
 (tc, fb, w7, m5 and the pointer) cleared, the smallest cleared swing being

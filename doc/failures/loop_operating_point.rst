@@ -85,7 +85,9 @@ start there. More Newton iterations a time point (itl4 = 100) did not help.
 The failing W = 39 pre-run passes the failure point at 11 ns with the
 maximum step halved to 1/100 of the ring period, and also with reltol at
 1e-4, each run to 12 ns. The loop bench now takes the halved step under gear
-integration. No complete run of the bench has been made with it yet.
+integration, and with it all six pre-runs of a run of the bench by hand at
+commit e522ea7 ran to their end (typical). No complete run of the bench has
+been made yet.
 
 Other starts that were tried
 ----------------------------

@@ -41,8 +41,8 @@ The closed loop on transistors now starts at typical. ngspice finds no dc
 operating point of the whole IP from its own guess, so each run starts from
 the dc state that a sweep of avdd reaches, held by .ic while the operating
 point is solved (doc/failures/loop_operating_point.rst). The loop bench has
-run by hand up to its preset checks, and it is not in the sign-off
-configuration until a complete run has been checked. doc/datasheet.rst
+run by hand up to its pre-runs, and it is not in the sign-off configuration
+until a complete run has been checked. doc/datasheet.rst
 describes the bench and its state.
 
 ## Setting up and testing
