@@ -584,7 +584,7 @@ has been made yet, so it is not in the sign-off configuration, and the rows
 lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
 figure.
 
-.. list-table:: Ring tuning in the whole IP (loop bench by hand, typical, schematic, trapezoidal integration)
+.. list-table:: Ring tuning in the whole IP (loop bench by hand on the design of commit 77a80c8, typical, schematic, trapezoidal integration)
    :header-rows: 1
 
    * - Band
@@ -671,10 +671,10 @@ the control moves 0.16 mV before the first feedback edge while the PFD is
 held in reset. No figure of that run's settling and ten-cycle runs is given
 here.
 
-The dc state from the sweep has vcm at 1.2011 V and every feedback output
+In that run the dc state from the sweep has vcm at 1.2011 V and every feedback output
 (tc, fb, w7, m5 and the pointer) cleared, the smallest cleared swing being
-0.297 V. The operating point of each run takes about 200 s of CPU and the
-sweep about 35 s.
+0.297 V. In the run of commit e522ea7 the operating point of each run took
+about 200 s of CPU and each sweep about 35 s.
 
 Sign-off results
 ----------------

@@ -41,14 +41,10 @@ proc deck_text {name options} {
 
     # preset control and the ring's start
     set sweep [expr {[dict exists $options sweep] && [dict get $options sweep]}]
-    if {!$sweep && [dict exists $options common]} {
-        set common [dict get $options common]
-        set differential [dict get $options differential]
+    set conditions [preset_conditions $options]
+    if {!$sweep && [dict size $conditions]} {
         set ic ".ic"
-        foreach side {p n} value [list [expr {$common + $differential / 2.0}] [expr {$common - $differential / 2.0}]] {
-            append ic " v(xdut.vctl_$side)=$value v(xdut.xpump.xfilter.c1_$side)=$value v(xdut.xpump.xfilter.mid_$side)=$value"
-        }
-        append ic " v(xdut.xring.r0_p)=[expr {[dict get $options ring] + 0.02}]"
+        dict for {node value} $conditions { append ic " v($node)=$value" }
         lappend lines $ic
     }
 
@@ -123,7 +119,7 @@ proc write_deck {name options} {
     set file [open $folder/${name}_sweep.sp w]
     puts -nonewline $file [deck_text ${name}_sweep $sweep]
     close $file
-    set ::held($name) [held_nodes $options]
+    set ::held($name) [dict keys [preset_conditions $options]]
 }
 
 proc sweep_body {name} {
@@ -135,14 +131,20 @@ proc start_file {name} {
     return ${name}_start.inc
 }
 
-# nodes that carry an initial condition in the run
-proc held_nodes {options} {
+# the run's own initial conditions, node to value: the preset control on
+# both sides of the filter and the ring's start
+proc preset_conditions {options} {
     if {![dict exists $options common]} { return {} }
-    set nodes {xdut.xring.r0_p}
-    foreach side {p n} {
-        lappend nodes xdut.vctl_$side xdut.xpump.xfilter.c1_$side xdut.xpump.xfilter.mid_$side
+    set common [dict get $options common]
+    set differential [dict get $options differential]
+    set conditions {}
+    foreach side {p n} value [list [expr {$common + $differential / 2.0}] [expr {$common - $differential / 2.0}]] {
+        foreach node [list xdut.vctl_$side xdut.xpump.xfilter.c1_$side xdut.xpump.xfilter.mid_$side] {
+            dict set conditions $node $value
+        }
     }
-    return $nodes
+    dict set conditions xdut.xring.r0_p [expr {[dict get $options ring] + 0.02}]
+    return $conditions
 }
 
 # initial conditions from the sweep's last point on every node of the IP but
@@ -168,7 +170,6 @@ proc write_start {name} {
     puts $file [join $lines \n]
     close $file
     file delete $folder/${name}_sweep.raw
-    return $point
 }
 
 # Sweeps first, then the runs from their held operating points. Returns the
@@ -177,7 +178,7 @@ proc run_loop_decks {names {width 4}} {
     set sweeps {}
     foreach name $names { lappend sweeps ${name}_sweep }
     set cpu [run_decks $sweeps $width]
-    foreach name $names { dict set ::sweep_point $name [write_start $name] }
+    foreach name $names { write_start $name }
     return [dict merge $cpu [run_decks $names $width]]
 }
 
@@ -240,12 +241,12 @@ proc check_log {name} {
 # vcm, the ring's balanced level, the filter capacitors and the cleared
 # outputs, from the dc state with hold high and run low that the sweep reaches
 proc operating_point {} {
-    global folder vdd
+    global folder
     set name op
     set capacitor @c.xdut.xpump.xfilter
-    set body [list ".control" "dc vavdd 0 $vdd 0.01" "rusage time" "write $name.raw" \
+    set body [linsert [sweep_body $name] end-1 \
         "echo c1_f = \$&$capacitor.xc1_p.c1\[capacitance\]" \
-        "echo c2_f = \$&$capacitor.xc2_p.c1\[capacitance\]" ".endc"]
+        "echo c2_f = \$&$capacitor.xc2_p.c1\[capacitance\]"]
     set file [open $folder/$name.sp w]
     puts -nonewline $file [deck_text $name [dict create word 39 band 4 hold 1 release never sweep 1 body $body]]
     close $file

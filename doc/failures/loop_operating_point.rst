@@ -20,8 +20,9 @@ its cleared direction (divider clear operating-point deck, typical,
 schematic).
 
 The whole IP still has no operating point from ngspice's first guess. Every
-run below is at typical, on Debian's ngspice 44.2, with run low and the
-cleared divider.
+run below is a hand-run deck of the whole IP's schematic at typical, on
+Debian's ngspice 44.2, with run low and the cleared divider of commit
+77a80c8.
 
 * Plain Newton iteration, dynamic, true and spice3 gmin stepping and source
   stepping fail with the KLU and the sparse solver, also with gmin raised
@@ -60,6 +61,16 @@ control holds its value and the cleared outputs stay low. A run that steps
 the ring through its eight bands at the preset control, with hold low, ran
 this way in 706 s of CPU for the operating point and 80 ns (typical,
 schematic), with band centres from 1.024 to 1.900 GHz.
+
+The pump's and the filter's nodes are left out of the held set. In the first
+ring tuning runs every node of the IP but the seven preset nodes was held,
+and the filter's control still came out at the sweep's value: the MIM
+capacitors' own internal nodes were held at that value too, so vctl and c1
+jumped from the preset to about 1.93 V at the first time step (typical,
+schematic, run with hold low), and the ring's frequency moved only 0.2%
+between -0.2 and +0.2 V of control. With the pump and filter left to the
+operating point, the control keeps its preset (within 4 mV common mode over
+3 ns) and the ring tunes by about 7% for 0.2 V.
 
 This start still places .ic on every latch, at the cleared states of the dc
 solution, and the design review's start allows initial conditions on the
