@@ -85,8 +85,10 @@ foreach word [lsort -integer -unique $run_words] {
     dict set preset $word [choose_preset $points [expr {$word * $fref / 8}]]
 }
 
-# pre-runs: the first feedback edges after the release, with no reference
-# edge after it, and the delay of the reference path from the early pulse
+# pre-runs: the ring at the preset up to the release, which corrects the
+# preset, then the first feedback edges after the release at the corrected
+# preset, with no reference edge after the early pulse, which times the
+# reference path
 proc loop_options {word extra} {
     lassign [dict get $::preset $word] band differential
     set options [dict create word $word band $band common $::vcm differential $differential ring $::ring \
@@ -94,37 +96,52 @@ proc loop_options {word extra} {
     return [dict merge $options $extra]
 }
 
-set names {}
-foreach word [dict keys $preset] {
-    set name first_w$word
-    set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
-    dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
-    write_deck $name $options
-    lappend names $name
+proc pre_runs {prefix stop} {
+    set names {}
+    foreach word [dict keys $::preset] {
+        set name ${prefix}_w$word
+        set options [loop_options $word [dict create stop $stop]]
+        dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
+        write_deck $name $options
+        lappend names $name
+    }
+    return [run_loop_decks $names]
 }
-set cpu [dict merge $cpu [run_loop_decks $names]]
-set drift 0.0
-foreach word [dict keys $preset] {
-    set wave [read_loop first_w$word]
 
-    # the preset, checked by the ring before the release and corrected once
-    # along the band's mean slope
+proc preset_frequency {wave} {
+    return [measure::frequency [dict get $wave output] [expr {$::release - 5e-9}] $::release]
+}
+
+# preset, checked by the ring before the release and corrected once along
+# the band's mean slope
+set cpu [dict merge $cpu [pre_runs check [expr {$release + 0.1e-9}]]]
+foreach word [dict keys $preset] {
+    set wave [read_loop check_w$word]
     lassign [dict get $preset $word] band differential
     set target [expr {$word * $fref / 8}]
-    set frequency [measure::frequency [dict get $wave output] [expr {$release - 5e-9}] $release]
+    set frequency [preset_frequency $wave]
     set curve [band_curve $points $band]
     set slope [expr {([lindex $curve 2 1] - [lindex $curve 0 1]) / ([lindex $curve 2 0] - [lindex $curve 0 0])}]
     dict set preset $word [list $band [expr {$differential + ($target - $frequency) / $slope}]]
     puts "preset_band_w$word = $band"
     puts "preset_vctl_w${word}_v = [lindex [dict get $preset $word] 1]"
     puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
+}
+
+# first feedback edges at the corrected preset
+set cpu [dict merge $cpu [pre_runs first [expr {$release + 3.5 * $tref}]]]
+set drift 0.0
+foreach word [dict keys $preset] {
+    set wave [read_loop first_w$word]
+    set target [expr {$word * $fref / 8}]
+    set frequency [preset_frequency $wave]
+    puts "preset_corrected_w${word}_ppm = [measure::ppm $frequency $target]"
 
     set fb [edges_after [dict get $wave fb] $release]
     set output [dict get $wave output]
     if {[llength $fb] < 2} {
         error "first feedback edges: [llength $fb] after the release at word $word"
     }
-    dict set first $word [lrange $fb 0 1]
     set reference [dict get $wave ref]
     if {![llength $reference] || [lindex $reference 0] > $release} {
         error "the early reference pulse never reached the PFD at word $word"
@@ -138,23 +155,35 @@ foreach word [dict keys $preset] {
     set moved [expr {[measure::value_at $time $vdiff [lindex $fb 0]] - [lindex $vdiff 0]}]
     if {abs($moved) > abs($drift)} { set drift $moved }
 
+    # The PFD holds DN from the first feedback edge to the end of the pre-run,
+    # which slows the ring, so the second edge of a run, whose reference meets
+    # the first, is placed from the ring period before the release and the
+    # first period rounded to eighths of a ring period.
     set periods [measure::periods [edges_after $output [lindex $fb 0]]]
     set ring_period [expr {[tcl::mathop::+ {*}[lrange $periods 0 3]] / 4.0}]
-    puts "first_period_w${word}_ring_periods = [expr {([lindex $fb 1] - [lindex $fb 0]) / $ring_period}]"
+    set ratio [expr {([lindex $fb 1] - [lindex $fb 0]) / $ring_period}]
+    puts "first_period_w${word}_ring_periods = $ratio"
+    set eighths [expr {round(8 * $ratio) / 8.0}]
+    dict set first $word [list [lindex $fb 0] [expr {[lindex $fb 0] + $eighths / $frequency}]]
 }
 puts "reference_delay_ps = [expr {[dict get $delay $settle_word] * 1e12}]"
 puts "preset_drift_mv = [expr {$drift * 1e3}]"
 
 # The first feedback period after the release is 4T at every word, because
-# run clears the accumulator's word synchronisers. The reference is therefore
-# placed on the second feedback edge, with one reference edge ahead of it.
+# run clears the accumulator's word synchronisers, and a reference edge a whole
+# reference period ahead of the second feedback edge would pump for about
+# 0.6 ns. The bench therefore places one lead-in reference edge on the first
+# feedback edge and the train on the second, each with the same lead or lag.
+# The source's edge is 50 ps long, so its crossing comes 25 ps after its start.
 proc placed_options {word sign cycles} {
-    lassign [dict get $::first $word] - second
-    set start [expr {$second - $sign * $::lead - [dict get $::delay $word] - $::tref}]
-    if {$start < $::release + 0.5e-9} {
-        error "word $word: the first reference edge would come before the release of run"
+    lassign [dict get $::first $word] first second
+    set shift [expr {$sign * $::lead + [dict get $::delay $word] + 25e-12}]
+    set lead_in [expr {$first - $shift}]
+    set start [expr {$second - $shift}]
+    if {$lead_in < $::release + 0.5e-9} {
+        error "word $word: the lead-in reference edge would come before the release of run"
     }
-    return [loop_options $word [dict create first $start stop [expr {$start + ($cycles + 1.5) * $::tref}]]]
+    return [loop_options $word [dict create lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $::tref}]]]
 }
 
 set runs {}
@@ -173,9 +202,9 @@ set cpu [dict merge $cpu [run_loop_decks [dict keys $runs]]]
 # settling run: output frequency over windows of 16 reference cycles
 set wave [read_loop settle]
 set target [expr {$settle_word * $fref / 8}]
-set reference [dict get $wave ref]
+set reference [edges_after [dict get $wave ref] $release]
 set offsets [measure::edge_offsets $reference [dict get $wave fb]]
-puts "initial_offset_ps = [expr {[lindex $offsets 1] * 1e12}]"
+puts "initial_offset_ps = [expr {[lindex $offsets 0] * 1e12}]"
 puts "lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
 set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
 set index 0
@@ -205,16 +234,25 @@ dict for {name options} $runs {
     puts "vcm_${name}_v = [lindex [dict get $wave vcm] end]"
     if {![string match ten_* $name]} { continue }
 
-    set reference [dict get $wave ref]
+    set reference [edges_after [dict get $wave ref] $release]
     set offsets [measure::edge_offsets $reference $fb]
-    puts "initial_offset_${name}_ps = [expr {[lindex $offsets 1] * 1e12}]"
-    foreach offset $offsets {
+    puts "initial_offset_${name}_ps = [expr {[lindex $offsets 0] * 1e12}]"
+    set steps [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference]
+
+    # a cycle whose pump pulse crosses a charge sample can't be judged, so it counts as wrong
+    set wrong 0
+    set judged {}
+    set judged_steps {}
+    foreach offset [lrange $offsets 0 [expr {[llength $steps] - 1}]] step $steps {
         if {$offset < -0.2 * $tref || $offset > 0.6 * $tref} {
-            error "$name: a phase offset of [expr {$offset * 1e12}] ps puts a pump pulse across a charge sample"
+            puts stderr "loop: $name: a phase offset of [expr {$offset * 1e12}] ps puts a pump pulse across a charge sample"
+            incr wrong
+        } else {
+            lappend judged $offset
+            lappend judged_steps $step
         }
     }
-    set steps [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference]
-    set wrong [measure::sign_errors [lrange $offsets 0 [expr {[llength $steps] - 1}]] $steps]
+    if {[llength $judged]} { incr wrong [measure::sign_errors $judged $judged_steps] }
     puts "sign_errors_$name = $wrong"
     incr sign_errors $wrong
 }

@@ -81,6 +81,15 @@ test loop-reference {an early pulse and a train that stops before the end} -setu
          [close_to [lindex $points 18] 13.2e-9] [lindex $points 3] [lindex $points 5]
 } -result {26 1 1 1 0 1.2}
 
+test loop-reference-lead-in {a lead-in pulse between the early pulse and the train} -setup {
+    set ::dvdd 1.2
+    set ::tref 3.2e-9
+} -body {
+    set points [reference_points [dict create early 1e-9 lead_in 7.4e-9 first 10e-9 stop 13e-9]]
+    list [llength $points] [close_to [lindex $points 10] 7.4e-9] [close_to [lindex $points 18] 10e-9] \
+         [close_to [lindex $points 12] 7.45e-9] [lindex $points 13]
+} -result {26 1 1 1 1.2}
+
 test loop-deck-conditions {the run sets its own initial conditions on the filter and one ring node alone} -setup {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice

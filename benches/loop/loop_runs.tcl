@@ -82,7 +82,8 @@ proc band_source {options bit} {
 }
 
 # pwl points of the reference source: one early pulse while run is low, which
-# times the reference path, then a train from the first edge to the stop
+# times the reference path, the lead-in pulses, then a train from the first
+# edge to the stop
 proc reference_points {options} {
     global dvdd tref
     set edge 50e-12
@@ -90,6 +91,7 @@ proc reference_points {options} {
     set points {0 0}
     set pulses {}
     if {[dict exists $options early]} { lappend pulses [dict get $options early] }
+    if {[dict exists $options lead_in]} { lappend pulses {*}[dict get $options lead_in] }
     if {[dict exists $options first]} {
         set stop [dict get $options stop]
         for {set start [dict get $options first]} {$start < $stop} {set start [expr {$start + $tref}]} {

@@ -36,39 +36,69 @@ rfb_n fb_sn fb_n 1k
 xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd
 
 .option method=trap
+.csparam supply={vdd}
 .control
+* levels follow the corner's supply; alter takes a number, so they are vectors here
+let high = supply
+let clock_low = supply - 0.3
+
+* a point without an operating point leaves empty or nan vectors, so each is checked
+let failed = 0
+let ok_run_low = 0
+let ok_hold = 0
+let ok_hold_high = 0
+let ok_run_low_high = 0
+
 * run low, balanced
 op
 let up_v_run_low = v(up_p) - v(up_n)
 let dn_v_run_low = v(dn_p) - v(dn_n)
 let iavdd_ma_run_low = -1e3 * i(vpfd)
-echo "up_v_run_low = $&up_v_run_low"
-echo "dn_v_run_low = $&dn_v_run_low"
-echo "iavdd_ma_run_low = $&iavdd_ma_run_low"
+let ok_run_low = (abs(up_v_run_low) lt 10) * (abs(dn_v_run_low) lt 10) * (abs(iavdd_ma_run_low) lt 1e3)
+if ok_run_low
+  echo "up_v_run_low = $&up_v_run_low"
+  echo "dn_v_run_low = $&dn_v_run_low"
+  echo "iavdd_ma_run_low = $&iavdd_ma_run_low"
+else
+  echo "pfd_op: no operating point with run low"
+  let failed = failed + 1
+end
 
 * hold high and run high, balanced
-alter vhold dc = 2.5
-alter vrun dc = 2.5
+alter vhold dc = $&high
+alter vrun dc = $&high
 op
 let up_v_hold = v(up_p) - v(up_n)
 let dn_v_hold = v(dn_p) - v(dn_n)
 let iavdd_ma_hold = -1e3 * i(vpfd)
-echo "up_v_hold = $&up_v_hold"
-echo "dn_v_hold = $&dn_v_hold"
-echo "iavdd_ma_hold = $&iavdd_ma_hold"
+let ok_hold = (abs(up_v_hold) lt 10) * (abs(dn_v_hold) lt 10) * (abs(iavdd_ma_hold) lt 1e3)
+if ok_hold
+  echo "up_v_hold = $&up_v_hold"
+  echo "dn_v_hold = $&dn_v_hold"
+  echo "iavdd_ma_hold = $&iavdd_ma_hold"
+else
+  echo "pfd_op: no operating point with hold high"
+  let failed = failed + 1
+end
 
 * hold high and run high, both clocks static high
-alter vref_p dc = 2.5
-alter vref_n dc = 2.2
-alter vfb_p dc = 2.5
-alter vfb_n dc = 2.2
+alter vref_p dc = $&high
+alter vref_n dc = $&clock_low
+alter vfb_p dc = $&high
+alter vfb_n dc = $&clock_low
 op
 let up_v_hold_high = v(up_p) - v(up_n)
 let dn_v_hold_high = v(dn_p) - v(dn_n)
 let iavdd_ma_hold_high = -1e3 * i(vpfd)
-echo "up_v_hold_high = $&up_v_hold_high"
-echo "dn_v_hold_high = $&dn_v_hold_high"
-echo "iavdd_ma_hold_high = $&iavdd_ma_hold_high"
+let ok_hold_high = (abs(up_v_hold_high) lt 10) * (abs(dn_v_hold_high) lt 10) * (abs(iavdd_ma_hold_high) lt 1e3)
+if ok_hold_high
+  echo "up_v_hold_high = $&up_v_hold_high"
+  echo "dn_v_hold_high = $&dn_v_hold_high"
+  echo "iavdd_ma_hold_high = $&iavdd_ma_hold_high"
+else
+  echo "pfd_op: no operating point with hold high and clocks high"
+  let failed = failed + 1
+end
 
 * run low, both clocks static high
 alter vhold dc = 0
@@ -77,12 +107,17 @@ op
 let up_v_run_low_high = v(up_p) - v(up_n)
 let dn_v_run_low_high = v(dn_p) - v(dn_n)
 let iavdd_ma_run_low_high = -1e3 * i(vpfd)
-echo "up_v_run_low_high = $&up_v_run_low_high"
-echo "dn_v_run_low_high = $&dn_v_run_low_high"
-echo "iavdd_ma_run_low_high = $&iavdd_ma_run_low_high"
-
 let iavdd_bias_ma = -1e3 * i(vdd)
-echo "iavdd_bias_ma = $&iavdd_bias_ma"
+let ok_run_low_high = (abs(up_v_run_low_high) lt 10) * (abs(dn_v_run_low_high) lt 10) * (abs(iavdd_ma_run_low_high) lt 1e3) * (abs(iavdd_bias_ma) lt 1e3)
+if ok_run_low_high
+  echo "up_v_run_low_high = $&up_v_run_low_high"
+  echo "dn_v_run_low_high = $&dn_v_run_low_high"
+  echo "iavdd_ma_run_low_high = $&iavdd_ma_run_low_high"
+  echo "iavdd_bias_ma = $&iavdd_bias_ma"
+else
+  echo "pfd_op: no operating point with run low and clocks high"
+  let failed = failed + 1
+end
 
 * stress of each point; source replaces the circuit, so it comes after the last analysis
 set avdd = avdd_pfd
@@ -92,29 +127,42 @@ set up_n = up_n
 set dn_p = dn_p
 set dn_n = dn_n
 set pfd = xpfd
-setplot op1
-source benches/pfd/pfd_stress.inc
-echo "worst_vce_v_run_low = $&vce_case"
-echo "worst_hv_vdb_v_run_low = $&hv_vdb_case"
-echo "hv_switch_vdb_v_run_low = $&switch_vdb_case"
-setplot op2
-source benches/pfd/pfd_stress.inc
-echo "worst_vce_v_hold = $&vce_case"
-echo "worst_hv_vdb_v_hold = $&hv_vdb_case"
-echo "hv_switch_vdb_v_hold = $&switch_vdb_case"
-setplot op3
-source benches/pfd/pfd_stress.inc
-echo "worst_vce_v_hold_high = $&vce_case"
-echo "worst_hv_vdb_v_hold_high = $&hv_vdb_case"
-echo "hv_switch_vdb_v_hold_high = $&switch_vdb_case"
-setplot op4
-source benches/pfd/pfd_stress.inc
-echo "worst_vce_v_run_low_high = $&vce_case"
-echo "worst_hv_vdb_v_run_low_high = $&hv_vdb_case"
-echo "hv_switch_vdb_v_run_low_high = $&switch_vdb_case"
-let window = 1
-source benches/bias/bias_stress.inc
-echo "worst_lv_v = $&lv_worst"
-echo "worst_vce_v_bias = $&hbt_worst"
+if ok_run_low
+  setplot op1
+  source benches/pfd/pfd_stress.inc
+  echo "worst_vce_v_run_low = $&vce_case"
+  echo "worst_hv_vdb_v_run_low = $&hv_vdb_case"
+  echo "hv_switch_vdb_v_run_low = $&switch_vdb_case"
+end
+if ok_hold
+  setplot op2
+  source benches/pfd/pfd_stress.inc
+  echo "worst_vce_v_hold = $&vce_case"
+  echo "worst_hv_vdb_v_hold = $&hv_vdb_case"
+  echo "hv_switch_vdb_v_hold = $&switch_vdb_case"
+end
+if ok_hold_high
+  setplot op3
+  source benches/pfd/pfd_stress.inc
+  echo "worst_vce_v_hold_high = $&vce_case"
+  echo "worst_hv_vdb_v_hold_high = $&hv_vdb_case"
+  echo "hv_switch_vdb_v_hold_high = $&switch_vdb_case"
+end
+if ok_run_low_high
+  setplot op4
+  source benches/pfd/pfd_stress.inc
+  echo "worst_vce_v_run_low_high = $&vce_case"
+  echo "worst_hv_vdb_v_run_low_high = $&hv_vdb_case"
+  echo "hv_switch_vdb_v_run_low_high = $&switch_vdb_case"
+  let window = 1
+  source benches/bias/bias_stress.inc
+  echo "worst_lv_v = $&lv_worst"
+  echo "worst_vce_v_bias = $&hbt_worst"
+end
+
+if failed gt 0
+  echo "pfd_op: $&failed operating points failed"
+  quit 1
+end
 .endc
 .end

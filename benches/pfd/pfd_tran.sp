@@ -54,84 +54,144 @@ xhold avdd_bias avdd_pump vcm fast pump_hold hold_release high case offset=100p
 .control
 run
 
+* a failed measure keeps what its name held, so each starts at an impossible 1e9 and
+* counts as failed while it still holds it. An if condition does not expand the loop
+* variable, so the value is copied to check first.
+let failed = 0
+
 * pulse widths in the fourth cycle
 foreach c p100 p20 z m20 m100
   let up_{$c} = v(x{$c}.up_p) - v(x{$c}.up_n)
   let dn_{$c} = v(x{$c}.dn_p) - v(x{$c}.dn_n)
+  let upw_{$c} = 1e9
+  let dnw_{$c} = 1e9
   meas tran upw_{$c} trig up_{$c} val=0 rise=1 td=10.4n targ up_{$c} val=0 fall=1 td=10.4n
   meas tran dnw_{$c} trig dn_{$c} val=0 rise=1 td=10.4n targ dn_{$c} val=0 fall=1 td=10.4n
   let up_ps_{$c} = upw_{$c} * 1e12
   let dn_ps_{$c} = dnw_{$c} * 1e12
-  let value = up_ps_{$c}
-  echo "up_ps_{$c} = $&value"
-  let value = dn_ps_{$c}
-  echo "dn_ps_{$c} = $&value"
+  let check = upw_{$c}
+  if check lt 1e6
+    let value = up_ps_{$c}
+    echo "up_ps_{$c} = $&value"
+  else
+    echo "pfd_tran: measure up_ps_{$c} failed"
+    let failed = failed + 1
+  end
+  let check = dnw_{$c}
+  if check lt 1e6
+    let value = dn_ps_{$c}
+    echo "dn_ps_{$c} = $&value"
+  else
+    echo "pfd_tran: measure dn_ps_{$c} failed"
+    let failed = failed + 1
+  end
 end
 
 * +1 when a reference lead widens up and a lag widens dn
-let sign_lead = (up_ps_p100 gt dn_ps_p100) - (up_ps_p100 lt dn_ps_p100)
-let sign_lag = (dn_ps_m100 gt up_ps_m100) - (dn_ps_m100 lt up_ps_m100)
-let reset_ps = (up_ps_z + dn_ps_z) / 2
-let skew_ps = up_ps_z - dn_ps_z
+if (upw_p100 lt 1e6) * (dnw_p100 lt 1e6) * (upw_m100 lt 1e6) * (dnw_m100 lt 1e6)
+  let sign_lead = (up_ps_p100 gt dn_ps_p100) - (up_ps_p100 lt dn_ps_p100)
+  let sign_lag = (dn_ps_m100 gt up_ps_m100) - (dn_ps_m100 lt up_ps_m100)
+  echo "sign_lead = $&sign_lead"
+  echo "sign_lag = $&sign_lag"
+end
+if (upw_z lt 1e6) * (dnw_z lt 1e6)
+  let reset_ps = (up_ps_z + dn_ps_z) / 2
+  let skew_ps = up_ps_z - dn_ps_z
+  echo "reset_ps = $&reset_ps"
+  echo "skew_ps = $&skew_ps"
+end
+let rise_up_z = 1e9
+let rise_dn_z = 1e9
 meas tran rise_up_z when up_z=0 rise=1 td=10.4n
 meas tran rise_dn_z when dn_z=0 rise=1 td=10.4n
-let edge_skew_ps = (rise_up_z - rise_dn_z) * 1e12
-echo "sign_lead = $&sign_lead"
-echo "sign_lag = $&sign_lag"
-echo "reset_ps = $&reset_ps"
-echo "skew_ps = $&skew_ps"
-echo "edge_skew_ps = $&edge_skew_ps"
+if (rise_up_z lt 1e6) * (rise_dn_z lt 1e6)
+  let edge_skew_ps = (rise_up_z - rise_dn_z) * 1e12
+  echo "edge_skew_ps = $&edge_skew_ps"
+else
+  echo "pfd_tran: measure edge_skew_ps failed"
+  let failed = failed + 1
+end
 
 * releases: nothing while held, then the pulses of a 100 ps lead
+let start_first = 7.5n
+let start_late = 10.4n
 foreach c run hold
   let up_{$c} = v(x{$c}.up_p) - v(x{$c}.up_n)
   let dn_{$c} = v(x{$c}.dn_p) - v(x{$c}.dn_n)
+  let up_held_{$c} = 1e9
+  let dn_held_{$c} = 1e9
+  let up_release_{$c} = 1e9
+  let dn_release_{$c} = 1e9
   meas tran up_held_{$c} max up_{$c} from=0.2n to=5.95n
   meas tran dn_held_{$c} max dn_{$c} from=0.2n to=5.95n
   meas tran up_release_{$c} max up_{$c} from=5.95n to=6.38n
   meas tran dn_release_{$c} max dn_{$c} from=5.95n to=6.38n
-  let value = up_held_{$c}
-  echo "up_held_v_{$c} = $&value"
-  let value = dn_held_{$c}
-  echo "dn_held_v_{$c} = $&value"
-  let value = up_release_{$c}
-  echo "up_release_v_{$c} = $&value"
-  let value = dn_release_{$c}
-  echo "dn_release_v_{$c} = $&value"
+  foreach m up_held dn_held up_release dn_release
+    let value = {$m}_{$c}
+    if value lt 1e6
+      echo "{$m}_v_{$c} = $&value"
+    else
+      echo "pfd_tran: measure {$m}_v_{$c} failed"
+      let failed = failed + 1
+    end
+  end
 
+  let rst_held_{$c} = 1e9
+  let rst_free_{$c} = 1e9
+  let rst_fall_{$c} = 1e9
   meas tran rst_held_{$c} find v(x{$c}.xpfd.rst) at=5.9n
   meas tran rst_free_{$c} find v(x{$c}.xpfd.rst) at=7.9n
   let rst_mid = (rst_held_{$c} + rst_free_{$c}) / 2
-  meas tran rst_fall_{$c} when v(x{$c}.xpfd.rst)=$&rst_mid fall=1 td=5.9n
-  let release_ps_{$c} = (rst_fall_{$c} - 6n) * 1e12
-  let value = release_ps_{$c}
-  echo "release_ps_{$c} = $&value"
+  if rst_mid lt 1e6
+    meas tran rst_fall_{$c} when v(x{$c}.xpfd.rst)=$&rst_mid fall=1 td=5.9n
+  end
+  let check = rst_fall_{$c}
+  if check lt 1e6
+    let release_ps_{$c} = (rst_fall_{$c} - 6n) * 1e12
+    let value = release_ps_{$c}
+    echo "release_ps_{$c} = $&value"
+  else
+    echo "pfd_tran: measure release_ps_{$c} failed"
+    let failed = failed + 1
+  end
 
-  meas tran upw_first_{$c} trig up_{$c} val=0 rise=1 td=7.5n targ up_{$c} val=0 fall=1 td=7.5n
-  meas tran dnw_first_{$c} trig dn_{$c} val=0 rise=1 td=7.5n targ dn_{$c} val=0 fall=1 td=7.5n
-  meas tran upw_late_{$c} trig up_{$c} val=0 rise=1 td=10.4n targ up_{$c} val=0 fall=1 td=10.4n
-  meas tran dnw_late_{$c} trig dn_{$c} val=0 rise=1 td=10.4n targ dn_{$c} val=0 fall=1 td=10.4n
-  let up_ps_first_{$c} = upw_first_{$c} * 1e12
-  let dn_ps_first_{$c} = dnw_first_{$c} * 1e12
-  let up_ps_late_{$c} = upw_late_{$c} * 1e12
-  let dn_ps_late_{$c} = dnw_late_{$c} * 1e12
-  let value = up_ps_first_{$c}
-  echo "up_ps_first_{$c} = $&value"
-  let value = dn_ps_first_{$c}
-  echo "dn_ps_first_{$c} = $&value"
-  let value = up_ps_late_{$c}
-  echo "up_ps_late_{$c} = $&value"
-  let value = dn_ps_late_{$c}
-  echo "dn_ps_late_{$c} = $&value"
+  foreach when first late
+    foreach side up dn
+      let start = start_{$when}
+      let {$side}w_{$when}_{$c} = 1e9
+      meas tran {$side}w_{$when}_{$c} trig {$side}_{$c} val=0 rise=1 td=$&start targ {$side}_{$c} val=0 fall=1 td=$&start
+      let value = {$side}w_{$when}_{$c}
+      if value lt 1e6
+        let {$side}_ps_{$when}_{$c} = value * 1e12
+        let value = {$side}_ps_{$when}_{$c}
+        echo "{$side}_ps_{$when}_{$c} = $&value"
+      else
+        echo "pfd_tran: measure {$side}_ps_{$when}_{$c} failed"
+        let failed = failed + 1
+      end
+    end
+  end
 end
 
 * supply current running and held
+let ipfd = 1e9
+let ipfd_held = 1e9
 meas tran ipfd avg i(v.xz.vpfd) from=9.6n to=12.8n
 meas tran ipfd_held avg i(v.xrun.vpfd) from=2.0n to=5.2n
-let iavdd_ma = -ipfd * 1e3
-let iavdd_held_ma = -ipfd_held * 1e3
-echo "iavdd_ma = $&iavdd_ma"
-echo "iavdd_held_ma = $&iavdd_held_ma"
+if ipfd lt 1e6
+  let iavdd_ma = -ipfd * 1e3
+  echo "iavdd_ma = $&iavdd_ma"
+else
+  echo "pfd_tran: measure iavdd_ma failed"
+  let failed = failed + 1
+end
+if ipfd_held lt 1e6
+  let iavdd_held_ma = -ipfd_held * 1e3
+  echo "iavdd_held_ma = $&iavdd_held_ma"
+else
+  echo "pfd_tran: measure iavdd_held_ma failed"
+  let failed = failed + 1
+end
 
 * worst terminal voltages over every pfd; source replaces the circuit, so it comes last
 let worst_vce_v = 0
@@ -160,5 +220,10 @@ end
 echo "worst_vce_v = $&worst_vce_v"
 echo "worst_hv_vdb_v = $&worst_hv_vdb_v"
 echo "hv_switch_vdb_v = $&hv_switch_vdb_v"
+
+if failed gt 0
+  echo "pfd_tran: $&failed measures failed"
+  quit 1
+end
 .endc
 .end

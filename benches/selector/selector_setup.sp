@@ -4,7 +4,7 @@ selector window stage setup and clock to output at 1.72 GHz
 .include spice/selector.spice
 
 .param freq=1.72e9 slip=2.5p
-.param period={1/freq} start=1n edge=40p high={vdd} low={vdd-0.3} lead={100p}
+.param period={1/freq} start=1n edge=40p high={vdd} low={vdd-0.3} lead={90p}
 .csparam period={period} start={start} slip={slip} lead={lead}
 * slight damping of trap avoids a timestep failure of the hbt model at the fast corner
 .option method=trap xmu=0.49
@@ -209,6 +209,23 @@ let missing = missing + (clock16 lt 0) + (output16 lt 0)
 let missing = missing + (clock17 lt 0) + (output17 lt 0)
 let missing = missing + (clock18 lt 0) + (output18 lt 0)
 let missing = missing + (clock19 lt 0) + (output19 lt 0)
+let missing = missing + (clock20 lt 0) + (output20 lt 0)
+let missing = missing + (clock21 lt 0) + (output21 lt 0)
+let missing = missing + (clock22 lt 0) + (output22 lt 0)
+let missing = missing + (clock23 lt 0) + (output23 lt 0)
+let missing = missing + (clock24 lt 0) + (output24 lt 0)
+let missing = missing + (clock25 lt 0) + (output25 lt 0)
+let missing = missing + (clock26 lt 0) + (output26 lt 0)
+let missing = missing + (clock27 lt 0) + (output27 lt 0)
+let missing = missing + (clock28 lt 0) + (output28 lt 0)
+let missing = missing + (clock29 lt 0) + (output29 lt 0)
+let missing = missing + (clock30 lt 0) + (output30 lt 0)
+let missing = missing + (clock31 lt 0) + (output31 lt 0)
+let missing = missing + (clock32 lt 0) + (output32 lt 0)
+let missing = missing + (clock33 lt 0) + (output33 lt 0)
+let missing = missing + (clock34 lt 0) + (output34 lt 0)
+let missing = missing + (clock35 lt 0) + (output35 lt 0)
+let missing = missing + (clock36 lt 0) + (output36 lt 0)
 if missing gt 0
   echo "selector_setup: $&missing measurements failed"
   quit 1
@@ -257,7 +274,7 @@ let reference = delay[0]
 let setup = -1
 let index = 1
 while index lt 36
-  if (delay[index] gt 1.1 * reference) + (delay[index] lt 0)
+  if delay[index] gt 1.1 * reference
     let setup = leads[index - 1]
     break
   end
