@@ -260,8 +260,9 @@ puts "count_errors = $count_errors"
 puts "sign_errors = $sign_errors"
 
 # power at the highest word, in lock
+# the last point written can fall a rounding short of the stop time
 set wave [read_loop power]
-set stop [dict get $runs power stop]
+set stop [lindex [dict get $wave time] end]
 set supplies [list $vdd [negate [dict get $wave iavdd]] $dvdd [negate [dict get $wave idvdd]]]
 puts "power_mw = [expr {1e3 * [measure::average_power [dict get $wave time] $supplies [expr {$stop - 8 * $tref}] $stop]}]"
 

@@ -537,15 +537,19 @@ The bench reads vcm, the ring's balanced level, the filter capacitances and
 the cleared feedback outputs from the sweep with hold high. Three runs step
 the ring through its eight bands at 0 and +-0.2 V of control, and band and
 control for each word follow from the nearest band centre and a parabola
-through its three points. A short pre-run for each word checks the preset on
-the ring before the release of run, corrects it once along the band's mean
-slope, and gives the first feedback edges and the delay of the reference path
-from one early reference pulse. The reference is then placed on the second
-feedback edge, with a lead of 80 ps or a lag of 80 ps, for a settling run of
-320 reference cycles at W = 39, ten-cycle runs with a lead and a lag at
-W = 32, 33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to
-four runs go at once, one thread each. The bench runs at the typical corner
-alone for now.
+through its three points. A pre-run for each word up to the release of run
+checks the preset on the ring and corrects it once along the band's mean
+slope. A second pre-run at the corrected preset gives the first feedback
+edges after the release and the delay of the reference path from one early
+reference pulse. Each run then has one lead-in reference edge on the first
+feedback edge and a train from the second, all with a lead of 80 ps or a lag
+of 80 ps, because the first feedback period is four ring periods at every
+word (see Closed loop: reference placed a whole period ahead of the second
+feedback edge, among the failure notes). The runs are a settling run of 320
+reference cycles at W = 39, ten-cycle runs with a lead and a lag at W = 32,
+33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to four
+runs go at once, one thread each. The bench makes runs at the typical corner
+alone.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
@@ -563,7 +567,9 @@ alone for now.
    * - sign_errors
      - Reference cycles of the ten-cycle runs whose change of differential
        filter charge, C1 v(c1) + C2 v(vctl) on each side, differs in sign
-       from the measured offset of the feedback edge from the reference edge
+       from the measured offset of the feedback edge from the reference edge,
+       and cycles whose offset puts the pump pulse across a charge sample
+       (below -0.2 or above 0.6 of a reference period)
    * - power_mw
      - Mean power from avdd and dvdd over the last eight reference cycles of
        the run at W = 40
@@ -571,7 +577,8 @@ alone for now.
      - Change of the differential control between the start and the first
        feedback edge, while the PFD is held in reset
    * - initial_offset_ps
-     - Measured offset of the first placed cycle of each run
+     - Measured offset of the feedback edge from the lead-in reference
+       edge of each run, positive when the reference leads
 
 The settling run is long because the behavioural loop takes 0.71 us to
 settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
