@@ -585,13 +585,18 @@ settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
 16 reference cycles after that. The runs use gear integration with a
 maximum step of 1/100 of the ring period, because at 1/50 half of the
 pre-runs stopped a few nanoseconds after the release of run with NaN in an
-npn13G2 model (see the failure note). The start, the ring tuning and the
-pre-runs have run by hand at typical, but no complete run of the bench
-has been made yet, so it is not in the sign-off configuration, and the rows
-lock_typical, lock, lock_count, lock_sign, model_agreement and power have no
-figure.
+npn13G2 model (see the failure note).
 
-.. list-table:: Ring tuning in the whole IP (loop bench by hand on the design of commit 77a80c8, typical, schematic, trapezoidal integration)
+The figures below come from a hand run of the loop bench on commit 56b6f3c
+(typical, schematic, gear) with the settling run cut to 66 reference
+cycles, the least that gives four windows, so its lock figure shows the
+start of settling and is not the row's figure. Every other run of that hand
+run is the same deck as in the sign-off configuration. The bench stopped
+after the ten-cycle runs on a time window that ended a rounding past the
+last written point, so power_mw below was computed from that run's waveform
+by the corrected procedure of commit 951fc44.
+
+.. list-table:: Ring tuning in the whole IP (loop bench by hand on commit 56b6f3c, typical, schematic)
    :header-rows: 1
 
    * - Band
@@ -627,61 +632,165 @@ figure.
      - 1.726
      - 1.841
    * - 7
-     - 1.792
-     - 1.915
+     - 1.791
+     - 1.914
      - 2.038
 
-.. list-table:: Pre-runs of the loop bench (by hand at commit e522ea7, typical, schematic)
+.. list-table:: Pre-runs of the loop bench (by hand on commit 56b6f3c, typical, schematic)
    :header-rows: 1
 
    * - W
      - Band
      - Preset check (ppm)
      - Corrected control (V)
+     - Corrected preset (ppm)
      - First feedback period (ring periods)
    * - 32
      - 3
      - -2327
      - -0.090
+     - -0.1
      - 3.966
    * - 33
      - 3
      - -1222
      - -0.005
+     - 56.2
      - 3.965
    * - 34
      - 3
      - 19
      - 0.078
+     - -0.7
      - 3.966
    * - 36
      - 4
      - -1422
      - -0.026
-     - 3.967
+     - 52.0
+     - 3.968
    * - 39
      - 5
      - -1492
      - -0.058
+     - 40.7
      - 3.970
    * - 40
      - 5
      - -321
      - 0.013
+     - 19.2
      - 3.970
 
 The preset check is the ring's frequency before the release of run against
-W/8 times f_ref, at the control chosen from the tuning runs. The first
+W/8 times f_ref, at the control chosen from the tuning runs, and the
+corrected preset is the same figure in the second pre-run. The first
 feedback period after the release is four ring periods at every word, as the
-pending row first_period describes. The reference path delay is 104.8 ps and
-the control moves 0.16 mV before the first feedback edge while the PFD is
-held in reset. No figure of that run's settling and ten-cycle runs is given
-here.
+pending row first_period describes (the figure is taken against the ring
+period while DN is held, which slows the ring). The reference path delay is
+104.8 ps, and the control moves -0.16 mV before the first feedback edge while
+the PFD is held in reset. The dc state from the sweep has vcm at 1.2011 V and
+every feedback output (tc, fb, w7, m5 and the pointer) cleared, the smallest
+cleared swing being 0.297 V.
 
-In that run the dc state from the sweep has vcm at 1.2011 V and every feedback output
-(tc, fb, w7, m5 and the pointer) cleared, the smallest cleared swing being
-0.297 V. In the run of commit e522ea7 the operating point of each run took
-about 200 s of CPU and each sweep about 35 s.
+.. list-table:: Runs of the loop bench (by hand on commit 56b6f3c, typical, schematic)
+   :header-rows: 1
+
+   * - Run
+     - Initial offset (ps)
+     - Last offset (ps)
+     - Sign errors
+     - Count errors
+     - Analysis time (s)
+   * - W = 32, lead
+     - 80.1
+     - 0.2
+     - 0
+     - 0
+     - 511
+   * - W = 32, lag
+     - -79.8
+     - -31.0
+     - 0
+     - 0
+     - 518
+   * - W = 33, lead
+     - 79.8
+     - -175.7
+     - 0
+     - 0
+     - 522
+   * - W = 33, lag
+     - -79.9
+     - -33.2
+     - 0
+     - 0
+     - 616
+   * - W = 34, lead
+     - 79.9
+     - -2.0
+     - 0
+     - 0
+     - 623
+   * - W = 34, lag
+     - -80.1
+     - -36.2
+     - 0
+     - 0
+     - 630
+   * - W = 36, lead
+     - 79.9
+     - -161.6
+     - 0
+     - 0
+     - 548
+   * - W = 36, lag
+     - -80.1
+     - -34.6
+     - 0
+     - 0
+     - 538
+   * - W = 39, lead
+     - 80.0
+     - -2.0
+     - 0
+     - 0
+     - 562
+   * - W = 39, lag
+     - -80.0
+     - -32.7
+     - 0
+     - 0
+     - 640
+   * - W = 40, lead, power
+     - 80.0
+     - -145.1
+     - not judged
+     - 0
+     - 635
+   * - W = 39, lead, settling, 66 cycles
+     - 80.0
+     - -18.4
+     - not judged
+     - 0
+     - 2002
+
+count_errors and sign_errors are 0 over all of these runs, and power_mw is
+87.9 mW over the last eight reference cycles at W = 40. The runs with a
+lead at W = 33, 36 and 40 moved 101, 92 and 82 fC of filter charge in their
+first cycle, against 5.8 fC at W = 32, because the PFD missed the first
+feedback edge after the release of run and held UP to the second (pending
+row pfd_reset_level), so those three runs end with a lag. The sign of every
+cycle's correction is still right. The windows of the 66-cycle settling run
+read 1649, 36.5, -100.2 and -77.8 ppm, from the earliest.
+
+Analysis time is ngspice's own figure for each deck, operating point
+included, with seven or eight decks running on the eight cores. The dc
+sweep took about 36 s, a tuning run 788 s, a check pre-run 286 s and a first
+pre-run 350 s. The whole hand run took 86 minutes of wall time. The 320-cycle
+settling run of the sign-off configuration takes about five times the
+66-cycle run, and its figures stand in the sign-off report of the final
+commit (build/signoff/serfrac/report.json).
 
 Sign-off results
 ----------------
@@ -743,12 +852,19 @@ list. A row with no bench yet has no figure.
      - no bench
      - no bench
      - spur, not built
-   * - power, lock_typical, lock, lock_count, lock_sign, model_agreement
+   * - power, lock_typical, lock, lock_count, lock_sign
      - as specified
+     - no bench in that run
+     - no bench
+     - no bench
+     - loop, at typical alone since commit 56b6f3c; its hand-run figures
+       are under Closed loop on transistors
+   * - model_agreement
+     - 20% max
      - no bench
      - no bench
      - no bench
-     - loop, by hand at typical, not in the sign-off configuration
+     - model, not built
    * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
@@ -783,13 +899,10 @@ is made while one does.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The closed loop on transistors in the sign-off configuration, with its
-  ten-cycle runs, power at W = 40 and the model agreement, for the reason
-  given above, and its runs at the slow and fast corners. Its start holds
-  every node at the dc state of a sweep by .ic, which the design review does
-  not yet accept.
+* The closed loop on transistors at the slow and fast corners, and the
+  model agreement. Its start holds every node at the dc state of a sweep by
+  .ic, which the design review does not yet accept.
 * The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
-* Transistor loop runs at W = 32, 36 and 40 showing the feedback period.
 * The planted faults of the filter resistor, the loss-of-lock threshold and
   the ring contact, which come with the model, the logic and the drawn ring.
   The fault of the reversed band bits is in place and moves band_overlap.

@@ -205,8 +205,11 @@ who read the schematics and benches and ran short simulations of their own.
      - lock_ppm is the output (tap0) frequency over windows of 16 reference
        cycles against W/8 times f_ref.
      - Loop bench figure lock_ppm, measured by output_lock_ppm with its
-       unit tests. The run with two k bits swapped is pending until the
-       loop runs.
+       unit tests. The loop bench on a copy with k0 and k1 swapped
+       (tests/faults/swapped_k_run.tcl, settling at W = 33 for 66 cycles,
+       ten-cycle runs at W = 33 and 34, typical, schematic, by hand on
+       commit 56b6f3c) gave lock_ppm = 33473 and count_errors = 40, ten
+       in each ten-cycle run, so both figures fail as they must.
    * - B3
      - The sign test read the rippled control, which cannot tell a correct
        pump from a reversed one.
@@ -216,8 +219,11 @@ who read the schematics and benches and ran short simulations of their own.
        against that cycle's measured edge offset; the ten-cycle runs start
        in lock at W = 32, 33, 34, 36 and 39.
      - Loop bench figures sign_errors and count_errors (cycle_steps,
-       edge_offsets and sign_errors with their unit tests); pending until
-       the loop runs.
+       edge_offsets and sign_errors with their unit tests). By hand on
+       commit 56b6f3c (typical, schematic) every one of the ten runs gave
+       no sign or count error; the charge steps follow the offsets' sign,
+       for example 5.8 fC falling to 0.7 fC in the lead run at W = 32 and
+       -2.8 to -1.6 fC in its lag run.
    * - B4
      - k and n5 cross in four channels and are sampled separately, so a word
        change can be captured half old and half new.
@@ -287,7 +293,9 @@ who read the schematics and benches and ran short simulations of their own.
        alone hold vcm at 1.201 V and the control within 0.1 mV over 200 ns
        (schematic, typical, hand-run deck).
      - The loop bench prints the control common mode and vcm at the end of
-       each run; pending until the loop runs.
+       each run. By hand on commit 56b6f3c (typical, schematic) the common
+       mode ended between 1.195 and 1.197 V in every run, with vcm at
+       1.201 V.
    * - B13
      - The word register cannot be loaded while run is low.
      - fatal
@@ -300,14 +308,21 @@ who read the schematics and benches and ran short simulations of their own.
        second follower on rst that keeps every tail running.
      - PFD tristate bench: no UP or DN pulse while held, normal first pulses
        after the release of run and of hold, worst HBT Vce 1.455 V at
-       typical and 1.532 V at fast (schematic). The loop bench prints
-       preset_drift_mv once it runs.
+       typical and 1.532 V at fast (schematic). The loop bench gave
+       preset_drift_mv = -0.16 by hand on commit 56b6f3c (typical,
+       schematic).
    * - B15
      - The ring's free-running phase, not the bench, set the starting phase
        error.
      - serious
-     - A pre-run finds the first feedback edges and places the reference.
-     - Loop bench figures initial_offset_ps (pending until the loop runs).
+     - A pre-run at the corrected preset finds the first feedback edges,
+       and the reference is placed with one lead-in edge on the first and
+       the train on the second, because the first period is 4T.
+     - Loop bench figures initial_offset_ps. By hand on commit 56b6f3c
+       (typical, schematic) every run started within 0.2 ps of its 80 ps
+       lead or lag. The PFD then missed the first feedback edge in the
+       runs with a lead at W = 33, 36 and 40 (pending row
+       pfd_reset_level).
    * - B17
      - The search no longer leaves 4% for drift.
      - serious
