@@ -549,7 +549,8 @@ feedback edge, among the failure notes). The runs are a settling run of 320
 reference cycles at W = 39, ten-cycle runs with a lead and a lag at W = 32,
 33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to four
 runs go at once, one thread each. The bench makes runs at the typical corner
-alone.
+alone, and it is not in the sign-off configuration, because one run takes
+over two hours of four cores.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
@@ -788,9 +789,8 @@ Analysis time is ngspice's own figure for each deck, operating point
 included, with seven or eight decks running on the eight cores. The dc
 sweep took about 36 s, a tuning run 788 s, a check pre-run 286 s and a first
 pre-run 350 s. The whole hand run took 86 minutes of wall time. The 320-cycle
-settling run of the sign-off configuration takes about five times the
-66-cycle run, and its figures stand in the sign-off report of the final
-commit (build/signoff/serfrac/report.json).
+settling run takes about five times the 66-cycle run and has not been
+completed.
 
 Sign-off results
 ----------------
@@ -857,8 +857,8 @@ list. A row with no bench yet has no figure.
      - no bench in that run
      - no bench
      - no bench
-     - loop, at typical alone since commit 56b6f3c; its hand-run figures
-       are under Closed loop on transistors
+     - loop, by hand at typical, not in the sign-off configuration; its
+       figures are under Closed loop on transistors
    * - model_agreement
      - 20% max
      - no bench
@@ -899,8 +899,8 @@ is made while one does.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The closed loop on transistors at the slow and fast corners, and the
-  model agreement. Its start holds every node at the dc state of a sweep by
+* The closed loop on transistors in the sign-off configuration, a complete
+  settling run, the slow and fast corners, and the model agreement. Its start holds every node at the dc state of a sweep by
   .ic, which the design review does not yet accept.
 * The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
 * The planted faults of the filter resistor, the loss-of-lock threshold and

@@ -37,8 +37,9 @@ met or not built yet is listed in signoff/pending.
 | static phase error, worst of 10 mismatch seeds (ps) | 25 max | 11.9 | 19.0 | 9.3, 3 seeds did not run | pump bench, schematic |
 | behavioural loop, worst lock at W = 32, 36, 39, 40 (ppm) | 100 max | 0.004 | | | behavioural bench, model |
 
-The closed loop on transistors runs at typical in the sign-off configuration
-(bench loop, about two hours of four cores). ngspice finds no dc operating
+The closed loop on transistors runs by hand at typical (bench loop, over two
+hours of four cores), and it is not in the sign-off configuration for that
+time. ngspice finds no dc operating
 point of the whole IP from its own guess, so each run starts from the dc
 state that a sweep of avdd reaches, held by .ic while the operating point is
 solved (doc/failures/loop_operating_point.rst). doc/datasheet.rst describes
