@@ -550,7 +550,7 @@ reference cycles at W = 39, ten-cycle runs with a lead and a lag at W = 32,
 33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to four
 runs go at once, one thread each. The bench makes runs at the typical corner
 alone, and it is not in the sign-off configuration, because one run takes
-over two hours of four cores.
+over two hours of four cores, beyond the 120 minutes that CI allows.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
