@@ -239,20 +239,9 @@ dict for {name options} $runs {
     puts "initial_offset_${name}_ps = [expr {[lindex $offsets 0] * 1e12}]"
     set steps [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference]
 
-    # a cycle whose pump pulse crosses a charge sample can't be judged, so it counts as wrong
-    set wrong 0
-    set judged {}
-    set judged_steps {}
-    foreach offset [lrange $offsets 0 [expr {[llength $steps] - 1}]] step $steps {
-        if {$offset < -0.2 * $tref || $offset > 0.6 * $tref} {
-            puts stderr "loop: $name: a phase offset of [expr {$offset * 1e12}] ps puts a pump pulse across a charge sample"
-            incr wrong
-        } else {
-            lappend judged $offset
-            lappend judged_steps $step
-        }
-    }
-    if {[llength $judged]} { incr wrong [measure::sign_errors $judged $judged_steps] }
+    # an offset below -0.2 or above 0.6 of a period puts the pump pulse across a charge sample
+    set wrong [measure::sign_errors [lrange $offsets 0 [expr {[llength $steps] - 1}]] $steps \
+        [expr {-0.2 * $tref}] [expr {0.6 * $tref}]]
     puts "sign_errors_$name = $wrong"
     incr sign_errors $wrong
 }

@@ -373,14 +373,16 @@ proc measure::cycle_steps {time values reference {fraction 0.25}} {
     return $steps
 }
 
-# corrections whose sign differs from the cycle's phase offset; a step of zero is no correction
-proc measure::sign_errors {offsets steps} {
+# corrections whose sign differs from the cycle's phase offset; a step of zero
+# is no correction, and an offset outside low to high can't be judged, so it
+# counts as wrong too
+proc measure::sign_errors {offsets steps {low -inf} {high inf}} {
     if {[llength $offsets] == 0 || [llength $offsets] != [llength $steps]} {
         error "sign_errors: [llength $offsets] offsets against [llength $steps] steps"
     }
     set wrong 0
     foreach offset $offsets step $steps {
-        if {$offset * $step <= 0} { incr wrong }
+        if {$offset < $low || $offset > $high || $offset * $step <= 0} { incr wrong }
     }
     return $wrong
 }

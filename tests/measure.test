@@ -358,6 +358,12 @@ test sign-flat {no correction at all is wrong} -body {
     measure::sign_errors {80e-12 75e-12} {0.0 0.0}
 } -result 2
 
+test sign-outside-window {an offset outside the window counts as wrong, below or above} -body {
+    list [measure::sign_errors {-700e-12 75e-12 70e-12} {-1.0 0.9 0.8} -640e-12 1920e-12] \
+         [measure::sign_errors {80e-12 75e-12 2000e-12} {1.0 0.9 0.8} -640e-12 1920e-12] \
+         [measure::sign_errors {-600e-12 75e-12 1900e-12} {-1.0 0.9 0.8} -640e-12 1920e-12]
+} -result {1 1 0}
+
 test sign-unequal {offsets and steps of unequal length fail} -body {
     measure::sign_errors {80e-12 75e-12} {1.0}
 } -returnCodes error -match glob -result {*2 offsets against 1 steps*}

@@ -34,3 +34,14 @@ switches. The cells are unchanged and the fix is open.
 At fast the tristate bench prints the 3443 ps first pulse, reports the late UP
 pulse of the case as a failed measure (UP has no rising edge after 10.4 ns)
 and exits non-zero.
+
+A trial with the reset buffer swinging 0.4 V (loads of 4 kohm, delay
+capacitors 1.7 um square) set DN on that edge at all three corners, with the
+released rst 80 mV below the clock crossing at typical and 54 to 58 mV at
+fast, and the tristate bench with its cases held by run until 0.5 ns passed at
+every corner. The PFD operating-point deck then found no operating point at
+fast in three of its four points, although the held state exists (1.262 mA
+from the PFD supply in the point that converged, as before). Which device
+first goes to NaN was not found, so the trial is kept on branch pfd-level-2
+and not in the design (runs/helper-pfdlevel2 of that branch, schematic,
+ngspice 44.2).
