@@ -4,7 +4,7 @@ selector feedback delay for every pointer value at 1.72 GHz
 .include spice/selector.spice
 
 .param freq=1.72e9
-.param period={1/freq} start=1n edge=40p high={vdd} low={vdd-0.3}
+.param period={1/freq} start=2.5n edge=40p high={vdd} low={vdd-0.3}
 .csparam period={period} start={start}
 * slight damping of trap avoids a timestep failure of the hbt model at the fast corner
 .option method=trap xmu=0.49
@@ -16,8 +16,9 @@ vsource source 0 {vdd}
 vvss vss 0 0
 ibias source ib 50u
 
-* run is released before the first phase edge, so the run starts from the cleared operating point
-vrun run 0 pwl(0 0 {start/2} 0 {start/2+100p} {vdd})
+* run_hv rises as the level shifter passes a reference edge, 1.8 ns before the first terminal count
+vrun drive_run 0 pwl(0 0 1n 0 1.2n {vdd})
+xr_run drive_run run vss rppd w=1e-6 l=3.6e-6 m=1 b=0
 
 * ring phases through the phase buffer load resistance
 vph0p drive_ph0_p 0 pulse({low} {high} {start+0*period/8-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -82,7 +83,8 @@ xc_fb_n fb_n vss cparasitic C=10f
 xc_w7_p w7_p vss cparasitic C=10f
 xc_w7_n w7_n vss cparasitic C=10f
 
-.tran 1p {start+37*period} 0 {period/100}
+* at T/100 the run stopped on the first phase edges at typical with a time step too small
+.tran 1p {start+37*period} 0 {period/200}
 
 .control
 run
@@ -233,8 +235,8 @@ meas tran avdd_avg avg i(vavdd) from=$&start
 
 * worst terminal voltages of the selector devices
 let hbt = 0
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop0.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop0.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop0.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop0.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop0.master_n) - v(xsel.xflop0.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop0.master_p) - v(xsel.xflop0.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop0.master_n) - v(xsel.xflop0.xmaster.hold)))
@@ -247,8 +249,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window0_n) - v(xsel.xflop0.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window0_p) - v(xsel.xflop0.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop0.xslave.track) - v(xsel.xflop0.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop0.xslave.hold) - v(xsel.xflop0.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop1.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop1.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop1.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop1.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop1.master_n) - v(xsel.xflop1.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop1.master_p) - v(xsel.xflop1.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop1.master_n) - v(xsel.xflop1.xmaster.hold)))
@@ -261,8 +263,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window1_n) - v(xsel.xflop1.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window1_p) - v(xsel.xflop1.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop1.xslave.track) - v(xsel.xflop1.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop1.xslave.hold) - v(xsel.xflop1.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop2.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop2.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop2.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop2.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop2.master_n) - v(xsel.xflop2.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop2.master_p) - v(xsel.xflop2.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop2.master_n) - v(xsel.xflop2.xmaster.hold)))
@@ -275,8 +277,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window2_n) - v(xsel.xflop2.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window2_p) - v(xsel.xflop2.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop2.xslave.track) - v(xsel.xflop2.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop2.xslave.hold) - v(xsel.xflop2.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop3.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop3.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop3.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop3.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop3.master_n) - v(xsel.xflop3.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop3.master_p) - v(xsel.xflop3.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop3.master_n) - v(xsel.xflop3.xmaster.hold)))
@@ -289,8 +291,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window3_n) - v(xsel.xflop3.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window3_p) - v(xsel.xflop3.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop3.xslave.track) - v(xsel.xflop3.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop3.xslave.hold) - v(xsel.xflop3.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop4.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop4.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop4.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop4.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop4.master_n) - v(xsel.xflop4.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop4.master_p) - v(xsel.xflop4.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop4.master_n) - v(xsel.xflop4.xmaster.hold)))
@@ -303,8 +305,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window4_n) - v(xsel.xflop4.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window4_p) - v(xsel.xflop4.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop4.xslave.track) - v(xsel.xflop4.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop4.xslave.hold) - v(xsel.xflop4.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop5.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop5.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop5.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop5.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop5.master_n) - v(xsel.xflop5.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop5.master_p) - v(xsel.xflop5.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop5.master_n) - v(xsel.xflop5.xmaster.hold)))
@@ -317,8 +319,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window5_n) - v(xsel.xflop5.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window5_p) - v(xsel.xflop5.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop5.xslave.track) - v(xsel.xflop5.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop5.xslave.hold) - v(xsel.xflop5.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop6.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop6.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop6.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop6.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop6.master_n) - v(xsel.xflop6.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop6.master_p) - v(xsel.xflop6.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop6.master_n) - v(xsel.xflop6.xmaster.hold)))
@@ -331,8 +333,8 @@ let hbt = bigger(hbt, vecmax(v(xsel.window6_n) - v(xsel.xflop6.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.window6_p) - v(xsel.xflop6.xslave.hold)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop6.xslave.track) - v(xsel.xflop6.xslave.tail)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop6.xslave.hold) - v(xsel.xflop6.xslave.tail)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop7.clock_p)))
-let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop7.clock_n)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop7.xclock.emitter_p)))
+let hbt = bigger(hbt, vecmax(v(avdd) - v(xsel.xflop7.xclock.emitter_n)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop7.master_n) - v(xsel.xflop7.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop7.master_p) - v(xsel.xflop7.xmaster.track)))
 let hbt = bigger(hbt, vecmax(v(xsel.xflop7.master_n) - v(xsel.xflop7.xmaster.hold)))
@@ -475,7 +477,31 @@ let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xmux.source))))
 let mos = bigger(mos, vecmax(abs(v(xsel.xmux.tail) - v(xsel.xmux.source))))
 let mos = bigger(mos, vecmax(abs(v(ib) - v(xsel.xmux.tail))))
 
+* clear inputs, their cascodes and the clear level
+let reverse = -10
+foreach index 0 1 2 3 4 5 6 7
+  let hbt = bigger(hbt, vecmax(v(xsel.xflop{$index}.xmaster.clear_collector) - v(xsel.xflop{$index}.xmaster.tail)))
+  let hbt = bigger(hbt, vecmax(v(xsel.xflop{$index}.master_p) - v(xsel.xflop{$index}.xmaster.clear_collector)))
+  let hbt = bigger(hbt, vecmax(v(xsel.xflop{$index}.xslave.clear_collector) - v(xsel.xflop{$index}.xslave.tail)))
+  let hbt = bigger(hbt, vecmax(v(xsel.window{$index}_p) - v(xsel.xflop{$index}.xslave.clear_collector)))
+  let reverse = bigger(reverse, vecmax(v(xsel.xflop{$index}.xmaster.tail) - v(xsel.clear)))
+  let reverse = bigger(reverse, vecmax(v(xsel.xflop{$index}.xslave.tail) - v(xsel.clear)))
+  let reverse = bigger(reverse, vecmax(v(xsel.xflop{$index}.xmaster.clear_collector) - v(xsel.cascode)))
+  let reverse = bigger(reverse, vecmax(v(xsel.xflop{$index}.xslave.clear_collector) - v(xsel.cascode)))
+end
+let hbt = bigger(hbt, vecmax(v(xsel.cascode) - v(xsel.clear)))
+let hv_vdb = vecmax(abs(v(avdd) - v(xsel.cascode)))
+
+* the first terminal count after the release already gives a feedback edge, and the windows rise in order
+let first_tc = -1
+let first_fb = -1
+meas tran first_tc when tc=0 rise=1
+meas tran first_fb when fb=0 rise=1
+let in_order = (output1 gt output0) * (output2 gt output1) * (output3 gt output2) * (output4 gt output3)
+let in_order = in_order * (output5 gt output4) * (output6 gt output5) * (output7 gt output6)
+
 let missing = avdd_avg gt 0
+let missing = missing + (first_tc lt 0) + (first_fb lt 0)
 let missing = missing + (tc_cycle1 lt 0)
 let missing = missing + (tc_cycle2 lt 0)
 let missing = missing + (tc_cycle3 lt 0)
@@ -561,5 +587,18 @@ echo "fb_quiet_max_mv = $&fb_quiet"
 echo "avdd_ma = $&avdd_current"
 echo "lv_mos_max_v = $&mos"
 echo "hbt_vce_max_v = $&hbt"
+echo "clear_reverse_vbe_max_v = $&reverse"
+echo "clear_hv_vdb_max_v = $&hv_vdb"
+let first_fb_ps = (first_fb - first_tc) * ps
+echo "first_fb_after_tc_ps = $&first_fb_ps"
+echo "windows_in_order = $&in_order"
+
+* judged
+let failed = (first_fb lt first_tc) + (first_fb gt tc_cycle1) + (in_order lt 1) + (fb_edges ne tc_edges)
+let failed = failed + (mos gt 1.32) + (hbt gt 1.6) + (reverse gt 0.5)
+if failed gt 0
+  echo "selector_tran: $&failed checks failed"
+  quit 1
+end
 .endc
 .end

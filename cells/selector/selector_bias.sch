@@ -10,8 +10,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=source}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {about 0.2 V degeneration at 50 uA} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=0.5e-6 l=3.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kohm, 0.1 V degeneration at 50 uA leaves the latch tails their headroom at 2.375 V and -40 C} 540 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l5 lab=source}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l11 lab=drain}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l12 lab=vbn}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l13 lab=source}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=0.5e-6 l=3.65e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 T {degeneration, 4 units in parallel match the mirror} 2040 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l15 lab=source}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l16 lab=vss}

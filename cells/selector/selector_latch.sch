@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=ck_n}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1e-6 w=4e-6 ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-T {0.35 mA tail, keeps clock-to-output plus setup under 60 ps at the slow corner} 40 200 0 0 0.2 0.2 {}
+T {0.35 mA tail, sets clock-to-output plus setup} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=source}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=R1 w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=7}
-T {degeneration, 7 units in parallel match the mirror} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=R1 w=0.5e-6 l=3.65e-6 model=rppd body=vss spiceprefix=X b=0 m=7}
+T {0.1 V degeneration, 7 units in parallel match the mirror} 540 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l29 lab=source}
 C {devices/lab_pin.sym} 500 290 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=R2 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -66,20 +66,18 @@ C {sg13g2_pr/cap_cpara.sym} 2500 260 0 0 {name=C2 model=cparasitic C=5f spicepre
 T {wire to the next stage and the mux, about 25 um} 2540 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2500 230 0 0 {name=l37 lab=q_n}
 C {devices/lab_pin.sym} 2500 290 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clear, steals the tail into q_p while run is low, hv because its gate swings to avdd, 4 um leaves the clock pair under a fifth of the tail at typical} 40 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l39 lab=q_p}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=gate}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l41 lab=clear}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l42 lab=avdd}
-C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R4 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1.1 kohm, limits the tail voltage once the clear outruns the tail mirror} 540 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l43 lab=clear}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l44 lab=tail}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {20 kohm, slows the gate edge so that run kicks q_p less} 1040 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l45 lab=run}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l46 lab=gate}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+T {clear, takes the whole tail while its base sits above the clock high level} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l39 lab=clear_collector}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=clear}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l41 lab=tail}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+T {cascode, keeps the clear device under 1.6 V vce while q_p is high} 540 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l43 lab=q_p}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l44 lab=cascode}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l45 lab=clear_collector}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l46 lab=vss}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=vbn}
@@ -89,4 +87,5 @@ C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=ck_p}
 C {devices/ipin.sym} -300 -80 0 0 {name=p7 lab=ck_n}
 C {devices/opin.sym} -300 -60 0 0 {name=p8 lab=q_p}
 C {devices/opin.sym} -300 -40 0 0 {name=p9 lab=q_n}
-C {devices/ipin.sym} -300 -20 0 0 {name=p10 lab=run}
+C {devices/ipin.sym} -300 -20 0 0 {name=p10 lab=clear}
+C {devices/ipin.sym} -300 0 0 0 {name=p11 lab=cascode}

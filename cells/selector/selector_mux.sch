@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 20 1010 0 0 {name=l97 lab=tail}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l98 lab=vbn}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l99 lab=source}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 1040 0 0 {name=R1 w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 500 1040 0 0 {name=R1 w=0.5e-6 l=3.65e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 T {degeneration, 10 units in parallel match the mirror} 540 980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 1010 0 0 {name=l101 lab=source}
 C {devices/lab_pin.sym} 500 1070 0 0 {name=l102 lab=vss}
