@@ -41,13 +41,15 @@ cascode Q8 with its base at 0.7 avdd reached 1.59 V as well. A 4.8 kohm upper
 divider resistor raised the cascode line and brought the worst device to
 1.54 V. The 1.5 kohm shift then left the clear only 0.145 V above the clock
 high level at ss, 2.375 V, -40 C (runs/clears-selector-op-cold, since
-overwritten), so the shift is 1.8 kohm and the diode is four units wide.
+overwritten). The shift was raised to 1.8 kohm and the diode to eight units,
+which gave 0.181 V there.
 
-An eight-unit diode stopped selector_tran at typical with a time step too
+The eight-unit diode stopped selector_tran at typical with a time step too
 small at 2.75 ns, and a four-unit diode stopped it at 2.53 ns on the first
 phase edges (runs/clears-selector-tran-typical, since overwritten). Both ran
 at a maximum step of T/100, and the run with the four-unit diode finishes at
-T/200 (runs/clears-selector-tran200-typical), so selector_tran now uses T/200.
+T/200 (runs/clears-selector-tran200-typical), so selector_tran now uses T/200
+and the diode has four units. The eight-unit diode was not run at T/200.
 Before the 30 fF line loads were put on clear and cascode, the same deck had
 stopped at 2.53 ns at typical as well.
 
@@ -56,3 +58,47 @@ at typical (all stepping methods, about 200 s, also with rshunt), as it did
 with the PMOS clear. The operating-point deck therefore ramps avdd from 0 V in
 50 steps for each state. At ss, 2.375 V, -40 C that ramp stopped at 0.475 V in
 the bias block with tc high until rshunt of 1 Gohm was added.
+
+Results
+-------
+
+The operating points come from selector_op.tcl, which ramps avdd for each of
+the four states (run low or high, tc low or high) with the bias block and
+judges every device of the selector. The cold point is ss, 2.375 V, -40 C with
+the slow corner's models. No base-emitter junction is reversed at any point,
+so the worst figure is the smallest forward bias.
+
+========  ========  ===========  ===========  ========  ==========  ========  ========  =========
+Point     Cleared   Clear above  Clear below  LV MOS    Base-       Tail HBT  Tail      HBT VCE
+          swing     clock high   clock low    max (V)   emitter     VCE min   max (V)   max (V)
+          min (V)   (V)          (V)                    max (V)     (V)
+========  ========  ===========  ===========  ========  ==========  ========  ========  =========
+typical   0.313     0.195        0.248        0.911     -0.235      0.508     0.911     1.208
+slow      0.308     0.191        0.201        0.961     -0.074      0.534     0.961     1.116
+fast      0.319     0.198        0.290        0.917     -0.326      0.474     0.917     1.275
+cold      0.303     0.167        0.232        0.681     -0.367      0.539     0.649     1.221
+========  ========  ===========  ===========  ========  ==========  ========  ========  =========
+
+The runs are runs/clears-selector-op-typical, -slow, -fast and -cold. The
+limits are 0.25 V, 0.15 V, 0.15 V, 1.32 V, 0.5 V, 0.3 V, 1.2 V and 1.6 V.
+
+selector_setup.sp runs one stage at the corner's highest ring frequency of band
+7 at +0.4 V (2.136, 1.682 and 2.692 GHz, and 2.692 GHz at the cold point) with
+1 ps lead steps from 90 ps. selector_tran.sp releases run 1.8 ns before the
+first terminal count and runs the window chain at 1.72 GHz.
+
+========  ===========  ===========  ========  ===========  ==========  ========  =========  =======
+Point     T/4 (ps)     Clock to     Setup     Chain        Step error  LV MOS    HBT VCE    avdd
+                       output (ps)  (ps)      margin (ps)  (ps)        max (V)   max (V)    (mA)
+========  ===========  ===========  ========  ===========  ==========  ========  =========  =======
+typical   117.0        24.2         24        68.8         0.27        0.958     1.531      8.23
+slow      148.6        34.3         28        86.4         0.40        1.011     1.327      8.00
+fast      92.9         17.4         22        53.5         0.28        0.968     1.562      8.59
+cold      92.9         26.2         30        36.7         0.26        0.693     1.536      7.63
+========  ===========  ===========  ========  ===========  ==========  ========  =========  =======
+
+The runs are runs/clears-selector-setup-* and runs/clears-selector-tran-* at
+the same points. In every selector_tran run the first terminal count gave a
+feedback edge, the eight windows rose in order and every terminal count gave
+one feedback edge. The off clock device still reaches 1.56 V collector to
+emitter at the fast corner, which leaves 40 mV to the limit.
