@@ -39,15 +39,22 @@ xmux_pair avdd vss ib q_p q_n mux_p mux_n selector_buffer
 .control
 * highest ring frequency of band 7 at +0.4 V from the ring bench, the fast figure at 2.375 V and -40 C
 op
-let ring = 2.136e9
+let ring = 0
+if (v(avdd) gt 2.45) and (v(avdd) lt 2.55)
+  let ring = 2.136e9
+end
 if v(avdd) gt 2.55
   let ring = 2.692e9
 end
-if v(avdd) lt 2.45
+if (v(avdd) lt 2.45) and (v(celsius) gt 27)
   let ring = 1.682e9
-  if v(celsius) lt 27
-    let ring = 2.692e9
-  end
+end
+if (v(avdd) lt 2.45) and (v(celsius) lt 27)
+  let ring = 2.692e9
+end
+if ring eq 0
+  echo "selector_setup: no ring frequency for this supply and temperature"
+  quit 1
 end
 set ring_hz = "$&ring"
 let celsius = v(celsius)

@@ -8,6 +8,8 @@ selector window chain at 2.3 GHz with the pointer held at 7
 .csparam period={period} start={start}
 * slight damping of trap avoids a timestep failure of the hbt model at the fast corner
 .option method=trap xmu=0.49
+* rshunt gives the cut-off emitter nodes of cleared latches a dc path, without it the initial point failed at typical
+.option rshunt=1e9
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -76,7 +78,8 @@ xc_fb_n fb_n vss cparasitic C=10f
 xc_w7_p w7_p vss cparasitic C=10f
 xc_w7_n w7_n vss cparasitic C=10f
 
-.tran 1p {start+37*period} 0 {period/100}
+* at T/100 the full selector deck stopped on the first phase edges at typical with a time step too small
+.tran 1p {start+37*period} 0 {period/200}
 
 .control
 run
