@@ -11,7 +11,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=run}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=cascode}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=avdd}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=0.5e-6 l=9.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {4.8 kohm, with R2 and the diode sets cascode near 0.72 avdd once run is high, high enough to keep the off cascodes under 1.6 V vce} 540 -60 0 0 0.2 0.2 {}
+T {4.8 kohm, with R2 and the diode sets cascode near 0.7 avdd once run is high, high enough to keep the off cascodes under 1.6 V vce} 540 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l5 lab=avdd}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l6 lab=cascode}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

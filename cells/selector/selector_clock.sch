@@ -25,7 +25,7 @@ T {pull-down of about 0.1 mA} 1540 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l11 lab=out_n}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R3 w=0.5e-6 l=3.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1.8 kohm, shifts the clock about 0.13 V further down so that the clear can sit above its high level, more would take the off clock device past 1.6 V vce at -40 C} 40 200 0 0 0.2 0.2 {}
+T {1.8 kohm, shifts the clock high level 0.15 to 0.17 V further down so that the clear can sit above its high level, more would take the off clock device past 1.6 V vce at -40 C} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l13 lab=emitter_p}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l14 lab=out_p}
 C {sg13g2_pr/rppd.sym} 500 260 0 0 {name=R4 w=0.5e-6 l=3.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

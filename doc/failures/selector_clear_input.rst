@@ -7,10 +7,11 @@ latch holds q_p one swing below q_n and the tail current never changes. One
 selector_clear cell makes the two levels from run (run_hv, 0 V or avdd). While
 run is low an HV PMOS pulls cascode to avdd and clear sits one VBE below it,
 above the clock high level. Once run is high, a divider and the diode set
-cascode near 0.72 avdd and clear one VBE lower, below the clock low level. To
+cascode near 0.7 avdd and clear one VBE lower, below the clock low level. To
 leave room for the clear above the clocks, each clock follower drives its
-latches through 1.8 kohm with 80 fF across it, which lowers the clocks by about
-0.13 V without delaying the edge. The tails carry 0.1 V of degeneration. All
+latches through 1.8 kohm with 80 fF across it, which lowers the clock high
+level by a further 0.15 to 0.17 V (0.147 V at the cold point) without delaying
+the edge. The tails carry 0.1 V of degeneration. All
 figures are from the schematic on Debian's ngspice 44.2.
 
 Trials that failed
@@ -37,7 +38,8 @@ With 2.7 kohm and the capacitor, selector_tran at the fast corner found 1.62 V
 collector to emitter on the clock device that is off, whose collector floats
 up while the tail dips at each clock crossing (runs/clears-selector-tran-fast,
 since overwritten). A shift of 1.5 kohm brought it to 1.59 V, where the off
-cascode Q8 with its base at 0.7 avdd reached 1.59 V as well. A 4.8 kohm upper
+cascode Q8 reached 1.59 V as well because the cascode line sat too low once
+run was high. A 4.8 kohm upper
 divider resistor raised the cascode line and brought the worst device to
 1.54 V. The 1.5 kohm shift then left the clear only 0.145 V above the clock
 high level at ss, 2.375 V, -40 C (runs/clears-selector-op-cold, since
