@@ -84,4 +84,27 @@ test selector-9 {a garbled netlist fails} -body {
          [catch {devices ".subckt a x y\nxq x y npn13G2\n.ends\nxa n m a\n"} third] $third
 } -result {1 {parse: subcircuit a has no .ends} 1 {parse: .ends outside a subcircuit} 1 {flatten: xa.xq has 2 nodes, npn13G2 takes 4}}
 
+set clocks [dict create v(x.xflop0.clock_p) 1.45 v(x.xflop0.clock_n) 1.19 v(x.xflop1.clock_p) 1.20 v(x.xflop1.clock_n) 1.46 v(x.clear) 1.65]
+
+test selector-10 {clear margins against the highest and the lowest clock, whichever flop holds them} -body {
+    set low [dict replace $clocks v(x.clear) 0.95]
+    list [format %.3f [stress::clear_margin $clocks x.clear v(x.xflop*.clock_?) 4 1]] \
+         [format %.3f [stress::clear_margin $low x.clear v(x.xflop*.clock_?) 4 0]]
+} -result {0.190 0.240}
+
+test selector-11 {a missing clock node or clear node fails} -body {
+    list [catch {stress::clear_margin [dict remove $clocks v(x.xflop1.clock_n)] x.clear v(x.xflop*.clock_?) 4 1} first] $first \
+         [catch {stress::clear_margin [dict remove $clocks v(x.clear)] x.clear v(x.xflop*.clock_?) 4 1} second] $second
+} -result {1 {clear_margin: 3 clock nodes match v(x.xflop*.clock_?), expected 4} 1 {voltage: no node x.clear in the operating point}}
+
+test selector-12 {limits judge each figure in its own sense, and absent figures are skipped} -body {
+    set limits {vce max 1.6 swing min 0.25 other min 1}
+    list [stress::failures {vce 1.61 swing 0.30} $limits] [stress::failures {vce 1.59 swing 0.24} $limits] \
+         [stress::failures {vce 1.2 swing 0.3} $limits] [stress::failures {swing 0.1 vce 2.0} $limits]
+} -result {vce swing {} {vce swing}}
+
+test selector-13 {a figure that is not a number fails} -body {
+    stress::failures {vce nan} {vce max 1.6}
+} -returnCodes error -result {failures: vce is 'nan', not a number}
+
 cleanupTests

@@ -40,6 +40,8 @@ set file [open header.spice]
 if {![regexp -line {^\.param vdd=(\S+)$} [read $file] -> supply]} { error "selector_op: header.spice sets no vdd" }
 close $file
 
+set limits {lv_max_v max 1.32 hbt_vce_max_v max 1.6 reverse_vbe_max_v max 0.5 tail_vce_min_v min 0.3
+            tail_max_v max 1.2 cleared_swing_min_v min 0.25 clear_over_clock_v min 0.15 clear_under_clock_v min 0.15}
 set failures {}
 set worst [dict create lv_max_v 0 hbt_vce_max_v 0 reverse_vbe_max_v -1e9 tail_vce_min_v 1e9 tail_max_v 0 cleared_swing_min_v 1e9 \
                clear_over_clock_v 1e9 clear_under_clock_v 1e9]
@@ -53,14 +55,9 @@ foreach state $states {
         set figures [stress::figures $devices $voltages xsel. $cleared]
 
         # clear against the clock levels of every flop
-        set clocks [lmap {name value} $voltages { if {[string match v(xsel.xflop*.clock_?) $name]} { set value } else continue }]
-        if {[llength $clocks] != 16} { error "selector_op: [llength $clocks] clock nodes in op_$state.raw, expected 16" }
-        set clear [stress::voltage $voltages xsel.clear]
-        if {[string match run_low* $state]} {
-            dict set figures clear_over_clock_v [expr {$clear - [tcl::mathfunc::max {*}$clocks]}]
-        } else {
-            dict set figures clear_under_clock_v [expr {[tcl::mathfunc::min {*}$clocks] - $clear}]
-        }
+        set asserted [string match run_low* $state]
+        set margin [stress::clear_margin $voltages xsel.clear v(xsel.xflop*.clock_?) 16 $asserted]
+        dict set figures [expr {$asserted ? "clear_over_clock_v" : "clear_under_clock_v"}] $margin
     } message]} {
         puts "selector_op: $state cannot be judged ($message)"
         lappend failures $state
@@ -70,13 +67,11 @@ foreach state $states {
         if {[string match *_v $name]} { set value [format %.4f $value] }
         puts "${state}.$name = $value"
     }
-    foreach {name sense limit} {lv_max_v max 1.32 hbt_vce_max_v max 1.6 reverse_vbe_max_v max 0.5
-                                 tail_vce_min_v min 0.3 tail_max_v max 1.2 cleared_swing_min_v min 0.25
-                                 clear_over_clock_v min 0.15 clear_under_clock_v min 0.15} {
+    foreach name [stress::failures $figures $limits] { lappend failures $state.$name }
+    foreach {name sense limit} $limits {
         if {![dict exists $figures $name]} { continue }
-        set value [dict get $figures $name]
-        if {$sense eq "max" ? $value > $limit : $value < $limit} { lappend failures "$state.$name" }
         set before [dict get $worst $name]
+        set value [dict get $figures $name]
         dict set worst $name [expr {$sense eq "max" ? max($before, $value) : min($before, $value)}]
     }
 }

@@ -176,3 +176,33 @@ proc stress::figures {devices voltages prefix cleared} {
     }
     return $result
 }
+
+# clear above the highest clock (asserted) or below the lowest clock (released)
+proc stress::clear_margin {voltages clear pattern count asserted} {
+    set clocks {}
+    dict for {name value} $voltages {
+        if {[string match $pattern $name]} { lappend clocks $value }
+    }
+    if {[llength $clocks] != $count} { error "clear_margin: [llength $clocks] clock nodes match $pattern, expected $count" }
+    set level [voltage $voltages $clear]
+    if {$asserted} {
+        return [expr {$level - [tcl::mathfunc::max {*}$clocks]}]
+    }
+    return [expr {[tcl::mathfunc::min {*}$clocks] - $level}]
+}
+
+# names of the figures beyond their limits, each limit given as name, max or min, value
+proc stress::failures {figures limits} {
+    set failed {}
+    foreach {name sense limit} $limits {
+        if {![dict exists $figures $name]} { continue }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} { error "failures: $name is '$value', not a number" }
+        switch -- $sense {
+            max { if {$value > $limit} { lappend failed $name } }
+            min { if {$value < $limit} { lappend failed $name } }
+            default { error "failures: sense of $name is '$sense', not max or min" }
+        }
+    }
+    return $failed
+}

@@ -104,3 +104,8 @@ the same points. In every selector_tran run the first terminal count gave a
 feedback edge, the eight windows rose in order and every terminal count gave
 one feedback edge. The off clock device still reaches 1.56 V collector to
 emitter at the fast corner, which leaves 40 mV to the limit.
+
+selector_tran_high (2.3 GHz, pointer 7) gave eight feedback edges for eight
+terminal counts with a delay spread of 0.134, 0.135 and 0.119 ps at typical,
+slow and fast (runs/clears-selector-tran-high-*), and selector_tran_low gave a
+step error of 0.32 ps at typical (runs/clears-selector-tran-low-typical).
