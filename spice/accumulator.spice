@@ -1,21 +1,27 @@
-.subckt accumulator avdd vss ib w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n run
+.subckt accumulator avdd vss ib w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n load_p load_n run
 + p0_p p0_n p1_p p1_n p2_p p2_n m5_p m5_n
 xbias ib vss cml_bias
 
 * masters track while w7 is high, so every flip-flop moves as w7 falls
 xclock w7_p w7_n c_p c_n ib avdd vss cml_follower
 
-* k and n5 synchronisers, cleared with P so that the first load after run is 0 + 0
-xk0_master k0_p k0_n c_p c_n k0m_p k0m_n run ib avdd vss cml_latch_clear
-xk0_slave k0m_p k0m_n c_n c_p ks0_p ks0_n run ib avdd vss cml_latch_clear
-xk1_master k1_p k1_n c_p c_n k1m_p k1m_n run ib avdd vss cml_latch_clear
-xk1_slave k1m_p k1m_n c_n c_p ks1_p ks1_n run ib avdd vss cml_latch_clear
-xk2_master k2_p k2_n c_p c_n k2m_p k2m_n run ib avdd vss cml_latch_clear
-xk2_slave k2m_p k2m_n c_n c_p ks2_p ks2_n run ib avdd vss cml_latch_clear
-xn5_master n5_p n5_n c_p c_n n5m_p n5m_n run ib avdd vss cml_latch_clear
-xn5_slave n5m_p n5m_n c_n c_p n5s_p n5s_n run ib avdd vss cml_latch_clear
+* load synchroniser
+xload_master load_p load_n c_p c_n l1m_p l1m_n run ib avdd vss cml_latch_clear
+xload_slave l1m_p l1m_n c_n c_p l1_p l1_n run ib avdd vss cml_latch_clear
 
-* pointer register
+* The second stage stores the strobe inverted, so the clear of run leaves the
+* strobe asserted and the word register transparent while run is low.
+xstrobe_master l1_n l1_p c_p c_n l2m_p l2m_n run ib avdd vss cml_latch_clear
+xstrobe_slave l2m_p l2m_n c_n c_p strobe_n strobe_p run ib avdd vss cml_latch_clear
+xshift_strobe strobe_p strobe_n en_p en_n ib avdd vss cml_follower_lp
+
+* word register, never cleared
+xk0_word k0_p k0_n en_p en_n ks0_p ks0_n ib avdd vss cml_latch_lp
+xk1_word k1_p k1_n en_p en_n ks1_p ks1_n ib avdd vss cml_latch_lp
+xk2_word k2_p k2_n en_p en_n ks2_p ks2_n ib avdd vss cml_latch_lp
+xn5_word n5_p n5_n en_p en_n n5s_p n5s_n ib avdd vss cml_latch_lp
+
+* pointer register, cleared by run
 xp0_master t0_p t0_n c_p c_n p0m_p p0m_n run ib avdd vss cml_latch_clear
 xp0_slave p0m_p p0m_n c_n c_p p0_p p0_n run ib avdd vss cml_latch_clear
 xp1_master s1_p s1_n c_p c_n p1m_p p1m_n run ib avdd vss cml_latch_clear

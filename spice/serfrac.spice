@@ -1,7 +1,7 @@
 * serfrac top level: analog blocks, with the logic's control inputs at dvdd
 
 .subckt serfrac avdd dvdd vss ref_in reset_n clk_p clk_n clk_logic ring_div16
-+ band0 band1 band2 k0 k1 k2 n5 hold fast run bias_en
++ band0 band1 band2 k0 k1 k2 n5 load hold fast run bias_en
 
 * controls to avdd
 xshift_band0 dvdd avdd vss band0 band0_hv hv_shift
@@ -11,8 +11,8 @@ xshift_hold dvdd avdd vss hold hold_hv hv_shift
 xshift_fast dvdd avdd vss fast fast_hv hv_shift
 xshift_run dvdd avdd vss run run_hv hv_shift
 xshift_bias dvdd avdd vss bias_en bias_en_hv hv_shift
-xshift_word avdd dvdd vss ib_shift k0 k1 k2 n5
-+ k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n cml_shift
+xshift_word avdd dvdd vss ib_shift k0 k1 k2 n5 load
++ k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n load_p load_n cml_shift
 
 * bias
 xbias avdd vss bias_en_hv ib_ring ib_sel ib_div ib_acc ib_pfd ib_pump ib_out ib_div16
@@ -34,7 +34,7 @@ xring avdd vss ib_ring vctl_p vctl_n band0_hv band1_hv band2_hv
 xdivider avdd vss ib_div tap0_p tap0_n m5_p m5_n run_hv tc_p tc_n divider
 xselector avdd vss ib_sel run_hv tc_p tc_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + p0_p p0_n p1_p p1_n p2_p p2_n fb_p fb_n w7_p w7_n selector
-xaccumulator avdd vss ib_acc w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n run_hv
+xaccumulator avdd vss ib_acc w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n load_p load_n run_hv
 + p0_p p0_n p1_p p1_n p2_p p2_n m5_p m5_n accumulator
 
 * outputs

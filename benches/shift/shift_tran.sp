@@ -22,10 +22,11 @@ xd0 cin0 stim dvdd_logic 0 sg13g2_inv_1
 xd1 cin1 dvdd_logic dvdd_logic 0 sg13g2_inv_1
 xd2 cin2 0 dvdd_logic 0 sg13g2_inv_1
 xd3 cin3 cin0 dvdd_logic 0 sg13g2_inv_1
+xd4 cin4 cin0 dvdd_logic 0 sg13g2_inv_1
 
 * devices under test
 x1 dvdd_hv avdd_hv 0 hin hout hv_shift
-x2 avdd dvdd 0 ib cin0 cin1 cin2 cin3 c0p c0n c1p c1n c2p c2n c3p c3n cml_shift
+x2 avdd dvdd 0 ib cin0 cin1 cin2 cin3 cin4 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n cml_shift
 
 * loads: a band switch gate and wire; a CML gate input per channel
 xsw sw hout 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
@@ -37,6 +38,7 @@ xl0 avdd_load 0 vb_load c0p c0n l0p l0n out_driver_pre
 xl1 avdd_load 0 vb_load c1p c1n l1p l1n out_driver_pre
 xl2 avdd_load 0 vb_load c2p c2n l2p l2n out_driver_pre
 xl3 avdd_load 0 vb_load c3p c3n l3p l3n out_driver_pre
+xl4 avdd_load 0 vb_load c4p c4n l4p l4n out_driver_pre
 
 .option method=trap reltol=1e-4 trtol=1
 .tran 10p 44n
@@ -91,7 +93,7 @@ meas tran idc AVG i(vdc) from=$start to=$stop
 meas tran ib_node_v AVG v(ib) from=$start to=$stop
 
 * every LV MOS and HBT of both shifters, and the HV MOS of hv_shift
-let vmos = vector(86)
+let vmos = vector(106)
 let vmos[0] = vecmax(abs(v(hin) - 0))
 let vmos[1] = vecmax(abs(v(x1.xcore.in_n) - 0))
 let vmos[2] = vecmax(abs(v(hin) - v(x1.xcore.in_n)))
@@ -178,7 +180,27 @@ let vmos[82] = vecmax(abs(v(x2.xch3.stack_c) - 0))
 let vmos[83] = vecmax(abs(v(cin3) - v(x2.xch3.stack_c)))
 let vmos[84] = vecmax(abs(v(x2.xch3.tail) - 0))
 let vmos[85] = vecmax(abs(v(x2.vbn) - v(x2.xch3.tail)))
-let vce = vector(16)
+let vmos[86] = vecmax(abs(v(cin4) - 0))
+let vmos[87] = vecmax(abs(v(x2.xch4.in_n) - 0))
+let vmos[88] = vecmax(abs(v(cin4) - v(x2.xch4.in_n)))
+let vmos[89] = vecmax(abs(v(cin4) - v(dvdd)))
+let vmos[90] = vecmax(abs(v(x2.xch4.in_n) - v(dvdd)))
+let vmos[91] = vecmax(abs(v(x2.xch4.true) - v(dvdd)))
+let vmos[92] = vecmax(abs(v(x2.xch4.in_n) - v(x2.xch4.true)))
+let vmos[93] = vecmax(abs(v(x2.xch4.comp) - v(dvdd)))
+let vmos[94] = vecmax(abs(v(x2.xch4.comp) - v(x2.xch4.true)))
+let vmos[95] = vecmax(abs(v(x2.xch4.comp) - v(x2.xch4.stack_t)))
+let vmos[96] = vecmax(abs(v(x2.xch4.true) - v(x2.xch4.stack_t)))
+let vmos[97] = vecmax(abs(v(x2.xch4.stack_t) - 0))
+let vmos[98] = vecmax(abs(v(x2.xch4.in_n) - v(x2.xch4.stack_t)))
+let vmos[99] = vecmax(abs(v(cin4) - v(x2.xch4.comp)))
+let vmos[100] = vecmax(abs(v(x2.xch4.true) - v(x2.xch4.stack_c)))
+let vmos[101] = vecmax(abs(v(x2.xch4.comp) - v(x2.xch4.stack_c)))
+let vmos[102] = vecmax(abs(v(x2.xch4.stack_c) - 0))
+let vmos[103] = vecmax(abs(v(cin4) - v(x2.xch4.stack_c)))
+let vmos[104] = vecmax(abs(v(x2.xch4.tail) - 0))
+let vmos[105] = vecmax(abs(v(x2.vbn) - v(x2.xch4.tail)))
+let vce = vector(20)
 let vce[0] = vecmax(abs(v(x2.xch0.mid_n) - v(x2.xch0.tail)))
 let vce[1] = vecmax(abs(v(x2.xch0.mid_p) - v(x2.xch0.tail)))
 let vce[2] = vecmax(abs(v(c0n) - v(x2.xch0.mid_n)))
@@ -195,6 +217,10 @@ let vce[12] = vecmax(abs(v(x2.xch3.mid_n) - v(x2.xch3.tail)))
 let vce[13] = vecmax(abs(v(x2.xch3.mid_p) - v(x2.xch3.tail)))
 let vce[14] = vecmax(abs(v(c3n) - v(x2.xch3.mid_n)))
 let vce[15] = vecmax(abs(v(c3p) - v(x2.xch3.mid_p)))
+let vce[16] = vecmax(abs(v(x2.xch4.mid_n) - v(x2.xch4.tail)))
+let vce[17] = vecmax(abs(v(x2.xch4.mid_p) - v(x2.xch4.tail)))
+let vce[18] = vecmax(abs(v(c4n) - v(x2.xch4.mid_n)))
+let vce[19] = vecmax(abs(v(c4p) - v(x2.xch4.mid_p)))
 let vhv = vector(15)
 let vhv[0] = vecmax(abs(v(hin) - 0))
 let vhv[1] = vecmax(abs(v(x1.xcore.low) - 0))

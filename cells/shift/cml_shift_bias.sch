@@ -23,9 +23,9 @@ T {lower leg, sets the cascode emitters between 1.0 and 1.6 V} 940 -60 0 0 0.2 0
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=vcas}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {about 150 fF, holds vcas during edges} 1240 -60 0 0 0.2 0.2 {}
+T {about 150 fF to avdd, holds vcas during edges and lifts it with a fast supply ramp} 1240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=vcas}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=avdd}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=ib}
