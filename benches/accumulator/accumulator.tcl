@@ -93,7 +93,9 @@ set names {w7 p0 p1 p2 m5 load run}
 set raw [measure::read_wrdata $wave_path [lmap name $names {string cat wave_ $name}]]
 set wave [dict create time [dict get $raw time]]
 foreach name $names { dict set wave $name [dict get $raw wave_$name] }
-set dvdd $env(SIGNOFF_DVDD)
+if {![regexp -line {^\.param dvdd=(\S+)$} [read_text $env(SIGNOFF_HEADER)] -> dvdd] || ![string is double -strict $dvdd]} {
+    fail "no dvdd in the corner header"
+}
 set loads [measure::crossings [dict get $wave time] [dict get $wave load] [expr {$dvdd / 2}] rise]
 if {[llength $loads] != 2} { fail "[llength $loads] load strobes found, the deck makes 2" }
 set samples [accumulator::samples $wave $period]

@@ -110,6 +110,18 @@ C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=C2 model=cparasitic C=5f spiceprefix
 T {wire estimate} 40 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 720 0 0 {name=l67 lab=out_n}
 C {devices/lab_pin.sym} 0 780 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {about 75 fF, damps the kick of the input edge so that the base stays within 60 mV of dvdd} 340 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 720 0 0 {name=l69 lab=true}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {matches C3} 640 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 720 0 0 {name=l71 lab=comp}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=C5 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+T {about 6 fF, halves the overshoot that the input edge couples into in_n} 940 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l73 lab=in_n}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l74 lab=vss}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=dvdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=vss}
