@@ -1,5 +1,6 @@
 .subckt div16 avdd vss ib clk_p clk_n out_p out_n
 xbias ib vss cml_bias
+xstandby ib avdd vss cml_standby_bias
 xclock clk_p clk_n c0_p c0_n ib avdd vss cml_follower
 
 * stage 1 at the ring rate

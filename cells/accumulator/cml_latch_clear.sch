@@ -40,46 +40,48 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=e2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=ck_n}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=t}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MT l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 100 uA mirrored from ib, l=0.5u for output resistance} 40 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=t}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l27 lab=ts}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+T {clear, takes the whole tail while its level is above the clock} 40 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=x}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=run}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l27 lab=t}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RT w=0.5e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-T {0.2 V degeneration, 2 units} 440 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l29 lab=ts}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, 3 kohm for 300 mV swing} 840 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l31 lab=avdd}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l32 lab=q_p}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, same as R1} 1240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l33 lab=avdd}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l34 lab=q_n}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate, 5 fF} 1640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l35 lab=q_p}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate, 5 fF} 2040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2000 270 0 0 {name=l37 lab=q_n}
-C {devices/lab_pin.sym} 2000 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M1 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clear switch, hv because its gate swings to avdd} 40 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l39 lab=pd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=rg}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l41 lab=q_p}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l42 lab=avdd}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R3 w=0.5e-6 l=18.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {about 150 uA into the degeneration, which starves the tail and pulls q_p low} 440 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l43 lab=pd}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l44 lab=ts}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R4 w=0.5e-6 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {slows the gate edge so that it kicks q_p less} 840 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l45 lab=run}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l46 lab=rg}
+C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+T {cascode, keeps vce of Q7 under 1.6 V when released} 440 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l29 lab=q_p}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=top}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l31 lab=x}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {base feed, a bare supply on the base stalls the operating point} 840 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 270 0 0 {name=l33 lab=avdd}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l34 lab=top}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MT l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 100 uA mirrored from ib, l=0.5u for output resistance} 1240 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l35 lab=t}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l36 lab=vbn}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l37 lab=ts}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RT w=0.5e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+T {0.1 V degeneration, 2 units, leaves the tail its headroom under the clear} 1640 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 270 0 0 {name=l39 lab=ts}
+C {devices/lab_pin.sym} 1600 330 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R1 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3 kohm for 300 mV swing} 2040 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=avdd}
+C {devices/lab_pin.sym} 2000 330 0 0 {name=l42 lab=q_p}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, same as R1} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l43 lab=avdd}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l44 lab=q_n}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+T {wire estimate, 5 fF} 440 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l45 lab=q_p}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {wire estimate, 5 fF} 840 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l47 lab=q_n}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l48 lab=vss}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=d_p}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=d_n}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=ck_p}

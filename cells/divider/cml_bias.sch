@@ -10,8 +10,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=s}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.2 V degeneration matches every tail} 440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.1 V degeneration matches every tail and sink} 440 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=s}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=vss}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=ib}
