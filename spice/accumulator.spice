@@ -1,18 +1,22 @@
 .subckt accumulator avdd vss ib w7_p w7_n k0_p k0_n k1_p k1_n k2_p k2_n n5_p n5_n load_p load_n run
 + p0_p p0_n p1_p p1_n p2_p p2_n m5_p m5_n
 xbias ib vss cml_bias
+xstandby ib avdd vss cml_standby_bias
+
+* clear level from run_hv, asserted while run is low
+xlevel run clear avdd vss cml_clear_level
 
 * masters track while w7 is high, so every flip-flop moves as w7 falls
-xclock w7_p w7_n c_p c_n ib avdd vss cml_follower
+xclock w7_p w7_n c_p c_n ib avdd vss cml_clock_follower
 
 * load synchroniser
-xload_master load_p load_n c_p c_n l1m_p l1m_n run ib avdd vss cml_latch_clear
-xload_slave l1m_p l1m_n c_n c_p l1_p l1_n run ib avdd vss cml_latch_clear
+xload_master load_p load_n c_p c_n l1m_p l1m_n clear ib avdd vss cml_latch_clear
+xload_slave l1m_p l1m_n c_n c_p l1_p l1_n clear ib avdd vss cml_latch_clear
 
-* The second stage stores the strobe inverted, so the clear of run leaves the
-* strobe asserted and the word register transparent while run is low.
-xstrobe_master l1_n l1_p c_p c_n l2m_p l2m_n run ib avdd vss cml_latch_clear
-xstrobe_slave l2m_p l2m_n c_n c_p strobe_n strobe_p run ib avdd vss cml_latch_clear
+* The second stage stores the strobe inverted, so the clear leaves the strobe
+* asserted and the word register transparent while run is low.
+xstrobe_master l1_n l1_p c_p c_n l2m_p l2m_n clear ib avdd vss cml_latch_clear
+xstrobe_slave l2m_p l2m_n c_n c_p strobe_n strobe_p clear ib avdd vss cml_latch_clear
 xshift_strobe strobe_p strobe_n en_p en_n ib avdd vss cml_follower_lp
 
 * word register, never cleared
@@ -22,12 +26,12 @@ xk2_word k2_p k2_n en_p en_n ks2_p ks2_n ib avdd vss cml_latch_lp
 xn5_word n5_p n5_n en_p en_n n5s_p n5s_n ib avdd vss cml_latch_lp
 
 * pointer register, cleared by run
-xp0_master t0_p t0_n c_p c_n p0m_p p0m_n run ib avdd vss cml_latch_clear
-xp0_slave p0m_p p0m_n c_n c_p p0_p p0_n run ib avdd vss cml_latch_clear
-xp1_master s1_p s1_n c_p c_n p1m_p p1m_n run ib avdd vss cml_latch_clear
-xp1_slave p1m_p p1m_n c_n c_p p1_p p1_n run ib avdd vss cml_latch_clear
-xp2_master s2_p s2_n c_p c_n p2m_p p2m_n run ib avdd vss cml_latch_clear
-xp2_slave p2m_p p2m_n c_n c_p p2_p p2_n run ib avdd vss cml_latch_clear
+xp0_master t0_p t0_n c_p c_n p0m_p p0m_n clear ib avdd vss cml_latch_clear
+xp0_slave p0m_p p0m_n c_n c_p p0_p p0_n clear ib avdd vss cml_latch_clear
+xp1_master s1_p s1_n c_p c_n p1m_p p1m_n clear ib avdd vss cml_latch_clear
+xp1_slave p1m_p p1m_n c_n c_p p1_p p1_n clear ib avdd vss cml_latch_clear
+xp2_master s2_p s2_n c_p c_n p2m_p p2m_n clear ib avdd vss cml_latch_clear
+xp2_slave p2m_p p2m_n c_n c_p p2_p p2_n clear ib avdd vss cml_latch_clear
 
 * select levels
 xshift_k0 ks0_p ks0_n kl0_p kl0_n ib avdd vss cml_follower_lp

@@ -205,4 +205,10 @@ test stress-worst-missing {a device that printed nothing fails} -body {
     accumulator::stress_worst "stress lv x.m1 = 1.0" 2 stress
 } -returnCodes error -result {stress_worst: 1 figures for 2 devices}
 
+test stress-above-order {devices above a limit come worst first, in both orders} -body {
+    set a "stress hv_vdb x.m1 = 1.7\nstress hv_vdb x.m2 = 2.6\nstress hv_vdb x.m3 = 1.2\nstart hv_vdb x.m4 = 3.0"
+    set b "stress hv_vdb x.m2 = 2.6\nstress hv_vdb x.m1 = 1.7\nstress hv_vdb x.m3 = 1.2"
+    list [accumulator::stress_above $a stress hv_vdb 1.6] [accumulator::stress_above $b stress hv_vdb 1.6]
+} -result {{{x.m2 2.6} {x.m1 1.7}} {{x.m2 2.6} {x.m1 1.7}}}
+
 cleanupTests

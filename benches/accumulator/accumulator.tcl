@@ -67,7 +67,7 @@ set file [open $folder/accumulator_$corner.sp w]
 puts -nonewline $file $deck
 close $file
 
-# single-block deck, run on Debian's ngspice 44.2 like the larger ones
+# shifter and accumulator, on Debian's ngspice 44.2 like other decks of several CML blocks
 set start [clock milliseconds]
 set wave_path $folder/accumulator_wave.txt
 file delete -force $wave_path
@@ -117,6 +117,11 @@ foreach kind {lv vce hv_vdb} {
     puts "acc_worst_${kind}_v = $value ($path)"
     lassign [dict get $start_worst $kind] value path
     puts "acc_start_worst_${kind}_v = $value ($path)"
+}
+
+# HV devices are rated 3.3 V, so each one above the model's VDB_MAX is listed
+foreach pair [accumulator::stress_above $log stress hv_vdb $hv_vdb_limit] {
+    puts "acc_hv_above_vdb_max = [join $pair { }]"
 }
 
 set failed 0

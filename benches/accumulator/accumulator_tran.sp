@@ -7,7 +7,8 @@ accumulator word register: 32 to 39 before the release of run, then 40 and 33 by
 .param period=468.2p edge=40p
 .param release=16n
 
-* window 7 from the selector, high for one ring period in four, 2 kohm source
+* window 7 from the selector, one ring period high in every four, which is the
+* divider's shortest count, 2 kohm source
 .subckt window out_p out_n top period=1n start=5n edge=40p
 vp up top pulse(-0.3 0 {start} {edge} {edge} {period-edge} {4*period})
 vn un top pulse(0 -0.3 {start} {edge} {edge} {period-edge} {4*period})

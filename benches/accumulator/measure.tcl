@@ -188,3 +188,14 @@ proc accumulator::stress_worst {log count tag} {
     if {$found != $count} { error "stress_worst: $found figures for $count devices" }
     return $worst
 }
+
+# devices of one kind above a limit, as {path value} pairs, worst first
+proc accumulator::stress_above {log tag kind limit} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp "^$tag $kind (\\S+) = (\\S+)\$" $line -> path value] && $value > $limit} {
+            lappend found [list $path $value]
+        }
+    }
+    return [lsort -real -decreasing -index 1 $found]
+}
