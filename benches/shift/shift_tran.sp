@@ -221,6 +221,68 @@ let vce[16] = vecmax(abs(v(x2.xch4.mid_n) - v(x2.xch4.tail)))
 let vce[17] = vecmax(abs(v(x2.xch4.mid_p) - v(x2.xch4.tail)))
 let vce[18] = vecmax(abs(v(c4n) - v(x2.xch4.mid_n)))
 let vce[19] = vecmax(abs(v(c4p) - v(x2.xch4.mid_p)))
+* bulk against every other terminal of each LV MOS
+let vbulk = vector(60)
+let vbulk[0] = vecmax(abs(v(cin0)))
+let vbulk[1] = vecmax(abs(v(cin1)))
+let vbulk[2] = vecmax(abs(v(cin2)))
+let vbulk[3] = vecmax(abs(v(cin3)))
+let vbulk[4] = vecmax(abs(v(cin4)))
+let vbulk[5] = vecmax(abs(v(dvdd)-v(cin0)))
+let vbulk[6] = vecmax(abs(v(dvdd)-v(cin1)))
+let vbulk[7] = vecmax(abs(v(dvdd)-v(cin2)))
+let vbulk[8] = vecmax(abs(v(dvdd)-v(cin3)))
+let vbulk[9] = vecmax(abs(v(dvdd)-v(cin4)))
+let vbulk[10] = vecmax(abs(v(dvdd)-v(x2.xch0.comp)))
+let vbulk[11] = vecmax(abs(v(dvdd)-v(x2.xch0.in_n)))
+let vbulk[12] = vecmax(abs(v(dvdd)-v(x2.xch0.true)))
+let vbulk[13] = vecmax(abs(v(dvdd)-v(x2.xch1.comp)))
+let vbulk[14] = vecmax(abs(v(dvdd)-v(x2.xch1.in_n)))
+let vbulk[15] = vecmax(abs(v(dvdd)-v(x2.xch1.true)))
+let vbulk[16] = vecmax(abs(v(dvdd)-v(x2.xch2.comp)))
+let vbulk[17] = vecmax(abs(v(dvdd)-v(x2.xch2.in_n)))
+let vbulk[18] = vecmax(abs(v(dvdd)-v(x2.xch2.true)))
+let vbulk[19] = vecmax(abs(v(dvdd)-v(x2.xch3.comp)))
+let vbulk[20] = vecmax(abs(v(dvdd)-v(x2.xch3.in_n)))
+let vbulk[21] = vecmax(abs(v(dvdd)-v(x2.xch3.true)))
+let vbulk[22] = vecmax(abs(v(dvdd)-v(x2.xch4.comp)))
+let vbulk[23] = vecmax(abs(v(dvdd)-v(x2.xch4.in_n)))
+let vbulk[24] = vecmax(abs(v(dvdd)-v(x2.xch4.true)))
+let vbulk[25] = vecmax(abs(v(dvdd_hv)-v(hin)))
+let vbulk[26] = vecmax(abs(v(dvdd_hv)-v(x1.xcore.in_n)))
+let vbulk[27] = vecmax(abs(v(hin)))
+let vbulk[28] = vecmax(abs(v(x1.xcore.in_n)))
+let vbulk[29] = vecmax(abs(v(x2.vbn)))
+let vbulk[30] = vecmax(abs(v(x2.xch0.comp)))
+let vbulk[31] = vecmax(abs(v(x2.xch0.in_n)))
+let vbulk[32] = vecmax(abs(v(x2.xch0.stack_c)))
+let vbulk[33] = vecmax(abs(v(x2.xch0.stack_t)))
+let vbulk[34] = vecmax(abs(v(x2.xch0.tail)))
+let vbulk[35] = vecmax(abs(v(x2.xch0.true)))
+let vbulk[36] = vecmax(abs(v(x2.xch1.comp)))
+let vbulk[37] = vecmax(abs(v(x2.xch1.in_n)))
+let vbulk[38] = vecmax(abs(v(x2.xch1.stack_c)))
+let vbulk[39] = vecmax(abs(v(x2.xch1.stack_t)))
+let vbulk[40] = vecmax(abs(v(x2.xch1.tail)))
+let vbulk[41] = vecmax(abs(v(x2.xch1.true)))
+let vbulk[42] = vecmax(abs(v(x2.xch2.comp)))
+let vbulk[43] = vecmax(abs(v(x2.xch2.in_n)))
+let vbulk[44] = vecmax(abs(v(x2.xch2.stack_c)))
+let vbulk[45] = vecmax(abs(v(x2.xch2.stack_t)))
+let vbulk[46] = vecmax(abs(v(x2.xch2.tail)))
+let vbulk[47] = vecmax(abs(v(x2.xch2.true)))
+let vbulk[48] = vecmax(abs(v(x2.xch3.comp)))
+let vbulk[49] = vecmax(abs(v(x2.xch3.in_n)))
+let vbulk[50] = vecmax(abs(v(x2.xch3.stack_c)))
+let vbulk[51] = vecmax(abs(v(x2.xch3.stack_t)))
+let vbulk[52] = vecmax(abs(v(x2.xch3.tail)))
+let vbulk[53] = vecmax(abs(v(x2.xch3.true)))
+let vbulk[54] = vecmax(abs(v(x2.xch4.comp)))
+let vbulk[55] = vecmax(abs(v(x2.xch4.in_n)))
+let vbulk[56] = vecmax(abs(v(x2.xch4.stack_c)))
+let vbulk[57] = vecmax(abs(v(x2.xch4.stack_t)))
+let vbulk[58] = vecmax(abs(v(x2.xch4.tail)))
+let vbulk[59] = vecmax(abs(v(x2.xch4.true)))
 let vhv = vector(15)
 let vhv[0] = vecmax(abs(v(hin) - 0))
 let vhv[1] = vecmax(abs(v(x1.xcore.low) - 0))
@@ -253,11 +315,13 @@ let cml_static_low_mv = 1000 * c1_diff
 let cml_static_high_mv = 1000 * c2_diff
 let cml_iavdd_ma = -1000 * iac
 let cml_idvdd_ua = -1e6 * idc
-let lv_mos_max_v = vecmax(vmos)
+let lv_terminal_max_v = vecmax(vmos)
+let lv_bulk_max_v = vecmax(vbulk)
+let lv_mos_max_v = (lv_terminal_max_v + lv_bulk_max_v + abs(lv_terminal_max_v - lv_bulk_max_v)) / 2
 let hv_mos_max_v = vecmax(vhv)
 let hbt_vce_max_v = vecmax(vce)
 print hv_delay_rise_ps hv_delay_fall_ps hv_settle_ns hv_high_v hv_low_v hv_iavdd_static_ua hv_idvdd_static_ua
 print cml_delay_rise_ps cml_delay_fall_ps cml_swing_mv cml_high_v cml_static_high_mv cml_static_low_mv cml_iavdd_ma cml_idvdd_ua ib_node_v
-print lv_mos_max_v hv_mos_max_v hbt_vce_max_v
+print lv_terminal_max_v lv_bulk_max_v lv_mos_max_v hv_mos_max_v hbt_vce_max_v
 .endc
 .end

@@ -17,3 +17,12 @@ internal inverter's own input edge lifts about 60 mV above dvdd. A 6 fF cmim
 on in_n was added for that, and the worst shifter device at fast is now 1.305 V
 on the channel input, which the kit inverter of the bench drives
 (runs/word-register-fast-e).
+
+The capacitors slow the channel. In shift_tran at typical the delay to the
+CML output rose from 318 ps rising and 271 ps falling
+(runs/word-register-shift-typical-old, the earlier cells with five channels)
+to 588 and 495 ps (runs/word-register-shift-typical). The same deck, which now
+counts the bulk pairs, reads 1.245, 1.187 and 1.303 V as the worst LV voltage
+and 1.534, 1.460 and 1.523 V as the worst collector-emitter voltage at
+typical, slow and fast (runs/word-register-shift-*, schematic, Debian's
+ngspice 44.2).
