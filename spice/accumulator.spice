@@ -10,6 +10,8 @@ xlevel run clear avdd vss cml_clear_level
 xclock w7_p w7_n c_p c_n ib avdd vss cml_clock_follower
 
 * load synchroniser
+* Falls of w7 can be 1.25 reference cycles apart, so load must stay high for two
+* reference cycles, and k and n5 must hold until load has been low for four.
 xload_master load_p load_n c_p c_n l1m_p l1m_n clear ib avdd vss cml_latch_clear
 xload_slave l1m_p l1m_n c_n c_p l1_p l1_n clear ib avdd vss cml_latch_clear
 
