@@ -57,7 +57,13 @@ set deck [read_text $root/benches/accumulator/accumulator_tran.sp]
 set count 0
 incr count [regsub -line {^\.param period=\S+} $deck ".param period=$period" deck]
 incr count [regsub -line {^\.include header\.spice$} $deck ".include $env(SIGNOFF_HEADER)" deck]
-incr count [regsub -line {^\.include cells\.spice$} $deck ".include $env(SIGNOFF_NETLIST)" deck]
+# the kit's logic cells drive the word bits; signoff adds them to its netlist
+# only for leaves that use them
+set cells ".include $env(SIGNOFF_NETLIST)"
+if {![regexp -nocase -line {^\.subckt\s+sg13g2_inv_1\s} [read_text $env(SIGNOFF_NETLIST)]]} {
+    append cells "\n.include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+}
+incr count [regsub -line {^\.include cells\.spice$} $deck $cells deck]
 incr count [regsub -all -line {^\.include spice/} $deck ".include $root/spice/" deck]
 set marker "* device stress\n"
 set at [string first $marker $deck]
