@@ -13,7 +13,7 @@ HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlists headers test unit signoff sim clean
+.PHONY: all netlists headers test unit signoff sim clean loop-long
 all: netlists headers build/spice/.spiceinit
 
 netlists: $(NETLISTS)
@@ -39,6 +39,18 @@ build/spice/.spiceinit:
 # one deck by hand: make sim DECK=benches/ring/ring_tran.sp CORNER=typical
 sim: all
 	tclsh benches/sim.tcl $(DECK) $(CORNER)
+
+# The typical settling run on transistors over 320 reference cycles, outside CI
+# because it takes close to three hours of one core. The bench is reached
+# through a link so that the run gets a folder of its own.
+LOOP_LONG := runs/loop-long-typical
+loop-long: all
+	@mkdir -p runs
+	ln -sf ../benches/loop.tcl runs/loop-long.tcl
+	LOOP_RUNS=settle_w39 LOOP_SETTLE_CYCLES=320 tclsh benches/sim.tcl runs/loop-long.tcl typical
+	{ echo "commit $$(git rev-parse HEAD)"; \
+	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)' $(LOOP_LONG)/command.log; } > runs/loop-long.txt
+	@echo "windows and CPU time in runs/loop-long.txt"
 
 unit: all
 	tclsh tests/all.tcl

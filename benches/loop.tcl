@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# The closed loop on transistors: presets from the ring at this corner, a
-# settling run with a reference phase error, ten-cycle runs with a lead and a
-# lag, and the power at the highest word.
-
 set root [pwd]
 source $root/benches/measure.tcl
 source $root/benches/loop/loop_runs.tcl
@@ -20,33 +16,61 @@ if {[catch {debian_ngspice} ngspice]} {
     exit 1
 }
 
-set corner $env(SIGNOFF_CORNER)
+# length of the settling run on transistors at typical, in reference cycles
+set settle_cycles 128
 
-# Every run at one corner takes about an hour of four cores, so the slow and
-# fast corners are not run yet; their rows stand in the pending list.
-if {$corner ne "typical"} {
-    puts stderr "loop: no closed-loop runs at the $corner corner yet"
-    exit 0
-}
+set corner $env(SIGNOFF_CORNER)
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set dvdd $env(SIGNOFF_DVDD)
 set fref 312.5e6
 set tref [expr {1.0 / $fref}]
 set blocks {bias shift refbuf pfd pump_filter ring divider selector accumulator out_driver div16 cml2cmos serfrac}
-
-# settling word with odd k, so that every pointer value and both moduli occur;
-# ten-cycle words that set each k bit alone, the lowest word and the settling
-# word; power at the highest word
-set settle_word 39
-set ten_words {32 33 34 36 39}
-set power_word 40
-set run_words [concat $ten_words $power_word]
 set lead 80e-12
-set settle_cycles 320
-set ten_cycles 10
+set judged 10
 set release 9e-9
 set early 1e-9
+
+# decks at once: the three corners run side by side within eight cores, and at
+# typical the settling run takes one lane for most of the bench
+set width [expr {$corner eq "typical" ? 3 : 2}]
+
+# runs by name: word, sign of the offset, reference cycles and kind
+set runs [dict create step_w39_lead {39 1 40 step} ten_w39_lag {39 -1 10 ten}]
+if {$corner eq "typical"} {
+    dict set runs settle_w39 [list 39 1 $settle_cycles settle]
+    foreach word {32 33 34 36} { dict set runs ten_w${word}_lead [list $word 1 10 ten] }
+    dict set runs power_w40 {40 1 10 power}
+}
+set behavioural_cycles 320
+
+# Hand runs outside CI may pick runs, set the settling length or take fewer
+# lanes; the row totals are then left out.
+set complete 1
+if {[info exists env(LOOP_SETTLE_CYCLES)]} {
+    set settle_cycles $env(LOOP_SETTLE_CYCLES)
+    if {[dict exists $runs settle_w39]} { dict set runs settle_w39 [list 39 1 $settle_cycles settle] }
+    set complete 0
+}
+if {[info exists env(LOOP_DECKS)]} {
+    set width [expr {min($width, $env(LOOP_DECKS))}]
+}
+set behavioural 1
+if {[info exists env(LOOP_RUNS)]} {
+    set chosen {}
+    foreach name $env(LOOP_RUNS) {
+        if {$name eq "behavioural"} { continue }
+        if {![dict exists $runs $name]} {
+            puts stderr "loop: no run $name at the $corner corner"
+            exit 1
+        }
+        dict set chosen $name [dict get $runs $name]
+    }
+    set behavioural [expr {"behavioural" in $env(LOOP_RUNS)}]
+    set runs $chosen
+    set complete 0
+}
+set words [lsort -integer -unique [concat [lmap {name run} $runs {lindex $run 0}] [expr {$behavioural ? 39 : {}}]]]
 cd $folder
 
 # At 1/50 of the ring period three of six pre-runs stopped a few nanoseconds
@@ -56,39 +80,66 @@ proc ring_step {word} {
     return [expr {1.0 / (100 * $word * $::fref / 8)}]
 }
 
+proc print_times {name pair} {
+    lassign $pair cpu wall
+    puts [format "cpu_s_%s = %.1f" $name $cpu]
+    puts [format "wall_s_%s = %.1f" $name $wall]
+}
+
+set times {}
+set bench_start [clock milliseconds]
+
 # dc state with run low
 set op [operating_point]
 set vcm [dict get $op vcm_v]
 set ring [dict get $op ring_v]
 set c1 [dict get $op c1_f]
 set c2 [dict get $op c2_f]
-dict set cpu op [dict get $op cpu]
+dict set times op [dict get $op times]
 puts "vcm_v = $vcm"
 puts "cleared_swing_v = [dict get $op cleared_v]"
 puts "filter_c1_pf = [expr {$c1 * 1e12}]"
 puts "filter_c2_pf = [expr {$c2 * 1e12}]"
 
-# every band at its centre and at +-0.2 V of control, one run for each control
-set step [ring_step 40]
+# band centres of the ring alone, with the pump gain deck beside them
 set requests {}
-foreach differential {0.0 -0.2 0.2} {
-    for {set band 0} {$band < 8} {incr band} { lappend requests [list $band $differential] }
+for {set band 0} {$band < 8} {incr band} { lappend requests [list $band 0.0] }
+set gain_offsets [list 0 0 $lead $lead 0 [expr {-$lead}] [expr {-$lead}] 0]
+set gain_reference [pump_gain_deck pump_gain $vcm $gain_offsets]
+set centres [ring_alone $requests $vcm $width [list pump_gain]]
+set times [dict merge $times [dict get $centres times]]
+set gain [pump_gain pump_gain $gain_reference $gain_offsets $c1 $c2]
+puts "pump_gain_ua = [expr {[dict get $gain gain] * 1e6}]"
+puts "pump_gain_up_ua = [expr {[dict get $gain up] * 1e6}]"
+puts "pump_gain_dn_ua = [expr {[dict get $gain down] * 1e6}]"
+
+# each preset band at five controls
+set bands {}
+foreach word $words {
+    set band [nearest_band [dict get $centres points] [expr {$word * $fref / 8}]]
+    dict set preset $word $band
+    if {$band ni $bands} { lappend bands $band }
 }
-set tuning [ring_tuning $requests $vcm $ring $step]
-set points [dict get $tuning points]
-dict set cpu tuning [dict get $tuning cpu]
+set requests {}
+foreach band $bands {
+    foreach differential {-0.4 -0.2 0.2 0.4} { lappend requests [list $band $differential] }
+}
+set curves [ring_alone $requests $vcm $width]
+set times [dict merge $times [dict get $curves times]]
+set points [concat [dict get $centres points] [dict get $curves points]]
 foreach point [lsort -integer -index 0 $points] {
     lassign $point band differential frequency
     puts "ring_b${band}_[tuning_tag $differential]_ghz = [expr {$frequency / 1e9}]"
 }
-foreach word [lsort -integer -unique $run_words] {
-    dict set preset $word [choose_preset $points [expr {$word * $fref / 8}]]
+foreach word $words {
+    set band [dict get $preset $word]
+    set curve [band_curve $points $band]
+    dict set preset $word [list $band [preset_control $curve [expr {$word * $fref / 8}]]]
+    dict set tuning $word $curve
+    puts "preset_band_w$word = $band"
+    puts "preset_vctl_w${word}_v = [lindex [dict get $preset $word] 1]"
 }
 
-# pre-runs: the ring at the preset up to the release, which corrects the
-# preset, then the first feedback edges after the release at the corrected
-# preset, with no reference edge after the early pulse, which times the
-# reference path
 proc loop_options {word extra} {
     lassign [dict get $::preset $word] band differential
     set options [dict create word $word band $band common $::vcm differential $differential ring $::ring \
@@ -96,46 +147,27 @@ proc loop_options {word extra} {
     return [dict merge $options $extra]
 }
 
-proc pre_runs {prefix stop} {
-    set names {}
-    foreach word [dict keys $::preset] {
-        set name ${prefix}_w$word
-        set options [loop_options $word [dict create stop $stop]]
-        dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
-        write_deck $name $options
-        lappend names $name
-    }
-    return [run_loop_decks $names]
-}
-
 proc preset_frequency {wave} {
     return [measure::frequency [dict get $wave output] [expr {$::release - 5e-9}] $::release]
 }
 
-# preset, checked by the ring before the release and corrected once along
-# the band's mean slope
-set cpu [dict merge $cpu [pre_runs check [expr {$release + 0.1e-9}]]]
-foreach word [dict keys $preset] {
-    set wave [read_loop check_w$word]
-    lassign [dict get $preset $word] band differential
-    set target [expr {$word * $fref / 8}]
-    set frequency [preset_frequency $wave]
-    set curve [band_curve $points $band]
-    set slope [expr {([lindex $curve 2 1] - [lindex $curve 0 1]) / ([lindex $curve 2 0] - [lindex $curve 0 0])}]
-    dict set preset $word [list $band [expr {$differential + ($target - $frequency) / $slope}]]
-    puts "preset_band_w$word = $band"
-    puts "preset_vctl_w${word}_v = [lindex [dict get $preset $word] 1]"
-    puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
+# One pre-run a word gives the preset's frequency before the release, the
+# first feedback edges after it, and the delay of the reference path from an
+# early pulse while run is low.
+set names {}
+foreach word $words {
+    set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
+    dict set options body [transient_body first_w$word $options [loop_saves] [loop_vectors]]
+    write_deck first_w$word $options
+    lappend names first_w$word
 }
-
-# first feedback edges at the corrected preset
-set cpu [dict merge $cpu [pre_runs first [expr {$release + 3.5 * $tref}]]]
+set times [dict merge $times [run_loop_decks $names $width]]
 set drift 0.0
-foreach word [dict keys $preset] {
+foreach word $words {
     set wave [read_loop first_w$word]
     set target [expr {$word * $fref / 8}]
     set frequency [preset_frequency $wave]
-    puts "preset_corrected_w${word}_ppm = [measure::ppm $frequency $target]"
+    puts "preset_check_w${word}_ppm = [measure::ppm $frequency $target]"
 
     set fb [edges_after [dict get $wave fb] $release]
     set output [dict get $wave output]
@@ -148,33 +180,30 @@ foreach word [dict keys $preset] {
     }
     dict set delay $word [expr {[lindex $reference 0] - $early - 25e-12}]
 
-    # control before the first feedback edge, which the held PFD must leave alone
+    # control up to the first feedback edge, which the held PFD must leave alone
     set time [dict get $wave time]
-    set vdiff {}
-    foreach p [dict get $wave vctl_p] n [dict get $wave vctl_n] { lappend vdiff [expr {$p - $n}] }
+    set vdiff [lmap p [dict get $wave vctl_p] n [dict get $wave vctl_n] {expr {$p - $n}}]
     set moved [expr {[measure::value_at $time $vdiff [lindex $fb 0]] - [lindex $vdiff 0]}]
     if {abs($moved) > abs($drift)} { set drift $moved }
 
     # The PFD holds DN from the first feedback edge to the end of the pre-run,
-    # which slows the ring, so the second edge of a run, whose reference meets
-    # the first, is placed from the ring period before the release and the
-    # first period rounded to eighths of a ring period.
+    # which slows the ring, so the first period is counted in ring periods of
+    # that slowed ring, rounded to eighths and timed at the preset's frequency.
     set periods [measure::periods [edges_after $output [lindex $fb 0]]]
     set ring_period [expr {[tcl::mathop::+ {*}[lrange $periods 0 3]] / 4.0}]
     set ratio [expr {([lindex $fb 1] - [lindex $fb 0]) / $ring_period}]
     puts "first_period_w${word}_ring_periods = $ratio"
     set eighths [expr {round(8 * $ratio) / 8.0}]
     dict set first $word [list [lindex $fb 0] [expr {[lindex $fb 0] + $eighths / $frequency}]]
+    dict set preset_hz $word $frequency
 }
-puts "reference_delay_ps = [expr {[dict get $delay $settle_word] * 1e12}]"
+puts "reference_delay_ps = [expr {[dict get $delay [lindex $words 0]] * 1e12}]"
 puts "preset_drift_mv = [expr {$drift * 1e3}]"
 
-# The first feedback period after the release is 4T at every word, because
-# run clears the accumulator's word synchronisers, and a reference edge a whole
-# reference period ahead of the second feedback edge would pump for about
-# 0.6 ns. The bench therefore places one lead-in reference edge on the first
-# feedback edge and the train on the second, each with the same lead or lag.
-# The source's edge is 50 ps long, so its crossing comes 25 ps after its start.
+# One lead-in reference edge is placed on the first feedback edge and the
+# train on the second, each with the same lead or lag, so that the placement
+# holds whatever the first period after the release is. The source's edge is
+# 50 ps long, so its crossing comes 25 ps after its start.
 proc placed_options {word sign cycles} {
     lassign [dict get $::first $word] first second
     set shift [expr {$sign * $::lead + [dict get $::delay $word] + 25e-12}]
@@ -183,79 +212,168 @@ proc placed_options {word sign cycles} {
     if {$lead_in < $::release + 0.5e-9} {
         error "word $word: the lead-in reference edge would come before the release of run"
     }
-    return [loop_options $word [dict create lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $::tref}]]]
+    return [loop_options $word [dict create lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $tref}]]]
 }
 
-set runs {}
-dict set runs settle [placed_options $settle_word 1 $settle_cycles]
-foreach word $ten_words {
-    dict set runs ten_w${word}_lead [placed_options $word 1 $ten_cycles]
-    dict set runs ten_w${word}_lag [placed_options $word -1 $ten_cycles]
+# The behavioural settling run is a job of its own, in a child tclsh, so that
+# it shares the lanes with the decks.
+set jobs {}
+if {$behavioural} {
+    lassign [dict get $preset 39] band differential
+    set settings [dict create ngspice $ngspice root $root header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        folder [file join $folder behavioural] corner $corner vdd $vdd dvdd $dvdd word 39 band $band \
+        tuning [dict get $tuning 39] preset_v $differential lead_s $lead cycles $behavioural_cycles step_s [ring_step 39]]
+    file mkdir [file join $folder behavioural]
+    set file [open behavioural.settings w]
+    puts $file $settings
+    close $file
+    dict set jobs behavioural [list tclsh $root/benches/loop/behavioural_job.tcl $folder/behavioural.settings $folder/behavioural.result]
 }
-dict set runs power [placed_options $power_word 1 $ten_cycles]
-dict for {name options} $runs {
+dict for {name run} $runs {
+    lassign $run word sign cycles kind
+    set options [placed_options $word $sign $cycles]
     dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
     write_deck $name $options
 }
-set cpu [dict merge $cpu [run_loop_decks [dict keys $runs]]]
 
-# settling run: output frequency over windows of 16 reference cycles
-set wave [read_loop settle]
-set target [expr {$settle_word * $fref / 8}]
-set reference [edges_after [dict get $wave ref] $release]
-set offsets [measure::edge_offsets $reference [dict get $wave fb]]
-puts "initial_offset_ps = [expr {[lindex $offsets 0] * 1e12}]"
-puts "lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
-set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
-set index 0
-foreach error $windows {
-    puts "lock_window${index}_ppm = $error"
-    incr index
+# The settling run goes first, so that it holds one lane throughout.
+set names [lsort [dict keys $runs]]
+set settle [lsearch -all -inline -glob $names settle*]
+set names [concat $settle [lsearch -all -inline -not -glob $names settle*]]
+set sweeps [lmap name $names {string cat $name _sweep}]
+set times [dict merge $times [run_decks $sweeps $width]]
+set order $settle
+if {$behavioural} { lappend order behavioural }
+foreach name $names {
+    write_start $name
+    dict set jobs $name [list $ngspice -b $folder/$name.sp]
+    if {$name ni $settle} { lappend order $name }
 }
-puts "settle_period_errors = [measure::period_errors [dict get $wave fb] [dict get $wave output] [expr {$settle_word / 8.0}] [expr {[lindex [dict get $first $settle_word] 1] - $tref / 4}] 0.4]"
-puts "final_offset_ps = [expr {[lindex $offsets end] * 1e12}]"
+set failures {}
+dict for {name result} [run_jobs [dict create {*}[concat {*}[lmap name $order {list $name [dict get $jobs $name]}]]] $width] {
+    lassign $result cpu wall status
+    dict set times $name [list $cpu $wall]
+    if {$status eq "" && $name ne "behavioural" && [catch {check_log $name} status]} {}
+    if {$status ne ""} { dict set failures $name $status }
+}
 
-# ten-cycle runs: every feedback period against the word, and each cycle's
-# change of filter charge against its measured phase offset
+# every transistor run: offsets, common mode, feedback periods and the sign test
 set count_errors 0
 set sign_errors 0
-dict for {name options} $runs {
-    set wave [read_loop $name]
-    set word [dict get $options word]
-    set fb [dict get $wave fb]
-    lassign [dict get $first $word] - second
-    if {$name ne "settle"} {
-        incr count_errors [measure::period_errors $fb [dict get $wave output] [expr {$word / 8.0}] [expr {$second - $tref / 4}] 0.4]
+set expected_gain [expr {2 * [dict get $gain gain]}]
+dict for {name run} $runs {
+    if {[dict exists $failures $name]} { continue }
+    if {[catch {
+        lassign $run word sign cycles kind
+        set wave [read_loop $name]
+        set time [dict get $wave time]
+        set fb [dict get $wave fb]
+        set reference [edges_after [dict get $wave ref] $release]
+        set offsets [measure::edge_offsets $reference $fb]
+        puts "initial_offset_${name}_ps = [expr {[lindex $offsets 0] * 1e12}]"
+        puts "last_offset_${name}_ps = [expr {[lindex $offsets end] * 1e12}]"
+
+        set common [lmap p [dict get $wave vctl_p] n [dict get $wave vctl_n] v [dict get $wave vcm] {expr {($p + $n) / 2.0 - $v}}]
+        puts "control_common_${name}_v = [expr {([lindex [dict get $wave vctl_p] end] + [lindex [dict get $wave vctl_n] end]) / 2.0}]"
+        puts "vcm_${name}_v = [lindex [dict get $wave vcm] end]"
+        puts "cm_error_${name}_mv = [expr {[lindex $common end] * 1e3}]"
+        puts "cm_drift_${name}_mv_per_us = [expr {[measure::slope $time $common [lindex $reference 0] [lindex $time end]] * 1e-3}]"
+
+        # the first ten cycles of the step run are judged, every cycle of the others
+        lassign [dict get $first $word] - second
+        set counted $fb
+        if {$kind eq "step"} {
+            set last [expr {[lindex $reference $judged] + $tref / 2}]
+            set counted [lmap edge $fb {if {$edge > $last} break; set edge}]
+        }
+        set errors [measure::period_errors $counted [dict get $wave output] [expr {$word / 8.0}] [expr {$second - $tref / 4}] 0.4]
+        puts "count_errors_$name = $errors"
+        incr count_errors $errors
+
+        # An offset below -0.2 or above 0.6 of a period puts the pump pulse
+        # across a charge sample, so such a cycle counts as wrong.
+        set steps [lrange [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference] 0 [expr {$judged - 1}]]
+        set pulses [lrange [measure::cycle_pulses $time [dict get $wave up] [dict get $wave dn] $reference] 0 [expr {$judged - 1}]]
+        set wrong [measure::sign_errors $offsets $steps $pulses $expected_gain 20e-12 [expr {-0.2 * $tref}] [expr {0.6 * $tref}]]
+        puts "sign_errors_$name = $wrong"
+        incr sign_errors $wrong
+        set index 0
+        foreach offset $offsets step $steps counts $pulses {
+            if {$step eq ""} break
+            puts stderr [format "%s cycle %d: offset %.1f ps, charge %.2f fC, expected %.2f fC, up %d, dn %d" $name $index \
+                [expr {$offset * 1e12}] [expr {$step * 1e15}] [expr {$expected_gain * $offset * 1e15}] {*}$counts]
+            incr index
+        }
+
+        if {$kind eq "settle"} {
+            set target [expr {$word * $fref / 8}]
+            set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
+            set index 0
+            foreach error $windows {
+                puts "transistor_window${index}_ppm = $error"
+                incr index
+            }
+            puts "transistor_lock_ppm = [measure::output_lock_ppm [dict get $wave output] $reference 16 $target 4]"
+        }
+        if {$kind eq "power"} {
+            # the last point written can fall a rounding short of the stop time
+            set stop [lindex $time end]
+            set supplies [list $vdd [negate [dict get $wave iavdd]] $dvdd [negate [dict get $wave idvdd]]]
+            puts "power_mw = [expr {1e3 * [measure::average_power $time $supplies [expr {$stop - 8 * $tref}] $stop]}]"
+        }
+    } message]} {
+        dict set failures $name $message
     }
-
-    set time [dict get $wave time]
-    set common [expr {([lindex [dict get $wave vctl_p] end] + [lindex [dict get $wave vctl_n] end]) / 2.0}]
-    puts "control_common_${name}_v = $common"
-    puts "vcm_${name}_v = [lindex [dict get $wave vcm] end]"
-    if {![string match ten_* $name]} { continue }
-
-    set reference [edges_after [dict get $wave ref] $release]
-    set offsets [measure::edge_offsets $reference $fb]
-    puts "initial_offset_${name}_ps = [expr {[lindex $offsets 0] * 1e12}]"
-    set steps [measure::cycle_steps $time [filter_charge $wave $c1 $c2] $reference]
-
-    # an offset below -0.2 or above 0.6 of a period puts the pump pulse across a charge sample
-    set wrong [measure::sign_errors [lrange $offsets 0 [expr {[llength $steps] - 1}]] $steps \
-        [expr {-0.2 * $tref}] [expr {0.6 * $tref}]]
-    puts "sign_errors_$name = $wrong"
-    incr sign_errors $wrong
 }
-puts "count_errors = $count_errors"
-puts "sign_errors = $sign_errors"
+if {$complete && ![dict size $failures]} {
+    puts "count_errors = $count_errors"
+    puts "sign_errors = $sign_errors"
+}
 
-# power at the highest word, in lock
-# the last point written can fall a rounding short of the stop time
-set wave [read_loop power]
-set stop [lindex [dict get $wave time] end]
-set supplies [list $vdd [negate [dict get $wave iavdd]] $dvdd [negate [dict get $wave idvdd]]]
-puts "power_mw = [expr {1e3 * [measure::average_power [dict get $wave time] $supplies [expr {$stop - 8 * $tref}] $stop]}]"
+# behavioural settling run
+if {$behavioural && ![dict exists $failures behavioural] && [catch {
+    set file [open behavioural.result]
+    set result [read $file]
+    close $file
+    foreach key {lock_ppm windows_ppm initial_offset_ps last_offset_ps control_common_v vcm_v cm_drift_mv_per_us run} {
+        if {![dict exists $result $key]} {
+            error "the behavioural settling run returned no $key"
+        }
+    }
+    set index 0
+    foreach error [dict get $result windows_ppm] {
+        puts "behavioural_window${index}_ppm = $error"
+        incr index
+    }
+    puts "initial_offset_behavioural_ps = [dict get $result initial_offset_ps]"
+    puts "last_offset_behavioural_ps = [dict get $result last_offset_ps]"
+    puts "control_common_behavioural_v = [dict get $result control_common_v]"
+    puts "vcm_behavioural_v = [dict get $result vcm_v]"
+    puts "cm_drift_behavioural_mv_per_us = [dict get $result cm_drift_mv_per_us]"
+    if {[dict exists $result fitted]} {
+        dict for {key value} [dict get $result fitted] { puts stderr "fitted $key = $value" }
+    }
+    puts "lock_run = [dict get $result run]"
+    puts "lock_ppm = [dict get $result lock_ppm]"
+} message]} {
+    dict set failures behavioural $message
+}
 
-dict for {run seconds} $cpu {
-    puts "cpu_s_$run = $seconds"
+# CPU and wall time of every deck
+set total 0.0
+dict for {name pair} $times {
+    print_times $name $pair
+    set total [expr {$total + [lindex $pair 0]}]
+}
+puts [format "cpu_s_total = %.1f" $total]
+puts [format "wall_s_bench = %.1f" [expr {([clock milliseconds] - $bench_start) / 1000.0}]]
+puts stderr [format "%-24s %10s %10s" run "cpu (s)" "wall (s)"]
+dict for {name pair} $times {
+    puts stderr [format "%-24s %10.1f %10.1f" $name {*}$pair]
 }
 puts stderr "every deck ran on [lindex [split [exec $ngspice -v] \n] 1]"
+
+dict for {name message} $failures {
+    puts stderr "loop: $name: $message"
+}
+exit [expr {[dict size $failures] > 0}]

@@ -373,18 +373,113 @@ proc measure::cycle_steps {time values reference {fraction 0.25}} {
     return $steps
 }
 
-# corrections whose sign differs from the cycle's phase offset; a step of zero
-# is no correction, and an offset outside low to high can't be judged, so it
-# counts as wrong too
-proc measure::sign_errors {offsets steps {low -inf} {high inf}} {
-    if {[llength $offsets] == 0 || [llength $offsets] != [llength $steps]} {
-        error "sign_errors: [llength $offsets] offsets against [llength $steps] steps"
+# UP and DN pulses in each reference cycle, over the same windows as cycle_steps;
+# up and dn hold the rising edges of each output
+proc measure::cycle_pulses {time up dn reference {fraction 0.25}} {
+    if {[llength $reference] < 3} {
+        error "cycle_pulses: [llength $reference] reference edges, at least three needed"
+    }
+    foreach list [list $up $dn $reference] {
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "cycle_pulses: '$value' is not a time"
+            }
+        }
+    }
+    set period [expr {[lindex $reference 1] - [lindex $reference 0]}]
+    set bounds {}
+    foreach edge $reference {
+        set at [expr {$edge - $fraction * $period}]
+        if {$at < [lindex $time 0] || $at > [lindex $time end]} { continue }
+        lappend bounds $at
+    }
+    if {[llength $bounds] < 2} {
+        error "cycle_pulses: fewer than two cycle bounds inside the waveform"
+    }
+    set pulses {}
+    foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
+        set counts {}
+        foreach edges [list $up $dn] {
+            set count 0
+            foreach edge $edges {
+                if {$edge >= $from && $edge < $to} { incr count }
+            }
+            lappend counts $count
+        }
+        lappend pulses $counts
+    }
+    return $pulses
+}
+
+# Judged cycles whose correction is wrong: a step of the wrong sign or none, a
+# step outside a factor of two of gain times the offset once the offset exceeds
+# the threshold, other than one UP and one DN pulse, or an offset outside low
+# to high, where the pump pulse crosses a charge sample. offsets holds every
+# reference edge of the run and steps and pulses one entry a judged cycle from
+# the first; a run whose last offset is not smaller than its first adds one.
+proc measure::sign_errors {offsets steps pulses gain {threshold 20e-12} {low -inf} {high inf}} {
+    set judged [llength $steps]
+    if {$judged == 0 || [llength $pulses] != $judged || [llength $offsets] < $judged} {
+        error "sign_errors: [llength $offsets] offsets, $judged steps and [llength $pulses] pulse counts"
+    }
+    foreach value [concat $offsets $steps [list $gain $threshold]] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "sign_errors: '$value' is not a number"
+        }
+    }
+    if {$gain <= 0} {
+        error "sign_errors: the pump gain must be positive, not $gain"
     }
     set wrong 0
-    foreach offset $offsets step $steps {
-        if {$offset < $low || $offset > $high || $offset * $step <= 0} { incr wrong }
+    foreach offset [lrange $offsets 0 [expr {$judged - 1}]] step $steps counts $pulses {
+        if {[llength $counts] != 2 || ![string is integer -strict [lindex $counts 0]] ||
+            ![string is integer -strict [lindex $counts 1]]} {
+            error "sign_errors: '$counts' is not a count of UP and DN pulses"
+        }
+        lassign $counts up dn
+        if {$offset < $low || $offset > $high || $offset * $step <= 0 || $up != 1 || $dn != 1} {
+            incr wrong
+            continue
+        }
+        if {abs($offset) > $threshold} {
+            set ratio [expr {$step / ($gain * $offset)}]
+            if {$ratio < 0.5 || $ratio > 2.0} { incr wrong }
+        }
     }
+    if {abs([lindex $offsets end]) >= abs([lindex $offsets 0])} { incr wrong }
     return $wrong
+}
+
+# least-squares slope of a waveform between two times
+proc measure::slope {time values from to} {
+    if {[llength $time] != [llength $values]} {
+        error "slope: [llength $time] times against [llength $values] values"
+    }
+    set count 0
+    set sum_t 0.0
+    set sum_v 0.0
+    foreach t $time v $values {
+        if {$t < $from || $t > $to} { continue }
+        incr count
+        set sum_t [expr {$sum_t + $t}]
+        set sum_v [expr {$sum_v + $v}]
+    }
+    if {$count < 2} {
+        error "slope: fewer than two points between $from and $to"
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_v [expr {$sum_v / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach t $time v $values {
+        if {$t < $from || $t > $to} { continue }
+        set covariance [expr {$covariance + ($t - $mean_t) * ($v - $mean_v)}]
+        set variance [expr {$variance + ($t - $mean_t) ** 2}]
+    }
+    if {$variance == 0} {
+        error "slope: every point between $from and $to is at one time"
+    }
+    return [expr {$covariance / $variance}]
 }
 
 proc measure::average {time values from to} {

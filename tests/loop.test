@@ -57,14 +57,33 @@ test loop-nearest-none {points with no centre fail} -body {
     nearest_band {{0 0.2 1e9}} 1e9
 } -returnCodes error -match glob -result {*no band centre*}
 
-test loop-preset {band and control for a target between centres} -body {
-    lassign [choose_preset [two_bands] 1.313e9] band differential
-    list $band [close_to $differential 0.05]
+# five points of one band, 1.0 GHz at the centre, bending over at the top
+proc five_points {} {
+    return {{-0.4 0.92e9} {-0.2 0.96e9} {0.0 1.0e9} {0.2 1.03e9} {0.4 1.05e9}}
+}
+
+test loop-preset-centre {a target near the centre takes the centre's neighbours} -body {
+    close_to [preset_control [five_points] 1.01e9] [solve_parabola {{-0.2 0.96e9} {0.0 1.0e9} {0.2 1.03e9}} 1.01e9]
+} -result 1
+
+test loop-preset-top {a target near the top takes the top three points} -body {
+    close_to [preset_control [five_points] 1.04e9] [solve_parabola {{0.0 1.0e9} {0.2 1.03e9} {0.4 1.05e9}} 1.04e9]
+} -result 1
+
+test loop-preset-bottom {a target below the curve's second point takes the bottom three} -body {
+    set x [preset_control [five_points] 0.93e9]
+    list [expr {$x < -0.2 && $x > -0.4}] \
+        [close_to $x [solve_parabola {{-0.4 0.92e9} {-0.2 0.96e9} {0.0 1.0e9}} 0.93e9]]
 } -result {1 1}
 
+test loop-band-curve-order {the band's points come sorted by control, other bands left out} -body {
+    set points {{4 0.2 1.03e9} {3 0.0 0.9e9} {4 -0.2 0.96e9} {4 0.0 1.0e9}}
+    band_curve $points 4
+} -result {{-0.2 0.96e9} {0.0 1.0e9} {0.2 1.03e9}}
+
 test loop-preset-missing {a band with two points fails} -body {
-    choose_preset [lrange [two_bands] 0 1] 1.2e9
-} -returnCodes error -match glob -result {*2 points, three needed*}
+    band_curve [lrange [two_bands] 0 1] 0
+} -returnCodes error -match glob -result {*2 points, three or more needed*}
 
 test loop-charge {differential charge of both capacitors} -body {
     set wave [dict create c1_p {1.3 1.4} c1_n {1.1 1.0} vctl_p {1.3 1.5} vctl_n {1.1 0.9}]
@@ -90,10 +109,50 @@ test loop-reference-lead-in {a lead-in pulse between the early pulse and the tra
          [close_to [lindex $points 12] 7.45e-9] [lindex $points 13]
 } -result {26 1 1 1 1.2}
 
+# a project root whose top level has the given ports, written over two lines
+proc top_root {ports} {
+    set root [file join [temporaryDirectory] top]
+    file mkdir [file join $root spice]
+    set file [open [file join $root spice serfrac.spice] w]
+    puts $file "* top\n.subckt serfrac [join [lrange $ports 0 8]]\n+ [join [lrange $ports 9 end]]\nr1 avdd vss 1k\n.ends serfrac"
+    close $file
+    return $root
+}
+set today {avdd dvdd vss ref_in reset_n clk_p clk_n clk_logic ring_div16 band0 band1 band2 k0 k1 k2 n5 hold fast run bias_en}
+set with_load {avdd dvdd vss ref_in reset_n clk_p clk_n clk_logic ring_div16 band0 band1 band2 k0 k1 k2 n5 load hold fast run bias_en}
+
+test loop-ports-today {the ports over a continuation line, in order} -setup {
+    set ::root [top_root $today]
+} -body {
+    top_ports
+} -result $today
+
+test loop-ports-missing {a top level without run fails} -setup {
+    set ::root [top_root [lsearch -all -inline -not $today run]]
+} -body {
+    top_ports
+} -returnCodes error -match glob -result {*no port run*}
+
+test loop-deck-load {load is driven low when the top level has it, and the instance follows the port order} -setup {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    set ::blocks {serfrac}
+    set ::dvdd 1.2
+    set ::tref 3.2e-9
+} -body {
+    set options [dict create word 39 band 5 release never stop 1e-9 step 1e-12 body {}]
+    set ::root [top_root $with_load]
+    set loaded [deck_text t $options]
+    set ::root [top_root $today]
+    set plain [deck_text t $options]
+    list [regexp {\nvload load 0 0\n} $loaded] [regexp {n5 load hold fast run bias_en serfrac} $loaded] \
+        [regexp {vload} $plain] [regexp {xdut avdd dvdd 0 ref_in} $plain]
+} -result {1 1 0 1}
+
 test loop-deck-conditions {the run sets its own initial conditions on the filter and one ring node alone} -setup {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
-    set ::root /top
+    set ::root [top_root $today]
     set ::blocks {ring serfrac}
 } -body {
     set text [deck_text t [dict create word 39 band 4 common 1.2 differential 0.1 ring 1.9 release 6e-9 \
@@ -110,7 +169,7 @@ test loop-deck-conditions {the run sets its own initial conditions on the filter
 test loop-deck-word {word 39 sets k = 7 and clears n5} -setup {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
-    set ::root /top
+    set ::root [top_root $today]
     set ::blocks {serfrac}
 } -body {
     set text [deck_text t [dict create word 39 band 5 release never stop 1e-9 step 1e-12 body {}]]
@@ -121,7 +180,7 @@ test loop-deck-word {word 39 sets k = 7 and clears n5} -setup {
 test loop-deck-sweep {a sweep deck holds no initial condition} -setup {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
-    set ::root /top
+    set ::root [top_root $today]
     set ::blocks {serfrac}
 } -body {
     set options [dict create word 39 band 4 common 1.2 differential 0.1 ring 1.9 release 6e-9 stop 20e-9 step 1e-12 body {}]
@@ -131,12 +190,88 @@ test loop-deck-sweep {a sweep deck holds no initial condition} -setup {
          [regexp {\.include t_start\.inc} $run] [regexp {klu} $run]
 } -result {0 0 1 1 1}
 
-test loop-band-steps {band bits stepped a slot each, low bit first} -setup {
+test loop-band-bits {band bits at dvdd, low bit first} -setup {
     set ::dvdd 1.2
 } -body {
-    set options [dict create band {5 2} slot 10e-9]
-    list [band_source $options 0] [band_source $options 1] [band_source [dict create band 6] 1]
-} -result {{pwl(0 1.2 1e-8 1.2 1.005e-8 0 2e-8 0)} {pwl(0 0 1e-8 0 1.005e-8 1.2 2e-8 1.2)} 1.2}
+    lmap bit {0 1 2} {band_source [dict create band 6] $bit}
+} -result {0 1.2 1.2}
+
+test loop-cml-points {a CML clock rises at each edge and falls half a period later} -setup {
+    set ::tref 3.2e-9
+} -body {
+    set points [cml_points {5e-9} 40e-12 1]
+    list [llength $points] [string range $points 0 10] [close_to [lindex $points 4] 5.02e-9] [lindex $points 5] \
+        [close_to [lindex $points 8] 6.62e-9] [lindex [cml_points {5e-9} 40e-12 0] 5]
+} -result {10 {0 {vdd-0.3}} 1 vdd 1 vdd-0.3}
+
+# filter voltages of a pump gain deck whose charge steps are given, in pC
+proc gain_wave {name steps} {
+    set path [file join [temporaryDirectory] $name.txt]
+    set file [open $path w]
+    set charge 0.0
+    set time 0.0
+    foreach step [concat 0 $steps] {
+        set charge [expr {$charge + $step * 1e-12}]
+        # the whole charge sits on C1 of 10 pF, split between the sides
+        set half [expr {$charge / 2 / 10e-12}]
+        foreach at [list $time [expr {$time + 0.9e-9}]] {
+            puts $file "$at 1.2 $at 1.2 $at [expr {1.2 + $half}] $at [expr {1.2 - $half}]"
+        }
+        set time [expr {$time + 1e-9}]
+    }
+    close $file
+    return $path
+}
+
+test loop-pump-gain {half the charge over the offset, lead and lag alike} -setup {
+    set path [gain_wave g {0 0 0.004 0.004 0 -0.006 -0.006}]
+    cd [temporaryDirectory]
+} -body {
+    set gain [pump_gain g {0.95e-9 1.95e-9 2.95e-9 3.95e-9 4.95e-9 5.95e-9 6.95e-9 7.95e-9} {0 0 80e-12 80e-12 0 -80e-12 -80e-12} 10e-12 1e-12]
+    list [close_to [dict get $gain up] 25e-6] [close_to [dict get $gain down] 37.5e-6] [close_to [dict get $gain gain] 31.25e-6]
+} -cleanup {
+    file delete $path
+} -result {1 1 1}
+
+test loop-pump-gain-reversed {a charge of the wrong sign fails} -setup {
+    set path [gain_wave r {0 0 -0.004 -0.004 0 0.006 0.006}]
+    cd [temporaryDirectory]
+} -body {
+    pump_gain r {0.95e-9 1.95e-9 2.95e-9 3.95e-9 4.95e-9 5.95e-9 6.95e-9 7.95e-9} {0 0 80e-12 80e-12 0 -80e-12 -80e-12} 10e-12 1e-12
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test loop-pump-gain-missing {a missing waveform fails} -setup {
+    cd [temporaryDirectory]
+} -body {
+    pump_gain none {1e-9 2e-9 3e-9} {80e-12 -80e-12} 10e-12 1e-12
+} -returnCodes error -match glob -result {*cannot read*}
+
+test loop-job-cpu {user and system time of the children, from the shell's last line} -setup {
+    set path [makeFile "Total analysis time (seconds) = 3\n0m0.010000s 0m0.000000s\n1m2.500000s 0m0.500000s" cpu.log]
+} -body {
+    close_to [job_cpu $path] 63.0
+} -result 1
+
+test loop-job-cpu-missing {a log that ends without the times fails} -setup {
+    set path [makeFile "Total analysis time (seconds) = 3" nocpu.log]
+} -body {
+    job_cpu $path
+} -returnCodes error -match glob -result {*no CPU time*}
+
+test loop-jobs {two jobs in one lane, one of which fails, each with its times} -setup {
+    set ::folder [temporaryDirectory]
+} -body {
+    set results [run_jobs [dict create good {printf %s it's} bad {sh -c {exit 3}}] 1]
+    lassign [dict get $results good] cpu wall status
+    set file [open [file join $::folder good.log]]
+    set log [read $file]
+    close $file
+    list [expr {$cpu >= 0 && $wall >= 0}] $status [string range $log 0 3] [expr {[lindex [dict get $results bad] 2] ne ""}]
+} -cleanup {
+    file delete [file join $::folder good.log] [file join $::folder bad.log]
+} -result {1 {} it's 1}
 
 proc cleared_point {tc fb} {
     set point {}

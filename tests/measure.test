@@ -341,32 +341,150 @@ test steps-few-edges {two reference edges are too few} -body {
     measure::cycle_steps $time $values {1e-9 2e-9}
 } -returnCodes error -match glob -result {*at least three*}
 
-test sign-agree {corrections that follow the offsets} -body {
-    measure::sign_errors {80e-12 75e-12 -70e-12} {1.0 0.9 -0.8}
+# a run from an 80 ps lead, each step the charge that the gain gives for its offset
+set gain 55e-6
+set lead_offsets {80e-12 60e-12 45e-12 34e-12 25e-12 19e-12 14e-12 10e-12 8e-12 6e-12 5e-12}
+
+proc correct_steps {} {
+    lmap offset [lrange $::lead_offsets 0 end-1] {expr {$::gain * $offset}}
+}
+
+proc correct_pulses {} {
+    lrepeat 10 {1 1}
+}
+
+test sign-correct {a correct run counts nothing} -body {
+    measure::sign_errors $lead_offsets [correct_steps] [correct_pulses] $gain
 } -result 0
 
-test sign-one-wrong-either-place {one wrong correction counts once, first or last} -body {
-    list [measure::sign_errors {80e-12 75e-12 70e-12} {-1.0 0.9 0.8}] \
-         [measure::sign_errors {80e-12 75e-12 70e-12} {1.0 0.9 -0.8}]
+test sign-correct-lag {a correct run from a lag counts nothing} -body {
+    set offsets [lmap offset $lead_offsets {expr {-$offset}}]
+    set steps [lmap step [correct_steps] {expr {-$step}}]
+    measure::sign_errors $offsets $steps [correct_pulses] $gain
+} -result 0
+
+test sign-third {a step of a third of the expected charge counts, first or last} -body {
+    set first [lreplace [correct_steps] 0 0 [expr {$gain * 80e-12 / 3}]]
+    set last [lreplace [correct_steps] 3 3 [expr {$gain * 34e-12 / 3}]]
+    list [measure::sign_errors $lead_offsets $first [correct_pulses] $gain] \
+         [measure::sign_errors $lead_offsets $last [correct_pulses] $gain]
 } -result {1 1}
 
-test sign-reversed {a reversed pump is wrong every cycle} -body {
-    measure::sign_errors {80e-12 -75e-12 70e-12} {-1.0 0.9 -0.8}
-} -result 3
+test sign-triple {a step of three times the expected charge counts} -body {
+    set steps [lreplace [correct_steps] 1 1 [expr {3 * $gain * 60e-12}]]
+    measure::sign_errors $lead_offsets $steps [correct_pulses] $gain
+} -result 1
+
+test sign-factor-edges {a step within a factor of two passes, one beyond it counts} -body {
+    set inside [lreplace [correct_steps] 0 1 [expr {1.9 * $gain * 80e-12}] [expr {0.55 * $gain * 60e-12}]]
+    set outside [lreplace [correct_steps] 0 1 [expr {2.1 * $gain * 80e-12}] [expr {0.45 * $gain * 60e-12}]]
+    list [measure::sign_errors $lead_offsets $inside [correct_pulses] $gain] \
+         [measure::sign_errors $lead_offsets $outside [correct_pulses] $gain]
+} -result {0 2}
+
+test sign-small-offset {within 20 ps only the sign is judged} -body {
+    set small [lreplace [correct_steps] 7 7 [expr {$gain * 10e-12 / 3}]]
+    set wrong [lreplace [correct_steps] 7 7 [expr {-$gain * 10e-12}]]
+    list [measure::sign_errors $lead_offsets $small [correct_pulses] $gain] \
+         [measure::sign_errors $lead_offsets $wrong [correct_pulses] $gain]
+} -result {0 1}
+
+test sign-missed-edge {a cycle with no DN pulse counts, as does one with two UP pulses} -body {
+    list [measure::sign_errors $lead_offsets [correct_steps] [lreplace [correct_pulses] 0 0 {1 0}] $gain] \
+         [measure::sign_errors $lead_offsets [correct_steps] [lreplace [correct_pulses] 9 9 {2 1}] $gain]
+} -result {1 1}
+
+test sign-swapped {a swapped sign counts in one cycle and in every cycle} -body {
+    set one [lreplace [correct_steps] 2 2 [expr {-$gain * 45e-12}]]
+    set every [lmap step [correct_steps] {expr {-$step}}]
+    list [measure::sign_errors $lead_offsets $one [correct_pulses] $gain] \
+         [measure::sign_errors $lead_offsets $every [correct_pulses] $gain]
+} -result {1 10}
 
 test sign-flat {no correction at all is wrong} -body {
-    measure::sign_errors {80e-12 75e-12} {0.0 0.0}
-} -result 2
+    measure::sign_errors $lead_offsets [lrepeat 10 0.0] [correct_pulses] $gain
+} -result 10
+
+test sign-last-offset {a run that ends no nearer than it started counts once} -body {
+    list [measure::sign_errors [lreplace $lead_offsets end end -90e-12] [correct_steps] [correct_pulses] $gain] \
+         [measure::sign_errors [lreplace $lead_offsets end end -80e-12] [correct_steps] [correct_pulses] $gain]
+} -result {1 1}
+
+test sign-judged-part {only the cycles given are judged, and the last offset is the run's own} -body {
+    set offsets [concat $lead_offsets [lrepeat 30 2e-12]]
+    measure::sign_errors $offsets [lrange [correct_steps] 0 4] [lrange [correct_pulses] 0 4] $gain
+} -result 0
 
 test sign-outside-window {an offset outside the window counts as wrong, below or above} -body {
-    list [measure::sign_errors {-700e-12 75e-12 70e-12} {-1.0 0.9 0.8} -640e-12 1920e-12] \
-         [measure::sign_errors {80e-12 75e-12 2000e-12} {1.0 0.9 0.8} -640e-12 1920e-12] \
-         [measure::sign_errors {-600e-12 75e-12 1900e-12} {-1.0 0.9 0.8} -640e-12 1920e-12]
+    set low [lreplace $lead_offsets 0 0 -700e-12]
+    set high [lreplace $lead_offsets 1 1 2000e-12]
+    set inside [lreplace $lead_offsets 0 0 -600e-12]
+    list [measure::sign_errors $low [lreplace [correct_steps] 0 0 [expr {-$gain * 700e-12}]] [correct_pulses] $gain 20e-12 -640e-12 1920e-12] \
+         [measure::sign_errors $high [lreplace [correct_steps] 1 1 [expr {$gain * 2000e-12}]] [correct_pulses] $gain 20e-12 -640e-12 1920e-12] \
+         [measure::sign_errors $inside [lreplace [correct_steps] 0 0 [expr {-$gain * 600e-12}]] [correct_pulses] $gain 20e-12 -640e-12 1920e-12]
 } -result {1 1 0}
 
-test sign-unequal {offsets and steps of unequal length fail} -body {
-    measure::sign_errors {80e-12 75e-12} {1.0}
-} -returnCodes error -match glob -result {*2 offsets against 1 steps*}
+test sign-unequal {steps and pulse counts of unequal length fail} -body {
+    measure::sign_errors $lead_offsets [correct_steps] [lrange [correct_pulses] 1 end] $gain
+} -returnCodes error -match glob -result {*10 steps and 9 pulse counts*}
+
+test sign-too-few-offsets {fewer offsets than judged cycles fail} -body {
+    measure::sign_errors [lrange $lead_offsets 0 4] [correct_steps] [correct_pulses] $gain
+} -returnCodes error -match glob -result {*5 offsets*}
+
+test sign-garbled-step {a step that is not a number fails} -body {
+    measure::sign_errors $lead_offsets [lreplace [correct_steps] 3 3 nan] [correct_pulses] $gain
+} -returnCodes error -match glob -result {*not a number*}
+
+test sign-garbled-pulses {a pulse count that is not two integers fails} -body {
+    measure::sign_errors $lead_offsets [correct_steps] [lreplace [correct_pulses] 3 3 {1}] $gain
+} -returnCodes error -match glob -result {*not a count of UP and DN pulses*}
+
+test sign-no-gain {a gain of zero fails} -body {
+    measure::sign_errors $lead_offsets [correct_steps] [correct_pulses] 0.0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test sign-empty {no judged cycle fails} -body {
+    measure::sign_errors $lead_offsets {} {} $gain
+} -returnCodes error -match glob -result {*0 steps*}
+
+test pulses-known {one UP and one DN pulse, then a cycle with the DN pulse missing} -body {
+    measure::cycle_pulses {0 5e-9} {1.0e-9 2.0e-9 3.0e-9} {1.05e-9 2.05e-9} {1e-9 2e-9 3e-9 4e-9}
+} -result {{1 1} {1 1} {1 0}}
+
+test pulses-double {two UP pulses in one cycle are both counted} -body {
+    measure::cycle_pulses {0 5e-9} {1.0e-9 1.5e-9 2.0e-9} {1.05e-9 2.05e-9} {1e-9 2e-9 3e-9}
+} -result {{2 1} {1 1}}
+
+test pulses-outside {cycles whose bounds lie outside the waveform are left out} -body {
+    measure::cycle_pulses {0 2.5e-9} {1.0e-9 2.0e-9} {1.05e-9 2.05e-9} {1e-9 2e-9 3e-9 4e-9}
+} -result {{1 1}}
+
+test pulses-garbled {an edge that is not a time fails} -body {
+    measure::cycle_pulses {0 5e-9} {1.0e-9 x} {1.05e-9} {1e-9 2e-9 3e-9}
+} -returnCodes error -match glob -result {*not a time*}
+
+test pulses-few {two reference edges are too few} -body {
+    measure::cycle_pulses {0 5e-9} {1.0e-9} {1.05e-9} {1e-9 2e-9}
+} -returnCodes error -match glob -result {*at least three*}
+
+test slope-ramp {slope of a ramp inside a window} -body {
+    set time {0 1e-6 2e-6 3e-6 4e-6}
+    set values {1.0 1.0 0.99 0.98 0.97}
+    close_to [measure::slope $time $values 1.5e-6 4e-6] -1e4
+} -result 1
+
+test slope-sign {a rising waveform has a positive slope} -body {
+    expr {[measure::slope {0 1 2} {0.0 0.5 1.5} 0 2] > 0}
+} -result 1
+
+test slope-few {one point inside the window fails} -body {
+    measure::slope {0 1 2} {0.0 0.5 1.5} 0.5 1.5
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test slope-unequal {unequal lists fail} -body {
+    measure::slope {0 1 2} {0.0 0.5} 0 2
+} -returnCodes error -match glob -result {*3 times against 2 values*}
 
 # averages and power
 

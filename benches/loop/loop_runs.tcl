@@ -1,5 +1,4 @@
-# Decks, presets and waveform reading of the loop bench. The caller sets root,
-# folder, blocks, dvdd, tref and ngspice.
+# The caller sets root, folder, blocks, vdd, dvdd, tref and ngspice.
 
 # Every run starts from the dc state with run low, with the preset control on
 # the filter capacitors and an offset on one ring node, which starts the
@@ -15,7 +14,8 @@ proc deck_text {name options} {
     set lines [list "* serfrac loop: $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach block $blocks { lappend lines ".include $root/spice/$block.spice" }
     lappend lines {vavdd avdd 0 {vdd}} {vdvdd dvdd 0 {dvdd}}
-    lappend lines "xdut avdd dvdd 0 ref_in reset_n clk_p clk_n clk_logic ring_div16 band0 band1 band2 k0 k1 k2 n5 hold fast run bias_en serfrac"
+    set ports [top_ports]
+    lappend lines "xdut [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}] serfrac"
 
     # loads at the ports
     lappend lines "cclk_p clk_p 0 150f" "cclk_n clk_n 0 150f" "cclk_logic clk_logic 0 10f" "cring_div16 ring_div16 0 10f"
@@ -31,6 +31,7 @@ proc deck_text {name options} {
     set hold [expr {[dict exists $options hold] && [dict get $options hold] ? $dvdd : 0}]
     lappend lines "vn5 n5 0 [expr {$word == 40 ? $dvdd : 0}]" "vhold hold 0 $hold" "vfast fast 0 0"
     lappend lines "vbias_en bias_en 0 $dvdd" "vreset_n reset_n 0 $dvdd"
+    if {"load" in $ports} { lappend lines "vload load 0 0" }
     set release [dict get $options release]
     if {$release eq "never"} {
         lappend lines "vrun run 0 0"
@@ -62,23 +63,27 @@ proc deck_text {name options} {
     return [join $lines \n]\n
 }
 
-# one band bit, held, or stepped through a list of bands one slot each
 proc band_source {options bit} {
     global dvdd
-    set band [dict get $options band]
-    if {![dict exists $options slot]} {
-        return [expr {($band >> $bit) & 1 ? $dvdd : 0}]
+    return [expr {([dict get $options band] >> $bit) & 1 ? $dvdd : 0}]
+}
+
+# ports of the top level, from its subcircuit line
+proc top_ports {} {
+    global root
+    set file [open $root/spice/serfrac.spice]
+    set text [read $file]
+    close $file
+    if {![regexp -nocase {(?n)^\.subckt\s+serfrac\s+([^\n]*(?:\n\+[^\n]*)*)} $text -> ports]} {
+        error "top_ports: no .subckt serfrac in spice/serfrac.spice"
     }
-    set slot [dict get $options slot]
-    set points {}
-    set start 0.0
-    foreach value $band {
-        set level [expr {($value >> $bit) & 1 ? $dvdd : 0}]
-        if {$start > 0} { lappend points [expr {$start + 50e-12}] $level }
-        lappend points [expr {$start + $slot}] $level
-        set start [expr {$start + $slot}]
+    set ports [regexp -all -inline {\S+} [string map {\n+ " "} $ports]]
+    foreach port {avdd dvdd vss ref_in run hold k0 n5} {
+        if {$port ni $ports} {
+            error "top_ports: serfrac has no port $port"
+        }
     }
-    return "pwl(0 [expr {([lindex $band 0] >> $bit) & 1 ? $dvdd : 0}] [join $points])"
+    return $ports
 }
 
 # pwl points of the reference source: one early pulse while run is low, which
@@ -174,54 +179,89 @@ proc write_start {name} {
     file delete $folder/${name}_sweep.raw
 }
 
-# Sweeps first, then the runs from their held operating points. Returns the
-# CPU time of each deck.
-proc run_loop_decks {names {width 4}} {
+# Sweeps first, then the runs from their held operating points. Returns each
+# deck's CPU and wall time.
+proc run_loop_decks {names width} {
     set sweeps {}
     foreach name $names { lappend sweeps ${name}_sweep }
-    set cpu [run_decks $sweeps $width]
+    set times [run_decks $sweeps $width]
     foreach name $names { write_start $name }
-    return [dict merge $cpu [run_decks $names $width]]
+    return [dict merge $times [run_decks $names $width]]
 }
 
-# Runs the named decks, at most `width` at once with one thread each, and
-# returns the CPU time of each. Any ngspice error stops the bench.
-proc run_decks {names {width 4}} {
+proc run_decks {names width} {
     global folder ngspice
-    set waiting $names
+    set jobs {}
+    foreach name $names { dict set jobs $name [list $ngspice -b $folder/$name.sp] }
+    set times {}
+    dict for {name result} [run_jobs $jobs $width] {
+        lassign $result cpu wall status
+        if {$status ne ""} {
+            error "$name failed: $status (see $folder/$name.log)"
+        }
+        check_log $name
+        dict set times $name [list $cpu $wall]
+    }
+    return $times
+}
+
+# Runs each job (a name and its command), at most width at once, and returns
+# the CPU time, wall time and failure (empty if none) of each.
+proc run_jobs {jobs width} {
+    global folder
+    set waiting [dict keys $jobs]
     set ::running 0
     set ::finished {}
     while {[llength $waiting] || $::running} {
         while {[llength $waiting] && $::running < $width} {
             set name [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
-            set pipe [open "|$ngspice -b $folder/$name.sp 2>@1" r]
+            set script "[join [lmap word [dict get $jobs $name] {shell_quote $word}]]; status=\$?; times; exit \$status"
+            set pipe [open |[list sh -c $script 2>@1] r]
             fconfigure $pipe -blocking 0
             set log [open $folder/$name.log w]
-            fileevent $pipe readable [list deck_output $pipe $log $name]
+            fileevent $pipe readable [list job_output $pipe $log $name [clock milliseconds]]
             incr ::running
         }
         vwait ::running
     }
-    set cpu {}
-    foreach {name status} $::finished {
-        if {$status ne ""} {
-            error "ngspice failed on $name: $status (see $folder/$name.log)"
+    set results {}
+    foreach {name status wall} $::finished {
+        if {[catch {job_cpu $folder/$name.log} cpu]} {
+            if {$status eq ""} { set status $cpu }
+            set cpu 0.0
         }
-        dict set cpu $name [check_log $name]
+        dict set results $name [list $cpu $wall $status]
     }
-    return $cpu
+    return $results
 }
 
-proc deck_output {pipe log name} {
+proc shell_quote {word} {
+    return '[string map {' {'\''}} $word]'
+}
+
+proc job_output {pipe log name start} {
     puts -nonewline $log [read $pipe]
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
     set status ""
     if {[catch {close $pipe} message]} { set status $message }
     close $log
-    lappend ::finished $name $status
+    lappend ::finished $name $status [expr {([clock milliseconds] - $start) / 1000.0}]
     incr ::running -1
+}
+
+# CPU time of a job and its children, from the two lines that the shell's
+# times writes at its end
+proc job_cpu {path} {
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    set pattern {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$}
+    if {![regexp $pattern [lindex $lines end] -> user_m user_s system_m system_s]} {
+        error "job_cpu: no CPU time at the end of $path"
+    }
+    return [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
 }
 
 proc check_log {name} {
@@ -234,10 +274,6 @@ proc check_log {name} {
             error "ngspice reported a fault in $name (see $folder/$name.log)"
         }
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        error "no analysis time in $name.log"
-    }
-    return $seconds
 }
 
 # vcm, the ring's balanced level, the filter capacitors and the cleared
@@ -252,11 +288,11 @@ proc operating_point {} {
     set file [open $folder/$name.sp w]
     puts -nonewline $file [deck_text $name [dict create word 39 band 4 hold 1 release never sweep 1 body $body]]
     close $file
-    set cpu [dict get [run_decks $name] $name]
+    set times [dict get [run_decks $name 1] $name]
     set file [open $folder/$name.log]
     set log [read $file]
     close $file
-    set result [dict create cpu $cpu]
+    set result [dict create times $times]
     foreach key {c1_f c2_f} {
         if {![regexp "(?m)^$key = (\\S+)" $log -> value] || ![string is double -strict $value]} {
             error "operating_point: no $key in $name.log"
@@ -294,37 +330,64 @@ proc cleared_swing {point} {
     return $smallest
 }
 
-# ring frequency at each band and control, with run low and no reference,
-# so that nothing moves the control; one run for each control steps through
-# its bands, a slot each, and counts the last half of every slot
-proc ring_tuning {points common ring step} {
-    set slot 10e-9
-    set groups [dict create]
-    foreach point $points {
-        lassign $point band differential
-        dict lappend groups $differential $band
+# The ring with its phase and tap buffers alone, loaded as in the ring block
+# testbench: two follower inputs on every phase, three on tap0, each with its
+# wire. ib follows vbg/R in rppd as the bias block makes it.
+proc ring_deck {name band differential common} {
+    global env root folder vdd
+    set guess [expr {0.75e9 * pow(1.085, $band)}]
+    set stop [expr {2e-9 + 24 / $guess}]
+    set lines [list "* serfrac loop: ring alone, band $band, $differential V" \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $root/spice/ring.spice"]
+    lappend lines {vavdd avdd 0 {vdd}} {vload vload 0 {vdd}}
+    lappend lines "vbg vbg 0 1.04" "xrbg vbg bg_sense 0 rppd w=1e-6 l=80.7e-6 m=1 b=0" \
+        "vbg_sense bg_sense 0 0" "fib vload ib vbg_sense 1"
+    lappend lines "vcp ctl_p 0 [expr {$common + $differential / 2.0}]" "vcn ctl_n 0 [expr {$common - $differential / 2.0}]"
+    lappend lines "rcp ctl_p vctl_p 6k" "rcn ctl_n vctl_n 6k"
+    foreach bit {0 1 2} {
+        lappend lines "vband$bit band$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]"
     }
+    lappend lines "xring avdd 0 ib vctl_p vctl_n band0 band1 band2 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n tap0_p tap0_n ring"
+
+    # next-stage loads
+    set loads {}
+    foreach net {ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n} { lappend loads $net 1 $net 2 }
+    foreach net {tap0_p tap0_n} { lappend loads $net 1 $net 2 $net 3 }
+    foreach {net index} $loads {
+        lappend lines "xqload_${net}_$index vload $net efload_${net}_$index 0 npn13G2 Nx=1" \
+            "rload_${net}_$index efload_${net}_$index 0 5k" "xcload_${net}_$index $net 0 cparasitic C=20f"
+    }
+
+    lappend lines ".ic v(xring.r0_p)=[expr {$vdd - 0.14}] v(xring.r0_n)=[expr {$vdd - 0.18}]"
+    lappend lines ".option method=trap klu" ".save v(tap0_p) v(tap0_n)" ".control" "tran 1p $stop 0 5p" \
+        "rusage time" "wrdata $name.txt v(tap0_p)-v(tap0_n)" ".endc" ".end"
+    set file [open $folder/$name.sp w]
+    puts $file [join $lines \n]
+    close $file
+    return [dict create stop $stop]
+}
+
+# frequency of each requested band and control, counted over the last 60% of
+# the run, with any extra decks run beside them; returns the points and each
+# deck's times
+proc ring_alone {requests common width {extra {}}} {
     set names {}
-    dict for {differential bands} $groups {
-        set name ring_[tuning_tag $differential]
-        set options [dict create word 39 band $bands slot $slot common $common differential $differential \
-            ring $ring release never stop [expr {$slot * [llength $bands]}] step $step]
-        dict set options body [transient_body $name $options {v(xdut.tap0_p) v(xdut.tap0_n)} {v(xdut.tap0_p)-v(xdut.tap0_n)}]
-        write_deck $name $options
+    set stops {}
+    foreach request $requests {
+        lassign $request band differential
+        set name ring_b${band}_[tuning_tag $differential]
+        dict set stops $name [dict get [ring_deck $name $band $differential $common] stop]
         lappend names $name
     }
-    set cpu [run_loop_decks $names]
-    set result {}
-    foreach name $names differential [dict keys $groups] {
-        set wave [measure::read_wrdata $name.txt {ring}]
-        set edges [measure::crossings [dict get $wave time] [dict get $wave ring] 0.0 rise]
-        set start 0.0
-        foreach band [dict get $groups $differential] {
-            lappend result [list $band $differential [measure::frequency $edges [expr {$start + $slot / 2}] [expr {$start + $slot}]]]
-            set start [expr {$start + $slot}]
-        }
+    set times [run_decks [concat $names $extra] $width]
+    set points {}
+    foreach name $names request $requests {
+        set wave [measure::read_wrdata $name.txt {tap0}]
+        set edges [measure::crossings [dict get $wave time] [dict get $wave tap0] 0.0 rise]
+        set stop [dict get $stops $name]
+        lappend points [list {*}$request [measure::frequency $edges [expr {0.4 * $stop}] $stop]]
     }
-    return [dict create points $result cpu [tcl::mathop::+ 0.0 {*}[dict values $cpu]]]
+    return [dict create points $points times $times]
 }
 
 proc tuning_tag {differential} {
@@ -350,22 +413,30 @@ proc nearest_band {points target} {
     return $best
 }
 
-# the band's three points, by control
+# the band's points, by control
 proc band_curve {points band} {
     set curve {}
     foreach point $points {
         if {[lindex $point 0] == $band} { lappend curve [lrange $point 1 2] }
     }
-    if {[llength $curve] != 3} {
-        error "band_curve: band $band has [llength $curve] points, three needed"
+    if {[llength $curve] < 3} {
+        error "band_curve: band $band has [llength $curve] points, three or more needed"
     }
     return [lsort -real -index 0 $curve]
 }
 
-# nearest band, and the control by a parabola through its three points
-proc choose_preset {points target} {
-    set band [nearest_band $points $target]
-    return [list $band [solve_parabola [band_curve $points $band] $target]]
+# control on the preset band by a parabola through the three neighbouring
+# points whose middle one is nearest the target
+proc preset_control {curve target} {
+    set best 1
+    for {set index 1} {$index < [llength $curve] - 1} {incr index} {
+        set distance [expr {abs([lindex $curve $index 1] - $target)}]
+        if {$index == 1 || $distance < $nearest} {
+            set best $index
+            set nearest $distance
+        }
+    }
+    return [solve_parabola [lrange $curve [expr {$best - 1}] [expr {$best + 1}]] $target]
 }
 
 # control at which the parabola through three points reaches the target
@@ -397,27 +468,101 @@ proc solve_parabola {curve target} {
     return $root
 }
 
-# edges of the output, the feedback and the reference, the control, the
-# filter charge and the supply currents
+# edges of the output, the feedback, the reference and the PFD outputs, the
+# control, the filter charge and the supply currents
 proc loop_saves {} {
     return {v(xdut.tap0_p) v(xdut.tap0_n) v(xdut.fb_p) v(xdut.fb_n) v(xdut.ref_p) v(xdut.ref_n)
         v(xdut.vctl_p) v(xdut.vctl_n) v(xdut.xpump.xfilter.c1_p) v(xdut.xpump.xfilter.c1_n) v(xdut.vcm)
-        i(vavdd) i(vdvdd)}
+        i(vavdd) i(vdvdd) v(xdut.up_p) v(xdut.up_n) v(xdut.dn_p) v(xdut.dn_n)}
 }
 
 proc loop_vectors {} {
     return {v(xdut.tap0_p)-v(xdut.tap0_n) v(xdut.fb_p)-v(xdut.fb_n) v(xdut.ref_p)-v(xdut.ref_n)
         v(xdut.vctl_p) v(xdut.vctl_n) v(xdut.xpump.xfilter.c1_p) v(xdut.xpump.xfilter.c1_n) v(xdut.vcm)
-        i(vavdd) i(vdvdd)}
+        i(vavdd) i(vdvdd) v(xdut.up_p)-v(xdut.up_n) v(xdut.dn_p)-v(xdut.dn_n)}
 }
 
 proc read_loop {name} {
-    set wave [measure::read_wrdata $name.txt {output fb ref vctl_p vctl_n c1_p c1_n vcm iavdd idvdd}]
+    set wave [measure::read_wrdata $name.txt {output fb ref vctl_p vctl_n c1_p c1_n vcm iavdd idvdd up dn}]
     set time [dict get $wave time]
-    foreach signal {output fb ref} {
+    foreach signal {output fb ref up dn} {
         dict set wave $signal [measure::crossings $time [dict get $wave $signal] 0.0 rise]
     }
     return $wave
+}
+
+# The PFD, pump, cmfb and filter alone, with CML clocks through 3 kohm and the
+# PFD and pump references from ideal 50 uA sources, as in the pump testbench.
+# offsets holds the feedback delay of each reference cycle.
+proc pump_gain_deck {name common offsets} {
+    global env root folder tref
+    set first 4.8e-9
+    set edge 40e-12
+    set stop [expr {$first + [llength $offsets] * $tref}]
+    set lines [list "* serfrac loop: pump gain" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        ".include $root/spice/pfd.spice" ".include $root/spice/pump_filter.spice"]
+    lappend lines {vavdd avdd 0 {vdd}} "ipfd avdd ib_pfd 50u" "ipump avdd ib_pump 50u" \
+        "vcm vcm_source 0 $common" "rcm vcm_source vcm 200"
+    set reference {}
+    set feedback {}
+    set index 0
+    foreach offset $offsets {
+        lappend reference [expr {$first + $index * $tref}]
+        lappend feedback [expr {$first + $index * $tref + $offset}]
+        incr index
+    }
+    foreach net {ref fb} edges [list $reference $feedback] {
+        lappend lines "v${net}p ${net}_sp 0 pwl([cml_points $edges $edge 1])" \
+            "v${net}n ${net}_sn 0 pwl([cml_points $edges $edge 0])" \
+            "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
+    }
+    lappend lines {vhold hold 0 pwl(0 {vdd} 3.0n {vdd} 3.1n 0)} {vrun run 0 {vdd}} "vfast fast 0 0"
+    lappend lines "xpfd avdd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
+    lappend lines "xdut avdd 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
+    lappend lines ".option method=trap" ".save v(vctl_p) v(vctl_n) v(xdut.xfilter.c1_p) v(xdut.xfilter.c1_n)" \
+        ".control" "tran 1p $stop 0 5p" "rusage time" \
+        "wrdata $name.txt v(vctl_p) v(vctl_n) v(xdut.xfilter.c1_p) v(xdut.xfilter.c1_n)" ".endc" ".end"
+    set file [open $folder/$name.sp w]
+    puts $file [join $lines \n]
+    close $file
+    return $reference
+}
+
+# pwl points of one side of a CML clock between vdd and vdd - 0.3 V, its
+# rising edges centred on the given times and high for half a reference period
+proc cml_points {edges edge positive} {
+    global tref
+    set high [expr {$positive ? "{vdd}" : "{vdd-0.3}"}]
+    set low [expr {$positive ? "{vdd-0.3}" : "{vdd}"}]
+    set points [list 0 $low]
+    foreach time $edges {
+        set fall [expr {$time + $tref / 2}]
+        lappend points [expr {$time - $edge / 2}] $low [expr {$time + $edge / 2}] $high \
+            [expr {$fall - $edge / 2}] $high [expr {$fall + $edge / 2}] $low
+    }
+    return [join $points]
+}
+
+# pump gain, half the differential charge of a cycle over its offset, from
+# the cycles at plus and minus the lead
+proc pump_gain {name reference offsets c1 c2} {
+    set wave [measure::read_wrdata $name.txt {vctl_p vctl_n c1_p c1_n}]
+    set steps [measure::cycle_steps [dict get $wave time] [filter_charge $wave $c1 $c2] $reference]
+    set up {}
+    set down {}
+    foreach offset [lrange $offsets 0 [expr {[llength $steps] - 1}]] step $steps {
+        if {$offset > 0} { lappend up [expr {$step / (2 * $offset)}] }
+        if {$offset < 0} { lappend down [expr {$step / (2 * $offset)}] }
+    }
+    if {![llength $up] || ![llength $down]} {
+        error "pump_gain: $name has no whole cycle with a lead and with a lag"
+    }
+    set up [expr {[tcl::mathop::+ {*}$up] / [llength $up]}]
+    set down [expr {[tcl::mathop::+ {*}$down] / [llength $down]}]
+    if {$up <= 0 || $down <= 0} {
+        error "pump_gain: the charge has the wrong sign (up $up, down $down A)"
+    }
+    return [dict create up $up down $down gain [expr {($up + $down) / 2}]]
 }
 
 # differential charge on the filter, C1 v(c1) + C2 v(vctl) on each side
