@@ -194,8 +194,20 @@ foreach word $words {
     set ratio [expr {([lindex $fb 1] - [lindex $fb 0]) / $ring_period}]
     puts "first_period_w${word}_ring_periods = $ratio"
     set eighths [expr {round(8 * $ratio) / 8.0}]
-    dict set first $word [list [lindex $fb 0] [expr {[lindex $fb 0] + $eighths / $frequency}]]
-    dict set preset_hz $word $frequency
+
+    # The ring in the whole IP runs a few thousand ppm away from the ring
+    # alone, enough to drift 20 ps a reference cycle, so the runs take the
+    # control corrected along the local slope. Every ring edge from the start
+    # then scales with the period, and so do the release and the first
+    # feedback edge, which keeps the release at the same ring phase.
+    lassign [dict get $preset $word] band differential
+    set corrected [expr {$differential + ($target - $frequency) / [preset_slope [dict get $tuning $word] $target $differential]}]
+    set scale [expr {$frequency / $target}]
+    dict set corrections $word [list $band $corrected [expr {$release * $scale}]]
+    set start [expr {[lindex $fb 0] * $scale}]
+    dict set first $word [list $start [expr {$start + $eighths / $target}]]
+    puts "preset_corrected_w${word}_v = $corrected"
+    puts "release_shift_w${word}_ps = [expr {$release * ($scale - 1) * 1e12}]"
 }
 puts "reference_delay_ps = [expr {[dict get $delay [lindex $words 0]] * 1e12}]"
 puts "preset_drift_mv = [expr {$drift * 1e3}]"
@@ -206,13 +218,15 @@ puts "preset_drift_mv = [expr {$drift * 1e3}]"
 # 50 ps long, so its crossing comes 25 ps after its start.
 proc placed_options {word sign cycles} {
     lassign [dict get $::first $word] first second
+    lassign [dict get $::corrections $word] band differential release
     set shift [expr {$sign * $::lead + [dict get $::delay $word] + 25e-12}]
     set lead_in [expr {$first - $shift}]
     set start [expr {$second - $shift}]
-    if {$lead_in < $::release + 0.5e-9} {
+    if {$lead_in < $release + 0.5e-9} {
         error "word $word: the lead-in reference edge would come before the release of run"
     }
-    return [loop_options $word [dict create lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $tref}]]]
+    return [loop_options $word [dict create band $band differential $differential release $release \
+        lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $::tref}]]]
 }
 
 # The behavioural settling run is a job of its own, in a child tclsh, so that

@@ -338,4 +338,5 @@ test loop-start-short {a sweep that stops below avdd fails} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*did not reach avdd*}
 
+file delete -force [file join [temporaryDirectory] top]
 cleanupTests

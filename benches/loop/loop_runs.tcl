@@ -425,9 +425,8 @@ proc band_curve {points band} {
     return [lsort -real -index 0 $curve]
 }
 
-# control on the preset band by a parabola through the three neighbouring
-# points whose middle one is nearest the target
-proc preset_control {curve target} {
+# the three neighbouring points of a band whose middle one is nearest the target
+proc local_curve {curve target} {
     set best 1
     for {set index 1} {$index < [llength $curve] - 1} {incr index} {
         set distance [expr {abs([lindex $curve $index 1] - $target)}]
@@ -436,23 +435,40 @@ proc preset_control {curve target} {
             set nearest $distance
         }
     }
-    return [solve_parabola [lrange $curve [expr {$best - 1}] [expr {$best + 1}]] $target]
+    return [lrange $curve [expr {$best - 1}] [expr {$best + 1}]]
 }
 
-# control at which the parabola through three points reaches the target
-proc solve_parabola {curve target} {
+proc preset_control {curve target} {
+    return [solve_parabola [local_curve $curve $target] $target]
+}
+
+# slope of the local parabola at a control, in Hz a volt
+proc preset_slope {curve target control} {
+    lassign [parabola [local_curve $curve $target]] a b
+    return [expr {2 * $a * $control + $b}]
+}
+
+# coefficients a, b and c of the parabola through three points
+proc parabola {curve} {
     lassign $curve first second third
     lassign $first x0 y0
     lassign $second x1 y1
     lassign $third x2 y2
     set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
     set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    if {$d01 <= 0 || $d12 <= 0} {
+        error "parabola: the frequency does not rise with the control"
+    }
     set a [expr {($d12 - $d01) / ($x2 - $x0)}]
     set b [expr {$d01 - $a * ($x0 + $x1)}]
-    set c [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]
-    if {$d01 <= 0 || $d12 <= 0} {
-        error "solve_parabola: the frequency does not rise with the control"
-    }
+    return [list $a $b [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]]
+}
+
+# control at which the parabola through three points reaches the target
+proc solve_parabola {curve target} {
+    lassign [parabola $curve] a b c
+    set x0 [lindex $curve 0 0]
+    set x2 [lindex $curve 2 0]
     if {abs($a) < 1e-12 * abs($b)} {
         set root [expr {($target - $c) / $b}]
     } else {
