@@ -9,11 +9,44 @@ builds it. The band is the one whose centre is nearest W/8 times f_ref, and
 the control comes from a parabola through three of the band's five points at
 -0.4, -0.2, 0, +0.2 and +0.4 V.
 
-In the whole IP that control leaves the ring well off the target. At W = 39
-and typical the ring alone puts band 5 at 1.5630 GHz at 0 V and asks for
--0.0747 V, and the pre-run of the whole IP at that control measured the
-output 5987 ppm slow before the release of run (run folder
-runs/loop-bench-settle-typical, typical, schematic, Debian's ngspice 44.2).
+In the whole IP that control leaves the ring well off the target. The
+pre-runs of the whole IP measured the output before the release of run
+(typical, schematic, Debian's ngspice 44.2, testbench of commit 63058b8):
+
+.. list-table:: Presets from the ring alone in the whole IP (typical, schematic)
+   :header-rows: 1
+
+   * - W
+     - Band
+     - Control from the ring alone (V)
+     - Whole IP at that control (ppm)
+     - Corrected control (V)
+     - Run folder
+   * - 33
+     - 3
+     - -0.0185
+     - -4790
+     - -0.0047
+     - runs/loop-bench-sign-typical
+   * - 36
+     - 4
+     - -0.0412
+     - -5379
+     - -0.0257
+     - runs/loop-bench-sign-typical
+   * - 39
+     - 5
+     - -0.0747
+     - -5987
+     - -0.0575
+     - runs/loop-bench-settle-typical
+   * - 40
+     - 5
+     - -0.0009
+     - -4937
+     - 0.0137
+     - runs/loop-bench-sign-typical
+
 The three band centres that the ring alone gives at typical (1.2974, 1.4264
 and 1.5630 GHz for bands 3, 4 and 5) also sit 0.3 to 0.45% above the whole
 IP's own tuning runs of commit 56b6f3c (1.293, 1.421 and 1.556 GHz).
@@ -42,8 +75,9 @@ ring then runs at W/8 times f_ref, and every ring edge from the start (a
 fixed offset on one ring node at t = 0) moves in proportion to the period. The
 runs therefore release run at the pre-run's release time scaled by the same
 ratio, so that the release meets the ring at the same phase, and the first
-feedback edge and the reference placed on it are scaled alike. At W = 39 the
-control moved from -0.0747 to -0.0575 V and the release 53.9 ps earlier.
-The initial offset that each run prints shows how well the scaled placement
-holds. The behavioural settling run keeps the preset of the ring alone,
+feedback edge and the reference placed on it are scaled alike. The release moved 43 to 54 ps earlier. The corrected controls lie within
+1 mV of those that the earlier testbench found from tuning runs of the whole
+IP and a second pre-run (commit 56b6f3c). The lead runs at W = 33, 36 and 40
+started 75.7 to 75.9 ps ahead against the 80 ps aimed at, so the scaled
+placement lands about 4 ps short. The behavioural settling run keeps the preset of the ring alone,
 because its ring is fitted to those decks.
