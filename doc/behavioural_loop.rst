@@ -3,13 +3,14 @@ Behavioural loop
 
 The behavioural loop is a testbench of the whole serfrac loop in which every
 block is a behavioural stand-in built from ngspice behavioural sources and
-XSPICE digital models. Its divider, window chain, one-hot mux and pointer
-register follow the signal path of the architecture exactly, so the runs show
-that the feedback arithmetic M·T + (P' - P)·T/8 = (N + k/8)·T closes the loop
-at integer and fractional words. The same deck is the settling run that a
-corner can later use with parameters fitted to its block benches. The stand-ins
-are never part of the IP, and every figure below comes from the behavioural
-model, not from transistors.
+XSPICE digital models. Its runs show that the feedback arithmetic
+M·T + (P' - P)·T/8 = (N + k/8)·T closes the loop at integer and fractional
+words. Its divider is simpler than the circuit: the window chain samples
+W[i-1], the modulus is an edge flip-flop, and k and n5 are parameters with no
+word register or clear. The settling run at a corner (described below) has its
+own feedback path, which follows the circuit. The stand-ins are never part of
+the IP, and every figure in this section comes from the behavioural model, not
+from transistors.
 
 Model
 -----
