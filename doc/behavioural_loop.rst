@@ -223,6 +223,224 @@ frequency figure.
 The lock transient at word 39 is drawn in doc/lock_transient.png by
 doc/plots/lock.py (``make plots``) from the same run's waveform file.
 
+Settling run at a corner
+------------------------
+
+Where the closed loop on transistors would take over 30 minutes a corner,
+the specification lets a settling run with a behavioural oscillator and
+dividers, fitted to their benches at that corner, stand in for it. The
+procedure ``behavioural_settle`` in benches/loop/behavioural_settle.tcl makes
+that run. The transistor refbuf, PFD, pump, cmfb, loop filter, bias and the
+level shifters for hold, fast, run and bias_en are the circuit's own
+subcircuits from spice/ and the netlisted leaves, connected as at the top
+level. The ring, divider, window chain, mux, accumulator and the output of
+the mux are the stand-ins in benches/behavioural/settle_loop.spice. Each bias
+output of a block that is left out feeds a cml_bias diode load. The run
+prints lock_ppm for its own row only, and the figure never serves as the
+transistor settling figure.
+
+Stand-ins
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Stand-in
+   * - Ring
+     - One d_osc at eight times the ring frequency clocks a four-flop Johnson
+       counter, whose outputs are ph0 to ph7. The frequency follows
+       f = a + b·v + c·v² + d·v³ of the differential control v, fitted to the
+       ring-alone tuning at the preset band. The control is clipped at
+       ±1.5 V and the frequency held above 125 MHz, which only the solver's
+       first steps towards the dc state reach. ph0 is tap0.
+   * - Divider
+     - Flip-flops a, b and c on the fall of tap0, with a' = run·!b·!(c·mf)
+       and TC = a·!b, so TC is high for one ring period every 4 periods, or
+       every 5 while mf is high. run reaches a through a synchronising
+       flip-flop.
+   * - Modulus latch
+     - A latch from m5 to mf, open while TC is high.
+   * - Window chain
+     - Flip-flops 0 and 1 sample TC, and flip-flop i samples W[i-2], each on
+       the rise of phase i.
+   * - Mux
+     - One-hot AND-OR of W[P], with a NOR for the complement.
+   * - Pointer register
+     - P <= P + k on the fall of W7. The carry is combinational and
+       m5 = carry + n5.
+   * - Word register
+     - k and n5, transparent while run is low (through the set and reset
+       inputs) and loaded on the fall of W7 while the strobe, synchronised by
+       two flip-flops on the same clock, is high. The strobe is held low in
+       the settling run.
+   * - Clears
+     - run low clears every divider, window, pointer and synchroniser
+       flip-flop and the modulus latch, but not the word register, so the
+       first feedback period after the release is already (N + k/8)·T.
+   * - Feedback output
+     - A dac_bridge ramp scales the mux's measured levels below avdd,
+       which drive fb_p and fb_n through an rppd of the mux load's size
+       (2 um by 4.4 um) with the mux's 5 fF wire load, into the PFD.
+
+Each window flip-flop carries the fitted delay of its pointer value less the
+delay of the mux and the output stage, so the feedback edge at the PFD input
+comes the fitted delay after the phase edge that clocks it. Where that would
+leave a window less than 1 ps, every window is lengthened by the same amount
+(delay_excess_ps). That keeps the differences between pointer values and
+moves only the ring's phase against the reference, which no figure of the run
+depends on. Every other
+flip-flop has 20 ps of clock-to-output delay and every gate 1 ps, because the
+XSPICE default of 1 ns would not fit in a window.
+
+The stand-in does not model the ring's phase noise, amplitude or start-up,
+the spacing error of its phases other than through the delay of each pointer
+value, the steering gates' load on the control (a few fF against the
+filter's 1.2 pF of C2), the dependence of the feedback delay on the ring
+frequency, setup and hold in the divider and window chain, the supply current
+of the left-out blocks, or mismatch. The reference divider is left out, so
+ref_in carries the refbuf alone.
+
+benches/behavioural/path_check.tcl runs the feedback path alone, on a ring
+held at 1.5 GHz, with window delays of 10 to 17 ps by pointer value. run is
+released at 5 ns with W = 33, the bits change to 39 at 40 ns and to 40 at
+90 ns, and each change is followed one reference cycle later by a load strobe
+of one reference cycle. Every feedback period must be the word in force at
+its start or the one before it, and each word must have taken over by the
+next change. In its run (runs/loop-behavioural-path-typical, behavioural
+model, Debian's ngspice 44.2) the first period after the release was 33.01
+eighths, and all 43 periods were right. The periods miss their word by up to
+0.09 of an eighth only where the pointer value changes, which is the 1 ps
+step between window delays.
+
+Fits at the corner
+~~~~~~~~~~~~~~~~~~
+
+The tuning points are fitted by least squares with a cubic. The steering
+pairs bend the tuning curve both ways, so a parabola through the five points
+of the ring-alone deck at typical misses them by up to 1052 ppm, where the
+cubic misses them by 2 ppm. A fit that misses any point by more than 500 ppm,
+or whose slope is not positive over the points, stops the run.
+
+The feedback path is fitted on transistors by benches/feedback/feedback_delay.tcl.
+Its deck holds every instance of the top level but the pump and filter and
+the reference divider, connected as in spice/serfrac.spice, with the preset
+control applied through 6 kohm per side and the loop bench's loads on the
+ports. hold is high, so the PFD is held in reset and loads fb as in the loop.
+Every node is held at the last point of a dc sweep of avdd while the
+operating point is solved, with a 20 mV kick on one ring node, and run is
+released 4 ns into the run at W = 39. The maximum step is 1/50 of the ring
+period. The run covers every pointer value, and from its feedback edges the
+procedure takes the delay from tap0 to fb at each pointer value (pointer
+values counted in eighths of the ring period from the first edge after the
+release, where run has cleared P to 0), the high and low levels of fb_p at
+the middle of its pulses, and the 20 to 80% time of fb_p - fb_n.
+
+Two short pre-runs of the settling deck then set the output stage. The first
+runs with a bridge ramp of the fitted edge over 0.6 and measures the edge at
+the PFD input; the second runs with the ramp shortened by what the resistor
+and the PFD input added, and gives the delay of the output stage from the
+first feedback edge after the release. The later edges of a pre-run are
+not used, because the PFD holds DN from the first one on and the ring slows.
+
+Start and reference placement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start follows the loop bench. A dc sweep of avdd from 0 V with run low
+reaches the dc state, and every node outside the pump and filter is held there
+by .ic while ngspice solves the run's operating point, with the preset control
+on vctl, c1 and the filter's middle node of each side around vcm. run is
+released at 9 ns. The second pre-run, with one early reference pulse at 1 ns
+and none after the release, gives the delay of the reference path (the
+crossing at the PFD input less the source's mid-edge) and the first feedback
+edge. The reference train then starts so that its first edge reaches the PFD
+80 ps ahead of the first feedback edge, shifted by the change of the window
+flip-flop delay between the pre-run and the run. The first feedback period is
+the word's own, so no lead-in edge is needed. Every run uses gear with the
+maximum step given by the caller, 1/50 of the ring period in the runs below
+(see Settling run: maximum time step, among the failure notes).
+
+Procedure
+~~~~~~~~~
+
+``behavioural_settle $settings`` takes a dictionary and returns one. It
+raises an error on a failed deck, a fault in an ngspice log, a missing
+vector, too few edges, or a fit that fails its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Setting
+     - Meaning
+   * - ngspice
+     - simulator path (Debian's ngspice 44.2)
+   * - root, header, netlist, folder
+     - project root, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the run folder
+   * - corner, vdd, dvdd
+     - corner name and its supplies
+   * - word, band
+     - word and preset band
+   * - tuning
+     - list of {differential control, frequency} pairs of the ring alone at
+       that band and corner, at least five
+   * - preset_v
+     - differential control at the preset
+   * - lead_s
+     - reference lead at the first feedback edge (80 ps)
+   * - cycles
+     - reference cycles of the run, 320 unless set, at least 64
+   * - step_s
+     - maximum time step
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Result
+     - Meaning
+   * - lock_ppm
+     - worst magnitude of the tap0 frequency error against W/8·f_ref over
+       the last four windows of 16 reference cycles
+   * - windows_ppm
+     - error of every whole window of 16 reference cycles, counted back from
+       the last reference edge, earliest first
+   * - period_errors
+     - feedback periods from the first edge after the release that differ
+       from W/8 ring periods by 0.4 of an eighth or more
+   * - initial_offset_ps, last_offset_ps
+     - feedback edge less reference edge at the PFD input, at the first and
+       last reference edge, positive when the reference leads
+   * - control_common_v, vcm_v
+     - mean of (vctl_p + vctl_n)/2 and of vcm over the last window
+   * - cm_drift_mv_per_us
+     - least-squares slope of the window means of the control common mode
+       over the last half of the windows
+   * - fitted
+     - the fitted values used: ring_a_hz to ring_d_hz_per_v3,
+       tuning_residual_ppm, preset_error_ppm, delays_ps (pointer values 0 to
+       7), delay_spread_ps, fb_high_v, fb_low_v, fb_edge_ps, fb_ramp_ps,
+       fb_edge_realised_ps, output_stage_ps, delay_excess_ps,
+       reference_delay_ps
+   * - cpu_s, wall_s
+     - ngspice's analysis time summed over every deck, and the procedure's
+       wall time
+   * - run
+     - a sentence naming the run
+
+benches/behavioural/settle_corner.tcl runs the procedure at one corner by
+hand, from a ring-alone deck of its own (benches/behavioural/ring_points.tcl:
+the ring block with its phase and tap buffers and the ring bench's loads,
+control through 6 kohm, stepped through the eight band centres and then five
+controls of the nearest band, 6 and 8 ns a step).
+
+.. code-block:: sh
+
+   make sim DECK=benches/behavioural/settle_corner.tcl CORNER=slow
+
+The measurements added here are tested in tests/settle.test.
+
 Measurement library
 -------------------
 

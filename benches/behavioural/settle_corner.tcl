@@ -40,7 +40,7 @@ puts "preset_v = [dict get $settings preset_v]"
 
 set result [behavioural_settle $settings]
 dict for {key value} [dict get $result fitted] { puts "fitted_$key = $value" }
-foreach key {lock_ppm initial_offset_ps last_offset_ps control_common_v vcm_v cm_drift_mv_per_us cpu_s wall_s} {
+foreach key {lock_ppm period_errors initial_offset_ps last_offset_ps control_common_v vcm_v cm_drift_mv_per_us cpu_s wall_s} {
     puts "$key = [dict get $result $key]"
 }
 set index 0

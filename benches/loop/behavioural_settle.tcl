@@ -578,6 +578,7 @@ proc behavioural_settle {settings} {
         error "behavioural_settle: [llength $reference] reference edges after the release, $cycles expected"
     }
     set offsets [measure::edge_offsets $reference $fb]
+    set periods [measure::period_errors $fb $output [expr {$word / 8.0}] [expr {[lindex $fb 0] - $tref / 4}] 0.4]
     set windows [measure::output_window_errors $output $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
     set lock [measure::output_lock_ppm $output $reference 16 $target 4]
 
@@ -592,7 +593,7 @@ proc behavioural_settle {settings} {
     set common_v [measure::average $time $common $last [lindex $reference end]]
     set vcm_v [measure::average $time [dict get $wave vcm] $last [lindex $reference end]]
 
-    return [dict create lock_ppm $lock windows_ppm $windows \
+    return [dict create lock_ppm $lock windows_ppm $windows period_errors $periods \
         initial_offset_ps [expr {[lindex $offsets 0] * 1e12}] last_offset_ps [expr {[lindex $offsets end] * 1e12}] \
         control_common_v $common_v vcm_v $vcm_v cm_drift_mv_per_us [expr {$drift * 1e-3}] \
         fitted $fitted cpu_s $cpu wall_s [expr {([clock milliseconds] - $started) / 1000.0}] \
