@@ -235,9 +235,9 @@ level shifters for hold, fast, run and bias_en are the circuit's own
 subcircuits from spice/ and the netlisted leaves, connected as at the top
 level. The ring, divider, window chain, mux, accumulator and the output of
 the mux are the stand-ins in benches/behavioural/settle_loop.spice. Each bias
-output of a block that is left out feeds a cml_bias diode load. The run
-prints lock_ppm for its own row only, and the figure never serves as the
-transistor settling figure.
+output of a block that is left out feeds a cml_bias diode load. Every figure
+of the run names it, and none of them stands for the settling run on
+transistors.
 
 Stand-ins
 ~~~~~~~~~
@@ -268,8 +268,8 @@ Stand-ins
    * - Mux
      - One-hot AND-OR of W[P], with a NOR for the complement.
    * - Pointer register
-     - P <= P + k on the fall of W7. The carry is combinational and
-       m5 = carry + n5.
+     - P <= P + k on the fall of W7. The carry is combinational, and m5 is
+       the carry OR n5.
    * - Word register
      - k and n5, transparent while run is low (through the set and reset
        inputs) and loaded on the fall of W7 while the strobe, synchronised by
@@ -290,9 +290,8 @@ comes the fitted delay after the phase edge that clocks it. Where that would
 leave a window less than 1 ps, every window is lengthened by the same amount
 (delay_excess_ps). That keeps the differences between pointer values and
 moves only the ring's phase against the reference, which no figure of the run
-depends on. Every other
-flip-flop has 20 ps of clock-to-output delay and every gate 1 ps, because the
-XSPICE default of 1 ns would not fit in a window.
+depends on. Every other flip-flop has 20 ps of clock-to-output delay and every
+gate 1 ps, because the XSPICE default of 1 ns would not fit in a window.
 
 The stand-in does not model the ring's phase noise, amplitude or start-up,
 the spacing error of its phases other than through the delay of each pointer
@@ -310,9 +309,9 @@ of one reference cycle. Every feedback period must be the word in force at
 its start or the one before it, and each word must have taken over by the
 next change. In its run (runs/loop-behavioural-path-typical, behavioural
 model, Debian's ngspice 44.2) the first period after the release was 33.01
-eighths, and all 43 periods were right. The periods miss their word by up to
-0.09 of an eighth only where the pointer value changes, which is the 1 ps
-step between window delays.
+eighths, and all 43 periods were right. A period misses its word only by the
+difference between the window delays of its two pointer values, at most 7 ps
+or 0.09 of an eighth.
 
 Fits at the corner
 ~~~~~~~~~~~~~~~~~~
@@ -339,7 +338,7 @@ the middle of its pulses, and the 20 to 80% time of fb_p - fb_n.
 
 Two short pre-runs of the settling deck then set the output stage. The first
 runs with a bridge ramp of the fitted edge over 0.6 and measures the edge at
-the PFD input; the second runs with the ramp shortened by what the resistor
+the PFD input. The second runs with the ramp shortened by what the resistor
 and the PFD input added, and gives the delay of the output stage from the
 first feedback edge after the release. The later edges of a pre-run are
 not used, because the PFD holds DN from the first one on and the ring slows.

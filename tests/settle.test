@@ -212,4 +212,36 @@ test ports-known {inputs that the kept blocks use get sources, outputs and unuse
     feedback::port_lines {avdd vss ref_in run clk_p load reset_n} {run 0 load 0 reset_n 1.2} {run clk_p load}
 } -result {{vrun run 0 0} {vload load 0 0}}
 
+# a top level with a continuation line, in a folder of its own
+proc top_root {text} {
+    set root [makeDirectory toproot]
+    file mkdir [file join $root spice]
+    set file [open [file join $root spice serfrac.spice] w]
+    puts $file $text
+    close $file
+    return $root
+}
+
+test top-level-known {ports across a continuation and the instances, vss to ground} -body {
+    set root [top_root ".subckt serfrac avdd vss run\n+ tap0_p tap0_n\nxring avdd vss a b ring\nxdivider avdd vss run divider\nxselector avdd vss selector\nxaccumulator avdd vss accumulator\nxpfd avdd vss pfd\nxpump avdd vss pump_filter\n.ends serfrac"]
+    set top [feedback::top_level $root]
+    list [dict get $top ports] [lrange [feedback::path_lines $top] 0 1] [llength [feedback::path_lines $top]]
+} -cleanup {
+    removeDirectory toproot
+} -result {{avdd vss run tap0_p tap0_n} {{xring avdd 0 a b ring} {xdivider avdd 0 run divider}} 5}
+
+test top-level-missing {a top level without the divider fails} -body {
+    set root [top_root ".subckt serfrac avdd vss\nxring avdd vss ring\nxselector avdd vss selector\nxaccumulator avdd vss accumulator\nxpfd avdd vss pfd\n.ends serfrac"]
+    feedback::path_lines [feedback::top_level $root]
+} -cleanup {
+    removeDirectory toproot
+} -returnCodes error -match glob -result {*no xdivider*}
+
+test top-level-garbled {a file with no serfrac subcircuit fails} -body {
+    set root [top_root "* nothing here"]
+    feedback::top_level $root
+} -cleanup {
+    removeDirectory toproot
+} -returnCodes error -match glob -result {*no serfrac subcircuit*}
+
 cleanupTests
