@@ -459,6 +459,38 @@ proc settle::pre_run {settings parameters options held name tprobe} {
         delay_s $delay edge_s $edge cpu_s $cpu]
 }
 
+# figures of a settling run from its waveforms
+proc settle::figures {path release word cycles} {
+    set tref [expr {1.0 / 312.5e6}]
+    set target [expr {$word * 312.5e6 / 8}]
+    set wave [read_run $path $release]
+    set reference [dict get $wave ref_edges]
+    set output [dict get $wave tap0_edges]
+    set fb [dict get $wave fb_edges]
+    if {[llength $reference] < $cycles} {
+        error "figures: [llength $reference] reference edges after the release, $cycles expected"
+    }
+    set offsets [measure::edge_offsets $reference $fb]
+    set periods [measure::period_errors $fb $output [expr {$word / 8.0}] [expr {[lindex $fb 0] - $tref / 4}] 0.4]
+    set windows [measure::output_window_errors $output $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
+    set lock [measure::output_lock_ppm $output $reference 16 $target 4]
+
+    # control common mode over the last window, and its drift over the last half
+    set time [dict get $wave time]
+    set common [lmap p [dict get $wave vctl_p] n [dict get $wave vctl_n] { expr {($p + $n) / 2.0}}]
+    set count [llength $windows]
+    set means [window_means $time $common $reference 16 $count]
+    set half [lrange $means [expr {$count / 2}] end]
+    set drift [slope [lmap pair $half { lindex $pair 0 }] [lmap pair $half { lindex $pair 1 }]]
+    set last [lindex $reference end-16]
+    set common_v [measure::average $time $common $last [lindex $reference end]]
+    set vcm_v [measure::average $time [dict get $wave vcm] $last [lindex $reference end]]
+
+    return [dict create lock_ppm $lock windows_ppm $windows period_errors $periods \
+        initial_offset_ps [expr {[lindex $offsets 0] * 1e12}] last_offset_ps [expr {[lindex $offsets end] * 1e12}] \
+        control_common_v $common_v vcm_v $vcm_v cm_drift_mv_per_us [expr {$drift * 1e-3}]]
+}
+
 proc behavioural_settle {settings} {
     set started [clock milliseconds]
     foreach key {ngspice root header netlist folder corner vdd dvdd word band tuning preset_v lead_s step_s} {
@@ -569,33 +601,7 @@ proc behavioural_settle {settings} {
     dict set options body [settle::transient_body $name $stop $step $held]
     settle::write_file $folder/$name.sp [settle::deck_text $name $settings $parameters $options]
     set cpu [expr {$cpu + [settle::run_deck $settings $name]}]
-    set wave [settle::read_run $folder/$name.txt $release]
-
-    set reference [dict get $wave ref_edges]
-    set output [dict get $wave tap0_edges]
-    set fb [dict get $wave fb_edges]
-    if {[llength $reference] < $cycles} {
-        error "behavioural_settle: [llength $reference] reference edges after the release, $cycles expected"
-    }
-    set offsets [measure::edge_offsets $reference $fb]
-    set periods [measure::period_errors $fb $output [expr {$word / 8.0}] [expr {[lindex $fb 0] - $tref / 4}] 0.4]
-    set windows [measure::output_window_errors $output $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
-    set lock [measure::output_lock_ppm $output $reference 16 $target 4]
-
-    # control common mode over the last window, and its drift over the last half
-    set time [dict get $wave time]
-    set common [lmap p [dict get $wave vctl_p] n [dict get $wave vctl_n] { expr {($p + $n) / 2.0}}]
-    set count [llength $windows]
-    set means [settle::window_means $time $common $reference 16 $count]
-    set half [lrange $means [expr {$count / 2}] end]
-    set drift [settle::slope [lmap pair $half { lindex $pair 0 }] [lmap pair $half { lindex $pair 1 }]]
-    set last [lindex $reference end-16]
-    set common_v [measure::average $time $common $last [lindex $reference end]]
-    set vcm_v [measure::average $time [dict get $wave vcm] $last [lindex $reference end]]
-
-    return [dict create lock_ppm $lock windows_ppm $windows period_errors $periods \
-        initial_offset_ps [expr {[lindex $offsets 0] * 1e12}] last_offset_ps [expr {[lindex $offsets end] * 1e12}] \
-        control_common_v $common_v vcm_v $vcm_v cm_drift_mv_per_us [expr {$drift * 1e-3}] \
-        fitted $fitted cpu_s $cpu wall_s [expr {([clock milliseconds] - $started) / 1000.0}] \
-        run "settling run with behavioural ring and dividers fitted at $corner, transistor refbuf, PFD, pump, cmfb, filter and bias"]
+    set result [settle::figures $folder/$name.txt $release $word $cycles]
+    return [dict merge $result [dict create fitted $fitted cpu_s $cpu wall_s [expr {([clock milliseconds] - $started) / 1000.0}] \
+        run "settling run with behavioural ring and dividers fitted at $corner, transistor refbuf, PFD, pump, cmfb, filter and bias"]]
 }
