@@ -546,7 +546,7 @@ proc behavioural_settle {settings} {
     for {set pointer 0} {$pointer < 8} {incr pointer} { dict set parameters window_delay$pointer $nominal }
 
     # dc state with run low, then the held operating point around the preset
-    set sweep settle_sweep
+    set sweep behavioural_sweep
     set options [dict create release never early $early]
     dict set options body [list ".option method=trap sparse" ".control" "dc vavdd 0 [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
     settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters $options]
@@ -564,13 +564,13 @@ proc behavioural_settle {settings} {
     # a first pre-run measures how much and a second one runs with the ramp
     # that gives the fitted edge at the PFD input. The second also gives the
     # stage's delay, the first feedback edges and the reference path delay.
-    set first_run [settle::pre_run $settings $parameters $options $held settle_first $tprobe]
+    set first_run [settle::pre_run $settings $parameters $options $held behavioural_first $tprobe]
     set cpu [expr {$cpu + [dict get $first_run cpu_s]}]
     set ramp [dict get $parameters fb_ramp]
     set extra [expr {[dict get $first_run edge_s] - 0.6 * $ramp}]
     set ramp [expr {max(5e-12, ([dict get $path edge_s] - $extra) / 0.6)}]
     dict set parameters fb_ramp $ramp
-    set second_run [settle::pre_run $settings $parameters $options $held settle_second $tprobe]
+    set second_run [settle::pre_run $settings $parameters $options $held behavioural_second $tprobe]
     set cpu [expr {$cpu + [dict get $second_run cpu_s]}]
     set stage [expr {[dict get $second_run delay_s] - $nominal}]
     dict set fitted fb_ramp_ps [expr {$ramp * 1e12}]
@@ -593,7 +593,7 @@ proc behavioural_settle {settings} {
     set correction [expr {[dict get $parameters window_delay0] - $nominal}]
 
     # settling run, the reference train placed on the first feedback edge
-    set name settle_run
+    set name behavioural_settle
     set first [expr {[lindex $fb 0] + $correction - $lead - $reference_delay - 25e-12}]
     set stop [expr {$first + ($cycles + 0.5) * $tref}]
     dict set options first $first
