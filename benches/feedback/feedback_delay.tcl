@@ -61,7 +61,7 @@ proc feedback::deck_text {name settings options} {
     foreach file [lsort [glob -directory [file join $root spice] *.spice]] {
         if {[file tail $file] ne "serfrac.spice"} { lappend lines ".include $file" }
     }
-    lappend lines {vavdd avdd 0 {vdd}} "vdvdd dvdd 0 $dvdd"
+    lappend lines {vavdd avdd 0 {vdd}} [dvdd_line $settings $options]
     set top [top_level $root]
     set path [path_lines $top]
     lappend lines {*}$path
@@ -95,6 +95,16 @@ proc feedback::deck_text {name settings options} {
     return [join $lines \n]\n
 }
 
+# At the cold corner no operating point is found at avdd = 0 with dvdd on, so
+# dvdd follows avdd in the supply sweep and reaches its own value at the end.
+proc feedback::dvdd_line {settings options} {
+    set dvdd [dict get $settings dvdd]
+    if {[dict exists $options sweep] && [dict get $options sweep]} {
+        return "edvdd dvdd 0 avdd 0 [expr {$dvdd / [dict get $settings vdd]}]"
+    }
+    return "vdvdd dvdd 0 $dvdd"
+}
+
 # .ic of every node at the sweep's last point but those that sources drive,
 # and a kick on one ring node, which starts the oscillator from its balanced
 # point
@@ -125,7 +135,7 @@ proc feedback::fit {settings run_deck} {
 
     set sweep feedback_sweep
     set body [list ".option method=trap sparse" ".control" "dc vavdd 0 [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
-    write_file $folder/$sweep.sp [deck_text $sweep $settings [dict create release never body $body]]
+    write_file $folder/$sweep.sp [deck_text $sweep $settings [dict create release never sweep 1 body $body]]
     set cpu [{*}$run_deck $sweep]
     set point [measure::raw_last_point $folder/$sweep.raw]
     file delete $folder/$sweep.raw

@@ -340,7 +340,7 @@ proc settle::deck_text {name settings parameters options} {
     }
     dict set parameters dvdd $dvdd
     dict for {key value} $parameters { lappend lines ".param $key=$value" }
-    lappend lines {vavdd avdd 0 {vdd}} "vdvdd dvdd 0 $dvdd"
+    lappend lines {vavdd avdd 0 {vdd}} [feedback::dvdd_line $settings $options]
 
     lappend lines "xshift_hold dvdd avdd 0 hold hold_hv hv_shift" "xshift_fast dvdd avdd 0 fast fast_hv hv_shift" \
         "xshift_run dvdd avdd 0 run run_hv hv_shift" "xshift_bias dvdd avdd 0 bias_en bias_en_hv hv_shift"
@@ -549,7 +549,7 @@ proc behavioural_settle {settings} {
     set sweep behavioural_sweep
     set options [dict create release never early $early]
     dict set options body [list ".option method=trap sparse" ".control" "dc vavdd 0 [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
-    settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters $options]
+    settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters [dict merge $options {sweep 1}]]
     set cpu [expr {$cpu + [settle::run_deck $settings $sweep]}]
     set point [measure::raw_last_point $folder/$sweep.raw]
     file delete $folder/$sweep.raw
