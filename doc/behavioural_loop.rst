@@ -438,6 +438,36 @@ controls of the nearest band, 6 and 8 ns a step).
 
    make sim DECK=benches/behavioural/settle_corner.tcl CORNER=slow
 
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below were made with settle_corner.tcl at W = 39 for 320 reference
+cycles, with a maximum step of 1/50 of the target ring period (13.1 ps), on
+Debian's ngspice 44.2 (schematic, run folders
+runs/loop-behavioural-settle-<corner>). The transistor blocks are those of
+this branch, with the PFD before the repair of its reset level (design
+review B18) and the cmfb before its rework (B27).
+
+.. list-table:: Fitted values
+   :header-rows: 1
+
+   * - Value
+     - Typical
+     - Slow
+     - Fast
+%FITTED%
+
+.. list-table:: Settling run figures
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+%FIGURES%
+
+%DISCUSSION%
+
 The measurements added here are tested in tests/settle.test.
 
 Measurement library
