@@ -230,13 +230,14 @@ proc placed_options {word sign cycles} {
 }
 
 # The behavioural settling run is a job of its own, in a child tclsh, so that
-# it shares the lanes with the decks.
+# it shares the lanes with the decks. It runs at 1/50 of the ring period,
+# the longest step at which it was found to run.
 set jobs {}
 if {$behavioural} {
     lassign [dict get $preset 39] band differential
     set settings [dict create ngspice $ngspice root $root header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
         folder [file join $folder behavioural] corner $corner vdd $vdd dvdd $dvdd word 39 band $band \
-        tuning [dict get $tuning 39] preset_v $differential lead_s $lead cycles $behavioural_cycles step_s [ring_step 39]]
+        tuning [dict get $tuning 39] preset_v $differential lead_s $lead cycles $behavioural_cycles step_s [expr {2 * [ring_step 39]}]]
     file mkdir [file join $folder behavioural]
     set file [open behavioural.settings w]
     puts $file $settings
