@@ -41,7 +41,7 @@ sim: all
 	tclsh benches/sim.tcl $(DECK) $(CORNER)
 
 # The typical settling run on transistors over 320 reference cycles, outside CI
-# because it takes close to three hours of one core. The bench is reached
+# because it takes about two and a half hours of one core. The bench is reached
 # through a link so that the run gets a folder of its own.
 LOOP_LONG := runs/loop-long-typical
 loop-long: all

@@ -268,7 +268,7 @@ set failures {}
 dict for {name result} [run_jobs [dict create {*}[concat {*}[lmap name $order {list $name [dict get $jobs $name]}]]] $width] {
     lassign $result cpu wall status
     dict set times $name [list $cpu $wall]
-    if {$status eq "" && $name ne "behavioural" && [catch {check_log $name} status]} {}
+    if {$status eq "" && $name ne "behavioural"} { catch {check_log $name} status }
     if {$status ne ""} { dict set failures $name $status }
 }
 
