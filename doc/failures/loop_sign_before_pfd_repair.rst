@@ -94,6 +94,15 @@ the ring alone. The control common mode ended 4.3 to 4.5 mV below vcm and
 fell at 12.7 to 14.8 mV a microsecond over each run, as in the settling run
 of the design review.
 
+The settling run at W = 39 of the same testbench commit (128 reference
+cycles, run folder runs/loop-bench-settle-typical, a second hand run with
+``LOOP_RUNS=settle_w39``) missed the first feedback edge in the same way,
+although the earlier testbench's lead run at W = 39 had kept it. Its first
+cycle moved 84.05 fC against 3.78 fC expected from an initial offset of
+77.0 ps, with an UP pulse and no DN pulse, and its second cycle had no UP
+pulse, so its first ten cycles give 2 sign errors. It ended 10.3 ps from
+lock after 128 cycles, so the last offset does not count.
+
 The gain deck gives UP and DN gains within 0.6% of each other, so the
 excess UP charge that the design review saw in the lead runs against the lag
 runs at W = 32, 34 and 39 does not come from the pump's two gains. The lag
