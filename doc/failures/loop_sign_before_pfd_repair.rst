@@ -100,8 +100,8 @@ cycles, run folder runs/loop-bench-settle-typical, a second hand run with
 although the earlier testbench's lead run at W = 39 had kept it. Its first
 cycle moved 84.05 fC against 3.78 fC expected from an initial offset of
 77.0 ps, with an UP pulse and no DN pulse, and its second cycle had no UP
-pulse, so its first ten cycles give 2 sign errors. It ended 10.3 ps from
-lock after 128 cycles, so the last offset does not count.
+pulse, so its first ten cycles give 2 sign errors. It ended with an
+offset of -10.3 ps after 128 cycles, so the last offset does not count.
 
 The gain deck gives UP and DN gains within 0.6% of each other, so the
 excess UP charge that the design review saw in the lead runs against the lag
