@@ -11,6 +11,8 @@ C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=fast}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=hold}
 C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=vctl_p}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=vctl_n}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=cmn}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=cmg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {fast inverter, avdd swing} 40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=fast_b}
@@ -97,3 +99,27 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l49 lab=vctl_p}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 lab=hold}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l51 lab=vctl_n}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MPC_p l=2u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+T {common-mode source, six units of the cmfb diode} 1540 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l53 lab=c1_p}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l54 lab=cmg}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l55 lab=avdd}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l56 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPC_n l=2u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+T {common-mode source, six units of the cmfb diode} 640 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l65 lab=c1_n}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l66 lab=cmg}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l67 lab=avdd}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l68 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNK_p l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {common-mode sink, four units of the cmfb diode} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l69 lab=c1_p}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=cmn}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MNK_n l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {common-mode sink, four units of the cmfb diode} 940 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l73 lab=c1_n}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l74 lab=cmn}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l76 lab=vss}
