@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=fast}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=2u w=7.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source reference 25 uA, one unit} 940 -60 0 0 0.2 0.2 {}
+T {source reference about 22 uA, the pbias at which the pump gain was measured} 940 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=pf}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=ib}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}

@@ -87,14 +87,38 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l46 lab=cmg}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l47 lab=avdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l48 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPV l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {takes the excess of the sense sum once cmg rises a vt above vcm} 340 340 0 0 0.2 0.2 {}
+T {takes the excess of the sense sum as cmg rises} 340 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l49 lab=cmn}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l50 lab=vcm}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l50 lab=vb}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l51 lab=cmg}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l52 lab=cmg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {one unit of the filter sinks} 640 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l53 lab=cmn}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=cmn}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MPR1 l=2u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {two MPD, sets the standing current with MPR2} 640 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l53 lab=r1}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=r1}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l55 lab=avdd}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l56 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPR2 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {two MPV} 940 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l57 lab=vb}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l58 lab=vb}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l59 lab=r1}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l60 lab=r1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MNW l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode keeps MNV under 1.32 V} 1240 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l61 lab=vb}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l62 lab=vcm}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l63 lab=w1}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MNV l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 0.15 uA} 1540 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l65 lab=w1}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l66 lab=ib}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one unit of the filter sinks} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l69 lab=cmn}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=cmn}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l72 lab=vss}

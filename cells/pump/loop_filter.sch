@@ -111,14 +111,14 @@ C {devices/lab_pin.sym} 620 630 0 0 {name=l65 lab=c1_n}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l66 lab=cmg}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l67 lab=avdd}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l68 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNK_p l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-T {common-mode sink, four units of the cmfb diode} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNK_p l=2u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+T {common-mode sink, six units of the cmfb diode} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l69 lab=c1_p}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=cmn}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MNK_n l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-T {common-mode sink, four units of the cmfb diode} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MNK_n l=2u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+T {common-mode sink, six units of the cmfb diode} 940 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l73 lab=c1_n}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l74 lab=cmn}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l75 lab=vss}
