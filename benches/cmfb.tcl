@@ -186,14 +186,15 @@ if {[catch {
 }
 
 puts [format "cm_error_mv = %.3f" [expr {$error_v * 1e3}]]
-puts [format "cm_drift_mv_per_us = %.3f" [expr {$drift * 1e-3}]]
+puts [format "cm_drift_mv_per_us = %.3f" [expr {abs($drift) * 1e-3}]]
+puts [format "cm_slope_mv_per_us = %.3f" [expr {$drift * 1e-3}]]
 puts [format "cm_time_constant_ns = %.1f" [expr {$tau * 1e9}]]
 puts [format "cm_peak_mv = %.3f" [expr {$peak * 1e3}]]
 puts [format "cm_final_mv = %.3f" [expr {$final * 1e3}]]
 puts [format "diff_drift_mv_per_us = %.3f" [expr {$diff_drift * 1e-3}]]
 puts [format "vcm_v = %.4f" [dict get $lock vcm_mean]]
 puts [format "hold_cm_error_mv = %.3f" [expr {$hold_error * 1e3}]]
-puts [format "hold_cm_drift_mv_per_us = %.3f" [expr {$hold_drift * 1e-3}]]
+puts [format "hold_cm_drift_mv_per_us = %.3f" [expr {abs($hold_drift) * 1e-3}]]
 foreach figure $stress {
     puts [format "%s = %.4f" $figure [expr {max([dict get $lock $figure], [dict get $hold $figure])}]]
 }
