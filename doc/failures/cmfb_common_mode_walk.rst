@@ -45,10 +45,51 @@ Result
 ------
 
 The cmfb bench (benches/cmfb.tcl) drives the pump, cmfb and filter from the bias
-block with lock-like pulses for 2 us, starting 30 mV above vcm with a
-differential control of -0.106 V, and runs a second deck with hold high for
-100 ns before the pulses start. Its figures are taken on cycle means of the
-common mode minus vcm. The figures below are from the runs named in the table
-(schematic, Debian's ngspice 44.2).
+block with PWL pulses of 205 ps (UP) and 200 ps (DN) each reference cycle for
+2 us, at the PFD's output swing of 0.29 V through 1.5 kohm with 60 ps edges, and
+with 100 fF on each control line for the ring's steering gates. The lock run
+starts 30 mV above vcm with a differential control of -0.106 V. The error and
+drift are taken over its last microsecond on cycle means of the common mode
+minus vcm, which remove the pump's ripple within a cycle, and cm_peak_mv gives the
+largest instantaneous value there. The time constant is the time the cycle
+means take to fall to 1/e of the initial step from their final value. The hold
+run keeps hold high for 100 ns and starts the pulses one cycle after its
+release. hold_cm_error_mv is the largest cycle mean from the release to the end
+at 1.1 us, and hold_cm_drift_mv_per_us is taken over the last 0.5 us.
 
-RESULTS_TABLE
+=======================  =======  ======  ======  ==================
+Figure                   typical  slow    fast    ss, 2.375 V, -40 C
+=======================  =======  ======  ======  ==================
+cm_error_mv              2.371    0.237   3.378   2.348
+cm_drift_mv_per_us       0.010    0.008   0.006   0.007
+cm_time_constant_ns      58.3     87.8    44.5    78.5
+cm_peak_mv               4.062    1.434   5.561   4.498
+cm_final_mv              -2.356   -0.225  -3.375  -2.336
+vcm_v                    1.2015   1.2028  1.1989  1.2065
+hold_cm_error_mv         6.262    3.387   8.886   5.899
+hold_cm_drift_mv_per_us  0.139    0.248   0.132   0.020
+worst_lv_v               1.9010   1.7701  2.0563  1.7336
+worst_vce_v              1.0559   0.9539  1.1232  1.2100
+worst_hv_vdb_v           2.5072   2.3819  2.6319  2.3825
+=======================  =======  ======  ======  ==================
+
+All runs are schematic, on Debian's ngspice 44.2, in the folders runs/cmfb-typical,
+cmfb-slow, cmfb-fast and cmfb-slow_cold. A run of one corner takes 11 to 13
+minutes of one core. The largest error in the hold run comes at the release,
+when the hold switches put their channel charge on the control, and it decays
+with the same time constant. The worst LV and HV
+figures belong to devices of the pump and to the cmfb input devices, which are
+listed in the note on terminal voltages.
+
+Mismatch was checked at dc only (runs/cmfb-mismatch, mm.sp, typical mismatch
+models, seeds 1 to 10). The control pair was forced at differentials of -0.4,
+-0.106, 0 and +0.4 V with its common mode left free, and the cmfb held it
+against an average pump sink of 0.62 uA a side. The largest difference between
+the two sides' cmfb currents, taken as (p - n)/2, was 19.1 nA at -0.106 V and
+25.8 nA at +0.4 V (seed 5), which is 0.07% and 0.09% of 27.5 uA. The common
+mode then sat between -7.8 and +4.8 mV from vcm over all seeds and
+differentials.
+
+Not run: the pump bench for the pump gain and spe_ps with the new cells, and
+the cold start from 0 V, in which cmg may fall far enough to put the LV PMOS
+MPB near 1.32 V to its bulk.
