@@ -21,7 +21,9 @@ pump MPO_p        drain (vctl_p) to bulk      1.35          output switch of a s
 
 The figures come from runs/cmfb-typical (schematic, typical, Debian's ngspice
 44.2, the lock run with its +30 mV common-mode step and a differential control
-of -0.106 V). MN3 could be an HV NMOS with no change of function. The followers
+of -0.106 V). At the fast corner (runs/cmfb-fast) the same devices reach 2.06 V (MN3),
+1.80 V (MNB gates) and 1.48 V (MPO_p), and the dump switches MPD_p and MPD_n
+reach 1.43 V from vcm to their bulk. MN3 could be an HV NMOS with no change of function. The followers
 and the output switches need an HV device, or a bulk tied to the source in its
 own well, and the pump bench's spe_ps at ten samples a corner again.
 
