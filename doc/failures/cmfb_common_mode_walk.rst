@@ -90,6 +90,23 @@ the two sides' cmfb currents, taken as (p - n)/2, was 19.1 nA at -0.106 V and
 mode then sat between -7.8 and +4.8 mV from vcm over all seeds and
 differentials.
 
-Not run: the pump bench for the pump gain and spe_ps with the new cells, and
-the cold start from 0 V, in which cmg may fall far enough to put the LV PMOS
+The pump bench was run once at typical with no mismatch on the image's ngspice
+45, on these cells (runs/pump-typical) and on the cells before the change
+(runs/old-tree/runs/pump-typical). The pump gain moved by about -1%, and the
+differential current with the control held at 1.4 and 1.0 V rose because the
+cmfb sources and sinks now see different drain voltages on the two sides.
+
+==============  ======  =====
+Figure          before  after
+==============  ======  =====
+icp_up_ua       24.10   23.89
+icp_dn_ua       23.96   23.68
+icp_fast_ua     100.12  99.28
+spe_ps          0.001   0.002
+leak_pct        0.0013  0.0778
+offset_edge_ps  2.27    4.80
+iavdd_pump_ma   0.643   0.677
+==============  ======  =====
+
+Not run: the pump bench with mismatch samples, and the cold start from 0 V, in which cmg may fall far enough to put the LV PMOS
 MPB near 1.32 V to its bulk.
