@@ -74,7 +74,7 @@ worst_hv_vdb_v           2.5072   2.3819  2.6319  2.3825
 =======================  =======  ======  ======  ==================
 
 All runs are schematic, on Debian's ngspice 44.2, in the folders runs/cmfb-typical,
-cmfb-slow, cmfb-fast and cmfb-slow_cold. A run of one corner takes 11 to 13
+cmfb-slow, cmfb-fast and cmfb-slow_cold. A run of one corner takes 10 to 13
 minutes of one core. The largest error in the hold run comes at the release,
 when the hold switches put their channel charge on the control, and it decays
 with the same time constant. The worst LV and HV
