@@ -69,6 +69,13 @@ proc write_deck {name offsets measured options} {
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     if {[dict exists $options ic]} { lappend deck ".ic [dict get $options ic]" }
+
+    # the pfd's operating point starts from its reset state, held or released
+    if {[lindex $hold 1] ne "0"} {
+        lappend deck ".nodeset v(xpfd.rst)={vdd-0.85} v(xpfd.xreset.hd)={vdd}"
+    } else {
+        lappend deck ".nodeset v(xpfd.rst)={vdd-1.55} v(xpfd.xreset.hd)={vdd-1.55}"
+    }
     set currents {}
     foreach side {p n} {
         foreach cap {c1 c2} { lappend currents "@r.xdut.xfilter.x${cap}_$side.r1\[i\]" }

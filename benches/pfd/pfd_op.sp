@@ -35,6 +35,8 @@ rfb_p fb_sp fb_p 1k
 rfb_n fb_sn fb_n 1k
 xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd
 
+* every point is a held state, so rst starts asserted and hd at the supply
+.nodeset v(xpfd.rst)={vdd-0.85} v(xpfd.xreset.hd)={vdd}
 .option method=trap
 .csparam supply={vdd}
 .control

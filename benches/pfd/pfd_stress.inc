@@ -43,21 +43,45 @@ if vecmax(out_each) > vce_case
   let vce_case = vecmax(out_each)
 end
 
-* reset gate, buffer and followers, QR1 and QR3 share avdd to rst
+* reset gate, buffer and followers, QR1 and QR3 share cf to rst
 set r = {$pfd}.xreset
-let reset_each = vector(9) * 0
+let reset_each = vector(15) * 0
 let reset_each[0] = vecmax(abs(v({$r}.xv)-v({$r}.sv)))
 let reset_each[1] = vecmax(abs(v({$r}.a_p)-v({$r}.ta)))
 let reset_each[2] = vecmax(abs(v({$r}.a_n)-v({$r}.ta)))
 let reset_each[3] = vecmax(abs(v({$r}.ca)-v({$r}.sa)))
-let reset_each[4] = vecmax(abs(v({$r}.r_p)-v({$r}.tr)))
-let reset_each[5] = vecmax(abs(v({$r}.r_n)-v({$r}.tr)))
-let reset_each[6] = vecmax(abs(v({$r}.cr)-v({$r}.sr)))
-let reset_each[7] = vecmax(abs(v($avdd)-v({$pfd}.rst)))
+let reset_each[4] = vecmax(abs(v({$r}.x_p)-v({$r}.tr)))
+let reset_each[5] = vecmax(abs(v({$r}.x_n)-v({$r}.tr)))
+let reset_each[6] = vecmax(abs(v({$r}.tr)-v({$r}.sr)))
+let reset_each[7] = vecmax(abs(v({$r}.cf)-v({$pfd}.rst)))
 let reset_each[8] = vecmax(abs(v({$r}.crf)-v({$r}.trf)))
+let reset_each[9] = vecmax(abs(v({$r}.r_p)-v({$r}.x_p)))
+let reset_each[10] = vecmax(abs(v({$r}.r_n)-v({$r}.x_n)))
+let reset_each[11] = vecmax(abs(v($avdd)-v({$r}.e_n)))
+let reset_each[12] = vecmax(abs(v($avdd)-v({$r}.e_p)))
+let reset_each[13] = vecmax(abs(v({$r}.ce_n)-v({$r}.se_n)))
+let reset_each[14] = vecmax(abs(v({$r}.ce_p)-v({$r}.se_p)))
 if vecmax(reset_each) > vce_case
   let vce_case = vecmax(reset_each)
 end
+
+* least vce of the tail and follower sources
+let tail_each = vector(14) * 0
+let tail_each[0] = vecmin(v({$pfd}.xref.tm)-v({$pfd}.xref.sm))
+let tail_each[1] = vecmin(v({$pfd}.xref.ts)-v({$pfd}.xref.ss))
+let tail_each[2] = vecmin(v({$pfd}.xref.ckl_p)-v({$pfd}.xref.tf_p))
+let tail_each[3] = vecmin(v({$pfd}.xref.ckl_n)-v({$pfd}.xref.tf_n))
+let tail_each[4] = vecmin(v({$pfd}.xfb.tm)-v({$pfd}.xfb.sm))
+let tail_each[5] = vecmin(v({$pfd}.xfb.ts)-v({$pfd}.xfb.ss))
+let tail_each[6] = vecmin(v({$pfd}.xfb.ckl_p)-v({$pfd}.xfb.tf_p))
+let tail_each[7] = vecmin(v({$pfd}.xfb.ckl_n)-v({$pfd}.xfb.tf_n))
+let tail_each[8] = vecmin(v({$r}.xv)-v({$r}.sv))
+let tail_each[9] = vecmin(v({$r}.ca)-v({$r}.sa))
+let tail_each[10] = vecmin(v({$r}.tr)-v({$r}.sr))
+let tail_each[11] = vecmin(v({$r}.crf)-v({$r}.trf))
+let tail_each[12] = vecmin(v({$r}.ce_n)-v({$r}.se_n))
+let tail_each[13] = vecmin(v({$r}.ce_p)-v({$r}.se_p))
+let tail_case = vecmin(tail_each)
 
 * hv drain to bulk, the hold inverter apart from the hd switches
 let inverter_each = vector(2) * 0

@@ -48,7 +48,17 @@ xrun avdd_bias avdd_pump vcm fast pump_hold low run_release case offset=100p sta
 vhold hold_release 0 pwl(0 {vdd} {trelease-50p} {vdd} {trelease+50p} 0)
 xhold avdd_bias avdd_pump vcm fast pump_hold hold_release high case offset=100p
 
-.option method=trap
+* the held cases start from rst asserted and the free ones from rst released
+.nodeset v(xrun.xpfd.rst)={vdd-0.85} v(xrun.xpfd.xreset.hd)={vdd}
+.nodeset v(xhold.xpfd.rst)={vdd-0.85} v(xhold.xpfd.xreset.hd)={vdd}
+.nodeset v(xp100.xpfd.rst)={vdd-1.55} v(xp100.xpfd.xreset.hd)={vdd-1.55}
+.nodeset v(xp20.xpfd.rst)={vdd-1.55} v(xp20.xpfd.xreset.hd)={vdd-1.55}
+.nodeset v(xz.xpfd.rst)={vdd-1.55} v(xz.xpfd.xreset.hd)={vdd-1.55}
+.nodeset v(xm20.xpfd.rst)={vdd-1.55} v(xm20.xpfd.xreset.hd)={vdd-1.55}
+.nodeset v(xm100.xpfd.rst)={vdd-1.55} v(xm100.xpfd.xreset.hd)={vdd-1.55}
+
+* rshunt lets the seven cases find one operating point together at fast, which each finds alone
+.option method=trap rshunt=1e10
 .tran 10p 13n 0 10p
 
 .control
@@ -165,6 +175,10 @@ foreach c run hold
         let {$side}_ps_{$when}_{$c} = value * 1e12
         let value = {$side}_ps_{$when}_{$c}
         echo "{$side}_ps_{$when}_{$c} = $&value"
+        if value gt 1000
+          echo "pfd_tran: {$side} pulse of $&value ps after the release of {$c}, an edge was missed"
+          let failed = failed + 1
+        end
       else
         echo "pfd_tran: measure {$side}_ps_{$when}_{$c} failed"
         let failed = failed + 1
@@ -172,6 +186,122 @@ foreach c run hold
     end
   end
 end
+
+* released and held rst against the settled clock levels of both flops; the clocks
+* are high from 8.5 to 9.4 ns and low from 10.1 to 11 ns in both cases
+foreach c run hold
+  let rst_low_{$c} = 1e9
+  let rst_high_{$c} = 1e9
+  meas tran rst_low_{$c} max v(x{$c}.xpfd.rst) from=7.4n to=7.9n
+  meas tran rst_high_{$c} min v(x{$c}.xpfd.rst) from=3.0n to=5.9n
+  let clock_low_{$c} = -1e9
+  let clock_high_{$c} = -1e9
+  foreach flop xref xfb
+    foreach side p n
+      let low_{$flop}_{$side}_{$c} = 1e9
+      let high_{$flop}_{$side}_{$c} = 1e9
+    end
+    meas tran low_{$flop}_p_{$c} avg v(x{$c}.xpfd.{$flop}.ckl_p) from=10.1n to=11n
+    meas tran high_{$flop}_p_{$c} avg v(x{$c}.xpfd.{$flop}.ckl_p) from=8.5n to=9.4n
+    meas tran low_{$flop}_n_{$c} avg v(x{$c}.xpfd.{$flop}.ckl_n) from=8.5n to=9.4n
+    meas tran high_{$flop}_n_{$c} avg v(x{$c}.xpfd.{$flop}.ckl_n) from=10.1n to=11n
+    foreach side p n
+      let value = low_{$flop}_{$side}_{$c}
+      let level = clock_low_{$c}
+      if value gt level
+        let clock_low_{$c} = value
+      end
+      let value = high_{$flop}_{$side}_{$c}
+      let level = clock_high_{$c}
+      if value gt level
+        let clock_high_{$c} = value
+      end
+    end
+  end
+  let check = (rst_low_{$c} lt 1e6) * (rst_high_{$c} lt 1e6) * (clock_low_{$c} lt 1e6) * (clock_high_{$c} lt 1e6)
+  if check
+    let released_mv_{$c} = (clock_low_{$c} - rst_low_{$c}) * 1e3
+    let asserted_mv_{$c} = (rst_high_{$c} - clock_high_{$c}) * 1e3
+    let value = released_mv_{$c}
+    echo "rst_released_mv_{$c} = $&value"
+    if value lt 100
+      echo "pfd_tran: released rst only $&value mV below the clock low level in {$c}"
+      let failed = failed + 1
+    end
+    let value = asserted_mv_{$c}
+    echo "rst_held_mv_{$c} = $&value"
+    if value lt 150
+      echo "pfd_tran: held rst only $&value mV above the clock high level in {$c}"
+      let failed = failed + 1
+    end
+  else
+    echo "pfd_tran: measure of the rst levels in {$c} failed"
+    let failed = failed + 1
+  end
+end
+
+* master of each flop over the 80 ps after every rising clock edge at its latch pair;
+* a master that reaches zero there has lost the edge
+let least_master_mv = 1e9
+foreach c p100 p20 z m20 m100
+  foreach flop xref xfb
+    let clock_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.ckl_p) - v(x{$c}.xpfd.{$flop}.ckl_n)
+    let master_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.m_p) - v(x{$c}.xpfd.{$flop}.m_n)
+    foreach k 1 2 3 4
+      let edge_{$flop}_{$c}_{$k} = 1e9
+      meas tran edge_{$flop}_{$c}_{$k} when clock_{$flop}_{$c}=0 rise=$k td=0
+      let check = edge_{$flop}_{$c}_{$k}
+      if check lt 1e6
+        let from = edge_{$flop}_{$c}_{$k}
+        let to = from + 80p
+        let least_{$flop}_{$c}_{$k} = 1e9
+        meas tran least_{$flop}_{$c}_{$k} min master_{$flop}_{$c} from=$&from to=$&to
+        let value = least_{$flop}_{$c}_{$k} * 1e3
+        if value lt least_master_mv
+          let least_master_mv = value
+        end
+        if value le 0
+          echo "pfd_tran: master of {$flop} in {$c} lost clock edge {$k}"
+          let failed = failed + 1
+        end
+      else
+        echo "pfd_tran: clock edge {$k} of {$flop} in {$c} not found"
+        let failed = failed + 1
+      end
+    end
+  end
+end
+
+* only the edges after the release count in these two
+foreach c run hold
+  foreach flop xref xfb
+    let clock_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.ckl_p) - v(x{$c}.xpfd.{$flop}.ckl_n)
+    let master_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.m_p) - v(x{$c}.xpfd.{$flop}.m_n)
+    foreach k 1 2
+      let edge_{$flop}_{$c}_{$k} = 1e9
+      meas tran edge_{$flop}_{$c}_{$k} when clock_{$flop}_{$c}=0 rise=$k td=6.5n
+      let check = edge_{$flop}_{$c}_{$k}
+      if check lt 1e6
+        let from = edge_{$flop}_{$c}_{$k}
+        let to = from + 80p
+        let least_{$flop}_{$c}_{$k} = 1e9
+        meas tran least_{$flop}_{$c}_{$k} min master_{$flop}_{$c} from=$&from to=$&to
+        let value = least_{$flop}_{$c}_{$k} * 1e3
+        if value lt least_master_mv
+          let least_master_mv = value
+        end
+        if value le 0
+          echo "pfd_tran: master of {$flop} in {$c} lost clock edge {$k}"
+          let failed = failed + 1
+        end
+      else
+        echo "pfd_tran: clock edge {$k} of {$flop} in {$c} not found"
+        let failed = failed + 1
+      end
+    end
+  end
+end
+echo "least_master_mv = $&least_master_mv"
 
 * supply current running and held
 let ipfd = 1e9
@@ -197,6 +327,7 @@ end
 let worst_vce_v = 0
 let worst_hv_vdb_v = 0
 let hv_switch_vdb_v = 0
+let least_tail_vce_v = 1e9
 foreach c xp100 xp20 xz xm20 xm100 xrun xhold
   set pfd = {$c}.xpfd
   set avdd = {$c}.avdd
@@ -215,11 +346,15 @@ foreach c xp100 xp20 xz xm20 xm100 xrun xhold
   if switch_vdb_case > hv_switch_vdb_v
     let hv_switch_vdb_v = switch_vdb_case
   end
+  if tail_case < least_tail_vce_v
+    let least_tail_vce_v = tail_case
+  end
   echo "worst_vce_v_{$c} = $&vce_case"
 end
 echo "worst_vce_v = $&worst_vce_v"
 echo "worst_hv_vdb_v = $&worst_hv_vdb_v"
 echo "hv_switch_vdb_v = $&hv_switch_vdb_v"
+echo "least_tail_vce_v = $&least_tail_vce_v"
 
 if failed gt 0
   echo "pfd_tran: $&failed measures failed"

@@ -12,8 +12,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ref}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.2 V at 50 uA, each tail scales its own resistor} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.1 V at 50 uA, each tail scales its own resistor} 340 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=ref}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}

@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=avdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ck_p}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=cke_p}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {extra 0.15 V drop puts the clock below the asserted reset} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=0.5e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset} 640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=cke_p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=ckl_p}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QTp model=npn13G2 spiceprefix=X Nx=1}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l11 lab=ckl_p}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=nb}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=tf_p}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.2 V} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.1 V} 1240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 lab=tf_p}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QF1n model=npn13G2 spiceprefix=X Nx=1}
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l21 lab=avdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=ck_n}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=cke_n}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {extra 0.15 V drop puts the clock below the asserted reset} 340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=0.5e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset} 340 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l25 lab=cke_n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l26 lab=ckl_n}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QTn model=npn13G2 spiceprefix=X Nx=1}
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l27 lab=ckl_n}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l28 lab=nb}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l29 lab=tf_n}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.2 V} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.1 V} 940 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l31 lab=tf_n}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RM1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l65 lab=tm}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l66 lab=nb}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l67 lab=sm}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RM3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.2 V} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RM3 w=0.5e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.1 V, the tail keeps 0.3 V at 2.375 V and -40 C} 640 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l69 lab=sm}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l70 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RS1 w=2e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -198,8 +198,8 @@ C {devices/lab_pin.sym} 920 970 0 0 {name=l115 lab=ts}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l116 lab=nb}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l117 lab=ss}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RS3 w=0.5e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.2 V} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RS3 w=1e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.1 V} 1240 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l119 lab=ss}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1000 0 0 {name=CW_m_p model=cparasitic C=5f spiceprefix=X}
