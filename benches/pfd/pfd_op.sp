@@ -1,4 +1,4 @@
-pfd operating point with the bias block, held in reset, clocks balanced or static high
+pfd operating point with the bias block, held in reset, clocks balanced or static high, each reached by a ramp of avdd
 .include header.spice
 .include cells.spice
 .include spice/bias.spice
@@ -22,29 +22,28 @@ vref ib_ref load 0
 vshift ib_shift load 0
 
 * clocks at the cml common mode through 1 kohm
-vpfd avdd_pfd 0 {vdd}
+vpfd avdd_pfd avdd 0
 vhold hold 0 0
 vrun run 0 0
-vref_p ref_sp 0 {vdd-0.15}
-vref_n ref_sn 0 {vdd-0.15}
-vfb_p fb_sp 0 {vdd-0.15}
-vfb_n fb_sn 0 {vdd-0.15}
+vref_p ref_sp avdd -0.15
+vref_n ref_sn avdd -0.15
+vfb_p fb_sp avdd -0.15
+vfb_n fb_sn avdd -0.15
 rref_p ref_sp ref_p 1k
 rref_n ref_sn ref_n 1k
 rfb_p fb_sp fb_p 1k
 rfb_n fb_sn fb_n 1k
 xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd
 
-* every point is a held state, so rst starts asserted and hd at the supply
-.nodeset v(xpfd.rst)={vdd-0.85} v(xpfd.xreset.hd)={vdd}
 .option method=trap
 .csparam supply={vdd}
 .control
 * levels follow the corner's supply; alter takes a number, so they are vectors here
 let high = supply
-let clock_low = supply - 0.3
+let clock_low = -0.3
+let step = supply / 50
 
-* a point without an operating point leaves empty or nan vectors, so each is checked
+* a ramp that stops short of the supply or ends in nan leaves the point failed
 let failed = 0
 let ok_run_low = 0
 let ok_hold = 0
@@ -52,11 +51,13 @@ let ok_hold_high = 0
 let ok_run_low_high = 0
 
 * run low, balanced
-op
-let up_v_run_low = v(up_p) - v(up_n)
-let dn_v_run_low = v(dn_p) - v(dn_n)
-let iavdd_ma_run_low = -1e3 * i(vpfd)
-let ok_run_low = (abs(up_v_run_low) lt 10) * (abs(dn_v_run_low) lt 10) * (abs(iavdd_ma_run_low) lt 1e3)
+dc vdd 0 $&supply $&step
+let last = length(v(up_p)) - 1
+let reached = abs(v(avdd)[last] - supply) lt 1m
+let up_v_run_low = v(up_p)[last] - v(up_n)[last]
+let dn_v_run_low = v(dn_p)[last] - v(dn_n)[last]
+let iavdd_ma_run_low = -1e3 * i(vpfd)[last]
+let ok_run_low = reached * (abs(up_v_run_low) lt 10) * (abs(dn_v_run_low) lt 10) * (abs(iavdd_ma_run_low) lt 1e3)
 if ok_run_low
   echo "up_v_run_low = $&up_v_run_low"
   echo "dn_v_run_low = $&dn_v_run_low"
@@ -69,11 +70,13 @@ end
 * hold high and run high, balanced
 alter vhold dc = $&high
 alter vrun dc = $&high
-op
-let up_v_hold = v(up_p) - v(up_n)
-let dn_v_hold = v(dn_p) - v(dn_n)
-let iavdd_ma_hold = -1e3 * i(vpfd)
-let ok_hold = (abs(up_v_hold) lt 10) * (abs(dn_v_hold) lt 10) * (abs(iavdd_ma_hold) lt 1e3)
+dc vdd 0 $&supply $&step
+let last = length(v(up_p)) - 1
+let reached = abs(v(avdd)[last] - supply) lt 1m
+let up_v_hold = v(up_p)[last] - v(up_n)[last]
+let dn_v_hold = v(dn_p)[last] - v(dn_n)[last]
+let iavdd_ma_hold = -1e3 * i(vpfd)[last]
+let ok_hold = reached * (abs(up_v_hold) lt 10) * (abs(dn_v_hold) lt 10) * (abs(iavdd_ma_hold) lt 1e3)
 if ok_hold
   echo "up_v_hold = $&up_v_hold"
   echo "dn_v_hold = $&dn_v_hold"
@@ -84,15 +87,17 @@ else
 end
 
 * hold high and run high, both clocks static high
-alter vref_p dc = $&high
+alter vref_p dc = 0
 alter vref_n dc = $&clock_low
-alter vfb_p dc = $&high
+alter vfb_p dc = 0
 alter vfb_n dc = $&clock_low
-op
-let up_v_hold_high = v(up_p) - v(up_n)
-let dn_v_hold_high = v(dn_p) - v(dn_n)
-let iavdd_ma_hold_high = -1e3 * i(vpfd)
-let ok_hold_high = (abs(up_v_hold_high) lt 10) * (abs(dn_v_hold_high) lt 10) * (abs(iavdd_ma_hold_high) lt 1e3)
+dc vdd 0 $&supply $&step
+let last = length(v(up_p)) - 1
+let reached = abs(v(avdd)[last] - supply) lt 1m
+let up_v_hold_high = v(up_p)[last] - v(up_n)[last]
+let dn_v_hold_high = v(dn_p)[last] - v(dn_n)[last]
+let iavdd_ma_hold_high = -1e3 * i(vpfd)[last]
+let ok_hold_high = reached * (abs(up_v_hold_high) lt 10) * (abs(dn_v_hold_high) lt 10) * (abs(iavdd_ma_hold_high) lt 1e3)
 if ok_hold_high
   echo "up_v_hold_high = $&up_v_hold_high"
   echo "dn_v_hold_high = $&dn_v_hold_high"
@@ -105,12 +110,14 @@ end
 * run low, both clocks static high
 alter vhold dc = 0
 alter vrun dc = 0
-op
-let up_v_run_low_high = v(up_p) - v(up_n)
-let dn_v_run_low_high = v(dn_p) - v(dn_n)
-let iavdd_ma_run_low_high = -1e3 * i(vpfd)
-let iavdd_bias_ma = -1e3 * i(vdd)
-let ok_run_low_high = (abs(up_v_run_low_high) lt 10) * (abs(dn_v_run_low_high) lt 10) * (abs(iavdd_ma_run_low_high) lt 1e3) * (abs(iavdd_bias_ma) lt 1e3)
+dc vdd 0 $&supply $&step
+let last = length(v(up_p)) - 1
+let reached = abs(v(avdd)[last] - supply) lt 1m
+let up_v_run_low_high = v(up_p)[last] - v(up_n)[last]
+let dn_v_run_low_high = v(dn_p)[last] - v(dn_n)[last]
+let iavdd_ma_run_low_high = -1e3 * i(vpfd)[last]
+let iavdd_bias_ma = -1e3 * (i(vdd)[last] - i(vpfd)[last])
+let ok_run_low_high = reached * (abs(up_v_run_low_high) lt 10) * (abs(dn_v_run_low_high) lt 10) * (abs(iavdd_ma_run_low_high) lt 1e3) * (abs(iavdd_bias_ma) lt 1e3)
 if ok_run_low_high
   echo "up_v_run_low_high = $&up_v_run_low_high"
   echo "dn_v_run_low_high = $&dn_v_run_low_high"
@@ -130,33 +137,34 @@ set dn_p = dn_p
 set dn_n = dn_n
 set pfd = xpfd
 if ok_run_low
-  setplot op1
+  setplot dc1
   source benches/pfd/pfd_stress.inc
   echo "worst_vce_v_run_low = $&vce_case"
   echo "worst_hv_vdb_v_run_low = $&hv_vdb_case"
   echo "hv_switch_vdb_v_run_low = $&switch_vdb_case"
 end
 if ok_hold
-  setplot op2
+  setplot dc2
   source benches/pfd/pfd_stress.inc
   echo "worst_vce_v_hold = $&vce_case"
   echo "worst_hv_vdb_v_hold = $&hv_vdb_case"
   echo "hv_switch_vdb_v_hold = $&switch_vdb_case"
 end
 if ok_hold_high
-  setplot op3
+  setplot dc3
   source benches/pfd/pfd_stress.inc
   echo "worst_vce_v_hold_high = $&vce_case"
   echo "worst_hv_vdb_v_hold_high = $&hv_vdb_case"
   echo "hv_switch_vdb_v_hold_high = $&switch_vdb_case"
 end
 if ok_run_low_high
-  setplot op4
+  setplot dc4
   source benches/pfd/pfd_stress.inc
   echo "worst_vce_v_run_low_high = $&vce_case"
   echo "worst_hv_vdb_v_run_low_high = $&hv_vdb_case"
   echo "hv_switch_vdb_v_run_low_high = $&switch_vdb_case"
-  let window = 1
+  let window = v(avdd) * 0
+  let window[last] = 1
   source benches/bias/bias_stress.inc
   echo "worst_lv_v = $&lv_worst"
   echo "worst_vce_v_bias = $&hbt_worst"

@@ -27,9 +27,7 @@ edge rst was about 4 mV and hd 7 mV higher than at the next, as both still
 settle after the release, which is the likely reason that edge tips.
 
 The later edges come close as well, so the margin is small at both corners and
-not only after a release. The deasserted rst must sit clearly below the clock
-crossing level, or the reset must be kept off the master tail while the clock
-switches. The cells are unchanged and the fix is open.
+not only after a release.
 
 At fast the tristate bench prints the 3443 ps first pulse, reports the late UP
 pulse of the case as a failed measure (UP has no rising edge after 10.4 ns)
@@ -45,3 +43,61 @@ from the PFD supply in the point that converged, as before). Which device
 first goes to NaN was not found, so the trial is kept on branch pfd-level-2
 and not in the design (runs/helper-pfdlevel2 of that branch, schematic,
 ngspice 44.2).
+
+Repair
+------
+
+The reset now swings about 0.7 V around the clock crossing, so that the
+released rst sits well below the clock low level and the asserted rst well
+above the clock high level:
+
+* The reset buffer loads (RD1, RD2) are 7.2 kohm at 100 uA. QD1 and QD2 are
+  driven through followers (QE1, QE2), because their collectors would otherwise
+  sit 0.6 V below their bases. Cascodes QC1 and QC2 (base at vcas, 0.35 V below
+  avdd) keep the buffer device that is off below 1.6 V, which two VBE across it
+  would exceed at fast. RD4 is removed and the delay capacitors CD1 and CD2 are
+  gone, since the larger swing alone sets the pulse.
+* The clocks are shifted 0.24 V below the follower output (RFp, RFn) instead
+  of 0.15 V. Every tail and follower source carries 0.1 V of degeneration, and
+  the reference in pfd_bias matches it.
+* The rst follower source (QR2) runs at 150 uA so that rst falls fast enough,
+  and RR2 takes 0.35 V off its VCE. QR1 and QR3 share a 1.67 kohm collector
+  resistor (RR3), because they see the whole rst swing plus a VBE.
+
+The tristate bench prints the released rst below the settled clock low level
+and the held rst above the settled clock high level, takes the least master
+differential over the 80 ps after every rising clock edge at the latch pair,
+and exits non-zero when a master reaches zero there or a first pulse after a
+release is longer than 1 ns. The cold point is the slow corner's header at
+-40 C (ss, 2.375 V, res, cap and hbt wcs).
+
+==================================== ========= ========= ==================
+Figure                               typical   fast      ss, 2.375 V, -40 C
+==================================== ========= ========= ==================
+released rst below clock low (mV)    171.0     128.7     190.9
+held rst above clock high (mV)       167.3     159.3     192.8
+least master margin (mV)             146.8     131.2     161.2
+first DN pulse after run (ps)        228.4     171.0     240.6
+first UP pulse after run (ps)        338.7     276.0     349.8
+reset pulse, zero offset (ps)        233.3     174.3     244.3
+release of run (ps)                  433.4     340.6     434.2
+worst HBT vce (V)                    1.519     1.570     1.522
+least tail or source vce (V)         0.444     0.465     0.138
+MH1, MH2 drain to bulk (V)           1.498     1.493     1.629
+supply current, running (mA)         1.258     1.277     1.257
+==================================== ========= ========= ==================
+
+The fast and cold columns are from runs/pfd-t6-fast and runs/pfd-t6-cold, the
+typical column from runs/pfd-t5-typical, whose RR2 was 2 kohm instead of the
+final 2.33 kohm (schematic, Debian's ngspice 44.2). The slow corner was not
+run with the final cells. Every case, including the run and hold releases,
+took the first feedback edge at the three points that were run.
+
+Two figures miss their limits at ss, 2.375 V, -40 C. The least source VCE of
+0.138 V is reached during the transient, not in a settled state. The settled
+released rst there is 0.79 V, which leaves QR2 about 0.29 V, so the QR2 margin
+is short by the RR2 drop that the fast corner needs for the overshoot of rst
+after the release of hd. MH1 and MH2 see 1.63 V drain to bulk while hd is parked
+at the released rst, above the HV model's VDB_MAX of 1.6 V. The seven cases of
+the bench find a common operating point at fast only with rshunt=1e10
+(100 pS at every node), although each case alone converges without it.
