@@ -80,7 +80,9 @@ proc write_deck {name offsets measured options} {
     foreach side {p n} {
         foreach cap {c1 c2} { lappend currents "@r.xdut.xfilter.x${cap}_$side.r1\[i\]" }
     }
-    lappend deck ".save all [join $currents]" ".option method=trap" \
+    # rshunt (100 pS at every node) lets some fast and typical mismatch samples find
+    # the operating point of pfd and pump, which the nodesets alone do not
+    lappend deck ".save all [join $currents]" ".option method=trap rshunt=1e10" \
         ".tran 10p [format %.4g $stop] 0 10p" ".control" "run"
     lappend deck "let charge_p = [join [lrange $currents 0 1] +]" "let charge_n = [join [lrange $currents 2 3] +]"
     lappend deck "let idiff = (charge_p - charge_n) / 2"

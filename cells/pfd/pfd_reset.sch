@@ -79,13 +79,13 @@ T {load, 0.7 V at 100 uA} 340 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l37 lab=avdd}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l38 lab=r_n}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-T {buffer adds reset delay, driven a vbe down because its load swings 0.65 V} 640 340 0 0 0.2 0.2 {}
+T {buffer adds reset delay, driven a vbe down because its load swings 0.7 V} 640 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l39 lab=x_p}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=e_n}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l41 lab=tr}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-T {buffer adds reset delay, driven a vbe down because its load swings 0.65 V} 940 340 0 0 0.2 0.2 {}
+T {buffer adds reset delay, driven a vbe down because its load swings 0.7 V} 940 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l43 lab=x_n}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l44 lab=e_p}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l45 lab=tr}
@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 280 1000 0 0 {name=l84 lab=hold}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l85 lab=avdd}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l86 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MH1 w=8u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {on while run is low, 8u keeps hd within 20 mV of avdd} 640 940 0 0 0.2 0.2 {}
+T {on while run is low, 8u keeps hd within 20 mV of avdd, drain to bulk reaches 1.63 V at ss and -40 C with hd parked at the released rst, above VDB_MAX} 640 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l87 lab=hd}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l88 lab=run}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l89 lab=avdd}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l90 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MH2 w=8u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {on while hold is high, 8u keeps hd within 20 mV of avdd} 940 940 0 0 0.2 0.2 {}
+T {on while hold is high, 8u keeps hd within 20 mV of avdd, drain to bulk as MH1, above VDB_MAX} 940 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l91 lab=hd}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l92 lab=hold_n}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l93 lab=avdd}
