@@ -2,7 +2,7 @@
 set root [pwd]
 source [file join $root benches pump measure.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "pump.tcl: $name is not set"
         exit 1
@@ -69,20 +69,12 @@ proc write_deck {name offsets measured options} {
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     if {[dict exists $options ic]} { lappend deck ".ic [dict get $options ic]" }
-
-    # the pfd's operating point starts from its reset state, held or released
-    if {[lindex $hold 1] ne "0"} {
-        lappend deck ".nodeset v(xpfd.rst)={vdd-0.85} v(xpfd.xreset.hd)={vdd}"
-    } else {
-        lappend deck ".nodeset v(xpfd.rst)={vdd-1.55} v(xpfd.xreset.hd)={vdd-1.55}"
-    }
+    if {[dict exists $options nodesets]} { lappend deck {*}[dict get $options nodesets] }
     set currents {}
     foreach side {p n} {
         foreach cap {c1 c2} { lappend currents "@r.xdut.xfilter.x${cap}_$side.r1\[i\]" }
     }
-    # rshunt (100 pS at every node) lets some fast and typical mismatch samples find
-    # the operating point of pfd and pump, which the nodesets alone do not
-    lappend deck ".save all [join $currents]" ".option method=trap rshunt=1e10" \
+    lappend deck ".save all [join $currents]" ".option method=trap" \
         ".tran 10p [format %.4g $stop] 0 10p" ".control" "run"
     lappend deck "let charge_p = [join [lrange $currents 0 1] +]" "let charge_n = [join [lrange $currents 2 3] +]"
     lappend deck "let idiff = (charge_p - charge_n) / 2"
@@ -104,6 +96,36 @@ proc write_deck {name offsets measured options} {
     set file [open [file join $::dir $name.sp] w]
     puts $file [join $deck \n]
     close $file
+}
+
+# the state at time zero by a dc ramp of every supply from 0 V, since some
+# mismatch samples find no operating point of pfd and pump from their own guess
+proc write_ramp {name held} {
+    set deck [list "pump and pfd bench, $name" \
+        ".include $::header" ".include $::netlist" \
+        ".include $::root/spice/pfd.spice" ".include $::root/spice/pump_filter.spice" \
+        "vbias avdd_bias 0 {vdd}" "vpfd avdd_pfd avdd_bias 0" "vpump avdd_pump avdd_bias 0" \
+        "ipfd avdd_bias ib_pfd 50u" "ipump avdd_bias ib_pump 50u" \
+        "vcm vcm_source 0 1.2" "rcm vcm_source vcm 200"]
+    foreach net {ref fb} {
+        lappend deck "v${net}p ${net}_sp avdd_bias -0.3" "v${net}n ${net}_sn avdd_bias 0"
+        lappend deck "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
+    }
+    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0"
+    lappend deck [expr {$held ? "vhold hold avdd_bias 0" : "vhold hold 0 0"}]
+    lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
+    lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
+    lappend deck ".csparam supply={vdd}" ".control" "let step = supply / 50" \
+        "dc vbias 0 \$&supply \$&step" "set filetype=ascii" "write $name.raw" ".endc" ".end"
+    set file [open [file join $::dir $name.sp] w]
+    puts $file [join $deck \n]
+    close $file
+}
+
+proc run_ramp {name} {
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    if {$status} { error "ngspice $name failed: $message" }
+    return [pump::ramp_nodesets [read_text [file join $::dir $name.raw]] $::env(SIGNOFF_VDD)]
 }
 
 proc run_deck {name figures} {
@@ -130,7 +152,11 @@ cd $dir
 if {[catch {
     # bracket and pump gain
     set offsets {0 0 -20e-12 20e-12 200e-12 -200e-12}
-    write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1]
+    write_ramp ramp_held 1
+    set held [run_ramp ramp_held]
+    write_ramp ramp_free 0
+    set free [run_ramp ramp_free]
+    write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 nodesets $held]
     set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
     set guess [pump::zero_offset $points]
@@ -139,7 +165,7 @@ if {[catch {
     set edge [expr {$first + 4 * $period - 1.0e-9}]
     set fast [list 0 0 [format %.4g $edge] 0 [format %.4g [expr {$edge + 0.1e-9}]] "{vdd}"]
     set offsets [list 0 0 $guess 0 0 200e-12 -200e-12]
-    write_deck pump_refine $offsets {2 5 6} [dict create fast $fast hold $hold_release supply 1]
+    write_deck pump_refine $offsets {2 5 6} [dict create fast $fast hold $hold_release supply 1 nodesets $held]
     set refine [run_deck pump_refine [concat q2 q5 q6 $stress]]
     lappend points [list $guess [dict get $refine q2]]
     set offset [pump::zero_offset $points]
@@ -153,7 +179,7 @@ if {[catch {
     set leak_from [expr {$first + 3 * $period + 0.8e-9}]
     set leak_to [expr {$leak_from + 3 * $period}]
     write_deck pump_leak {0 0 0} {2} [dict create fast $normal hold {0 0} supply 1 ic $ic cycles 7 \
-        leak [list $leak_from $leak_to]]
+        leak [list $leak_from $leak_to] nodesets $free]
     set leak [run_deck pump_leak [concat q2 qleak $stress]]
 } message]} {
     puts stderr "pump.tcl: $message"

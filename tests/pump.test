@@ -132,4 +132,28 @@ test stress-lines {one check per terminal pair, none for absent kinds} -body {
         [lindex $lines [lsearch $lines {let worst_vce_v_each\[0\]*}]]
 } -result {2 6 0 {let worst_vce_v_each[0] = vecmax(abs(v(vdd)-v(xdut.mid)))}}
 
+# operating point from a supply ramp
+
+set raw "Title: ramp\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\tv-sweep\tvoltage\n\t1\tavdd\tvoltage\n\t2\txpfd.rst\tvoltage\n\t3\tvbias#branch\tcurrent\nValues:\n 0\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n 1\t2.500000e+00\n\t2.500000e+00\n\t1.650000e+00\n\t-1.2e-03\n"
+
+test ramp-known {node voltages of the last point, currents left out} -body {
+    pump::ramp_nodesets $raw 2.5
+} -result {{.nodeset v(avdd)=2.500000e+00 v(xpfd.rst)=1.650000e+00}}
+
+test ramp-short {a ramp that stops below the supply fails} -body {
+    pump::ramp_nodesets $raw 2.625
+} -returnCodes error -result {ramp: stopped at 2.500000e+00 V of 2.625 V}
+
+test ramp-truncated {a raw file missing its last value fails} -body {
+    pump::ramp_nodesets [string range $raw 0 end-10] 2.5
+} -returnCodes error -result {ramp: 9 values for 2 points of 5}
+
+test ramp-nan {a nan in the last point fails} -body {
+    pump::ramp_nodesets [string map {1.650000e+00 nan} $raw] 2.5
+} -returnCodes error -result {ramp: xpfd.rst is not a number: nan}
+
+test ramp-garbled {text that is not a raw file fails} -body {
+    pump::ramp_nodesets "Error: no such vector\n" 2.5
+} -returnCodes error -result {ramp: not an ascii raw file}
+
 cleanupTests

@@ -303,6 +303,34 @@ foreach c run hold
 end
 echo "least_master_mv = $&least_master_mv"
 
+* flop tails with the clocks settled high (8.5 to 9.4 ns) and low (10.1 to 11 ns);
+* the least over the whole run is printed with the stress figures below
+let least_settled_tail_v = 1e9
+foreach c p100 p20 z m20 m100 run hold
+  foreach flop xref xfb
+    let master_tail_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.tm) - v(x{$c}.xpfd.{$flop}.sm)
+    let slave_tail_{$flop}_{$c} = v(x{$c}.xpfd.{$flop}.ts) - v(x{$c}.xpfd.{$flop}.ss)
+    foreach tail master slave
+      let {$tail}_high_{$flop}_{$c} = 1e9
+      let {$tail}_low_{$flop}_{$c} = 1e9
+      meas tran {$tail}_high_{$flop}_{$c} avg {$tail}_tail_{$flop}_{$c} from=8.5n to=9.4n
+      meas tran {$tail}_low_{$flop}_{$c} avg {$tail}_tail_{$flop}_{$c} from=10.1n to=11n
+      foreach phase high low
+        let value = {$tail}_{$phase}_{$flop}_{$c}
+        if value lt least_settled_tail_v
+          let least_settled_tail_v = value
+        end
+      end
+    end
+  end
+end
+if least_settled_tail_v lt 1e6
+  echo "least_settled_tail_vce_v = $&least_settled_tail_v"
+else
+  echo "pfd_tran: measure least_settled_tail_vce_v failed"
+  let failed = failed + 1
+end
+
 * supply current running and held
 let ipfd = 1e9
 let ipfd_held = 1e9

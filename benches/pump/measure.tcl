@@ -197,3 +197,51 @@ proc pump::stress_lines {devices} {
     }
     return $lines
 }
+
+# .nodeset lines from the last point of an ascii raw file of a dc sweep, which
+# must end at the supply; device-internal nodes and currents are left out
+proc pump::ramp_nodesets {text supply} {
+    set lines [split $text \n]
+    set variables {}
+    set inside 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^No\. Points:\s*(\d+)} $line -> count]} { continue }
+        if {[string match Variables:* $line]} { set inside 1; continue }
+        if {[string match Values:* $line]} {
+            set values [regexp -all -inline {\S+} [join [lrange $lines [expr {$i + 1}] end] " "]]
+            break
+        }
+        if {$inside} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] >= 3} { lappend variables [lindex $words 1] [lindex $words 2] }
+        }
+    }
+    if {![info exists count] || ![info exists values] || ![llength $variables]} {
+        error "ramp: not an ascii raw file"
+    }
+    set width [expr {[llength $variables] / 2 + 1}]
+    if {[llength $values] != $count * $width} { error "ramp: [llength $values] values for $count points of $width" }
+    set last [lrange $values end-[expr {$width - 2}] end]
+    foreach {name kind} $variables value $last {
+        if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+            error "ramp: $name is not a number: $value"
+        }
+    }
+    set sweep [lindex $last 0]
+    if {abs($sweep - $supply) > 1e-3} { error "ramp: stopped at $sweep V of $supply V" }
+    set result {}
+    set line ".nodeset"
+    foreach {name kind} [lrange $variables 2 end] value [lrange $last 1 end] {
+        if {$kind ne "voltage" || [string first # $name] >= 0} { continue }
+        regexp {^v\((.*)\)$} $name -> name
+        append line " v($name)=$value"
+        if {[string length $line] > 200} {
+            lappend result $line
+            set line ".nodeset"
+        }
+    }
+    if {$line ne ".nodeset"} { lappend result $line }
+    if {![llength $result]} { error "ramp: no node voltages" }
+    return $result
+}
