@@ -98,9 +98,9 @@ proc write_deck {name offsets measured options} {
     close $file
 }
 
-# the state at time zero by a dc ramp of every supply from 0 V, since some
+# the held state at time zero by a dc ramp of every supply from 0 V, since some
 # mismatch samples find no operating point of pfd and pump from their own guess
-proc write_ramp {name held} {
+proc write_ramp {name} {
     set deck [list "pump and pfd bench, $name" \
         ".include $::header" ".include $::netlist" \
         ".include $::root/spice/pfd.spice" ".include $::root/spice/pump_filter.spice" \
@@ -111,8 +111,7 @@ proc write_ramp {name held} {
         lappend deck "v${net}p ${net}_sp avdd_bias -0.3" "v${net}n ${net}_sn avdd_bias 0"
         lappend deck "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
     }
-    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0"
-    lappend deck [expr {$held ? "vhold hold avdd_bias 0" : "vhold hold 0 0"}]
+    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0" "vhold hold avdd_bias 0"
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     lappend deck ".csparam supply={vdd}" ".control" "let step = supply / 50" \
@@ -152,10 +151,10 @@ cd $dir
 if {[catch {
     # bracket and pump gain
     set offsets {0 0 -20e-12 20e-12 200e-12 -200e-12}
-    write_ramp ramp_held 1
+    # the free pfd has a latch state for each output, so every deck starts from the
+    # held ramp, whose outputs are both low as in the leak deck's own idle state
+    write_ramp ramp_held
     set held [run_ramp ramp_held]
-    write_ramp ramp_free 0
-    set free [run_ramp ramp_free]
     write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 nodesets $held]
     set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
@@ -179,7 +178,7 @@ if {[catch {
     set leak_from [expr {$first + 3 * $period + 0.8e-9}]
     set leak_to [expr {$leak_from + 3 * $period}]
     write_deck pump_leak {0 0 0} {2} [dict create fast $normal hold {0 0} supply 1 ic $ic cycles 7 \
-        leak [list $leak_from $leak_to] nodesets $free]
+        leak [list $leak_from $leak_to] nodesets $held]
     set leak [run_deck pump_leak [concat q2 qleak $stress]]
 } message]} {
     puts stderr "pump.tcl: $message"
