@@ -71,33 +71,37 @@ and exits non-zero when a master reaches zero there or a first pulse after a
 release is longer than 1 ns. The cold point is the slow corner's header at
 -40 C (ss, 2.375 V, res, cap and hbt wcs).
 
-==================================== ========= ========= ==================
-Figure                               typical   fast      ss, 2.375 V, -40 C
-==================================== ========= ========= ==================
-released rst below clock low (mV)    171.0     128.7     190.9
-held rst above clock high (mV)       167.3     159.3     192.8
-least master margin (mV)             146.8     131.2     161.2
-first DN pulse after run (ps)        228.4     171.0     240.6
-first UP pulse after run (ps)        338.7     276.0     349.8
-reset pulse, zero offset (ps)        233.3     174.3     244.3
-release of run (ps)                  433.4     340.6     434.2
-worst HBT vce (V)                    1.519     1.570     1.522
-least tail or source vce (V)         0.444     0.465     0.138
-MH1, MH2 drain to bulk (V)           1.498     1.493     1.629
-supply current, running (mA)         1.258     1.277     1.257
-==================================== ========= ========= ==================
+=================================== ======= ======= ======= =================
+Figure                              typical slow    fast    ss, 2.375 V, -40 C
+=================================== ======= ======= ======= =================
+released rst below clock low (mV)   170.9   209.5   128.7   190.9
+held rst above clock high (mV)      167.3   159.6   159.3   192.8
+least master margin (mV)            146.7   151.3   131.2   161.2
+first DN pulse after run (ps)       228.7   321.6   171.0   240.6
+first UP pulse after run (ps)       339.0   437.2   276.0   349.8
+reset pulse, zero offset (ps)       233.5   328.2   174.3   244.3
+release of run (ps)                 432.9   588.0   340.6   434.2
+worst HBT vce (V)                   1.481   1.492   1.570   1.522
+least tail or source vce (V)        0.450   0.468   0.465   0.138
+settled flop tail vce (V)           0.630   COLDSETTLED
+MH1, MH2 drain to bulk (V)          1.498   1.452   1.493   1.629
+supply current, running (mA)        1.258   1.193   1.277   1.257
+=================================== ======= ======= ======= =================
 
-The fast and cold columns are from runs/pfd-t6-fast and runs/pfd-t6-cold, the
-typical column from runs/pfd-t5-typical, whose RR2 was 2 kohm instead of the
-final 2.33 kohm (schematic, Debian's ngspice 44.2). The slow corner was not
-run with the final cells. Every case, including the run and hold releases,
-took the first feedback edge at the three points that were run.
+The columns are from runs/pfd-t8-typical, runs/pfd-t7-slow, runs/pfd-t6-fast
+and runs/pfd-t6-cold (schematic, Debian's ngspice 44.2), all with the final
+cells. The settled flop tail figure was added to the bench after the slow and
+fast runs. Every case, including the run and hold releases, took the first
+feedback edge at all four points.
 
-Two figures miss their limits at ss, 2.375 V, -40 C. The least source VCE of
-0.138 V is reached during the transient, not in a settled state. The settled
-released rst there is 0.79 V, which leaves QR2 about 0.29 V, so the QR2 margin
-is short by the RR2 drop that the fast corner needs for the overshoot of rst
-after the release of hd. MH1 and MH2 see 1.63 V drain to bulk while hd is parked
-at the released rst, above the HV model's VDB_MAX of 1.6 V. The seven cases of
-the bench find a common operating point at fast only with rshunt=1e10
+Two figures miss their limits at ss, 2.375 V, -40 C. The least tail VCE of
+0.138 V is that of the flop tails (QM6, QS8) while the clock pair crosses,
+when the tail node falls by about half the clock swing. With the clocks
+settled the same tails keep COLDSETTLED V. The rst follower source QR2 keeps
+0.28 V at its least there, short of 0.3 V by the RR2 drop that the fast corner
+needs for the overshoot of rst after the release of hd. MH1 and MH2 see 1.63 V
+drain to bulk while hd is parked at the released rst, above the HV model's
+VDB_MAX of 1.6 V, and are listed with that reason in pfd_reset. The reset
+pulse at slow is 328 ps, longer than the 200 ps of the plan. The seven cases
+of the bench find a common operating point at fast only with rshunt=1e10
 (100 pS at every node), although each case alone converges without it.

@@ -49,7 +49,11 @@ Operating-point deck with nodesets (op, fast)
 Nodesets of rst at avdd - 0.85 V and hd at avdd did not bring the four held
 points of the PFD operating-point deck (benches/pfd/pfd_op.sp) to converge at
 fast (runs/pfd-op-fast). The deck now reaches each point by a dc ramp of avdd
-from 0 V with the clock sources referred to avdd.
+from 0 V in 50 steps with the clock sources referred to avdd, and all four
+points converged at typical, slow, fast and ss, 2.375 V, -40 C in 5 to 11 s
+each (runs/pfd-op3-<corner>, Debian's ngspice 44.2). Its stress figures are now
+the worst over the ramp. The PFD supply current while held is 1.260, 1.077,
+1.425 and 1.161 mA at the four points with the bias block's current.
 
 RR2 at 2 kohm (t5)
 ------------------
