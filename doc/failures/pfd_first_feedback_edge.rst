@@ -83,15 +83,14 @@ reset pulse, zero offset (ps)       233.5   328.2   174.3   244.3
 release of run (ps)                 432.9   588.0   340.6   434.2
 worst HBT vce (V)                   1.481   1.492   1.570   1.522
 least tail or source vce (V)        0.450   0.468   0.465   0.138
-settled flop tail vce (V)           0.630   not run not run 0.325
+settled flop tail vce (V)           0.630   0.683   0.657   0.325
 MH1, MH2 drain to bulk (V)          1.498   1.452   1.493   1.629
 supply current, running (mA)        1.258   1.193   1.277   1.257
 =================================== ======= ======= ======= =================
 
-The columns are from runs/pfd-t8-typical, runs/pfd-t7-slow, runs/pfd-t6-fast
+The columns are from runs/pfd-t8-typical, runs/pfd-t10-slow, runs/pfd-t10-fast
 and runs/pfd-t9-cold (schematic, Debian's ngspice 44.2), all with the final
-cells. The settled flop tail figure was added to the bench after the slow and
-fast runs. Every case, including the run and hold releases, took the first
+cells and bench. Every case, including the run and hold releases, took the first
 feedback edge at all four points.
 
 Two figures miss their limits at ss, 2.375 V, -40 C. The least tail VCE of
