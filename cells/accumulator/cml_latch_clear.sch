@@ -66,11 +66,11 @@ C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RT w=0.5e-6 l=3.58e-6 model=rppd body=
 T {0.1 V degeneration, 2 units, leaves the tail its headroom under the clear} 1640 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l39 lab=ts}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R1 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, 3 kohm for 300 mV swing} 2040 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R1 w=0.5e-6 l=6.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3.3 kohm, 330 mV so that the cleared swing keeps 0.3 V at the fast corner} 2040 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=avdd}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l42 lab=q_p}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=6.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {load, same as R1} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l43 lab=avdd}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l44 lab=q_n}

@@ -68,8 +68,8 @@ C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RT w=0.5e-6 l=3.58e-6 model=rppd body=
 T {0.1 V degeneration, 2 units} 2040 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l39 lab=ts}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, 3 kohm for 300 mV swing} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4 w=0.5e-6 l=6.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3.3 kohm like the cleared latches} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l41 lab=avdd}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l42 lab=out_p}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R5 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
