@@ -1,0 +1,63 @@
+# Divider cells
+
+The divider, div16 and the accumulator are built from the CML leaves in this folder and from cml_latch_clear and cml_mux_lp in cells/accumulator. Every tail and sink is an LV NMOS unit (w=2u, l=0.5u) mirrored from cml_bias, with 0.1 V of rppd degeneration in the reference and in every mirror, so the ratios hold over the corners.
+
+## Clears
+
+While run is low, every latch of the divider is cleared by a third HBT beside its clock pair. Its emitter is on the latch's own tail node, and its collector reaches q_p through a cascode whose base sits at avdd. When the clear level is above the clock high level, this HBT takes the whole tail and q_p sits one swing below q_n whatever the clocks and data do. The tail current is the same in both states, so clearing and releasing move neither the tail drain nor the shared bias line.
+
+The clear level comes from cml_clear_level. A follower from avdd gives the asserted level, about one VBE below avdd. While run_hv is high, an HV NMOS draws current through a divider below the follower and drops the level to about 0.46 of the follower output. Both levels track VBE through the follower.
+
+The clocks of the cleared latches come from cml_clock_follower, which puts them 0.2 V below an ordinary follower output through a 2 kohm shift resistor bypassed by 200 fF. The asserted clear is therefore about 0.2 V above the clock high level, and the released clear is about 0.45 V below the clock low level.
+
+| Level at typical, V | Cleared | Running |
+|---|---|---|
+| clear | 1.720 | 0.765 |
+| clock high | 1.515 | 1.512 |
+| clock low | 1.212 | 1.215 |
+
+The cleared latches and the receiver use 10% larger loads than the other latches (2.2 kohm at 150 uA, 3.3 kohm at 100 uA), which gives about 0.33 V of swing, so that the cleared swing stays above 0.3 V at the fast corner.
+
+The run receiver (cmos_to_cml) is a pair between the clear level and a reference 0.2 V below a follower output, so it switches from the same level as the latches.
+
+## Follower sinks and the bias off
+
+Every follower sink has an HBT cascode whose base sits at 0.58 avdd from a divider inside the follower cell. The sink drain is held near that base less a VBE with or without sink current, during the supply ramp and with bias_en low.
+
+With ib off, the tail nodes would follow the bases above them, which float up to avdd less a small VBE. cml_standby_bias feeds about 9 uA from avdd into ib through a diode-connected NMOS whenever ib is off, which keeps every mirror at about a tenth of its current and the tails low. Once ib runs, one mirror unit of the cell takes the whole standby current and the diode turns off.
+
+With the bias off, the 0.2 V clock shift is mostly gone and the clock high level can rise above the asserted clear (1.548 V against 1.537 V at ss, 2.375 V, -40 C), so the latches are not held cleared until ib returns. The divider draws 0.73 to 1.04 mA from avdd in that state.
+
+## New leaves
+
+| Leaf | Ports | Function |
+|---|---|---|
+| cml_clear_level | run level avdd vss | clear level from run_hv (0 V or avdd) |
+| cml_clock_follower | in_p in_n out_p out_n vbn avdd vss | follower 0.2 V lower than cml_follower, for the clocks of cleared latches |
+| cml_standby_bias | ib avdd vss | standby current into ib while the bias is off |
+
+The port named run on cml_counter_latch, cml_latch_clear and cmos_to_cml now takes the output of cml_clear_level and not run_hv.
+
+## Devices above a model limit
+
+| Device | Voltage | Reason |
+|---|---|---|
+| cml_clear_level M1 (sg13_hv_nmos) | drain to bulk up to 1.79 V (fast, operating point) and 1.90 V (typical, transient) | its drain sits at the asserted level while run is low, above VDB_MAX of 1.6 V and within the 3.3 V rating |
+
+## Results
+
+All figures are from the schematic, with each deck run once at each corner on Debian's ngspice 44.2 in its own folder (runs/clears-divider-<deck>-<corner>). The point ss, 2.375 V, -40 C is the slow header at -40 C.
+
+divider_clear_op reaches each case by a dc sweep of the supply, with tap0 balanced, high and low, run low and high, and the bias off.
+
+| Figure | Typical | Slow | Fast | ss, -40 C |
+|---|---|---|---|---|
+| least cleared swing, V | 0.333 | 0.362 | 0.304 | 0.346 |
+| clear above clock high, V | 0.205 | 0.205 | 0.190 | 0.215 |
+| clock low above released clear, V | 0.451 | 0.401 | 0.510 | 0.337 |
+| worst LV terminal pair, V | 1.038 | 1.146 | 1.012 | 0.905 |
+| worst HBT VCE, V | 1.307 | 1.331 | 1.488 | 1.334 |
+| worst reversed VBE, V | 0.300 | 0.370 | 0.300 | 0.300 |
+| least tail HBT VCE, V | 0.770 | 0.525 | 0.707 | 0.695 |
+| least tail NMOS VDS, V | 0.553 | 0.568 | 0.393 | 0.275 |
+| avdd current, cleared, mA | 3.55 | 3.49 | 3.64 | 3.36 |
