@@ -21,3 +21,8 @@ case orders (runs/clears-divider-optest). Each case is now reached by a dc
 sweep of the supply from zero with every input tied to avdd, and its figures
 are read at the last point of the sweep. The device stress is taken over the
 whole sweep, so it also covers a slow supply ramp.
+
+In divider_tran at fast the least cleared swing over the 3 ns before the
+release was 0.291 V with the clocks running, against 0.304 V in the operating
+point. The transient figure is printed but not judged, and the 0.3 V check
+applies to the operating points only.

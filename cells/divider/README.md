@@ -42,7 +42,7 @@ The port named run on cml_counter_latch, cml_latch_clear and cmos_to_cml now tak
 
 | Device | Voltage | Reason |
 |---|---|---|
-| cml_clear_level M1 (sg13_hv_nmos) | drain to bulk up to 1.79 V (fast, operating point) and 1.90 V (typical, transient) | its drain sits at the asserted level while run is low, above VDB_MAX of 1.6 V and within the 3.3 V rating |
+| cml_clear_level M1 (sg13_hv_nmos) | drain to bulk up to 1.79 V in the fast operating point and 1.97 V in the fast transient | its drain sits at the asserted level while run is low, above VDB_MAX of 1.6 V and within the 3.3 V rating |
 
 ## Results
 
@@ -61,3 +61,26 @@ divider_clear_op reaches each case by a dc sweep of the supply, with tap0 balanc
 | least tail HBT VCE, V | 0.770 | 0.525 | 0.707 | 0.695 |
 | least tail NMOS VDS, V | 0.553 | 0.568 | 0.393 | 0.275 |
 | avdd current, cleared, mA | 3.55 | 3.49 | 3.64 | 3.36 |
+
+divider_tran ramps the supply with the bias off, raises ib at 2.5 ns, drops it from 5 to 9.5 ns with run low, releases run at 20 ns and drops ib again from 57 to 61.5 ns while the divider counts. The device figures cover the whole run of the two toggled copies.
+
+| Figure | Typical | Slow | Fast | ss, -40 C |
+|---|---|---|---|---|
+| counts /4, /5 and toggled at 2.3 and 1.25 GHz, errors | 0 | 0 | 0 | 0 |
+| tap0 falls from release to the first tc (2.3 GHz) | 2 | 2 | 2 | 2 |
+| release errors | 0 | 0 | 0 | 0 |
+| tc delay from tap0, ps | 103.0 | 136.5 | 79.8 | 110.9 |
+| avdd current at 2.3 GHz, mA | 3.28 | 3.21 | 3.38 | 3.09 |
+| worst LV terminal pair, V | 1.219 | 1.311 | 1.176 | 1.164 |
+| worst HBT VCE, V | 1.408 | 1.428 | 1.447 | 1.413 |
+| worst reversed VBE, V | 0.194 | 0.240 | 0.199 | 0.190 |
+| worst HV drain to bulk, V | 1.913 | 1.867 | 1.965 | 1.720 |
+| least tail HBT VCE, V | 0.605 | 0.499 | 0.679 | 0.666 |
+| least tail NMOS VDS, V | 0.499 | 0.516 | 0.539 | 0.216 |
+| least cleared swing, V | 0.315 | 0.335 | 0.291 | 0.329 |
+| clear above clock high, V | 0.196 | 0.189 | 0.185 | 0.207 |
+| clock low above released clear, V | 0.433 | 0.352 | 0.517 | 0.308 |
+| bias line step after release, mV | 21.1 | 17.8 | 20.9 | 25.1 |
+| bias line ripple while counting, mV | 4.2 | 3.6 | 4.8 | not printed |
+
+The ss, -40 C run was made before the bench printed the ripple. Run times were 680 s (typical), 714 s (slow), 846 s (fast) and 792 s (ss, -40 C) of wall time, one run at a time.
