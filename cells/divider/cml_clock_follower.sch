@@ -80,6 +80,10 @@ C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=Rc2 w=0.5e-6 l=166.7e-6 model=rppd bod
 T {87 kohm, 16 uA for the divider} 1240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l43 lab=vcas}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cc model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+T {40 fF, lets vcas follow a fast supply ramp, since the divider alone lags by about 1 ns and the cascodes then see more than 1.6 V} 1640 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 570 0 0 {name=l45 lab=avdd}
+C {devices/lab_pin.sym} 1600 630 0 0 {name=l46 lab=vcas}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=out_p}

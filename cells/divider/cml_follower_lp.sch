@@ -64,6 +64,10 @@ C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=Rc2 w=0.5e-6 l=166.7e-6 model=rppd bod
 T {87 kohm, 16 uA for the divider} 2040 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l35 lab=vcas}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cc model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+T {40 fF, lets vcas follow a fast supply ramp, since the divider alone lags by about 1 ns and the cascodes then see more than 1.6 V} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l37 lab=avdd}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l38 lab=vcas}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=out_p}

@@ -84,6 +84,10 @@ C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=Rc2 w=0.5e-6 l=166.7e-6 model=rppd bod
 T {87 kohm, 16 uA for the divider} 1240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l47 lab=vcas}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cc model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+T {40 fF, lets vcas follow a fast supply ramp like the followers} 1640 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 570 0 0 {name=l49 lab=avdd}
+C {devices/lab_pin.sym} 1600 630 0 0 {name=l50 lab=vcas}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=run}
 C {devices/opin.sym} -400 -580 0 0 {name=p2 lab=out_p}
 C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=out_n}

@@ -22,7 +22,7 @@ The run receiver (cmos_to_cml) is a pair between the clear level and a reference
 
 ## Follower sinks and the bias off
 
-Every follower sink has an HBT cascode whose base sits at 0.58 avdd from a divider inside the follower cell. The sink drain is held near that base less a VBE with or without sink current, during the supply ramp and with bias_en low.
+Every follower sink has an HBT cascode whose base sits at 0.58 avdd from a divider inside the follower cell. A 40 fF MIM capacitor from avdd lets that base follow a fast supply ramp. The sink drain is held near that base less a VBE with or without sink current, during the supply ramp and with bias_en low.
 
 With ib off, the tail nodes would follow the bases above them, which float up to avdd less a small VBE. cml_standby_bias feeds about 9 uA from avdd into ib through a diode-connected NMOS whenever ib is off, which keeps every mirror at about a tenth of its current and the tails low. Once ib runs, one mirror unit of the cell takes the whole standby current and the diode turns off.
 
@@ -83,4 +83,4 @@ divider_tran ramps the supply with the bias off, raises ib at 2.5 ns, drops it f
 | bias line step after release, mV | 21.1 | 17.8 | 20.9 | 25.1 |
 | bias line ripple while counting, mV | 4.2 | 3.6 | 4.8 | not printed |
 
-The ss, -40 C run was made before the bench printed the ripple. Run times were 680 s (typical), 714 s (slow), 846 s (fast) and 792 s (ss, -40 C) of wall time, one run at a time.
+The slow, fast and ss, -40 C runs of both decks were made before the 40 fF capacitors on vcas were added, and the ss, -40 C transient before the bench printed the ripple. Run times were 680 s (typical), 714 s (slow), 846 s (fast) and 792 s (ss, -40 C) of wall time, one run at a time.
