@@ -5,7 +5,7 @@ With the clears injecting current into the tail degeneration, releasing the
 ten clears at once dipped the shared bias line by 56 mV for about 7 ns. The
 tail-steering clear keeps every tail current, but divider_tran still shows
 the line moving at the release. Within 10 ns after run rises it departs from
-its cleared value by 25.1 mV at ss, 2.375 V, -40 C, 21.1 mV at typical,
+its cleared value by 25.1 mV at ss, 2.375 V, -40 C, 21.2 mV at typical,
 20.9 mV at fast and 17.8 mV at slow, against a ripple of 3.6 to 4.8 mV
 while the divider counts (schematic, Debian's ngspice 44.2,
 runs/clears-divider-divider_tran-<corner>).

@@ -56,10 +56,10 @@ divider_clear_op reaches each case by a dc sweep of the supply, with tap0 balanc
 | clear above clock high, V | 0.205 | 0.205 | 0.190 | 0.215 |
 | clock low above released clear, V | 0.451 | 0.401 | 0.510 | 0.337 |
 | worst LV terminal pair, V | 1.038 | 1.146 | 1.012 | 0.905 |
-| worst HBT VCE, V | 1.307 | 1.331 | 1.488 | 1.334 |
+| worst HBT VCE, V | 1.378 | 1.331 | 1.488 | 1.334 |
 | worst reversed VBE, V | 0.300 | 0.370 | 0.300 | 0.300 |
-| least tail HBT VCE, V | 0.770 | 0.525 | 0.707 | 0.695 |
-| least tail NMOS VDS, V | 0.553 | 0.568 | 0.393 | 0.275 |
+| least tail HBT VCE, V | 0.633 | 0.525 | 0.707 | 0.695 |
+| least tail NMOS VDS, V | 0.483 | 0.568 | 0.393 | 0.275 |
 | avdd current, cleared, mA | 3.55 | 3.49 | 3.64 | 3.36 |
 
 divider_tran ramps the supply with the bias off, raises ib at 2.5 ns, drops it from 5 to 9.5 ns with run low, releases run at 20 ns and drops ib again from 57 to 61.5 ns while the divider counts. The device figures cover the whole run of the two toggled copies.
@@ -69,18 +69,18 @@ divider_tran ramps the supply with the bias off, raises ib at 2.5 ns, drops it f
 | counts /4, /5 and toggled at 2.3 and 1.25 GHz, errors | 0 | 0 | 0 | 0 |
 | tap0 falls from release to the first tc (2.3 GHz) | 2 | 2 | 2 | 2 |
 | release errors | 0 | 0 | 0 | 0 |
-| tc delay from tap0, ps | 103.0 | 136.5 | 79.8 | 110.9 |
+| tc delay from tap0, ps | 103.5 | 136.5 | 79.8 | 110.9 |
 | avdd current at 2.3 GHz, mA | 3.28 | 3.21 | 3.38 | 3.09 |
-| worst LV terminal pair, V | 1.219 | 1.311 | 1.176 | 1.164 |
-| worst HBT VCE, V | 1.408 | 1.428 | 1.447 | 1.413 |
+| worst LV terminal pair, V | 1.109 | 1.311 | 1.176 | 1.164 |
+| worst HBT VCE, V | 1.387 | 1.428 | 1.447 | 1.413 |
 | worst reversed VBE, V | 0.194 | 0.240 | 0.199 | 0.190 |
 | worst HV drain to bulk, V | 1.913 | 1.867 | 1.965 | 1.720 |
 | least tail HBT VCE, V | 0.605 | 0.499 | 0.679 | 0.666 |
 | least tail NMOS VDS, V | 0.499 | 0.516 | 0.539 | 0.216 |
-| least cleared swing, V | 0.315 | 0.335 | 0.291 | 0.329 |
+| least cleared swing, V | 0.314 | 0.335 | 0.291 | 0.329 |
 | clear above clock high, V | 0.196 | 0.189 | 0.185 | 0.207 |
 | clock low above released clear, V | 0.433 | 0.352 | 0.517 | 0.308 |
-| bias line step after release, mV | 21.1 | 17.8 | 20.9 | 25.1 |
+| bias line step after release, mV | 21.2 | 17.8 | 20.9 | 25.1 |
 | bias line ripple while counting, mV | 4.2 | 3.6 | 4.8 | not printed |
 
-The slow, fast and ss, -40 C runs of both decks were made before the 40 fF capacitors on vcas were added, and the ss, -40 C transient before the bench printed the ripple. Run times were 680 s (typical), 714 s (slow), 846 s (fast) and 792 s (ss, -40 C) of wall time, one run at a time.
+The slow, fast and ss, -40 C runs of both decks were made before the 40 fF capacitors on vcas were added, and the ss, -40 C transient before the bench printed the ripple. Run times were 658 s (typical), 714 s (slow), 846 s (fast) and 792 s (ss, -40 C) of wall time, one run at a time.
