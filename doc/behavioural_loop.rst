@@ -455,7 +455,70 @@ review B18) and the cmfb before its rework (B27).
      - Typical
      - Slow
      - Fast
-%FITTED%
+   * - Band
+     - 5
+     - 7
+     - 2
+   * - Preset control (V)
+     - -0.0676
+     - -0.0307
+     - 0.0564
+   * - a (GHz)
+     - 1.56092
+     - 1.53630
+     - not run
+   * - b (MHz/V)
+     - 559.0
+     - 419.8
+     - not run
+   * - c (MHz/V²)
+     - 22.4
+     - 10.9
+     - not run
+   * - d (MHz/V³)
+     - -660.8
+     - -352.0
+     - not run
+   * - Tuning residual (ppm)
+     - 2.0
+     - 10.6
+     - not run
+   * - Delay tap0 to fb, P = 0 to 7 (ps)
+     - 40.0, 40.1, 39.9, 39.5, 40.0, 40.4, 40.3, 39.6
+     - 55.6, 55.5, 55.3, 55.0, 55.5, 55.6, 55.2, 54.8
+     - not run
+   * - Delay spread (ps)
+     - 0.90
+     - 0.82
+     - not run
+   * - fb high (V)
+     - 2.4961
+     - 2.3724
+     - not run
+   * - fb low (V)
+     - 2.1900
+     - 2.0604
+     - not run
+   * - fb edge, 20 to 80% (ps)
+     - 31.7
+     - 40.6
+     - not run
+   * - Bridge ramp (ps)
+     - 52.7
+     - 67.3
+     - not run
+   * - Edge at the PFD input (ps)
+     - 31.8
+     - 40.6
+     - not run
+   * - Output stage (ps)
+     - 35.5
+     - 44.3
+     - not run
+   * - Reference path delay (ps)
+     - 105.5
+     - 149.6
+     - not run
 
 .. list-table:: Settling run figures
    :header-rows: 1
@@ -464,9 +527,90 @@ review B18) and the cmfb before its rework (B27).
      - Typical
      - Slow
      - Fast
-%FIGURES%
+   * - lock_ppm
+     - 0.070
+     - 2.288
+     - not run
+   * - Last four windows (ppm)
+     - -0.070, -0.034, 0.009, 0.037
+     - -2.288, -1.927, -1.672, -1.486
+     - not run
+   * - First five windows (ppm)
+     - 3513.5, -1629.1, -147.7, -12.4, -7.0
+     - 1463.2, 388.8, 4.3, -35.6, -32.4
+     - not run
+   * - period_errors
+     - 0
+     - 0
+     - not run
+   * - Initial offset (ps)
+     - 80.3
+     - 80.3
+     - not run
+   * - Last offset (ps)
+     - -4.8
+     - -6.5
+     - not run
+   * - Control common mode (V)
+     - 1.1833
+     - 1.1823
+     - not run
+   * - vcm (V)
+     - 1.2011
+     - 1.2023
+     - not run
+   * - Common-mode drift (mV/us)
+     - -14.3
+     - -15.1
+     - not run
+   * - Delay fit run (s)
+     - 383
+     - 387
+     - not run
+   * - Settling run (s)
+     - 1754
+     - 1665
+     - not run
+   * - cpu_s, whole procedure (s)
+     - 2243
+     - 2142
+     - not run
+   * - wall_s (s)
+     - 2295
+     - 2174
+     - not run
+   * - Ring-alone decks (s)
+     - 58
+     - 45
+     - 99
 
-%DISCUSSION%
+Every feedback period from the first edge after the release was right at
+both corners, and the first reference edge reached the PFD 80.3 ps ahead of
+the first feedback edge. At typical every window from the fourth on is within
+100 ppm, as in the settling run on transistors at typical recorded in the
+design review (2054, -1333, -172, -45.5 and -31.1 ppm in its first five
+windows). At typical the differential control on vctl went from -67.6 mV to
++9.0 mV between 0.8 ns before the first and 0.8 ns before the second
+reference edge. An 80 ps UP pulse moves it by less than 4 mV, so this points
+to the PFD missing the first feedback edge after the release (design review
+B18). UP and DN were not saved, so this is not confirmed. At slow the loop was still settling slowly
+in the last windows, at about 2 ppm.
+
+The control common mode fell steadily at both corners, 14.3 and 15.1 mV a
+microsecond over the last half of the run, and ended 17.8 and 20.0 mV below
+vcm. That is the drift that design review B27 found in the settling run on
+transistors (14.6 mV a microsecond), so it comes from the transistor pump,
+cmfb and filter, which this run keeps.
+
+The run took 2243 s of ngspice time at typical and 2142 s at slow, beyond
+the 30 minutes a corner that it should stay well under (see Settling run: run
+time at a corner, among the failure notes). The typical and slow runs started
+their supply sweeps at 0 V with dvdd fixed, before the sweeps were changed to
+start at 0.5 V with dvdd following avdd, because at fast the delay fit's sweep
+found no operating point at avdd = 0 and was stopped after 8 minutes. Both
+sweeps end in the same cleared dc state. The fast run was then made again in
+its own folder from the ring-alone points of its first attempt, with 192
+reference cycles instead of 320 to finish in the time that was left.
 
 The measurements added here are tested in tests/settle.test.
 
