@@ -323,18 +323,19 @@ cubic misses them by 2 ppm. A fit that misses any point by more than 500 ppm,
 or whose slope is not positive over the points, stops the run.
 
 The feedback path is fitted on transistors by benches/feedback/feedback_delay.tcl.
-Its deck holds every instance of the top level but the pump and filter and
-the reference divider, connected as in spice/serfrac.spice, with the preset
+Its deck holds every instance of the top level but the pump and filter and the
+reference divider, connected as in spice/serfrac.spice, with the preset
 control applied through 6 kohm per side and the loop bench's loads on the
 ports. hold is high, so the PFD is held in reset and loads fb as in the loop.
-Every node is held at the last point of a dc sweep of avdd while the
-operating point is solved, with a 20 mV kick on one ring node, and run is
-released 4 ns into the run at W = 39. The maximum step is 1/50 of the ring
-period. The run covers every pointer value, and from its feedback edges the
-procedure takes the delay from tap0 to fb at each pointer value (pointer
-values counted in eighths of the ring period from the first edge after the
-release, where run has cleared P to 0), the high and low levels of fb_p at
-the middle of its pulses, and the 20 to 80% time of fb_p - fb_n.
+Every node is held at the last point of a dc sweep of avdd (from 0.5 V, with
+dvdd following avdd, as in the settling deck) while the operating point is
+solved, with a 20 mV kick on one ring node, and run is released 4 ns into the
+run at W = 39. The maximum step is 1/50 of the ring period. The run covers
+every pointer value, and from its feedback edges the procedure takes the delay
+from tap0 to fb at each pointer value (pointer values counted in eighths of
+the ring period from the first edge after the release, where run has cleared P
+to 0), the high and low levels of fb_p at the middle of its pulses, and the 20
+to 80% time of fb_p - fb_n.
 
 Two short pre-runs of the settling deck then set the output stage. The first
 runs with a bridge ramp of the fitted edge over 0.6 and measures the edge at
@@ -346,12 +347,13 @@ not used, because the PFD holds DN from the first one on and the ring slows.
 Start and reference placement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The start follows the loop bench. A dc sweep of avdd from 0 V with run low
-reaches the dc state, and every node outside the pump and filter is held there
-by .ic while ngspice solves the run's operating point, with the preset control
-on vctl, c1 and the filter's middle node of each side around vcm. run is
-released at 9 ns. The second pre-run, with one early reference pulse at 1 ns
-and none after the release, gives the delay of the reference path (the
+The start follows the loop bench. A dc sweep of avdd from 0.5 V with run low
+and dvdd following avdd (at the fast corner no operating point is found at 0
+V) reaches the dc state, and every node outside the pump and filter is held
+there by .ic while ngspice solves the run's operating point, with the preset
+control on vctl, c1 and the filter's middle node of each side around vcm. run
+is released at 9 ns. The second pre-run, with one early reference pulse at 1
+ns and none after the release, gives the delay of the reference path (the
 crossing at the PFD input less the source's mid-edge) and the first feedback
 edge. The reference train then starts so that its first edge reaches the PFD
 80 ps ahead of the first feedback edge, shifted by the change of the window
@@ -466,59 +468,59 @@ review B18) and the cmfb before its rework (B27).
    * - a (GHz)
      - 1.56092
      - 1.53630
-     - not run
+     - 1.48790
    * - b (MHz/V)
      - 559.0
      - 419.8
-     - not run
+     - 630.1
    * - c (MHz/V²)
      - 22.4
      - 10.9
-     - not run
+     - 43.7
    * - d (MHz/V³)
      - -660.8
      - -352.0
-     - not run
+     - -912.4
    * - Tuning residual (ppm)
      - 2.0
      - 10.6
-     - not run
+     - 2.4
    * - Delay tap0 to fb, P = 0 to 7 (ps)
      - 40.0, 40.1, 39.9, 39.5, 40.0, 40.4, 40.3, 39.6
      - 55.6, 55.5, 55.3, 55.0, 55.5, 55.6, 55.2, 54.8
-     - not run
+     - 29.0, 30.1, 28.9, 30.4, 29.0, 30.7, 28.9, 30.4
    * - Delay spread (ps)
      - 0.90
      - 0.82
-     - not run
+     - 1.76
    * - fb high (V)
      - 2.4961
      - 2.3724
-     - not run
+     - 2.6202
    * - fb low (V)
      - 2.1900
      - 2.0604
-     - not run
+     - 2.3244
    * - fb edge, 20 to 80% (ps)
      - 31.7
      - 40.6
-     - not run
+     - 27.0
    * - Bridge ramp (ps)
      - 52.7
      - 67.3
-     - not run
+     - no operating point
    * - Edge at the PFD input (ps)
      - 31.8
      - 40.6
-     - not run
+     - no operating point
    * - Output stage (ps)
      - 35.5
      - 44.3
-     - not run
+     - no operating point
    * - Reference path delay (ps)
      - 105.5
      - 149.6
-     - not run
+     - no operating point
 
 .. list-table:: Settling run figures
    :header-rows: 1
@@ -530,62 +532,62 @@ review B18) and the cmfb before its rework (B27).
    * - lock_ppm
      - 0.070
      - 2.288
-     - not run
+     - no operating point
    * - Last four windows (ppm)
      - -0.070, -0.034, 0.009, 0.037
      - -2.288, -1.927, -1.672, -1.486
-     - not run
+     - no operating point
    * - First five windows (ppm)
      - 3513.5, -1629.1, -147.7, -12.4, -7.0
      - 1463.2, 388.8, 4.3, -35.6, -32.4
-     - not run
+     - no operating point
    * - period_errors
      - 0
      - 0
-     - not run
+     - no operating point
    * - Initial offset (ps)
      - 80.3
      - 80.3
-     - not run
+     - no operating point
    * - Last offset (ps)
      - -4.8
      - -6.5
-     - not run
+     - no operating point
    * - Control common mode (V)
      - 1.1833
      - 1.1823
-     - not run
+     - no operating point
    * - vcm (V)
      - 1.2011
      - 1.2023
-     - not run
+     - no operating point
    * - Common-mode drift (mV/us)
      - -14.3
      - -15.1
-     - not run
+     - no operating point
    * - Delay fit run (s)
      - 383
      - 387
-     - not run
+     - 197
    * - Settling run (s)
      - 1754
      - 1665
-     - not run
+     - no operating point
    * - cpu_s, whole procedure (s)
      - 2243
      - 2142
-     - not run
+     - no operating point
    * - wall_s (s)
      - 2295
      - 2174
-     - not run
+     - no operating point
    * - Ring-alone decks (s)
      - 58
      - 45
      - 99
 
 Every feedback period from the first edge after the release was right at
-both corners, and the first reference edge reached the PFD 80.3 ps ahead of
+typical and slow, and the first reference edge reached the PFD 80.3 ps ahead of
 the first feedback edge. At typical every window from the fourth on is within
 100 ppm, as in the settling run on transistors at typical recorded in the
 design review (2054, -1333, -172, -45.5 and -31.1 ppm in its first five
@@ -593,8 +595,8 @@ windows). At typical the differential control on vctl went from -67.6 mV to
 +9.0 mV between 0.8 ns before the first and 0.8 ns before the second
 reference edge. An 80 ps UP pulse moves it by less than 4 mV, so this points
 to the PFD missing the first feedback edge after the release (design review
-B18). UP and DN were not saved, so this is not confirmed. At slow the loop was still settling slowly
-in the last windows, at about 2 ppm.
+B18). UP and DN were not saved, so this is not confirmed. At slow the loop
+was still settling slowly in the last windows, at about 2 ppm.
 
 The control common mode fell steadily at both corners, 14.3 and 15.1 mV a
 microsecond over the last half of the run, and ended 17.8 and 20.0 mV below
@@ -604,13 +606,12 @@ cmfb and filter, which this run keeps.
 
 The run took 2243 s of ngspice time at typical and 2142 s at slow, beyond
 the 30 minutes a corner that it should stay well under (see Settling run: run
-time at a corner, among the failure notes). The typical and slow runs started
-their supply sweeps at 0 V with dvdd fixed, before the sweeps were changed to
-start at 0.5 V with dvdd following avdd, because at fast the delay fit's sweep
-found no operating point at avdd = 0 and was stopped after 8 minutes. Both
-sweeps end in the same cleared dc state. The fast run was then made again in
-its own folder from the ring-alone points of its first attempt, with 192
-reference cycles instead of 320 to finish in the time that was left.
+time at a corner, among the failure notes). At fast the settling deck found
+no operating point, so only the fits were made there (see Settling run: no
+operating point at the fast corner). The fast delay fit swept avdd from 0.5 V
+with dvdd following avdd, which is how the committed decks sweep. The typical
+and slow runs swept from 0 V with dvdd held, before that change. Both sweeps
+end in the same cleared dc state.
 
 The measurements added here are tested in tests/settle.test.
 
