@@ -549,7 +549,7 @@ proc behavioural_settle {settings} {
     set sweep behavioural_sweep
     set options [dict create release never early $early]
     dict set options body [list ".option method=trap sparse" ".control" "dc vavdd 0.5 [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
-    settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters [dict merge $options {sweep 1}]]
+    settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters $options]
     set cpu [expr {$cpu + [settle::run_deck $settings $sweep]}]
     set point [measure::raw_last_point $folder/$sweep.raw]
     file delete $folder/$sweep.raw
