@@ -328,14 +328,14 @@ reference divider, connected as in spice/serfrac.spice, with the preset
 control applied through 6 kohm per side and the loop bench's loads on the
 ports. hold is high, so the PFD is held in reset and loads fb as in the loop.
 Every node is held at the last point of a dc sweep of avdd (from 0.5 V, with
-dvdd following avdd, as in the settling deck) while the operating point is
-solved, with a 20 mV kick on one ring node, and run is released 4 ns into the
-run at W = 39. The maximum step is 1/50 of the ring period. The run covers
-every pointer value, and from its feedback edges the procedure takes the delay
-from tap0 to fb at each pointer value (pointer values counted in eighths of
-the ring period from the first edge after the release, where run has cleared P
-to 0), the high and low levels of fb_p at the middle of its pulses, and the 20
-to 80% time of fb_p - fb_n.
+dvdd following avdd) while the operating point is solved, with a 20 mV kick on
+one ring node, and run is released 4 ns into the run at W = 39. The maximum
+step is 1/50 of the ring period. The run covers every pointer value, and from
+its feedback edges the procedure takes the delay from tap0 to fb at each
+pointer value (pointer values counted in eighths of the ring period from the
+first edge after the release, where run has cleared P to 0), the high and low
+levels of fb_p at the middle of its pulses, and the 20 to 80% time of fb_p -
+fb_n.
 
 Two short pre-runs of the settling deck then set the output stage. The first
 runs with a bridge ramp of the fitted edge over 0.6 and measures the edge at
@@ -348,19 +348,19 @@ Start and reference placement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The start follows the loop bench. A dc sweep of avdd from 0.5 V with run low
-and dvdd following avdd (at the fast corner no operating point is found at 0
-V) reaches the dc state, and every node outside the pump and filter is held
-there by .ic while ngspice solves the run's operating point, with the preset
-control on vctl, c1 and the filter's middle node of each side around vcm. run
-is released at 9 ns. The second pre-run, with one early reference pulse at 1
-ns and none after the release, gives the delay of the reference path (the
-crossing at the PFD input less the source's mid-edge) and the first feedback
-edge. The reference train then starts so that its first edge reaches the PFD
-80 ps ahead of the first feedback edge, shifted by the change of the window
-flip-flop delay between the pre-run and the run. The first feedback period is
-the word's own, so no lead-in edge is needed. Every run uses gear with the
-maximum step given by the caller, 1/50 of the ring period in the runs below
-(see Settling run: maximum time step, among the failure notes).
+and dvdd held (at the fast corner no operating point is found at 0 V) reaches
+the dc state, and every node outside the pump and filter is held there by .ic
+while ngspice solves the run's operating point, with the preset control on
+vctl, c1 and the filter's middle node of each side around vcm. run is released
+at 9 ns. The second pre-run, with one early reference pulse at 1 ns and none
+after the release, gives the delay of the reference path (the crossing at the
+PFD input less the source's mid-edge) and the first feedback edge. The
+reference train then starts so that its first edge reaches the PFD 80 ps ahead
+of the first feedback edge, shifted by the change of the window flip-flop
+delay between the pre-run and the run. The first feedback period is the word's
+own, so no lead-in edge is needed. Every run uses gear with the maximum step
+given by the caller, 1/50 of the ring period in the runs below (see Settling
+run: maximum time step, among the failure notes).
 
 Procedure
 ~~~~~~~~~

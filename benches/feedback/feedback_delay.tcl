@@ -95,7 +95,10 @@ proc feedback::deck_text {name settings options} {
     return [join $lines \n]\n
 }
 
-# dvdd follows avdd in the supply sweep and reaches its own value at the end.
+# dvdd follows avdd in the delay fit's supply sweep, which finds the fast
+# corner's operating points where a held dvdd does not, and reaches its own
+# value at the end. The settling deck sweeps with dvdd held, for the same
+# reason the other way round.
 proc feedback::dvdd_line {settings options} {
     set dvdd [dict get $settings dvdd]
     if {[dict exists $options sweep] && [dict get $options sweep]} {

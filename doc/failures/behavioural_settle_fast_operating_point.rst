@@ -1,8 +1,9 @@
 Settling run: no operating point at the fast corner
 ===================================================
 
-At the fast corner (ff, 2.625 V, -40 C) the settling run did not start. All
-runs below are schematic, on Debian's ngspice 44.2, in run folder
+At the fast corner (ff, 2.625 V, -40 C) the supply sweeps that reach the dc
+state of the delay fit and of the settling deck stopped. All runs below are
+schematic, on Debian's ngspice 44.2, in run folder
 runs/loop-behavioural-settle-fast.
 
 .. list-table::
@@ -29,9 +30,15 @@ runs/loop-behavioural-settle-fast.
    * - settling deck
      - from 0 V, dvdd following avdd or held at 1.26 V
      - gmin and source stepping failed at 0 V, stopped
+   * - settling deck
+     - from 0.3 V, dvdd following avdd
+     - gmin and source stepping failed at 0.3 V, stopped
+   * - settling deck
+     - from 0.5 V, dvdd held at 1.26 V
+     - swept in 6.5 s
 
-The same decks swept from 0 V at typical and slow. The fast corner's fitted
-values (ring tuning and feedback path) are in the behavioural loop
-reference, but its settling figures were not made. Not tried: a finer sweep
-step near 1.1 V, nodesets from the typical sweep's last point, and a start
-with the bias block's start-up node set.
+The same decks swept from 0 V with dvdd held at typical and slow. The delay
+fit now sweeps from 0.5 V with dvdd following avdd, and the settling deck
+from 0.5 V with dvdd held, the two combinations that found the fast corner's
+operating points. Why the bandgap fails in one sweep and not in the other was
+not found.
