@@ -443,12 +443,16 @@ controls of the nearest band, 6 and 8 ns a step).
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The runs below were made with settle_corner.tcl at W = 39 for 320 reference
-cycles, with a maximum step of 1/50 of the target ring period (13.1 ps), on
-Debian's ngspice 44.2 (schematic, run folders
-runs/loop-behavioural-settle-<corner>). The transistor blocks are those of
-this branch, with the PFD before the repair of its reset level (design
-review B18) and the cmfb before its rework (B27).
+The runs below are at W = 39 with a maximum step of 1/50 of the target ring
+period (13.1 ps), on Debian's ngspice 44.2 (schematic, run folders
+runs/loop-behavioural-settle-<corner>). Typical and slow were made with
+settle_corner.tcl for 320 reference cycles. At fast the first attempt stopped
+in the supply sweeps (see Settling run: no operating point at the fast
+corner), and the run was then made from that attempt's ring-alone points for
+128 reference cycles (eight windows), because 320 would not have finished in
+the time left. The transistor blocks are those of this branch, with the PFD
+before the repair of its reset level (design review B18) and the cmfb before
+its rework (B27).
 
 .. list-table:: Fitted values
    :header-rows: 1
@@ -508,19 +512,19 @@ review B18) and the cmfb before its rework (B27).
    * - Bridge ramp (ps)
      - 52.7
      - 67.3
-     - no operating point
+     - 44.8
    * - Edge at the PFD input (ps)
      - 31.8
      - 40.6
-     - no operating point
+     - 27.0
    * - Output stage (ps)
      - 35.5
      - 44.3
-     - no operating point
+     - 30.4
    * - Reference path delay (ps)
      - 105.5
      - 149.6
-     - no operating point
+     - 79.0
 
 .. list-table:: Settling run figures
    :header-rows: 1
@@ -532,62 +536,62 @@ review B18) and the cmfb before its rework (B27).
    * - lock_ppm
      - 0.070
      - 2.288
-     - no operating point
+     - 6.098
    * - Last four windows (ppm)
      - -0.070, -0.034, 0.009, 0.037
      - -2.288, -1.927, -1.672, -1.486
-     - no operating point
+     - -6.098, -4.086, -2.743, -1.936
    * - First five windows (ppm)
      - 3513.5, -1629.1, -147.7, -12.4, -7.0
      - 1463.2, 388.8, 4.3, -35.6, -32.4
-     - no operating point
+     - 3182.6, -1385.5, -85.3, -9.8, -6.1
    * - period_errors
      - 0
      - 0
-     - no operating point
+     - 0
    * - Initial offset (ps)
      - 80.3
      - 80.3
-     - no operating point
+     - 80.3
    * - Last offset (ps)
      - -4.8
      - -6.5
-     - no operating point
+     - -4.3
    * - Control common mode (V)
      - 1.1833
      - 1.1823
-     - no operating point
+     - 1.1902
    * - vcm (V)
      - 1.2011
      - 1.2023
-     - no operating point
+     - 1.1986
    * - Common-mode drift (mV/us)
      - -14.3
      - -15.1
-     - no operating point
+     - -14.9
    * - Delay fit run (s)
      - 383
      - 387
-     - 197
+     - 192
    * - Settling run (s)
      - 1754
      - 1665
-     - no operating point
+     - 595
    * - cpu_s, whole procedure (s)
      - 2243
      - 2142
-     - no operating point
+     - 900
    * - wall_s (s)
      - 2295
      - 2174
-     - no operating point
+     - 917
    * - Ring-alone decks (s)
      - 58
      - 45
      - 99
 
-Every feedback period from the first edge after the release was right at
-typical and slow, and the first reference edge reached the PFD 80.3 ps ahead of
+Every feedback period from the first edge after the release was right at all
+three corners, and the first reference edge reached the PFD 80.3 ps ahead of
 the first feedback edge. At typical every window from the fourth on is within
 100 ppm, as in the settling run on transistors at typical recorded in the
 design review (2054, -1333, -172, -45.5 and -31.1 ppm in its first five
@@ -596,22 +600,26 @@ windows). At typical the differential control on vctl went from -67.6 mV to
 reference edge. An 80 ps UP pulse moves it by less than 4 mV, so this points
 to the PFD missing the first feedback edge after the release (design review
 B18). UP and DN were not saved, so this is not confirmed. At slow the loop
-was still settling slowly in the last windows, at about 2 ppm.
+was still settling slowly in the last windows, at about 2 ppm. At fast the windows
+were 3183, -1386, -85.3, -9.8 and -6.1 ppm in the first five and still
+shrinking at the end of the 128 cycles, so its lock_ppm of 6.1 ppm comes
+from windows 4 to 7. At fast the output stage (30.4 ps) was slower than the
+shortest fitted delay, so every window delay was lengthened by 2.5 ps.
 
-The control common mode fell steadily at both corners, 14.3 and 15.1 mV a
-microsecond over the last half of the run, and ended 17.8 and 20.0 mV below
-vcm. That is the drift that design review B27 found in the settling run on
-transistors (14.6 mV a microsecond), so it comes from the transistor pump,
-cmfb and filter, which this run keeps.
+The control common mode fell steadily at every corner, 14.3, 15.1 and 14.9 mV (typical, slow, fast) a microsecond
+over the last half of the run, and ended 17.8, 20.0 and 8.4 mV below vcm. That is the
+drift that design review B27 found in the settling run on transistors (14.6
+mV a microsecond), so it comes from the transistor pump, cmfb and filter,
+which this run keeps.
 
-The run took 2243 s of ngspice time at typical and 2142 s at slow, beyond
-the 30 minutes a corner that it should stay well under (see Settling run: run
-time at a corner, among the failure notes). At fast the settling deck found
-no operating point, so only the fits were made there (see Settling run: no
-operating point at the fast corner). The fast delay fit swept avdd from 0.5 V
-with dvdd following avdd, which is how the committed decks sweep. The typical
-and slow runs swept from 0 V with dvdd held, before that change. Both sweeps
-end in the same cleared dc state.
+The procedure took 2243 s of ngspice time at typical and 2142 s at slow,
+beyond the 30 minutes a corner that it should stay well under, and 900 s at
+fast for 128 cycles (see Settling
+run: run time at a corner, among the failure notes). The typical and slow
+runs swept avdd from 0 V with dvdd held in both the delay fit and the
+settling deck. The fast run swept from 0.5 V, with dvdd following avdd in
+the delay fit and held in the settling deck, as the committed decks now do.
+Every sweep ends in the same cleared dc state.
 
 The measurements added here are tested in tests/settle.test.
 

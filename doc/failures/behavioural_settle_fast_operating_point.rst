@@ -40,5 +40,6 @@ runs/loop-behavioural-settle-fast.
 The same decks swept from 0 V with dvdd held at typical and slow. The delay
 fit now sweeps from 0.5 V with dvdd following avdd, and the settling deck
 from 0.5 V with dvdd held, the two combinations that found the fast corner's
-operating points. Why the bandgap fails in one sweep and not in the other was
-not found.
+operating points, and with them the fast run went through (128 reference
+cycles, figures in the behavioural loop reference). Why the bandgap fails in
+one sweep and not in the other was not found.
