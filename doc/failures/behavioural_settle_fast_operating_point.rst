@@ -18,8 +18,8 @@ runs/loop-behavioural-settle-fast.
        point was still running after 8 minutes when it was stopped
    * - delay fit
      - from 0.5 V, dvdd following avdd
-     - swept in 51 s, and the fit ran (42 s of sweep and 197 s of run in the
-       fast run)
+     - swept in 51 s, and the fit ran (42 s of sweep and 197 s of run in an
+       attempt whose settling deck then stopped)
    * - delay fit
      - the single point at 2.625 V
      - gmin and source stepping failed, stopped
