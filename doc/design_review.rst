@@ -10,7 +10,7 @@ to 19. Each finding below is a failing case worked by hand, with its fix and
 the test or run that covers it. A test marked pending is listed in the pending
 list (signoff/pending) until its part is built. The first transistor build
 was then reviewed as a whole, which added findings B1 to B17 in the second
-table.
+table, and the second build added B18 to B27 in the third.
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +139,11 @@ table.
        word (at W = 39 the second feedback edge comes 574 ps early, worked
        by hand from the accumulator's schematic and its bench).
      - serious
-     - Not fixed yet. The loop bench lines its runs up on the second
-       feedback edge and prints first_period_ratio. The fix is to clear
-       only P and let the synchronisers follow k and n5 while run is low.
-     - Loop bench figure first_period_ratio (1 when fixed); pending row
-       first_period.
+     - run clears only P and the load synchroniser, and the word register
+       follows k and n5 while run is low (B13).
+     - Accumulator bench figure acc_first_period_eighths, 39 at W = 39 at
+       typical, slow and fast (schematic). The loop bench places its
+       reference from the first period that its pre-run measures.
    * - 18
      - With band steps growing from 7% to 11%, the nearest-band search at
        slow and W = 38 can end on band 6 with 3.4% of fine span left, under
@@ -186,9 +186,9 @@ who read the schematics and benches and ran short simulations of their own.
        latches and the sixteen window latches have no defined dc state, so
        the whole IP has no operating point.
      - fatal
-     - run clears every window latch and every divider latch (an HV PMOS
-       steals the latch tail into q_p while run is low), as it clears the
-       accumulator, and the PFD is held in reset.
+     - run clears every window latch, every divider latch and the
+       accumulator's pointer, each through a third HBT input that steers the
+       latch's own tail (B20, B21), and the PFD is held in reset.
      - The divider clear deck holds every divider latch at least 0.33 V in
        its cleared direction with tap0 balanced, high or low (typical,
        schematic). A dc sweep of avdd reaches the whole IP's dc state with
@@ -228,9 +228,13 @@ who read the schematics and benches and ran short simulations of their own.
      - k and n5 cross in four channels and are sampled separately, so a word
        change can be captured half old and half new.
      - serious
-     - Not fixed yet. One word register loaded by a synchronised strobe.
-     - Accumulator bench of the changes 39 to 40 and 40 to 33 (pending row
-       word_register).
+     - One word register of four never-cleared latches, loaded by the load
+       strobe through a two-stage synchroniser on the fall of W7.
+     - Accumulator bench (project row word_register): every period across
+       39 to 40 and 40 to 33 is the old or the new word's at typical, slow
+       and fast (schematic, Debian's ngspice 44.2), and a copy with the
+       strobe taken from the synchroniser's master reads a mixed period of
+       41 eighths and exits 1.
    * - B5
      - A series resistor slows the PFD clock edge, which turns HBT mismatch
        into static phase error (36.8 ps at slow, seed 3).
@@ -299,8 +303,12 @@ who read the schematics and benches and ran short simulations of their own.
    * - B13
      - The word register cannot be loaded while run is low.
      - fatal
-     - Not fixed yet. Transparent while run is low.
-     - Logic and accumulator bench cases (pending row word_register).
+     - The word register is transparent while run is low, because run
+       clears the strobe's synchroniser into its asserted state and never
+       the register.
+     - Accumulator bench: the word written before the release gives its own
+       first period (39 eighths) at typical, slow and fast. The logic bench
+       case is pending with the logic.
    * - B14
      - The PFD pumps before run is released.
      - serious
@@ -329,6 +337,134 @@ who read the schematics and benches and ran short simulations of their own.
      - Not fixed yet.
      - Model or logic bench search over every word and corner (pending row
        search_thresholds).
+
+Review of the second build
+--------------------------
+
+The second build (run and hold clearing the divider, the window latches and
+the PFD, the loop bench on Debian's ngspice 44.2) was reviewed by a reviewer
+who had no part in it, and the changed plan once more after that. A settling
+run of 320 reference cycles on transistors at typical, made for that review,
+found B27. Figures below are from the schematic on Debian's ngspice 44.2
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B18
+     - The released PFD reset sat at the flip-flop's clock crossing, so the
+       feedback flip-flop lost the first edge after run was released (fast,
+       tristate bench) and in the lead runs at W = 33, 36 and 40 (typical,
+       loop bench).
+     - fatal
+     - The reset swings 0.7 V about the clock crossing. QD1 and QD2 are
+       driven through followers with cascodes, RD4 is removed, the clocks
+       sit 0.24 V lower and every tail has 0.1 V of degeneration.
+     - PFD tristate bench: released rst 170.9, 209.5, 128.7 and 190.9 mV
+       below the clock low level and held rst 167.3, 159.6, 159.3 and
+       192.8 mV above the clock high level (typical, slow, fast, ss at
+       2.375 V and -40 C), first DN edge taken after the release at every
+       point, reset pulse 233.5, 328.2, 174.3 and 244.3 ps. Pump bench:
+       every one of the ten samples runs at every corner. LOOP_B18
+   * - B19
+     - The sign test took a missed feedback edge for a large correction of
+       the right sign.
+     - serious
+     - A cycle counts when its charge step has the wrong sign, lies outside
+       a factor of two of the charge that the pump gain measured in the
+       same bench gives for its offset (offsets beyond 20 ps), or comes
+       with other than one UP and one DN pulse. A run whose last offset is
+       not smaller than its first counts too.
+     - measure::sign_errors with its unit tests (a third and three times
+       the expected charge, a missed edge, a swapped sign). On the design
+       before the B18 repair (typical, commit 63058b8) the lead runs at
+       W = 33, 36 and 40 gave 3, 3 and 4 sign errors, with 100.7, 91.9 and
+       81.7 fC in their first cycle against about 3.7 fC expected and no DN
+       pulse. LOOP_B19
+   * - B20
+     - The window latch clear was a resistive path whose current varied
+       2:1 over the corners, lifting the tail to 1.35 V at fast and leaving
+       a held latch without one state at slow.
+     - serious
+     - A third HBT on each latch's own tail with a cascode to q_p, driven
+       from the new leaf selector_clear, which makes the clear and cascode
+       levels from run.
+     - Selector operating points at typical, slow, fast and ss at 2.375 V
+       and -40 C: least cleared swing 0.313, 0.308, 0.319 and 0.303 V,
+       highest tail node 0.911, 0.961, 0.917 and 0.649 V, worst reverse
+       VBE 0.367 V, clear at least 0.167 V above the clock high level and
+       0.201 V below the clock low level.
+   * - B21
+     - The divider's clears cut the tail off and dipped vbn by 56 mV, and
+       its follower sinks relied on their own drop to stay under 1.32 V.
+     - serious
+     - The same tail-steering clear from the leaf cml_clear_level, clocks
+       0.2 V lower from cml_clock_follower, an HBT cascode under every
+       follower sink, and cml_standby_bias, which keeps every mirror at
+       about 10% while the bias is off.
+     - divider_tran through the supply ramp and bias_en toggles: worst LV
+       terminal voltage, bulk included, 1.109, 1.311, 1.176 and 1.164 V
+       (typical, slow, fast, ss at 2.375 V and -40 C), no count or release
+       error. vbn still steps 18 to 25 mV at the release (pending row
+       divider_release_step).
+   * - B22
+     - lock_typical would have been met by the behavioural settling run.
+     - serious
+     - lock_typical reads transistor_lock_ppm, which only the settling run
+       on transistors prints, and lock_ppm is printed with a line that
+       names its run.
+     - The loop bench is not in the sign-off configuration yet, so
+       lock_typical has no figure (pending).
+   * - B23
+     - The loop bench could not finish in 25 minutes at slow and fast.
+     - serious
+     - One pre-run a word, three decks at once at typical and two at slow
+       and fast, and every run prints its CPU and wall time.
+     - Measured at typical: a ten-cycle run takes 600 to 700 s of CPU and
+       the 128-cycle settling run 4058 s. The whole bench is estimated at
+       about 100 minutes at typical and 55 at slow and fast, so it stays
+       out of the sign-off configuration (pending row loop_bench).
+   * - B24
+     - The selector's 60 ps bound was left over from the old window chain.
+     - serious
+     - Clock-to-output plus setup within T/4 at each corner's highest ring
+       frequency.
+     - selector_setup: chain_margin_ps 68.8, 86.4, 53.5 and 36.7 ps at
+       typical, slow, fast and ss at 2.375 V and -40 C.
+   * - B25
+     - The reset and clear levels take the latch tails' headroom at
+       2.375 V and -40 C.
+     - serious
+     - Clocks lowered by 0.15 to 0.24 V, tails at 0.1 V of degeneration,
+       RD4 removed, and the PFD, selector and divider benches run at ss,
+       2.375 V and -40 C.
+     - Selector least tail VCE 0.539 V and divider 0.666 V there. The PFD
+       flip-flop tails keep 0.325 V settled but dip to 0.138 V while the
+       clock pair crosses, and its rst follower source reaches 0.28 V
+       (pending row pfd_cold_headroom).
+   * - B26
+     - Cold start would be judged before a start-up bench exists.
+     - serious
+     - The cold-start bench comes with the model.
+     - Pending (rows coldstart_bench and model).
+   * - B27
+     - The control common mode fell at 14.6 mV a microsecond in lock.
+     - serious
+     - The cmfb trimmed only the pump's source reference, which reaches the
+       control only during the pulses (about 1.15 uS a side and a time
+       constant near 28 us). The cmfb now drives class AB sources and sinks
+       on both C1 nodes at all times.
+     - cmfb bench (rows control_common_mode and control_common_drift):
+       common-mode error over the last microsecond 2.37, 0.24, 3.38 and
+       2.35 mV, drift 0.010, 0.008, 0.006 and 0.007 mV a microsecond, time
+       constant 58, 88, 45 and 79 ns (typical, slow, fast, ss at 2.375 V
+       and -40 C). LOOP_B27
 
 Changes found sound
 -------------------

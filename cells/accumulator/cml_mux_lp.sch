@@ -46,8 +46,8 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=t}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l27 lab=ts}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RT w=0.5e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-T {0.2 V degeneration, 2 units} 440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RT w=0.5e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+T {0.1 V degeneration like cml_bias, 2 units} 440 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l29 lab=ts}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
