@@ -218,3 +218,11 @@ C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW_q_n model=cparasitic C=5f spic
 T {wire estimate} 640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l127 lab=q_n}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CFp model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {carries the clock edge past RFp, which alone would slow it to 200 ps at slow} 940 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l129 lab=cke_p}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l130 lab=ckl_p}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CFn model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {carries the clock edge past RFn, which alone would slow it to 200 ps at slow} 1240 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l131 lab=cke_n}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l132 lab=ckl_n}

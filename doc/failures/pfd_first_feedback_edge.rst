@@ -58,7 +58,8 @@ above the clock high level:
   would exceed at fast. RD4 is removed and the delay capacitors CD1 and CD2 are
   gone, since the larger swing alone sets the pulse.
 * The clocks are shifted 0.24 V below the follower output (RFp, RFn) instead
-  of 0.15 V. Every tail and follower source carries 0.1 V of degeneration, and
+  of 0.15 V. A 73.5 fF MIM capacitor across each resistor (CFp, CFn) was
+  added later to carry the clock edge (PFD clock edge at the latch pairs). Every tail and follower source carries 0.1 V of degeneration, and
   the reference in pfd_bias matches it.
 * The rst follower source (QR2) runs at 150 uA so that rst falls fast enough,
   and RR2 takes 0.35 V off its VCE. QR1 and QR3 share a 1.67 kohm collector
@@ -89,8 +90,9 @@ supply current, running (mA)        1.258   1.193   1.277   1.257
 =================================== ======= ======= ======= =================
 
 The columns are from runs/pfd-t8-typical, runs/pfd-t10-slow, runs/pfd-t10-fast
-and runs/pfd-t9-cold (schematic, Debian's ngspice 44.2), all with the final
-cells and bench. Every case, including the run and hold releases, took the first
+and runs/pfd-t9-cold (schematic, Debian's ngspice 44.2), with the cells of the
+repair before CFp and CFn and the present bench. The note on the PFD clock
+edge at the latch pairs gives the same figures with the capacitors. Every case, including the run and hold releases, took the first
 feedback edge at all four points.
 
 Two figures miss their limits at ss, 2.375 V, -40 C. The least tail VCE of

@@ -74,3 +74,7 @@ where the reset pulse is 328 ps long. The worst HBT vce reaches 1.644 V at
 typical and the worst LV MOS voltage 1.324 V at fast. The PFD's own tristate
 bench puts its HBTs at 1.481 V at typical, and the PFD has no LV devices, so
 both are taken to lie in the pump, cmfb or filter. The device was not found.
+
+These samples were run before CFp and CFn were placed across the clock
+resistors of the flops. The note on the PFD clock edge at the latch pairs
+gives the samples with the capacitors.
