@@ -78,3 +78,19 @@ both are taken to lie in the pump, cmfb or filter. The device was not found.
 These samples were run before CFp and CFn were placed across the clock
 resistors of the flops. The note on the PFD clock edge at the latch pairs
 gives the samples with the capacitors.
+
+With the new cmfb
+-----------------
+
+The cmfb that holds the control common mode (class AB sources and sinks on
+both C1 nodes) came in after the runs above. With it, the held ramp stops at
+fast near 0.47 V on an HBT of the PFD bias (xpfd.xbias.xq1) in samples 1, 6,
+7, 8 and 10, and typical sample 6 finds no operating point of its bracket
+deck from the ramp's nodesets, so 6 of the 30 samples give no figure. The
+samples that ran give 19.6 ps worst of ten at slow (`signoff sim` of bench
+pump on commit e348fb2, three corners, six samples at a time, schematic, the
+image's ngspice 45, build/signoff/pump-merged). A copy of the five failing
+fast ramps started at 0.5 V in place of 0 V, run by hand, reached the full
+supply in samples 1, 7, 8 and 10 and stopped at 0.5 V in sample 6. That start
+is not in the bench yet, and static_phase stays in the pending list with
+these figures.
