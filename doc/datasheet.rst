@@ -110,6 +110,11 @@ logic once it is built, and by the testbench until then.
      - in
      - dvdd
      - word bits, W = 8·(4 + n5) + k
+   * - load
+     - in
+     - dvdd
+     - loads k and n5 into the word register while run is high; the register
+       follows them while run is low
    * - hold
      - in
      - dvdd
@@ -127,9 +132,17 @@ logic once it is built, and by the testbench until then.
      - dvdd
      - enables the bias block and with it every tail
 
+While run is high a new word is taken only on load. load is synchronised on
+the fall of W[7] by two stages, so it must stay high for at least two
+reference cycles, and k and n5 must hold until load has been low for four.
+Every feedback period is then that of the old word or of the new one, and run
+clears only the pointer and the load synchroniser, so the first period after
+the release is already the word's own.
+
 The complete IP adds the logic and its ports, which are planned as follows
-and are not built yet. The band, word, hold, fast, run and bias_en inputs
-above then become internal, and reset_n is released through a synchronizer.
+and are not built yet. The band, word, load, hold, fast, run and bias_en
+inputs above then become internal, and reset_n is released through a
+synchronizer.
 
 .. list-table::
    :header-rows: 1
@@ -248,34 +261,37 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 6.0
      - ring bench
    * - selector
-     - window chain of eight flip-flops cleared by run, decoder, one-hot
-       8:1 mux
-     - 8.39
+     - window chain of eight flip-flops cleared by run through a third
+       input on each tail, clear levels, decoder, one-hot 8:1 mux
+     - 8.23
      - 0
      - 8.0
-     - selector_tran at 1.72 GHz
+     - selector_tran
    * - divider
      - CML /4,/5 with its modulus flip-flop, every latch cleared by run
-     - 2.90
+       through a third input on its tail, clear level, standby bias
+     - 3.28
      - 0
      - 3.5
      - divider_tran
    * - accumulator
-     - 3-bit pointer register and adder, k and n5 synchronizers
-     - 3.04
+     - 3-bit pointer register and adder, word register with its load
+       synchroniser, clear level
+     - 3.63
      - 0
      - 3.0
-     - accumulator_tran
+     - accumulator bench
    * - pfd
      - two CML flip-flops, AND, reset delay, held in reset while hold is
        high or run is low
-     - 1.118
+     - 1.258
      - 0
      - 1.2
      - pfd_tran
    * - pump_filter
-     - charge pump, cmfb, loop filter, fast and hold switches
-     - 0.643
+     - charge pump, cmfb with class AB sources and sinks on C1, loop
+       filter, fast and hold switches
+     - 0.677
      - 0
      - 0.7
      - pump bench
@@ -287,7 +303,7 @@ feed the other blocks through their ib pins. The planned column is the current o
      - out_driver_tran at 1.5625 GHz
    * - div16
      - CML /16 of tap0
-     - 1.63
+     - 1.72
      - 0
      - 2.5 with cml2cmos
      - div16_tran
@@ -304,16 +320,19 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 0.8
      - refbuf_tran
    * - level shifters
-     - hv_shift for band, hold, fast, run, bias_en, cml_shift for k and n5
-     - 0.193
-     - 0.006
+     - hv_shift for band, hold, fast, run, bias_en, cml_shift for k, n5
+       and load
+     - 0.219
+     - 0.016
      - 0.2
      - shift_tran
 
-The divider and accumulator draw 2.90 and 3.10 mA when clocked at 1.25 GHz
-instead of 2.3 GHz. With run low every divider latch is cleared, and the
-divider_clear_op deck finds each of them at least 0.33 V in its cleared
-direction with tap0 balanced, high or low (typical, schematic). Each testbench is a deck of benches/<block>/ and each
+The divider draws 3.28 mA when clocked at 1.25 GHz as at 2.3 GHz. With run
+low every divider latch is cleared, and the divider_clear_op deck finds each
+of them at least 0.30 V in its cleared direction at typical, slow, fast and
+ss at 2.375 V and -40 C (schematic). The accumulator figure comes from its
+command bench (benches/accumulator/accumulator.tcl) with the ring at
+2.136 GHz. Each testbench is a deck of benches/<block>/ and each
 figure is read from that deck's log in runs/<deck>-typical/, except for the
 ring and the pump, whose command benches (benches/ring.tcl and
 benches/pump.tcl) write runs/ring-typical/ and runs/pump-typical/. Together
@@ -533,24 +552,28 @@ capacitors and a 20 mV offset on one ring node. The reasons are given in
 Closed loop: no operating point for the whole IP, among the failure notes in
 doc/failures/.
 
-The bench reads vcm, the ring's balanced level, the filter capacitances and
-the cleared feedback outputs from the sweep with hold high. Three runs step
-the ring through its eight bands at 0 and +-0.2 V of control, and band and
-control for each word follow from the nearest band centre and a parabola
-through its three points. A pre-run for each word up to the release of run
-checks the preset on the ring and corrects it once along the band's mean
-slope. A second pre-run at the corrected preset gives the first feedback
-edges after the release and the delay of the reference path from one early
-reference pulse. Each run then has one lead-in reference edge on the first
-feedback edge and a train from the second, all with a lead of 80 ps or a lag
-of 80 ps, because the first feedback period is four ring periods at every
-word (see Closed loop: reference placed a whole period ahead of the second
-feedback edge, among the failure notes). The runs are a settling run of 320
-reference cycles at W = 39, ten-cycle runs with a lead and a lag at W = 32,
-33, 34, 36 and 39, and a ten-cycle run at W = 40 for the power. Up to four
-runs go at once, one thread each. The bench makes runs at the typical corner
-alone, and it is not in the sign-off configuration, because one run takes
-over two hours of four cores, beyond the 120 minutes that CI allows.
+The presets come from ring-alone decks at the corner (the ring with its phase
+and tap buffers and their loads), every band at 0 V and the preset band at
+-0.4, -0.2, 0, +0.2 and +0.4 V of control. One pre-run a word on the whole IP
+measures the ring's frequency before the release and the first feedback edges
+after it. The control is then corrected once along the band's slope, because
+the ring inside the IP runs 0.5 to 1.0% slower than alone (pending row
+ring_in_ip_offset), and the release and the first edges are scaled to the
+corrected period. The reference is placed from the first period that the
+pre-run measures, with a lead or a lag of 80 ps. A short deck of PFD, pump,
+cmfb and filter measures the pump gain that the sign test uses.
+
+At every corner the bench makes a 40-cycle run at W = 39 with a lead and a
+ten-cycle run with a lag. At typical it adds ten-cycle lead runs at W = 32,
+33, 34 and 36, the power run at W = 40 and the settling run on transistors at
+W = 39, whose length is one setting (128 reference cycles), and which alone
+prints transistor_lock_ppm. lock_ppm comes from the settling run with
+behavioural ring and dividers fitted at the corner, around the transistor
+refbuf, PFD, pump, cmfb, filter and bias, and the line lock_run names that
+run (Behavioural loop, Settling run at a corner). Three decks run at once at typical and
+two at slow and fast. ``make loop-long`` makes the 320-cycle settling run on
+transistors at typical outside CI and writes its windows and CPU time to
+runs/loop-long.txt.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1
@@ -558,247 +581,143 @@ over two hours of four cores, beyond the 120 minutes that CI allows.
 
    * - Figure
      - Definition
-   * - lock_ppm
+   * - transistor_lock_ppm
      - Worst frequency error of tap0 over the final four windows of 16
-       reference cycles, against W/8 times f_ref (settling run)
+       reference cycles, against W/8 times f_ref (settling run on
+       transistors)
+   * - lock_ppm
+     - The same figure from the settling run with behavioural ring and
+       dividers
    * - count_errors
-     - Feedback periods of the ten-cycle and power runs, from the second
-       feedback edge on, that differ from W/8 ring periods by 0.4 of an
-       eighth or more
+     - Feedback periods of the transistor runs that differ from W/8 ring
+       periods by 0.4 of an eighth or more
    * - sign_errors
-     - Reference cycles of the ten-cycle runs whose change of differential
-       filter charge, C1 v(c1) + C2 v(vctl) on each side, differs in sign
-       from the measured offset of the feedback edge from the reference edge,
-       and cycles whose offset puts the pump pulse across a charge sample
-       (below -0.2 or above 0.6 of a reference period)
+     - Judged cycles (the first ten of each transistor run) whose change of
+       differential filter charge, C1 v(c1) + C2 v(vctl) on each side, has
+       the wrong sign, lies outside a factor of two of twice the measured
+       pump gain times the cycle's offset (offsets beyond 20 ps), or comes
+       with other than one UP and one DN pulse, and runs whose last offset
+       is not smaller than their first
    * - power_mw
      - Mean power from avdd and dvdd over the last eight reference cycles of
        the run at W = 40
-   * - preset_drift_mv
-     - Change of the differential control between the start and the first
-       feedback edge, while the PFD is held in reset
-   * - initial_offset_ps
-     - Measured offset of the feedback edge from the lead-in reference
-       edge of each run, positive when the reference leads
+   * - pump_gain_ua
+     - Net charge over a cycle divided by twice the offset, with the feedback
+       edge late and early, averaged
 
-The settling run is long because the behavioural loop takes 0.71 us to
-settle within 100 ppm from the 80 ps step, and lock_ppm needs four windows of
-16 reference cycles after that. The runs use gear integration with a
-maximum step of 1/100 of the ring period, because at 1/50 half of the
-pre-runs stopped a few nanoseconds after the release of run with NaN in an
-npn13G2 model (see the failure note).
+The runs use gear integration with a maximum step of 1/100 of the ring
+period, because at 1/50 half of the pre-runs stopped a few nanoseconds after
+the release of run with NaN in an npn13G2 model.
 
-The figures below come from a hand run of the loop bench on commit 56b6f3c
-(typical, schematic, gear) with the settling run cut to 66 reference
-cycles, the least that gives four windows, so its lock figure shows the
-start of settling and is not the row's figure. Every other run of that hand
-run is the same deck as in the sign-off configuration. The bench stopped
-after the ten-cycle runs on a time window that ended a rounding past the
-last written point, so power_mw below was computed from that run's waveform
-by the corrected procedure of commit 951fc44.
+The bench is not in the sign-off configuration. Its decks were timed at
+typical (Closed loop: run time of the loop testbench), and a whole run comes
+to about 80 minutes at typical with the 128-cycle settling run on transistors
+and about 50 minutes at slow and fast, which with the other benches leaves CI
+over its 90 minutes.
 
-.. list-table:: Ring tuning in the whole IP (loop bench by hand on commit 56b6f3c, typical, schematic)
-   :header-rows: 1
+Runs on the repaired blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Band
-     - -0.2 V (GHz)
-     - 0 V (GHz)
-     - +0.2 V (GHz)
-   * - 0
-     - 0.960
-     - 1.031
-     - 1.104
-   * - 1
-     - 1.029
-     - 1.105
-     - 1.183
-   * - 2
-     - 1.113
-     - 1.195
-     - 1.279
-   * - 3
-     - 1.204
-     - 1.293
-     - 1.383
-   * - 4
-     - 1.324
-     - 1.421
-     - 1.519
-   * - 5
-     - 1.451
-     - 1.556
-     - 1.662
-   * - 6
-     - 1.612
-     - 1.726
-     - 1.841
-   * - 7
-     - 1.791
-     - 1.914
-     - 2.038
+The figures below come from a hand run of the loop bench on commit f1fa8d6
+(typical, schematic, every transistor run but the settling run, without the
+behavioural run). That commit holds the repaired PFD reset level, the
+tail-steering clears, the word register and the cmfb, and not yet the
+capacitor across the PFD's clock shift of commit afefdbe. The run took
+58 minutes of wall time on three lanes.
 
-.. list-table:: Pre-runs of the loop bench (by hand on commit 56b6f3c, typical, schematic)
-   :header-rows: 1
-
-   * - W
-     - Band
-     - Preset check (ppm)
-     - Corrected control (V)
-     - Corrected preset (ppm)
-     - First feedback period (ring periods)
-   * - 32
-     - 3
-     - -2327
-     - -0.090
-     - -0.1
-     - 3.966
-   * - 33
-     - 3
-     - -1222
-     - -0.005
-     - 56.2
-     - 3.965
-   * - 34
-     - 3
-     - 19
-     - 0.078
-     - -0.7
-     - 3.966
-   * - 36
-     - 4
-     - -1422
-     - -0.026
-     - 52.0
-     - 3.968
-   * - 39
-     - 5
-     - -1492
-     - -0.058
-     - 40.7
-     - 3.970
-   * - 40
-     - 5
-     - -321
-     - 0.013
-     - 19.2
-     - 3.970
-
-The preset check is the ring's frequency before the release of run against
-W/8 times f_ref, at the control chosen from the tuning runs, and the
-corrected preset is the same figure in the second pre-run. The first
-feedback period after the release is four ring periods at every word, as the
-pending row first_period describes (the figure is taken against the ring
-period while DN is held, which slows the ring). The reference path delay is
-104.8 ps, and the control moves -0.16 mV before the first feedback edge while
-the PFD is held in reset. The dc state from the sweep has vcm at 1.2011 V and
-every feedback output (tc, fb, w7, m5 and the pointer) cleared, the smallest
-cleared swing being 0.297 V.
-
-.. list-table:: Runs of the loop bench (by hand on commit 56b6f3c, typical, schematic)
+.. list-table:: Transistor runs (hand run on commit f1fa8d6, typical, schematic)
    :header-rows: 1
 
    * - Run
      - Initial offset (ps)
      - Last offset (ps)
+     - First cycle charge (fC)
      - Sign errors
      - Count errors
-     - Analysis time (s)
+     - CPU (s)
    * - W = 32, lead
-     - 80.1
-     - 0.2
-     - 0
-     - 0
-     - 511
-   * - W = 32, lag
-     - -79.8
-     - -31.0
-     - 0
-     - 0
-     - 518
-   * - W = 33, lead
-     - 79.8
-     - -175.7
-     - 0
-     - 0
-     - 522
-   * - W = 33, lag
-     - -79.9
-     - -33.2
+     - 79.3
+     - 21.3
+     - 4.58
      - 0
      - 0
      - 616
+   * - W = 33, lead
+     - 76.8
+     - 17.2
+     - 4.48
+     - 0
+     - 0
+     - 746
    * - W = 34, lead
-     - 79.9
-     - -2.0
+     - 78.4
+     - 19.8
+     - 4.58
      - 0
      - 0
-     - 623
-   * - W = 34, lag
-     - -80.1
-     - -36.2
-     - 0
-     - 0
-     - 630
+     - 683
    * - W = 36, lead
-     - 79.9
-     - -161.6
+     - 76.9
+     - 16.3
+     - 4.53
      - 0
      - 0
-     - 548
-   * - W = 36, lag
-     - -80.1
-     - -34.6
+     - 739
+   * - W = 39, lead, 40 cycles
+     - 77.8
+     - -6.9
+     - 4.58
      - 0
      - 0
-     - 538
-   * - W = 39, lead
-     - 80.0
-     - -2.0
-     - 0
-     - 0
-     - 562
+     - 1648
    * - W = 39, lag
-     - -80.0
-     - -32.7
+     - -82.1
+     - -21.4
+     - -2.69
      - 0
      - 0
-     - 640
+     - 738
    * - W = 40, lead, power
-     - 80.0
-     - -145.1
-     - not judged
+     - 76.5
+     - 16.7
+     - 4.58
      - 0
-     - 635
-   * - W = 39, lead, settling, 66 cycles
-     - 80.0
-     - -18.4
-     - not judged
      - 0
-     - 2002
+     - 775
 
-count_errors and sign_errors are 0 over all of these runs, and power_mw is
-87.9 mW over the last eight reference cycles at W = 40. The runs with a
-lead at W = 33, 36 and 40 moved 101, 92 and 82 fC of filter charge in their
-first cycle, against 5.8 fC at W = 32, because the PFD missed the first
-feedback edge after the release of run and held UP to the second (pending
-row pfd_reset_level), so those three runs end with a lag. The sign of every
-cycle's correction is still right. The windows of the 66-cycle settling run
-read 1649, 36.5, -100.2 and -77.8 ppm, from the earliest.
+Every judged cycle of every run had one UP and one DN pulse. The first
+feedback period after the release is now the word's own (4.09, 4.22, 4.47,
+4.85 and 4.98 ring periods at W = 33, 34, 36, 39 and 40 in the pre-runs, read
+against the ring period while DN is held). power_mw is 89.9 mW at W = 40,
+and the pump gain deck gives 23.08 uA. Lead cycles move about 1.27 times and
+lag cycles about 0.71 times the charge that the measured gain gives for their
+offset, which both fit a point of zero charge about 22 ps from the measured
+zero of offset (pending row lead_lag_offset). The control common mode ends
+3.8 to 4.5 mV below vcm and moves towards it with the cmfb's time constant.
 
-Analysis time is ngspice's own figure for each deck, operating point
-included, with seven or eight decks running on the eight cores. The dc
-sweep took about 36 s, a tuning run 788 s, a check pre-run 286 s and a first
-pre-run 350 s. The whole hand run took 86 minutes of wall time. The 320-cycle
-settling run takes about five times the 66-cycle run and has not been
-completed.
+Before the PFD repair the lead runs at W = 33, 36 and 40 took no DN pulse on
+the first feedback edge, moved 100.7, 91.9 and 81.7 fC in their first cycle
+against about 3.7 fC expected, and gave 3, 3 and 4 sign errors (hand run on
+commit 63058b8, Closed loop: sign test of the lead runs before the PFD reset repair). The 128-cycle
+settling run on transistors of that commit gave transistor_lock_ppm of
+45.6 ppm, with windows of 2557, -1183, -186, -65.5, -45.6, -33.3, -25.3 and
+-19.3 ppm. Its control common mode fell at 13.3 mV a microsecond, before the
+cmfb repair.
+
+The settling run with behavioural ring and dividers was run on its own
+before the blocks were repaired (W = 39, schematic, Behavioural loop, Settling run at a corner): lock_ppm
+0.070 ppm at typical and 2.288 ppm at slow over 320 reference cycles, and
+6.098 ppm at fast over 128, with no period error.
 
 Sign-off results
 ----------------
 
-The figures below come from the ``signoff run`` of signoff/serfrac.toml made
-by .ci/run on a clean clone of commit 773bf1f (schematic, with estimated wire
-loads). Its verdict was SIGNOFF OPEN: every failed item stands in the pending
-list. A row with no bench yet has no figure.
+Each row below names the run that made its figures. The ring rows come from
+the ``signoff run`` made by .ci/run on a clean clone of commit 773bf1f, and
+the ring's cells have not changed since. The other figures come from
+``signoff sim`` of one bench on the commit named in the row. Every figure is
+from the schematic with estimated wire loads. A row with no bench yet has no
+figure, and every row not met stands in the pending list.
 
 .. list-table:: Sign-off results
    :header-rows: 1
@@ -809,37 +728,55 @@ list. A row with no bench yet has no figure.
      - Typical
      - Slow
      - Fast
-     - Bench, source
+     - Bench, run, source
    * - range_low
      - 1.25 GHz max
      - 0.911
      - 0.750
      - 1.116
-     - ring, schematic
+     - ring, 773bf1f, schematic
    * - range_high
      - 1.5625 GHz min
      - 2.136
      - 1.682
      - 2.692
-     - ring, schematic
+     - ring, 773bf1f, schematic
    * - band_overlap
      - 10% min
      - 55.7
      - 50.0
      - 60.5
-     - ring, schematic
+     - ring, 773bf1f, schematic
    * - ring_steered
      - 1 min
      - 1
      - 1
      - 1
-     - ring, schematic (the project's own row)
-   * - static_phase, worst seed
+     - ring, 773bf1f, schematic (the project's own row)
+   * - static_phase, worst sample
      - 25 ps max
-     - 11.9
-     - 19.0
-     - 9.3 (7 of 10 seeds ran)
-     - pump, 10 mismatch seeds, schematic
+     - 13.1 (9 of 10 ran)
+     - 19.6
+     - 9.7 (5 of 10 ran)
+     - pump, 10 mismatch samples, e348fb2, schematic
+   * - word_register
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - accumulator, efe91b9, schematic (the project's own row)
+   * - control_common_mode
+     - 10 mV max
+     - 2.37
+     - 0.24
+     - 3.38
+     - cmfb, schematic (the project's own row)
+   * - control_common_drift
+     - 1 mV/us max
+     - 0.010
+     - 0.008
+     - 0.006
+     - cmfb, schematic (the project's own row)
    * - relock, coldstart, bandwidth, peaking, jitter, lol_flag, lol_pass
      - as specified
      - no bench
@@ -854,11 +791,11 @@ list. A row with no bench yet has no figure.
      - spur, not built
    * - power, lock_typical, lock, lock_count, lock_sign
      - as specified
-     - no bench in that run
-     - no bench
-     - no bench
-     - loop, by hand at typical, not in the sign-off configuration; its
-       figures are under Closed loop on transistors
+     - not in the configuration
+     - not in the configuration
+     - not in the configuration
+     - loop, by hand at typical; its figures are under Closed loop on
+       transistors
    * - model_agreement
      - 20% max
      - no bench
@@ -872,13 +809,15 @@ list. A row with no bench yet has no figure.
      - no bench
      - logic and flow, not built
 
-At the fast corner three of the ten mismatch samples of the pump bench
-(1, 4 and 5) stopped in ngspice, because the operating point of the PFD and
-pump did not converge at that draw (the PFD's operating point at fast needs
-true gmin stepping even without mismatch). They count as failed runs of the
-static_phase row. On Debian's ngspice 44.2 five samples fail instead. The
-worst sample at slow fell from 36.8 ps to 19.0 ps when the PFD's held reset
-went in, with no change to its clock path.
+With the new cmfb six of the thirty pump bench samples find no operating
+point (fast samples 1, 6, 7, 8 and 10 in the held dc ramp, typical sample 6
+in its bracket deck), so static_phase stands in the pending list although
+every sample that ran is within 25 ps. Before the cmfb came in, all thirty
+ran with 13.0, 20.1 and 10.6 ps at typical, slow and fast (PFD with the
+bypassed clock shift, pump bench on its own branch, failure note Pump bench:
+operating points of the mismatch samples). The cmfb figures are from the cmfb
+bench's runs on Debian's ngspice 44.2 (runs/cmfb-typical, -slow, -fast), and
+``signoff sim`` of that bench at slow on commit e348fb2 printed the same.
 
 The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
 the run and gate nothing.
@@ -894,14 +833,16 @@ is made while one does.
   start, bandwidth, peaking, jitter and the loss-of-lock rows.
 * The RTL (sequencer, band search, lock detector with watchdog, register
   block), its self-checking bench, its Icarus reset test and its OpenROAD
-  flow.
+  flow. The RTL must hold load high for two reference cycles and k and n5
+  until load has been low for four.
 * The spur bench at ten mismatch seeds a corner.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The closed loop on transistors in the sign-off configuration, a complete
-  settling run, the slow and fast corners, and the model agreement. Its start holds every node at the dc state of a sweep by
-  .ic, which the design review does not yet accept.
+* The loop bench in the sign-off configuration at every corner, a complete
+  320-cycle settling run on the repaired blocks, and the model agreement.
+  Its start holds every node at the dc state of a sweep by .ic, which the
+  design review does not yet accept.
 * The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
 * The planted faults of the filter resistor, the loss-of-lock threshold and
   the ring contact, which come with the model, the logic and the drawn ring.
@@ -912,19 +853,15 @@ is made while one does.
 Design faults known and not fixed yet stand in the pending list as cases of
 the design review. The main ones are these.
 
-* The first feedback period after run is released is 4T at every word,
-  because the accumulator clears its k and n5 synchronizers with run, and a
-  word change can be captured half old and half new.
-* Releasing the divider's ten run clears at once dips its tail bias line by
-  56 mV for about 7 ns, which takes the follower sinks to 1.308 V from drain
-  to bulk, close to the LV rule of 1.32 V (divider_tran, typical, schematic).
+* Releasing the divider's clears still steps its bias line by 18 to 25 mV.
+* At ss, 2.375 V and -40 C the PFD's tails dip to 0.230 V of VCE while the
+  clock pair crosses.
+* LV devices of the charge pump exceed 1.32 V to their bulk at fast.
 * The band search thresholds do not allow for band steps that grow from 7% to
   11%, so at the slow corner the search can leave less than the 4% of fine
   span that temperature drift needs.
-* Three of the ten mismatch samples of the pump bench at the fast corner
-  find no operating point, so static_phase has no figure there.
-* At the fast corner the first feedback edge after run is released does not
-  set DN (PFD tristate bench, schematic).
+* In the closed loop the charge of each cycle fits a point of zero charge
+  about 22 ps from the measured zero of offset, not yet traced.
 
 Plots
 -----

@@ -371,7 +371,11 @@ unless a row says otherwise.
        192.8 mV above the clock high level (typical, slow, fast, ss at
        2.375 V and -40 C), first DN edge taken after the release at every
        point, reset pulse 233.5, 328.2, 174.3 and 244.3 ps. Pump bench:
-       every one of the ten samples runs at every corner. LOOP_B18
+       every one of the ten samples ran at every corner before the new cmfb
+       came in. Loop bench by hand on commit f1fa8d6 (typical, before the
+       capacitor across the clock shift): every judged cycle of every run
+       had one UP and one DN pulse, and the lead runs moved 4.5 to 4.6 fC in
+       their first cycle against 3.6 fC expected.
    * - B19
      - The sign test took a missed feedback edge for a large correction of
        the right sign.
@@ -386,7 +390,12 @@ unless a row says otherwise.
        before the B18 repair (typical, commit 63058b8) the lead runs at
        W = 33, 36 and 40 gave 3, 3 and 4 sign errors, with 100.7, 91.9 and
        81.7 fC in their first cycle against about 3.7 fC expected and no DN
-       pulse. LOOP_B19
+       pulse. After the repair (hand run on commit f1fa8d6, typical) the lead
+       runs at W = 32, 33, 34, 36 and 40, the 40-cycle lead run and the lag
+       run at W = 39 gave no sign or count error. Lead cycles move about
+       1.27 times and lag cycles 0.71 times the expected charge, which fits a
+       point of zero charge about 22 ps from the measured zero of offset
+       (pending row lead_lag_offset).
    * - B20
      - The window latch clear was a resistive path whose current varied
        2:1 over the corners, lifting the tail to 1.35 V at fast and leaving
@@ -464,7 +473,9 @@ unless a row says otherwise.
        common-mode error over the last microsecond 2.37, 0.24, 3.38 and
        2.35 mV, drift 0.010, 0.008, 0.006 and 0.007 mV a microsecond, time
        constant 58, 88, 45 and 79 ns (typical, slow, fast, ss at 2.375 V
-       and -40 C). LOOP_B27
+       and -40 C). In the loop bench's runs (hand run on commit f1fa8d6,
+       typical) the control common mode ended 3.8 to 4.5 mV below vcm,
+       moving towards it; no run there lasts a microsecond.
 
 Changes found sound
 -------------------

@@ -58,3 +58,9 @@ run comes to about 55 minutes: 15 minutes up to the end of the one pre-run,
 then the behavioural run in one lane and the step and lag runs in the other,
 each near 38 minutes. None of these totals was measured as a whole run, and
 the slow and fast corners were not run.
+
+A later hand run on commit f1fa8d6 (typical, schematic, every transistor run
+but the settling run, no behavioural run) took 58 minutes of wall time on
+three lanes: six pre-runs of 406 to 498 s of CPU, ten-cycle runs of 616 to
+775 s and the 40-cycle step run 1648 s, with the other designers' runs
+sharing the cores.

@@ -22,28 +22,31 @@ bias (bandgap, V/R current, vcm) -> every block     ref_in -> refdiv4 -> clk_log
 
 ## Results
 
-The figures below come from the `signoff run` of commit 773bf1f on a clean
-clone (schematic: transistors with estimated wire loads, no layout), except
-the last row, which comes from the behavioural loop bench (model). The
-specification's limits are in signoff/serfrac.limits.toml, and everything not
-met or not built yet is listed in signoff/pending.
+Every figure below is from the schematic (transistors with estimated wire
+loads, no layout) and names its run. The specification's limits are in
+signoff/serfrac.limits.toml, and everything not met or not built yet is
+listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, schematic |
-| ring runs fully steered | 1 | 1 | 1 | 1 | ring bench, schematic |
-| static phase error, worst of 10 mismatch seeds (ps) | 25 max | 11.9 | 19.0 | 9.3, 3 seeds did not run | pump bench, schematic |
-| behavioural loop, worst lock at W = 32, 36, 39, 40 (ppm) | 100 max | 0.004 | | | behavioural bench, model |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 773bf1f, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 773bf1f, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 773bf1f, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.1, 9 samples ran | 19.6 | 9.7, 5 samples ran | pump bench, signoff sim on e348fb2, schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, signoff sim on efe91b9, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, schematic |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | | | loop bench by hand on f1fa8d6, schematic |
+| power at W = 40, locked (mW) | 120 max | 89.9 | | | loop bench by hand on f1fa8d6, schematic |
 
-The closed loop on transistors runs by hand at typical (bench loop, over two
-hours of four cores), and it is not in the sign-off configuration for that
-time. ngspice finds no dc operating
-point of the whole IP from its own guess, so each run starts from the dc
-state that a sweep of avdd reaches, held by .ic while the operating point is
-solved (doc/failures/loop_operating_point.rst). doc/datasheet.rst describes
-the bench and its figures.
+The ring rows come from the last CI run that made them, since the ring's
+cells have not changed. The loop bench (benches/loop.tcl) runs the whole IP on
+transistors at every corner, with the settling run at slow and fast made with
+a behavioural ring and dividers fitted at the corner, as the specification
+allows. It is not in the sign-off configuration yet, because a whole run
+takes about 80 minutes at typical. Its figures, and those of the hand runs
+before the repairs of the PFD reset level, the latch clears, the word
+register and the common-mode feedback, are in doc/datasheet.rst.
 
 ## Setting up and testing
 
@@ -66,9 +69,10 @@ runs one bench by hand at one corner.
 
 ## Required tools
 
-ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop bench runs
-its decks of several CML blocks on it, because the image's ngspice 45 is
-built with the predictor and stops them; .ci/run installs it), xschem, Tcl 8.6
+ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop, accumulator
+and cmfb benches run their decks on it, because the image's ngspice 45 is
+built with the predictor and stops decks of several CML blocks; .ci/run
+installs it), xschem, Tcl 8.6
 with tcllib, GNU make, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on
 the pending list, which is how this project stands until every row of the
