@@ -98,8 +98,11 @@ proc write_deck {name offsets measured options} {
     close $file
 }
 
-# the held state at time zero by a dc ramp of every supply from 0 V, since some
-# mismatch samples find no operating point of pfd and pump from their own guess
+# the held state at time zero by a dc ramp of every supply, since some
+# mismatch samples find no operating point of pfd and pump from their own
+# guess; with the class AB cmfb several fast samples stop near 0.47 V on the
+# bias's own start, which a ramp from 0.5 V passes
+set ramp_start 0.5
 proc write_ramp {name} {
     set deck [list "pump and pfd bench, $name" \
         ".include $::header" ".include $::netlist" \
@@ -114,8 +117,8 @@ proc write_ramp {name} {
     lappend deck "vfast fast 0 0" "vrun run avdd_bias 0" "vhold hold avdd_bias 0"
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
-    lappend deck ".csparam supply={vdd}" ".control" "let step = supply / 50" \
-        "dc vbias 0 \$&supply \$&step" "set filetype=ascii" "write $name.raw" ".endc" ".end"
+    lappend deck ".csparam supply={vdd}" ".control" "let step = (supply - $::ramp_start) / 50" \
+        "dc vbias $::ramp_start \$&supply \$&step" "set filetype=ascii" "write $name.raw" ".endc" ".end"
     set file [open [file join $::dir $name.sp] w]
     puts $file [join $deck \n]
     close $file

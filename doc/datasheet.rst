@@ -757,8 +757,8 @@ figure, and every row not met stands in the pending list.
      - 25 ps max
      - 13.1 (9 of 10 ran)
      - 19.6
-     - 9.7 (5 of 10 ran)
-     - pump, 10 mismatch samples, e348fb2, schematic
+     - 10.6 (8 of 10 ran)
+     - pump, 10 mismatch samples, ramp from 0.5 V, schematic
    * - word_register
      - 0 max
      - 0
@@ -809,10 +809,10 @@ figure, and every row not met stands in the pending list.
      - no bench
      - logic and flow, not built
 
-With the new cmfb six of the thirty pump bench samples find no operating
-point (fast samples 1, 6, 7, 8 and 10 in the held dc ramp, typical sample 6
-in its bracket deck), so static_phase stands in the pending list although
-every sample that ran is within 25 ps. Before the cmfb came in, all thirty
+With the new cmfb three of the thirty pump bench samples find no operating
+point (fast samples 6 and 7 in the held dc ramp, which now starts at 0.5 V,
+and typical sample 6 in its bracket deck), so static_phase stands in the
+pending list although every sample that ran is within 25 ps. Before the cmfb came in, all thirty
 ran with 13.0, 20.1 and 10.6 ps at typical, slow and fast (PFD with the
 bypassed clock shift, pump bench on its own branch, failure note Pump bench:
 operating points of the mismatch samples). The cmfb figures are from the cmfb

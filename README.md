@@ -32,7 +32,7 @@ listed in signoff/pending.
 | lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 773bf1f, schematic |
 | highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 773bf1f, schematic |
 | least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 773bf1f, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.1, 9 samples ran | 19.6 | 9.7, 5 samples ran | pump bench, signoff sim on e348fb2, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.1, 9 samples ran | 19.6 | 10.6, 8 samples ran | pump bench, signoff sim with the ramp from 0.5 V, schematic |
 | word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, signoff sim on efe91b9, schematic |
 | control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, schematic |
 | control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, schematic |
