@@ -810,8 +810,8 @@ figure, and every row not met stands in the pending list.
      - logic and flow, not built
 
 With the new cmfb three of the thirty pump bench samples find no operating
-point (fast samples 6 and 7 in the held dc ramp, which now starts at 0.5 V,
-and typical sample 6 in its bracket deck), so static_phase stands in the
+point (fast sample 6 in the held dc ramp, which now starts at 0.5 V, fast
+sample 7 in its leak deck and typical sample 6 in its bracket deck), so static_phase stands in the
 pending list although every sample that ran is within 25 ps. Before the cmfb came in, all thirty
 ran with 13.0, 20.1 and 10.6 ps at typical, slow and fast (PFD with the
 bypassed clock shift, pump bench on its own branch, failure note Pump bench:

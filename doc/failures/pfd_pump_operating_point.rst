@@ -92,9 +92,9 @@ pump on commit e348fb2, three corners, six samples at a time, schematic, the
 image's ngspice 45, build/signoff/pump-merged). A copy of the five failing
 fast ramps started at 0.5 V in place of 0 V, run by hand, reached the full
 supply in samples 1, 7, 8 and 10 and stopped at 0.5 V in sample 6. The bench
-now starts its ramp at 0.5 V at every corner. With that ramp, fast samples 6
-and 7 still stop in it and typical sample 6 still finds no operating point of
-its bracket deck, and the other 27 give 13.1, 19.6 and 10.6 ps worst at
+now starts its ramp at 0.5 V at every corner. With that ramp, fast sample 6 still
+stops in it, fast sample 7 finds no operating point of its leak deck and
+typical sample 6 still finds none for its bracket deck, and the other 27 give 13.1, 19.6 and 10.6 ps worst at
 typical, slow and fast (`signoff sim` of bench pump, three corners, seven
 samples at a time, schematic, the image's ngspice 45, build/signoff/pump-ramp
 of that commit). static_phase stays in the pending list with these figures.
