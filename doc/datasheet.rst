@@ -712,11 +712,9 @@ before the blocks were repaired (W = 39, schematic, Behavioural loop, Settling r
 Sign-off results
 ----------------
 
-Each row below names the run that made its figures. The ring rows come from
-the ``signoff run`` made by .ci/run on a clean clone of commit 773bf1f, and
-the ring's cells have not changed since. The other figures come from
-``signoff sim`` of one bench on the commit named in the row. Every figure is
-from the schematic with estimated wire loads. A row with no bench yet has no
+The figures below come from the ``signoff run`` made by .ci/run on a clean
+clone of commit 529eaef. Every figure is from the schematic with estimated
+wire loads. A row with no bench yet has no
 figure, and every row not met stands in the pending list.
 
 .. list-table:: Sign-off results
@@ -734,37 +732,37 @@ figure, and every row not met stands in the pending list.
      - 0.911
      - 0.750
      - 1.116
-     - ring, 773bf1f, schematic
+     - ring, schematic
    * - range_high
      - 1.5625 GHz min
      - 2.136
      - 1.682
      - 2.692
-     - ring, 773bf1f, schematic
+     - ring, schematic
    * - band_overlap
      - 10% min
      - 55.7
      - 50.0
      - 60.5
-     - ring, 773bf1f, schematic
+     - ring, schematic
    * - ring_steered
      - 1 min
      - 1
      - 1
      - 1
-     - ring, 773bf1f, schematic (the project's own row)
+     - ring, schematic (the project's own row)
    * - static_phase, worst sample
      - 25 ps max
      - 13.1 (9 of 10 ran)
      - 19.6
      - 10.6 (8 of 10 ran)
-     - pump, 10 mismatch samples, ramp from 0.5 V, schematic
+     - pump, 10 mismatch samples, schematic
    * - word_register
      - 0 max
      - 0
      - 0
      - 0
-     - accumulator, efe91b9, schematic (the project's own row)
+     - accumulator, schematic (the project's own row)
    * - control_common_mode
      - 10 mV max
      - 2.37
@@ -815,9 +813,8 @@ sample 7 in its leak deck and typical sample 6 in its bracket deck), so static_p
 pending list although every sample that ran is within 25 ps. Before the cmfb came in, all thirty
 ran with 13.0, 20.1 and 10.6 ps at typical, slow and fast (PFD with the
 bypassed clock shift, pump bench on its own branch, failure note Pump bench:
-operating points of the mismatch samples). The cmfb figures are from the cmfb
-bench's runs on Debian's ngspice 44.2 (runs/cmfb-typical, -slow, -fast), and
-``signoff sim`` of that bench at slow on commit e348fb2 printed the same.
+operating points of the mismatch samples). The cmfb bench runs its decks on
+Debian's ngspice 44.2.
 
 The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
 the run and gate nothing.

@@ -29,18 +29,18 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 773bf1f, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 773bf1f, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 773bf1f, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.1, 9 samples ran | 19.6 | 10.6, 8 samples ran | pump bench, signoff sim with the ramp from 0.5 V, schematic |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, signoff sim on efe91b9, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, schematic |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 529eaef, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 529eaef, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 529eaef, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.1, 9 samples ran | 19.6 | 10.6, 8 samples ran | pump bench, CI of 529eaef, schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 529eaef, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 529eaef, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 529eaef, schematic |
 | count and sign errors of the transistor runs | 0 max | 0 and 0 | | | loop bench by hand on f1fa8d6, schematic |
 | power at W = 40, locked (mW) | 120 max | 89.9 | | | loop bench by hand on f1fa8d6, schematic |
 
-The ring rows come from the last CI run that made them, since the ring's
-cells have not changed. The loop bench (benches/loop.tcl) runs the whole IP on
+The block rows come from the `signoff run` that .ci/run made on a clean
+clone of commit 529eaef. The loop bench (benches/loop.tcl) runs the whole IP on
 transistors at every corner, with the settling run at slow and fast made with
 a behavioural ring and dividers fitted at the corner, as the specification
 allows. It is not in the sign-off configuration yet, because a whole run
