@@ -31,25 +31,35 @@ set judged 10
 set release 9e-9
 set early 1e-9
 
-# decks at once: the three corners run side by side within eight cores, and at
-# typical the settling run takes one lane for most of the bench
+# decks at once: the three corners run side by side within eight cores, with
+# the most runs at typical
 set width [expr {$corner eq "typical" ? 3 : 2}]
 
 # runs by name: word, sign of the offset, reference cycles and kind
 set runs [dict create step_w39_lead {39 1 40 step} ten_w39_lag {39 -1 10 ten}]
 if {$corner eq "typical"} {
-    dict set runs settle_w39 [list 39 1 $settle_cycles settle]
     foreach word {32 33 34 36} { dict set runs ten_w${word}_lead [list $word 1 10 ten] }
     dict set runs power_w40 {40 1 10 power}
 }
-set behavioural_cycles 320
+# The settling run on transistors at typical runs only when it is asked for
+# (make loop-long): with it the sign-off run would exceed the 90 minutes that
+# CI aims at, so transistor_lock_ppm is left out of a whole run.
+set optional [dict create]
+if {$corner eq "typical"} {
+    dict set optional settle_w39 [list 39 1 $settle_cycles settle]
+}
+# The behavioural settling runs of 320 reference cycles at typical and slow
+# were within 100 ppm from their fourth window of 16 cycles on, and so was the
+# 128-cycle run at fast (Behavioural loop, Results at the corners), so 128
+# cycles serve: four windows to settle and the four judged.
+set behavioural_cycles 128
 
 # Hand runs outside CI may pick runs, set the settling length or take fewer
 # lanes; the row totals are then left out.
 set complete 1
 if {[info exists env(LOOP_SETTLE_CYCLES)]} {
     set settle_cycles $env(LOOP_SETTLE_CYCLES)
-    if {[dict exists $runs settle_w39]} { dict set runs settle_w39 [list 39 1 $settle_cycles settle] }
+    if {[dict exists $optional settle_w39]} { dict set optional settle_w39 [list 39 1 $settle_cycles settle] }
     set complete 0
 }
 if {[info exists env(LOOP_DECKS)]} {
@@ -60,11 +70,12 @@ if {[info exists env(LOOP_RUNS)]} {
     set chosen {}
     foreach name $env(LOOP_RUNS) {
         if {$name eq "behavioural"} { continue }
-        if {![dict exists $runs $name]} {
+        set available [dict merge $runs $optional]
+        if {![dict exists $available $name]} {
             puts stderr "loop: no run $name at the $corner corner"
             exit 1
         }
-        dict set chosen $name [dict get $runs $name]
+        dict set chosen $name [dict get $available $name]
     }
     set behavioural [expr {"behavioural" in $env(LOOP_RUNS)}]
     set runs $chosen

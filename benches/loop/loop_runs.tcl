@@ -4,8 +4,10 @@
 # the filter capacitors and an offset on one ring node, which starts the
 # oscillator from its balanced point. ngspice finds no operating point of the
 # whole IP from its own first guess, nor reliably from nodesets of the exact
-# solution, so a dc sweep of avdd from 0 V with the run's inputs reaches the
-# dc state first. While ngspice solves the run's operating point, every other
+# solution, so a dc sweep of avdd from 0.5 V with the run's inputs reaches the
+# dc state first (from 0 V the class AB cmfb's fast mismatch samples stopped
+# near 0.47 V on an HBT of the PFD bias in the pump bench, and the behavioural
+# settling run's sweep at fast found no point from 0 V). While ngspice solves the run's operating point, every other
 # node of the IP is held by .ic at the sweep's last point, latches included,
 # which is a start that the design review does not yet accept. A sweep deck
 # leaves out the initial conditions, which a dc sweep would ignore.
@@ -131,7 +133,7 @@ proc write_deck {name options} {
 
 proc sweep_body {name} {
     global vdd
-    return [list ".control" "dc vavdd 0 $vdd 0.01" "rusage time" "write $name.raw" ".endc"]
+    return [list ".control" "dc vavdd 0.5 $vdd 0.01" "rusage time" "write $name.raw" ".endc"]
 }
 
 proc start_file {name} {
