@@ -49,6 +49,21 @@ proc measure::read_wrdata {path names} {
     return $result
 }
 
+# start of a supply sweep a whole number of steps below the supply, at or just
+# under the floor, because ngspice drops a last point that a step overshoots
+proc measure::sweep_start {supply {floor 0.5} {step 0.01}} {
+    foreach value [list $supply $floor $step] {
+        if {![string is double -strict $value]} {
+            error "sweep_start: '$value' is not a number"
+        }
+    }
+    if {$step <= 0 || $supply <= $floor} {
+        error "sweep_start: no sweep from $floor to $supply in steps of $step"
+    }
+    set steps [expr {int(ceil(($supply - $floor) / $step - 1e-9))}]
+    return [format %.12g [expr {$supply - $step * $steps}]]
+}
+
 # last point of an ngspice binary raw file (real data), as vector name to value
 proc measure::raw_last_point {path} {
     if {![file readable $path]} {

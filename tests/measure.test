@@ -510,4 +510,20 @@ test power-unpaired {an odd supply list fails} -body {
     measure::average_power {0 1} {2.5} 0 1
 } -returnCodes error -match glob -result {*pairs*}
 
+test sweep-start-even {a supply a whole number of steps above the floor starts on it} -body {
+    measure::sweep_start 2.5
+} -result 0.5
+
+test sweep-start-uneven {an uneven supply starts just under the floor} -body {
+    list [measure::sweep_start 2.375] [measure::sweep_start 2.625] [measure::sweep_start 1.2 0.25 0.1]
+} -result {0.495 0.495 0.2}
+
+test sweep-start-garbled {a supply that is not a number fails} -body {
+    measure::sweep_start 2.5V
+} -returnCodes error -match glob -result {*not a number*}
+
+test sweep-start-below {a supply under the floor fails} -body {
+    measure::sweep_start 0.4
+} -returnCodes error -match glob -result {*no sweep*}
+
 cleanupTests
