@@ -44,13 +44,16 @@ sim: all
 # because it takes about two and a half hours of one core. The bench is reached
 # through a link so that the run gets a folder of its own.
 LOOP_LONG := runs/loop-long-typical
+LOOP_RECORD := doc/records/loop_long_typical.txt
 loop-long: all
-	@mkdir -p runs
+	@mkdir -p runs doc/records
 	ln -sf ../benches/loop.tcl runs/loop-long.tcl
-	LOOP_RUNS=settle_w39 LOOP_SETTLE_CYCLES=320 tclsh benches/sim.tcl runs/loop-long.tcl typical
-	{ echo "commit $$(git rev-parse HEAD)"; \
-	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)' $(LOOP_LONG)/command.log; } > runs/loop-long.txt
-	@echo "windows and CPU time in runs/loop-long.txt"
+	LOOP_RUNS=settle_w39 LOOP_SETTLE_CYCLES=320 tclsh benches/sim.tcl runs/loop-long.tcl typical; status=$$?; \
+	{ echo "# written by make loop-long from $(LOOP_LONG), schematic, Debian's ngspice 44.2"; \
+	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
+	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)' $(LOOP_LONG)/command.log; \
+	  tclsh benches/loop/cycle_record.tcl $(LOOP_LONG) settle_w39; } > $(LOOP_RECORD); \
+	echo "windows, cycles and CPU time in $(LOOP_RECORD)"; exit $$status
 
 unit: all
 	tclsh tests/all.tcl
@@ -71,3 +74,4 @@ BEHAVIOURAL_W39 ?= runs/behavioural-typical/behavioural_w39.txt
 plots:
 	python3 doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)
 	python3 doc/plots/lock.py -w 39 -o doc/lock_transient.png $(BEHAVIOURAL_W39)
+	python3 doc/plots/settle.py -o doc/lock_transistor.png $(LOOP_RECORD)

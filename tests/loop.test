@@ -339,4 +339,74 @@ test loop-start-short {a sweep that stops below avdd fails} -setup {
 } -returnCodes error -match glob -result {*did not reach avdd*}
 
 file delete -force [file join [temporaryDirectory] top]
+# a loop wave file with ramps through zero at the given edges, on a 10 ps grid
+proc ramp_value {time edges} {
+    set value -1.0
+    foreach edge $edges {
+        if {$time >= $edge - 20e-12 && $time < $edge + 1e-9} {
+            set value [expr {min(1.0, ($time - $edge) / 20e-12)}]
+        }
+    }
+    return $value
+}
+
+proc write_cycle_wave {folder name reference feedback} {
+    set file [open [file join $folder $name.txt] w]
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set values [list [ramp_value $time {}] [ramp_value $time $feedback] [ramp_value $time $reference] \
+            [expr {1.2 + 0.5e6 * $time}] [expr {1.2 - 0.5e6 * $time}] 1.2 1.2 1.2 0.0 0.0 -1.0 -1.0]
+        puts $file [join [lmap value $values {format "%.6e %.9g" $time $value}] " "]
+    }
+    close $file
+}
+
+proc write_cycle_deck {folder name text} {
+    set file [open [file join $folder $name.sp] w]
+    puts $file "* serfrac loop: $name"
+    puts $file $text
+    close $file
+}
+
+test loop-cycle-record {offsets of both signs and the control at every reference edge after the release} -setup {
+    set folder [file join [temporaryDirectory] cycle_record]
+    file mkdir $folder
+    write_cycle_wave $folder run {1.005e-9 10.005e-9 13.205e-9 16.405e-9} {10.055e-9 13.175e-9 16.405e-9}
+    write_cycle_deck $folder run "vrun run 0 pwl(0 0 9e-9 0 9.05e-9 1.2)"
+    set here [pwd]
+    cd $folder
+} -body {
+    cycle_record run
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {{transistor_offset_cycle0_ps = 50.000} {transistor_vctl_cycle0_mv = 10.005} {transistor_offset_cycle1_ps = -30.000} {transistor_vctl_cycle1_mv = 13.205} {transistor_offset_cycle2_ps = 0.000} {transistor_vctl_cycle2_mv = 16.405}}
+
+test loop-cycle-record-no-release {a deck without the run source fails} -setup {
+    set folder [file join [temporaryDirectory] cycle_record]
+    file mkdir $folder
+    write_cycle_wave $folder run {10.005e-9} {10.055e-9}
+    write_cycle_deck $folder run "vrun run 0 0"
+    set here [pwd]
+    cd $folder
+} -body {
+    cycle_record run
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -returnCodes error -match glob -result {*no release of run*}
+
+test loop-cycle-record-no-wave {a missing wave file fails} -setup {
+    set folder [file join [temporaryDirectory] cycle_record]
+    file mkdir $folder
+    write_cycle_deck $folder run "vrun run 0 pwl(0 0 9e-9 0 9.05e-9 1.2)"
+    set here [pwd]
+    cd $folder
+} -body {
+    cycle_record run
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

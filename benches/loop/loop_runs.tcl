@@ -605,3 +605,33 @@ proc edges_after {edges from} {
     }
     return $after
 }
+
+# release of run in a loop deck, from its pwl source
+proc deck_release {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^vrun run 0 pwl\(0 0 (\S+) 0 } $text -> release] || ![string is double -strict $release]} {
+        error "deck_release: no release of run in $path"
+    }
+    return $release
+}
+
+# offset and differential control at every reference edge after the release,
+# as lines of the loop-long record
+proc cycle_record {name} {
+    set release [deck_release $name.sp]
+    set wave [read_loop $name]
+    set reference [edges_after [dict get $wave ref] $release]
+    set offsets [measure::edge_offsets $reference [dict get $wave fb]]
+    set time [dict get $wave time]
+    set vdiff [lmap p [dict get $wave vctl_p] n [dict get $wave vctl_n] {expr {$p - $n}}]
+    set lines {}
+    set index 0
+    foreach edge $reference offset $offsets {
+        lappend lines [format "transistor_offset_cycle%d_ps = %.3f" $index [expr {$offset * 1e12}]]
+        lappend lines [format "transistor_vctl_cycle%d_mv = %.3f" $index [expr {1e3 * [measure::value_at $time $vdiff $edge]}]]
+        incr index
+    }
+    return $lines
+}
