@@ -49,19 +49,20 @@ proc measure::read_wrdata {path names} {
     return $result
 }
 
-# start of a supply sweep a whole number of steps below the supply, at or just
-# under the floor, because ngspice drops a last point that a step overshoots
-proc measure::sweep_start {supply {floor 0.5} {step 0.01}} {
+# Step of a supply sweep from the floor: the longest whole fraction of the
+# span that is at most the given step, rounded down, because ngspice drops a
+# last point that the summed steps overshoot.
+proc measure::sweep_step {supply {floor 0.5} {step 0.01}} {
     foreach value [list $supply $floor $step] {
         if {![string is double -strict $value]} {
-            error "sweep_start: '$value' is not a number"
+            error "sweep_step: '$value' is not a number"
         }
     }
     if {$step <= 0 || $supply <= $floor} {
-        error "sweep_start: no sweep from $floor to $supply in steps of $step"
+        error "sweep_step: no sweep from $floor to $supply in steps of $step"
     }
     set steps [expr {int(ceil(($supply - $floor) / $step - 1e-9))}]
-    return [format %.12g [expr {$supply - $step * $steps}]]
+    return [format %.14f [expr {floor(($supply - $floor) / $steps * 1e14) / 1e14}]]
 }
 
 # last point of an ngspice binary raw file (real data), as vector name to value

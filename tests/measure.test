@@ -510,20 +510,26 @@ test power-unpaired {an odd supply list fails} -body {
     measure::average_power {0 1} {2.5} 0 1
 } -returnCodes error -match glob -result {*pairs*}
 
-test sweep-start-even {a supply a whole number of steps above the floor starts on it} -body {
-    measure::sweep_start 2.5
-} -result 0.5
+test sweep-step-even {a span of whole steps keeps the step} -body {
+    expr {[measure::sweep_step 2.5] == 0.01}
+} -result 1
 
-test sweep-start-uneven {an uneven supply starts just under the floor} -body {
-    list [measure::sweep_start 2.375] [measure::sweep_start 2.625] [measure::sweep_start 1.2 0.25 0.1]
-} -result {0.495 0.495 0.2}
+test sweep-step-uneven {an uneven span is split into equal steps that sum to no more than the span} -body {
+    set result {}
+    foreach supply {2.375 2.625} count {188 213} {
+        set step [measure::sweep_step $supply]
+        set end [expr {0.5 + $count * $step}]
+        lappend result [expr {$step <= 0.01 && $end <= $supply && $supply - $end < 1e-11}]
+    }
+    lappend result [expr {abs([measure::sweep_step 1.2 0.25 0.1] - 0.095) < 1e-13}]
+} -result {1 1 1}
 
-test sweep-start-garbled {a supply that is not a number fails} -body {
-    measure::sweep_start 2.5V
+test sweep-step-garbled {a supply that is not a number fails} -body {
+    measure::sweep_step 2.5V
 } -returnCodes error -match glob -result {*not a number*}
 
-test sweep-start-below {a supply under the floor fails} -body {
-    measure::sweep_start 0.4
+test sweep-step-below {a supply under the floor fails} -body {
+    measure::sweep_step 0.4
 } -returnCodes error -match glob -result {*no sweep*}
 
 cleanupTests

@@ -135,10 +135,10 @@ proc feedback::fit {settings run_deck} {
     set stop [expr {$release + 9.5 * $tref}]
     set step [expr {1.0 / (50 * $word * $fref / 8)}]
 
-    # The sweep starts near 0.5 V, because at the fast corner (-40 C) no
+    # The sweep starts at 0.5 V, because at the fast corner (-40 C) no
     # operating point is found at avdd = 0.
     set sweep feedback_sweep
-    set body [list ".option method=trap sparse" ".control" "dc vavdd [measure::sweep_start [dict get $settings vdd]] [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
+    set body [list ".option method=trap sparse" ".control" "dc vavdd 0.5 [dict get $settings vdd] [measure::sweep_step [dict get $settings vdd]]" "rusage time" "write $sweep.raw" ".endc"]
     write_file $folder/$sweep.sp [deck_text $sweep $settings [dict create release never sweep 1 body $body]]
     set cpu [{*}$run_deck $sweep]
     set point [measure::raw_last_point $folder/$sweep.raw]

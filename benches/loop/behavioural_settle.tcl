@@ -548,7 +548,7 @@ proc behavioural_settle {settings} {
     # dc state with run low, then the held operating point around the preset
     set sweep behavioural_sweep
     set options [dict create release never early $early]
-    dict set options body [list ".option method=trap sparse" ".control" "dc vavdd [measure::sweep_start [dict get $settings vdd]] [dict get $settings vdd] 0.01" "rusage time" "write $sweep.raw" ".endc"]
+    dict set options body [list ".option method=trap sparse" ".control" "dc vavdd 0.5 [dict get $settings vdd] [measure::sweep_step [dict get $settings vdd]]" "rusage time" "write $sweep.raw" ".endc"]
     settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters $options]
     set cpu [expr {$cpu + [settle::run_deck $settings $sweep]}]
     set point [measure::raw_last_point $folder/$sweep.raw]

@@ -4,7 +4,7 @@
 # the filter capacitors and an offset on one ring node, which starts the
 # oscillator from its balanced point. ngspice finds no operating point of the
 # whole IP from its own first guess, nor reliably from nodesets of the exact
-# solution, so a dc sweep of avdd from about 0.5 V with the run's inputs reaches the
+# solution, so a dc sweep of avdd from 0.5 V with the run's inputs reaches the
 # dc state first (from 0 V the class AB cmfb's fast mismatch samples stopped
 # near 0.47 V on an HBT of the PFD bias in the pump bench, and the behavioural
 # settling run's sweep at fast found no point from 0 V). While ngspice solves the run's operating point, every other
@@ -133,7 +133,7 @@ proc write_deck {name options} {
 
 proc sweep_body {name} {
     global vdd
-    return [list ".control" "dc vavdd [measure::sweep_start $vdd] $vdd 0.01" "rusage time" "write $name.raw" ".endc"]
+    return [list ".control" "dc vavdd 0.5 $vdd [measure::sweep_step $vdd]" "rusage time" "write $name.raw" ".endc"]
 }
 
 proc start_file {name} {
