@@ -266,8 +266,7 @@ dict for {name run} $runs {
 set names [lsort [dict keys $runs]]
 set settle [lsearch -all -inline -glob $names settle*]
 set names [concat $settle [lsearch -all -inline -not -glob $names settle*]]
-set sweeps [lmap name $names {string cat $name _sweep}]
-set times [dict merge $times [run_decks $sweeps $width]]
+set times [dict merge $times [run_decks [pending_sweeps $names] $width]]
 set order $settle
 if {$behavioural} { lappend order behavioural }
 foreach name $names {

@@ -190,6 +190,29 @@ test loop-deck-sweep {a sweep deck holds no initial condition} -setup {
          [regexp {\.include t_start\.inc} $run] [regexp {klu} $run]
 } -result {0 0 1 1 1}
 
+test loop-shared-sweep {runs of one word and band share a sweep held at its time-zero inputs} -setup {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    set ::root [top_root $today]
+    set ::blocks {serfrac}
+    set ::folder [file join [temporaryDirectory] shared]
+    file mkdir $::folder
+    set ::vdd 2.5
+    set ::dvdd 1.2
+} -body {
+    set options [dict create word 39 band 4 common 1.2 differential 0.1 ring 1.9 release 6e-9 early 1e-9 stop 20e-9 step 1e-12 body {}]
+    write_deck lead $options
+    write_deck lag [dict merge $options {release 6.1e-9 lead_in 8e-9}]
+    write_deck other [dict merge $options {band 5}]
+    set file [open [file join $::folder sweep_w39_b4.sp]]
+    set text [read $file]
+    close $file
+    list $::sweep_of(lead) $::sweep_of(lag) $::sweep_of(other) [pending_sweeps {lead lag other}] \
+        [regexp {vrun run 0 0\n} $text] [regexp {vref ref_source 0 pwl\(0 0\)} $text] [regexp {\.ic} $text]
+} -cleanup {
+    file delete -force $::folder
+} -result {sweep_w39_b4 sweep_w39_b4 sweep_w39_b5 {sweep_w39_b4 sweep_w39_b5} 1 1 0}
+
 test loop-band-bits {band bits at dvdd, low bit first} -setup {
     set ::dvdd 1.2
 } -body {
@@ -301,6 +324,7 @@ test loop-start {initial conditions on the IP's nodes but the filter's, those th
     set ::folder [temporaryDirectory]
     set ::vdd 2.5
     set ::held(t) {xdut.vctl_p}
+    set ::sweep_of(t) t_sweep
     set path [file join $::folder t_sweep.raw]
     set names {v(v-sweep) v(avdd) v(xdut.vctl_p) v(xdut.a_p) v(q.xdut.xq1#collci) v(ref_in) v(xdut.xpump.xfilter.xc1_p.1)}
     set file [open $path wb]
@@ -320,13 +344,14 @@ test loop-start {initial conditions on the IP's nodes but the filter's, those th
     close $file
     list $text [file exists $path]
 } -cleanup {
-    file delete [file join $::folder t_start.inc]
-} -result {{.ic v(xdut.a_p)=2.05} 0}
+    file delete [file join $::folder t_start.inc] $path
+} -result {{.ic v(xdut.a_p)=2.05} 1}
 
 test loop-start-short {a sweep that stops below avdd fails} -setup {
     set ::folder [temporaryDirectory]
     set ::vdd 2.5
     set ::held(s) {}
+    set ::sweep_of(s) s_sweep
     set path [file join $::folder s_sweep.raw]
     set file [open $path wb]
     puts $file "Flags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(avdd)\tvoltage\n\t1\tv(xdut.a_p)\tvoltage\nBinary:"

@@ -118,17 +118,35 @@ proc transient_body {name options saves vectors} {
     return [list ".save [join $saves]" ".control" "tran 1p $stop 0 $step" "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]
 }
 
-# the run's deck, and the sweep deck that seeds its operating point
+# The run's deck, and the sweep deck that seeds its operating point. Every
+# run of one word and band starts from the same dc state with run low, so
+# they share one sweep, whose inputs are held at their values at time zero.
 proc write_deck {name options} {
     global folder
     set file [open $folder/$name.sp w]
     puts -nonewline $file [deck_text $name $options]
     close $file
-    set sweep [dict merge $options [dict create sweep 1 body [sweep_body ${name}_sweep]]]
-    set file [open $folder/${name}_sweep.sp w]
-    puts -nonewline $file [deck_text ${name}_sweep $sweep]
-    close $file
+    set sweep sweep_w[dict get $options word]_b[dict get $options band]
+    set ::sweep_of($name) $sweep
+    if {![file exists $folder/$sweep.sp]} {
+        set static [dict create word [dict get $options word] band [dict get $options band] release never \
+            sweep 1 body [sweep_body $sweep]]
+        set file [open $folder/$sweep.sp w]
+        puts -nonewline $file [deck_text $sweep $static]
+        close $file
+    }
     set ::held($name) [dict keys [preset_conditions $options]]
+}
+
+# sweeps of the given runs that have not run yet
+proc pending_sweeps {names} {
+    global folder
+    set sweeps {}
+    foreach name $names {
+        set sweep $::sweep_of($name)
+        if {$sweep ni $sweeps && ![file exists $folder/$sweep.raw]} { lappend sweeps $sweep }
+    }
+    return $sweeps
 }
 
 proc sweep_body {name} {
@@ -162,9 +180,9 @@ proc preset_conditions {options} {
 # none
 proc write_start {name} {
     global folder vdd
-    set point [measure::raw_last_point $folder/${name}_sweep.raw]
+    set point [measure::raw_last_point $folder/$::sweep_of($name).raw]
     if {![dict exists $point v(avdd)] || abs([dict get $point v(avdd)] - $vdd) > 1e-6} {
-        error "the sweep of $name did not reach avdd = $vdd V"
+        error "the sweep of $name ($::sweep_of($name)) did not reach avdd = $vdd V"
     }
     set lines {}
     dict for {vector value} $point {
@@ -178,15 +196,12 @@ proc write_start {name} {
     set file [open $folder/[start_file $name] w]
     puts $file [join $lines \n]
     close $file
-    file delete $folder/${name}_sweep.raw
 }
 
 # Sweeps first, then the runs from their held operating points. Returns each
 # deck's CPU and wall time.
 proc run_loop_decks {names width} {
-    set sweeps {}
-    foreach name $names { lappend sweeps ${name}_sweep }
-    set times [run_decks $sweeps $width]
+    set times [run_decks [pending_sweeps $names] $width]
     foreach name $names { write_start $name }
     return [dict merge $times [run_decks $names $width]]
 }
