@@ -190,7 +190,7 @@ test loop-deck-sweep {a sweep deck holds no initial condition} -setup {
          [regexp {\.include t_start\.inc} $run] [regexp {klu} $run]
 } -result {0 0 1 1 1}
 
-test loop-shared-sweep {runs of one word and band share a sweep held at its time-zero inputs} -setup {
+test loop-shared-sweep {runs of one word and band share a sweep at their time-zero inputs with hold high} -setup {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
     set ::root [top_root $today]
@@ -208,10 +208,11 @@ test loop-shared-sweep {runs of one word and band share a sweep held at its time
     set text [read $file]
     close $file
     list $::sweep_of(lead) $::sweep_of(lag) $::sweep_of(other) [pending_sweeps {lead lag other}] \
-        [regexp {vrun run 0 0\n} $text] [regexp {vref ref_source 0 pwl\(0 0\)} $text] [regexp {\.ic} $text]
+        [regexp {vrun run 0 0\n} $text] [regexp {vref ref_source 0 pwl\(0 0\)} $text] [regexp {\.ic} $text] \
+        [regexp {vhold hold 0 1.2\n} $text]
 } -cleanup {
     file delete -force $::folder
-} -result {sweep_w39_b4 sweep_w39_b4 sweep_w39_b5 {sweep_w39_b4 sweep_w39_b5} 1 1 0}
+} -result {sweep_w39_b4 sweep_w39_b4 sweep_w39_b5 {sweep_w39_b4 sweep_w39_b5} 1 1 0 1}
 
 test loop-band-bits {band bits at dvdd, low bit first} -setup {
     set ::dvdd 1.2

@@ -4,13 +4,14 @@
 # the filter capacitors and an offset on one ring node, which starts the
 # oscillator from its balanced point. ngspice finds no operating point of the
 # whole IP from its own first guess, nor reliably from nodesets of the exact
-# solution, so a dc sweep of avdd from 0.5 V with the run's inputs reaches the
-# dc state first (from 0 V the class AB cmfb's fast mismatch samples stopped
-# near 0.47 V on an HBT of the PFD bias in the pump bench, and the behavioural
-# settling run's sweep at fast found no point from 0 V). While ngspice solves the run's operating point, every other
-# node of the IP is held by .ic at the sweep's last point, latches included,
-# which is a start that the design review does not yet accept. A sweep deck
-# leaves out the initial conditions, which a dc sweep would ignore.
+# solution, so a dc sweep of avdd from 0.5 V reaches the dc state first. From
+# 0 V the class AB cmfb's fast mismatch samples stopped near 0.47 V on an HBT
+# of the PFD bias in the pump bench, and the behavioural settling run's sweep
+# at fast found no point. While ngspice solves the run's operating point,
+# every other node of the IP is held by .ic at the sweep's last point,
+# latches included, which is a start that the design review does not yet
+# accept. A sweep deck leaves out the initial conditions, which a dc sweep
+# would ignore.
 proc deck_text {name options} {
     global root env blocks dvdd tref
     set lines [list "* serfrac loop: $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
@@ -121,6 +122,10 @@ proc transient_body {name options saves vectors} {
 # The run's deck, and the sweep deck that seeds its operating point. Every
 # run of one word and band starts from the same dc state with run low, so
 # they share one sweep, whose inputs are held at their values at time zero.
+# The sweep holds hold high, as the logic does until it releases the loop,
+# because with hold low the sweeps at slow and fast met supplies where no
+# step converged and each fallback to gmin stepping took minutes; the run
+# itself starts with hold low.
 proc write_deck {name options} {
     global folder
     set file [open $folder/$name.sp w]
@@ -129,7 +134,7 @@ proc write_deck {name options} {
     set sweep sweep_w[dict get $options word]_b[dict get $options band]
     set ::sweep_of($name) $sweep
     if {![file exists $folder/$sweep.sp]} {
-        set static [dict create word [dict get $options word] band [dict get $options band] release never \
+        set static [dict create word [dict get $options word] band [dict get $options band] hold 1 release never \
             sweep 1 body [sweep_body $sweep]]
         set file [open $folder/$sweep.sp w]
         puts -nonewline $file [deck_text $sweep $static]
