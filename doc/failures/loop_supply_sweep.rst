@@ -1,0 +1,96 @@
+Closed loop: supply sweeps at slow and fast
+===========================================
+
+Every loop run takes its dc state with run low from a dc sweep of avdd
+(Closed loop: no operating point for the whole IP). The first runs of the loop
+testbench at slow and fast stopped in these sweeps, which had only been run at
+typical before.
+
+The sweep went from 0 V in steps of 10 mV. From 0 V the fast samples of the
+pump testbench stopped near 0.47 V once the cmfb had its class AB stage, and
+the behavioural settling run's sweep found no point at fast, so the sweeps
+were started at 0.5 V. A start of 0.5 V in steps of 10 mV then ended at
+2.37 V at slow and 2.62 V at fast, because ngspice leaves out a last point
+that the summed steps overshoot, and the testbench stopped on its check that
+the sweep reaches the supply.
+
+Moving the start to 0.495 V or cutting the step to 9.97 mV, so that the sweep
+lands on the supply, made the sweeps at slow and fast take minutes in place of
+under one. The table gives the sweep of the pre-run at W = 39 run alone
+(schematic, Debian's ngspice 44.2, run folder runs/loop-slow or
+runs/loop-fast of the loop-corners work, hand runs while the other designers'
+runs kept the eight cores busy).
+
+.. list-table:: Supply sweeps of the pre-run deck at W = 39
+   :header-rows: 1
+
+   * - Corner
+     - hold
+     - Sweep
+     - Result
+   * - slow
+     - low
+     - 0.5 V to 2.375 V in 10 mV
+     - 55 s, ends at 2.37 V
+   * - slow
+     - low
+     - 0 V to 2.375 V in 10 mV
+     - 68 s, ends at 2.37 V
+   * - slow
+     - low
+     - 0.495 V to 2.375 V in 10 mV
+     - no end after 8.8 minutes of CPU
+   * - slow
+     - low
+     - 0.505 V to 2.375 V in 10 mV
+     - fell back to gmin stepping near 2.05 V, stopped after 2 minutes
+   * - slow
+     - low
+     - 0.5 V to 2.375 V in 5 mV
+     - no end after 4 minutes, last point printed 2.055 V
+   * - slow
+     - low
+     - 0.5 V to 2.375 V in 9.97 mV, itl2 = 300
+     - fell back to gmin stepping, stopped after 6 minutes
+   * - fast
+     - low
+     - 0.495 V to 2.625 V in 10 mV
+     - no end after 7.4 minutes of CPU
+   * - fast
+     - low
+     - 0.5 V to 2.625 V in 10 mV or 5 mV
+     - gmin stepping near 1.03 V, stopped after 6 minutes
+   * - fast
+     - low
+     - 0 V to 2.625 V in 10 mV
+     - gmin stepping from the first point, stopped after 6 minutes
+   * - fast
+     - low, band 4
+     - 0.5 V to 2.625 V in 10 mV
+     - no end after 3 minutes
+   * - fast
+     - high
+     - 0.5 V to 2.625 V in 10 mV
+     - 101 s
+   * - slow
+     - high
+     - 0.5 V to 2.375 V in 9.97 mV
+     - 58 s, ends at 2.375 V
+   * - fast
+     - high
+     - 0.5 V to 2.625 V in 9.98 mV
+     - 124 s, ends at 2.625 V
+
+With hold low and run low the sweep meets supplies at which no step
+converges, and ngspice falls back to gmin stepping on the whole IP, which is
+the same solve that takes about 250 s in every run's operating point. Which
+node makes the step fail was not found, because ngspice does not report it.
+With hold high, which holds the PFD in reset, every sweep tried ran in one to
+two minutes. The operating-point deck of the testbench, which holds hold high,
+never stalled.
+
+Fix: the sweep holds hold high, as the logic does until it releases the loop,
+and the run starts with hold low at time zero, 9 ns before run is released.
+The sweep starts at 0.5 V with the longest equal step of at most 10 mV that
+lands on the supply (measure::sweep_step), and the runs of one word and band
+share one sweep, which cuts the sweeps at slow and fast from three to one.
