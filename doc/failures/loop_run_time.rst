@@ -64,3 +64,22 @@ but the settling run, no behavioural run) took 58 minutes of wall time on
 three lanes: six pre-runs of 406 to 498 s of CPU, ten-cycle runs of 616 to
 775 s and the 40-cycle step run 1648 s, with the other designers' runs
 sharing the cores.
+
+Every transistor run spends about 250 s of its CPU time in its operating
+point, where ngspice goes straight to dynamic gmin stepping (noopiter) with
+every node outside the pump and filter held by .ic. The pre-run deck at
+W = 39 of the run on commit f1fa8d6, cut to 20 ps of transient, took 284 s
+(typical, schematic, Debian's ngspice 44.2, with the eight cores loaded).
+Three ways round it were tried on that deck, and none serves.
+
+- The transient with uic, which skips the operating point, stopped at its
+  first time point (timestep too small in an npn13G2 of the word register's
+  shift channel), because the nodes inside the device models start at 0 V.
+- Holding the pump's and the filter's inner nodes too left the operating
+  point as slow (the whole pre-run took 550 s against 485 s) and gave a wrong
+  start: the differential control jumped from -74.7 mV to -4.3 mV within the
+  first nanosecond, so the ring ran at 1.5562 GHz in place of 1.5166 GHz
+  before the release.
+- Plain Newton iteration (noopiter left out) failed and fell back to gmin
+  stepping, and with itl1 = 2000 and no stepping it found no point in
+  5.5 minutes of CPU.
