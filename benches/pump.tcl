@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [pwd]
 source [file join $root benches pump measure.tcl]
+source [file join $root benches simulator.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -68,8 +69,7 @@ proc write_deck {name offsets measured options} {
     lappend deck "vfast fast 0 pwl([join $fast])" "vhold hold 0 pwl([join $hold])" "vrun run 0 {vdd}"
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
-    if {[dict exists $options ic]} { lappend deck ".ic [dict get $options ic]" }
-    if {[dict exists $options nodesets]} { lappend deck {*}[dict get $options nodesets] }
+    lappend deck {*}[dict get $options start]
     set currents {}
     foreach side {p n} {
         foreach cap {c1 c2} { lappend currents "@r.xdut.xfilter.x${cap}_$side.r1\[i\]" }
@@ -78,6 +78,10 @@ proc write_deck {name offsets measured options} {
         ".tran 10p [format %.4g $stop] 0 10p" ".control" "run"
     lappend deck "let charge_p = [join [lrange $currents 0 1] +]" "let charge_n = [join [lrange $currents 2 3] +]"
     lappend deck "let idiff = (charge_p - charge_n) / 2"
+    foreach output {up dn} {
+        lappend deck "let ${output}_start = v(${output}_p)\[0\] - v(${output}_n)\[0\]" \
+            "echo \"${output}_start = \$&${output}_start\""
+    }
     foreach k $measured {
         lassign [window $k] from to
         lappend deck "meas tran q$k integ idiff from=$from to=$to"
@@ -98,36 +102,68 @@ proc write_deck {name offsets measured options} {
     close $file
 }
 
-# the held state at time zero by a dc ramp of every supply, since some
-# mismatch samples find no operating point of pfd and pump from their own
-# guess; with the class AB cmfb several fast samples stop near 0.47 V on the
-# bias's own start, which a ramp from 0.5 V passes
-set ramp_start 0.5
-proc write_ramp {name} {
+# Every deck starts from a state that its sample reached in a transient power-up,
+# since ngspice finds no operating point of pfd and pump from its own guess for
+# some mismatch samples, and for some not even from the exact dc solution given
+# as nodesets. Supplies, bias currents and vcm rise together in 200 ns with the
+# pfd held; the held state is read at 3 us, hold then falls and the leak deck's
+# initial conditions are pulled onto the filter, and the idle state is read at
+# 5 us. Each state must have settled over its last 0.5 us.
+set held_at {3.0e-6 3.5e-6}
+set idle_at {4.5e-6 5.0e-6}
+set settle_nodes {vctl_p vctl_n xdut.xfilter.c1_p xdut.xfilter.c1_n xdut.cmg xdut.cmn
+                  up_p up_n dn_p dn_n xpfd.rst}
+set settle_limit 50e-6
+
+proc write_power_up {name clamps} {
+    set release [lindex $::held_at 1]
+    set released [expr {$release + 100e-9}]
     set deck [list "pump and pfd bench, $name" \
         ".include $::header" ".include $::netlist" \
         ".include $::root/spice/pfd.spice" ".include $::root/spice/pump_filter.spice" \
-        "vbias avdd_bias 0 {vdd}" "vpfd avdd_pfd avdd_bias 0" "vpump avdd_pump avdd_bias 0" \
-        "ipfd avdd_bias ib_pfd 50u" "ipump avdd_bias ib_pump 50u" \
-        "vcm vcm_source 0 1.2" "rcm vcm_source vcm 200"]
+        "vbias avdd_bias 0 pwl(0 0 200n {vdd})" "vpfd avdd_pfd avdd_bias 0" "vpump avdd_pump avdd_bias 0" \
+        "ipfd avdd_bias ib_pfd pwl(0 0 200n 50u)" "ipump avdd_bias ib_pump pwl(0 0 200n 50u)" \
+        "vcm vcm_source 0 pwl(0 0 200n 1.2)" "rcm vcm_source vcm 200"]
     foreach net {ref fb} {
-        lappend deck "v${net}p ${net}_sp avdd_bias -0.3" "v${net}n ${net}_sn avdd_bias 0"
+        lappend deck "v${net}p ${net}_sp 0 pwl(0 0 200n {vdd-0.3})" "v${net}n ${net}_sn avdd_bias 0"
         lappend deck "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
     }
-    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0" "vhold hold avdd_bias 0"
+    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0" \
+        "vhold hold 0 pwl(0 0 200n {vdd} [format %.4g $release] {vdd} [format %.4g $released] 0)"
+    # a conductance of 0.1 S, brought in as hold falls, holds each filter node
+    # within about 30 uV of its initial condition against the cmfb sources
+    lappend deck "vclamp clamp 0 pwl(0 0 [format %.4g $release] 0 [format %.4g $released] 1)"
+    set k 0
+    dict for {node value} $clamps {
+        lappend deck "bclamp$k $node 0 i=v(clamp)*0.1*(v($node)-$value)"
+        incr k
+    }
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
-    lappend deck ".csparam supply={vdd}" ".control" "let step = (supply - $::ramp_start) / 50" \
-        "dc vbias $::ramp_start \$&supply \$&step" "set filetype=ascii" "write $name.raw" ".endc" ".end"
+    lappend deck ".option method=trap interp" ".tran 0.5u [lindex $::idle_at 1] 0 5n" ".control" "run" \
+        "set filetype=ascii" "write $name.raw" ".endc" ".end"
     set file [open [file join $::dir $name.sp] w]
     puts $file [join $deck \n]
     close $file
 }
 
-proc run_ramp {name} {
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+# held and idle states of the power-up, checked for settling; the transient
+# runs on Debian's ngspice, since the image's stops it as hold falls
+proc run_power_up {name} {
+    set status [catch {exec [debian_ngspice] -b $name.sp > $name.log 2>@1} message]
     if {$status} { error "ngspice $name failed: $message" }
-    return [pump::ramp_nodesets [read_text [file join $::dir $name.raw]] $::env(SIGNOFF_VDD)]
+    set text [read_text [file join $::dir $name.raw]]
+    set states {}
+    foreach kind {held idle} {
+        lassign [set ::${kind}_at] earlier later
+        set first [pump::raw_state $text $earlier avdd_bias $::env(SIGNOFF_VDD)]
+        set last [pump::raw_state $text $later avdd_bias $::env(SIGNOFF_VDD)]
+        if {[catch {pump::settled $first $last $::settle_nodes $::settle_limit} message]} {
+            error "$name, $kind state: $message"
+        }
+        dict set states $kind [dict remove $last clamp]
+    }
+    return $states
 }
 
 proc run_deck {name figures} {
@@ -137,7 +173,9 @@ proc run_deck {name figures} {
     if {[regexp -line {^.*(simulation\(s\) aborted|Error: .*|Timestep too small.*)$} $text line]} {
         error "ngspice $name: $line"
     }
-    return [pump::figures $text $figures]
+    set result [pump::figures $text [concat $figures up_start dn_start]]
+    if {[catch {pump::outputs_low $result 0.1} message]} { error "$name: $message" }
+    return $result
 }
 
 proc worst {figure runs} {
@@ -154,11 +192,18 @@ cd $dir
 if {[catch {
     # bracket and pump gain
     set offsets {0 0 -20e-12 20e-12 200e-12 -200e-12}
-    # the free pfd has a latch state for each output, so every deck starts from the
-    # held ramp, whose outputs are both low as in the leak deck's own idle state
-    write_ramp ramp_held
-    set held [run_ramp ramp_held]
-    write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 nodesets $held]
+    # the free pfd has a latch state for each output, so the bracket and refine
+    # decks start from the held state and the leak deck from the idle one, both
+    # with the outputs low; every node is held there while ngspice solves the
+    # operating point of the deck's own circuit
+    set leak_ic [dict create vctl_p 1.4 vctl_n 1.0]
+    foreach side {p n} value {1.4 1.0} {
+        foreach node {mid c1} { dict set leak_ic xdut.xfilter.${node}_$side $value }
+    }
+    write_power_up power_up $leak_ic
+    set states [run_power_up power_up]
+    set held [pump::state_lines .ic [dict get $states held]]
+    write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 start $held]
     set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
     set guess [pump::zero_offset $points]
@@ -167,21 +212,20 @@ if {[catch {
     set edge [expr {$first + 4 * $period - 1.0e-9}]
     set fast [list 0 0 [format %.4g $edge] 0 [format %.4g [expr {$edge + 0.1e-9}]] "{vdd}"]
     set offsets [list 0 0 $guess 0 0 200e-12 -200e-12]
-    write_deck pump_refine $offsets {2 5 6} [dict create fast $fast hold $hold_release supply 1 nodesets $held]
+    write_deck pump_refine $offsets {2 5 6} [dict create fast $fast hold $hold_release supply 1 start $held]
     set refine [run_deck pump_refine [concat q2 q5 q6 $stress]]
     lappend points [list $guess [dict get $refine q2]]
     set offset [pump::zero_offset $points]
 
     # offset and idle drift with the control at one end of its range; the clocks
     # stop after three cycles, so the pfd stays idle in the leak window
-    set ic "v(vctl_p)=1.4 v(vctl_n)=1.0"
-    foreach side {p n} value {1.4 1.0} {
-        foreach node {mid c1} { append ic " v(xdut.xfilter.${node}_$side)=$value" }
-    }
+    set idle [pump::state_lines .ic [dict get $states idle] [dict keys $leak_ic]]
+    set ic ".ic"
+    dict for {node value} $leak_ic { append ic " v($node)=$value" }
     set leak_from [expr {$first + 3 * $period + 0.8e-9}]
     set leak_to [expr {$leak_from + 3 * $period}]
-    write_deck pump_leak {0 0 0} {2} [dict create fast $normal hold {0 0} supply 1 ic $ic cycles 7 \
-        leak [list $leak_from $leak_to] nodesets $held]
+    write_deck pump_leak {0 0 0} {2} [dict create fast $normal hold {0 0} supply 1 cycles 7 \
+        leak [list $leak_from $leak_to] start [concat [list $ic] $idle]]
     set leak [run_deck pump_leak [concat q2 qleak $stress]]
 } message]} {
     puts stderr "pump.tcl: $message"

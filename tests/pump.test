@@ -132,28 +132,75 @@ test stress-lines {one check per terminal pair, none for absent kinds} -body {
         [lindex $lines [lsearch $lines {let worst_vce_v_each\[0\]*}]]
 } -result {2 6 0 {let worst_vce_v_each[0] = vecmax(abs(v(vdd)-v(xdut.mid)))}}
 
-# operating point from a supply ramp
+# start states from a power-up transient
 
-set raw "Title: ramp\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\tv-sweep\tvoltage\n\t1\tavdd\tvoltage\n\t2\txpfd.rst\tvoltage\n\t3\tvbias#branch\tcurrent\nValues:\n 0\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n 1\t2.500000e+00\n\t2.500000e+00\n\t1.650000e+00\n\t-1.2e-03\n"
+set raw "Title: power up\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(avdd_bias)\tvoltage\n\t2\tv(xpfd.rst)\tvoltage\n\t3\tvbias#branch\tcurrent\nValues:\n 0\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n\t0.000000e+00\n 1\t5.000000e-07\n\t2.500000e+00\n\t1.650000e+00\n\t-1.2e-03\n 2\t1.000000e-06\n\t2.500000e+00\n\t1.150000e+00\n\t-1.1e-03\n"
 
-test ramp-known {node voltages of the last point, currents left out} -body {
-    pump::ramp_nodesets $raw 2.5
-} -result {{.nodeset v(avdd)=2.500000e+00 v(xpfd.rst)=1.650000e+00}}
+test state-known {node voltages at the asked time, currents left out} -body {
+    pump::raw_state $raw 5e-7 avdd_bias 2.5
+} -result {avdd_bias 2.500000e+00 xpfd.rst 1.650000e+00}
 
-test ramp-short {a ramp that stops below the supply fails} -body {
-    pump::ramp_nodesets $raw 2.625
-} -returnCodes error -result {ramp: stopped at 2.500000e+00 V of 2.625 V}
+test state-later {the later point is read, not the last before it} -body {
+    dict get [pump::raw_state $raw 1e-6 avdd_bias 2.5] xpfd.rst
+} -result 1.150000e+00
 
-test ramp-truncated {a raw file missing its last value fails} -body {
-    pump::ramp_nodesets [string range $raw 0 end-10] 2.5
-} -returnCodes error -result {ramp: 9 values for 2 points of 5}
+test state-missing-time {a time that the transient did not reach fails} -body {
+    pump::raw_state $raw 1.5e-6 avdd_bias 2.5
+} -returnCodes error -result {state: no point at 1.5e-6 s}
 
-test ramp-nan {a nan in the last point fails} -body {
-    pump::ramp_nodesets [string map {1.650000e+00 nan} $raw] 2.5
-} -returnCodes error -result {ramp: xpfd.rst is not a number: nan}
+test state-supply {a supply below its level fails} -body {
+    pump::raw_state $raw 5e-7 avdd_bias 2.625
+} -returnCodes error -result {state: avdd_bias at 2.500000e+00 V of 2.625 V at 5e-7 s}
 
-test ramp-garbled {text that is not a raw file fails} -body {
-    pump::ramp_nodesets "Error: no such vector\n" 2.5
-} -returnCodes error -result {ramp: not an ascii raw file}
+test state-truncated {a raw file missing its last value fails} -body {
+    pump::raw_state [string range $raw 0 end-10] 5e-7 avdd_bias 2.5
+} -returnCodes error -result {state: 14 values for 3 points of 5}
+
+test state-nan {a nan at the asked time fails} -body {
+    pump::raw_state [string map {1.650000e+00 nan} $raw] 5e-7 avdd_bias 2.5
+} -returnCodes error -result {state: v(xpfd.rst) is not a number at 5e-7 s: nan}
+
+test state-dc {a dc sweep is not a transient} -body {
+    pump::raw_state [string map {"\ttime\ttime" "\tv-sweep\tvoltage"} $raw] 5e-7 avdd_bias 2.5
+} -returnCodes error -result {state: not a transient}
+
+test state-garbled {text that is not a raw file fails} -body {
+    pump::raw_state "Error: no such vector\n" 5e-7 avdd_bias 2.5
+} -returnCodes error -result {state: not an ascii raw file}
+
+test settled-known {the largest change is returned} -body {
+    pump::settled {a 1.0 b 2.0} {a 1.00002 b 1.99996} {a b} 50e-6
+} -result 4.0000000000040004e-5
+
+test settled-moved {a node that moved more than the limit fails, in either order} -body {
+    set one [catch {pump::settled {a 1.0 b 2.0} {a 1.0001 b 2.0} {a b} 50e-6} first]
+    set two [catch {pump::settled {b 2.0 a 1.0} {b 2.0 a 0.9999} {b a} 50e-6} second]
+    list $one $first $two $second
+} -result {1 {settled: a moved by 0.0001 V, more than 5e-05 V} 1 {settled: a moved by 0.0001 V, more than 5e-05 V}}
+
+test settled-missing {a node absent from a state fails} -body {
+    pump::settled {a 1.0} {a 1.0 b 2.0} {a b} 50e-6
+} -returnCodes error -result {settled: no node b}
+
+test state-lines {every node but those left out, in .ic lines} -body {
+    pump::state_lines .ic {vctl_p 1.2 up_p 2.2 xpfd.rst 1.1} {vctl_p}
+} -result {{.ic v(up_p)=2.2 v(xpfd.rst)=1.1}}
+
+test state-lines-empty {a state with no node left fails} -body {
+    pump::state_lines .ic {vctl_p 1.2} {vctl_p}
+} -returnCodes error -result {state: no node voltages}
+
+test outputs-low {both outputs low by the margin pass} -body {
+    pump::outputs_low {up_start -0.26 dn_start -0.27} 0.1
+} -result {}
+
+test outputs-high {an output that starts high or balanced fails, up or dn} -body {
+    list [catch {pump::outputs_low {up_start 0.25 dn_start -0.27} 0.1} up] $up \
+        [catch {pump::outputs_low {up_start -0.26 dn_start -0.002} 0.1} dn] $dn
+} -result {1 {up_start is 0.2500 V, not below -0.1 V} 1 {dn_start is -0.0020 V, not below -0.1 V}}
+
+test outputs-missing {a missing start level fails} -body {
+    pump::outputs_low {up_start -0.26} 0.1
+} -returnCodes error -result {figure dn_start missing}
 
 cleanupTests

@@ -198,9 +198,10 @@ proc pump::stress_lines {devices} {
     return $lines
 }
 
-# .nodeset lines from the last point of an ascii raw file of a dc sweep, which
-# must end at the supply; device-internal nodes and currents are left out
-proc pump::ramp_nodesets {text supply} {
+# node voltages of an ascii raw file at one time point of a transient, which
+# must reach that time with the supply node at the supply; device-internal
+# nodes and currents are left out
+proc pump::raw_state {text at supply_node supply} {
     set lines [split $text \n]
     set variables {}
     set inside 0
@@ -218,30 +219,78 @@ proc pump::ramp_nodesets {text supply} {
         }
     }
     if {![info exists count] || ![info exists values] || ![llength $variables]} {
-        error "ramp: not an ascii raw file"
+        error "state: not an ascii raw file"
     }
+    if {[lindex $variables 0] ne "time"} { error "state: not a transient" }
     set width [expr {[llength $variables] / 2 + 1}]
-    if {[llength $values] != $count * $width} { error "ramp: [llength $values] values for $count points of $width" }
-    set last [lrange $values end-[expr {$width - 2}] end]
-    foreach {name kind} $variables value $last {
-        if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
-            error "ramp: $name is not a number: $value"
+    if {[llength $values] != $count * $width} { error "state: [llength $values] values for $count points of $width" }
+    set row {}
+    for {set point 0} {$point < $count} {incr point} {
+        set time [lindex $values [expr {$point * $width + 1}]]
+        if {[string is double -strict $time] && abs($time - $at) <= 1e-6 * $at} {
+            set row [lrange $values [expr {$point * $width + 1}] [expr {($point + 1) * $width - 1}]]
+            break
         }
     }
-    set sweep [lindex $last 0]
-    if {abs($sweep - $supply) > 1e-3} { error "ramp: stopped at $sweep V of $supply V" }
-    set result {}
-    set line ".nodeset"
-    foreach {name kind} [lrange $variables 2 end] value [lrange $last 1 end] {
+    if {![llength $row]} { error "state: no point at $at s" }
+    set state {}
+    foreach {name kind} $variables value $row {
+        if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+            error "state: $name is not a number at $at s: $value"
+        }
         if {$kind ne "voltage" || [string first # $name] >= 0} { continue }
         regexp {^v\((.*)\)$} $name -> name
+        dict set state [string tolower $name] $value
+    }
+    if {![dict exists $state $supply_node]} { error "state: no node $supply_node" }
+    set level [dict get $state $supply_node]
+    if {abs($level - $supply) > 1e-3} { error "state: $supply_node at $level V of $supply V at $at s" }
+    return $state
+}
+
+# the largest change of the given nodes between two states, which must stay
+# under the limit
+proc pump::settled {earlier later nodes limit} {
+    set worst 0
+    set where {}
+    foreach node $nodes {
+        foreach state [list $earlier $later] {
+            if {![dict exists $state $node]} { error "settled: no node $node" }
+        }
+        set change [expr {abs([dict get $later $node] - [dict get $earlier $node])}]
+        if {$change > $worst} { set worst $change; set where $node }
+    }
+    if {$worst > $limit} {
+        error [format "settled: %s moved by %.3g V, more than %.3g V" $where $worst $limit]
+    }
+    return $worst
+}
+
+# .ic or .nodeset lines for every node of a state but those left out
+proc pump::state_lines {keyword state {omit {}}} {
+    set result {}
+    set line $keyword
+    dict for {name value} $state {
+        if {$name in $omit} { continue }
         append line " v($name)=$value"
         if {[string length $line] > 200} {
             lappend result $line
-            set line ".nodeset"
+            set line $keyword
         }
     }
-    if {$line ne ".nodeset"} { lappend result $line }
-    if {![llength $result]} { error "ramp: no node voltages" }
+    if {$line ne $keyword} { lappend result $line }
+    if {![llength $result]} { error "state: no node voltages" }
     return $result
+}
+
+# both pfd outputs must start low by the given margin, or the deck began
+# in a pump pulse or on a latch's balance point
+proc pump::outputs_low {figures margin} {
+    foreach name {up_start dn_start} {
+        if {![dict exists $figures $name]} { error "figure $name missing" }
+        set value [dict get $figures $name]
+        if {$value > -$margin} {
+            error [format "%s is %.4f V, not below -%.3g V" $name $value $margin]
+        }
+    }
 }
