@@ -102,37 +102,46 @@ proc write_deck {name offsets measured options} {
     close $file
 }
 
-# Every deck starts from a state that its sample reached in a transient power-up,
-# since ngspice finds no operating point of pfd and pump from its own guess for
-# some mismatch samples, and for some not even from the exact dc solution given
-# as nodesets. Supplies, bias currents and vcm rise together in 200 ns with the
-# pfd held; the held state is read at 3 us, hold then falls and the leak deck's
-# initial conditions are pulled onto the filter, and the idle state is read at
-# 5 us. Each state must have settled over its last 0.5 us.
-set held_at {3.0e-6 3.5e-6}
-set idle_at {4.5e-6 5.0e-6}
+# Every deck starts from a state that its sample reached in transients, since
+# ngspice finds no operating point of pfd and pump from its own guess for some
+# mismatch samples, and for some not even from the exact dc solution given as
+# nodesets. In the power-up, supplies, bias currents and vcm rise together in
+# 200 ns with the pfd held, and the held state is read at 3.5 us. From there
+# hold falls and the leak deck's initial conditions are pulled onto the filter
+# in a short run at the 10 ps step of the measuring decks, because a longer step
+# stops as the reset releases, and a last run settles the idle state for
+# 1.5 us. Each state must have settled over its last 0.5 us.
 set settle_nodes {vctl_p vctl_n xdut.xfilter.c1_p xdut.xfilter.c1_n xdut.cmg xdut.cmn
                   up_p up_n dn_p dn_n xpfd.rst}
 set settle_limit 50e-6
 
-proc write_power_up {name clamps} {
-    set release [lindex $::held_at 1]
-    set released [expr {$release + 100e-9}]
+proc write_start {name stage clamps start} {
     set deck [list "pump and pfd bench, $name" \
         ".include $::header" ".include $::netlist" \
-        ".include $::root/spice/pfd.spice" ".include $::root/spice/pump_filter.spice" \
-        "vbias avdd_bias 0 pwl(0 0 200n {vdd})" "vpfd avdd_pfd avdd_bias 0" "vpump avdd_pump avdd_bias 0" \
-        "ipfd avdd_bias ib_pfd pwl(0 0 200n 50u)" "ipump avdd_bias ib_pump pwl(0 0 200n 50u)" \
-        "vcm vcm_source 0 pwl(0 0 200n 1.2)" "rcm vcm_source vcm 200"]
+        ".include $::root/spice/pfd.spice" ".include $::root/spice/pump_filter.spice"]
+    if {$stage eq "power_up"} {
+        lappend deck "vbias avdd_bias 0 pwl(0 0 200n {vdd})" \
+            "ipfd avdd_bias ib_pfd pwl(0 0 200n 50u)" "ipump avdd_bias ib_pump pwl(0 0 200n 50u)" \
+            "vcm vcm_source 0 pwl(0 0 200n 1.2)" "vhold hold avdd_bias 0" "vclamp clamp 0 0"
+        set low "pwl(0 0 200n {vdd-0.3})"
+    } else {
+        lappend deck "vbias avdd_bias 0 {vdd}" "ipfd avdd_bias ib_pfd 50u" "ipump avdd_bias ib_pump 50u" \
+            "vcm vcm_source 0 1.2"
+        set low "{vdd-0.3}"
+        if {$stage eq "release"} {
+            lappend deck "vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)" "vclamp clamp 0 pwl(0 0 1n 0 2n 1)"
+        } else {
+            lappend deck "vhold hold 0 0" "vclamp clamp 0 1"
+        }
+    }
+    lappend deck "vpfd avdd_pfd avdd_bias 0" "vpump avdd_pump avdd_bias 0" "rcm vcm_source vcm 200"
     foreach net {ref fb} {
-        lappend deck "v${net}p ${net}_sp 0 pwl(0 0 200n {vdd-0.3})" "v${net}n ${net}_sn avdd_bias 0"
+        lappend deck "v${net}p ${net}_sp 0 $low" "v${net}n ${net}_sn avdd_bias 0"
         lappend deck "r${net}p ${net}_sp ${net}_p 3k" "r${net}n ${net}_sn ${net}_n 3k"
     }
-    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0" \
-        "vhold hold 0 pwl(0 0 200n {vdd} [format %.4g $release] {vdd} [format %.4g $released] 0)"
-    # a conductance of 0.1 S, brought in as hold falls, holds each filter node
-    # within about 30 uV of its initial condition against the cmfb sources
-    lappend deck "vclamp clamp 0 pwl(0 0 [format %.4g $release] 0 [format %.4g $released] 1)"
+    lappend deck "vfast fast 0 0" "vrun run avdd_bias 0"
+    # a conductance of 0.1 S holds each filter node within about 30 uV of its
+    # initial condition against the cmfb sources
     set k 0
     dict for {node value} $clamps {
         lappend deck "bclamp$k $node 0 i=v(clamp)*0.1*(v($node)-$value)"
@@ -140,30 +149,34 @@ proc write_power_up {name clamps} {
     }
     lappend deck "xpfd avdd_pfd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
-    lappend deck ".option method=trap interp" ".tran 0.5u [lindex $::idle_at 1] 0 5n" ".control" "run" \
+    lappend deck {*}$start
+    switch -- $stage {
+        power_up { lappend deck ".tran 0.5u 3.5u 0 5n" }
+        release { lappend deck ".tran 0.5n 3n 0 10p" }
+        settle { lappend deck ".tran 0.5u 1.5u 0 5n" }
+    }
+    lappend deck ".option method=trap interp" ".control" "run" \
         "set filetype=ascii" "write $name.raw" ".endc" ".end"
     set file [open [file join $::dir $name.sp] w]
     puts $file [join $deck \n]
     close $file
 }
 
-# held and idle states of the power-up, checked for settling; the transient
-# runs on Debian's ngspice, since the image's stops it as hold falls
-proc run_power_up {name} {
+# the state at the end of a start run, checked for settling where it has a
+# time to settle in; these runs use Debian's ngspice, on which the power-up ran
+# where the image's stopped
+proc run_start {name last {earlier ""}} {
     set status [catch {exec [debian_ngspice] -b $name.sp > $name.log 2>@1} message]
     if {$status} { error "ngspice $name failed: $message" }
     set text [read_text [file join $::dir $name.raw]]
-    set states {}
-    foreach kind {held idle} {
-        lassign [set ::${kind}_at] earlier later
-        set first [pump::raw_state $text $earlier avdd_bias $::env(SIGNOFF_VDD)]
-        set last [pump::raw_state $text $later avdd_bias $::env(SIGNOFF_VDD)]
-        if {[catch {pump::settled $first $last $::settle_nodes $::settle_limit} message]} {
-            error "$name, $kind state: $message"
+    set state [pump::raw_state $text $last avdd_bias $::env(SIGNOFF_VDD)]
+    if {$earlier ne ""} {
+        set before [pump::raw_state $text $earlier avdd_bias $::env(SIGNOFF_VDD)]
+        if {[catch {pump::settled $before $state $::settle_nodes $::settle_limit} message]} {
+            error "$name: $message"
         }
-        dict set states $kind [dict remove $last clamp]
     }
-    return $states
+    return [dict remove $state clamp]
 }
 
 proc run_deck {name figures} {
@@ -200,9 +213,13 @@ if {[catch {
     foreach side {p n} value {1.4 1.0} {
         foreach node {mid c1} { dict set leak_ic xdut.xfilter.${node}_$side $value }
     }
-    write_power_up power_up $leak_ic
-    set states [run_power_up power_up]
-    set held [pump::state_lines .ic [dict get $states held]]
+    write_start power_up power_up $leak_ic {}
+    set held_state [run_start power_up 3.5e-6 3.0e-6]
+    set held [pump::state_lines .ic $held_state]
+    write_start release release $leak_ic $held
+    set released [pump::state_lines .ic [run_start release 3e-9]]
+    write_start settle settle $leak_ic $released
+    set idle_state [run_start settle 1.5e-6 1.0e-6]
     write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 start $held]
     set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
@@ -219,7 +236,7 @@ if {[catch {
 
     # offset and idle drift with the control at one end of its range; the clocks
     # stop after three cycles, so the pfd stays idle in the leak window
-    set idle [pump::state_lines .ic [dict get $states idle] [dict keys $leak_ic]]
+    set idle [pump::state_lines .ic $idle_state [dict keys $leak_ic]]
     set ic ".ic"
     dict for {node value} $leak_ic { append ic " v($node)=$value" }
     set leak_from [expr {$first + 3 * $period + 0.8e-9}]
