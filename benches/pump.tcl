@@ -106,11 +106,12 @@ proc write_deck {name offsets measured options} {
 # ngspice finds no operating point of pfd and pump from its own guess for some
 # mismatch samples, and for some not even from the exact dc solution given as
 # nodesets. In the power-up, supplies, bias currents and vcm rise together in
-# 200 ns with the pfd held, and the held state is read at 3.5 us. From there
+# 200 ns with the pfd held, and the held state is read at 6 us, since the
+# sinks of the class AB cmfb come up as late as 2.5 us. From there
 # hold falls and the leak deck's initial conditions are pulled onto the filter
 # in a short run at the 10 ps step of the measuring decks, because a longer step
 # stops as the reset releases, and a last run settles the idle state for
-# 1.5 us. Each state must have settled over its last 0.5 us.
+# 2 us. Each state must have settled over its last 0.5 us.
 set settle_nodes {vctl_p vctl_n xdut.xfilter.c1_p xdut.xfilter.c1_n xdut.cmg xdut.cmn
                   up_p up_n dn_p dn_n xpfd.rst}
 set settle_limit 50e-6
@@ -151,9 +152,9 @@ proc write_start {name stage clamps start} {
     lappend deck "xdut avdd_pump 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     lappend deck {*}$start
     switch -- $stage {
-        power_up { lappend deck ".tran 0.5u 3.5u 0 5n" }
+        power_up { lappend deck ".tran 0.5u 6u 0 5n" }
         release { lappend deck ".tran 0.5n 3n 0 10p" }
-        settle { lappend deck ".tran 0.5u 1.5u 0 5n" }
+        settle { lappend deck ".tran 0.5u 2u 0 5n" }
     }
     lappend deck ".option method=trap interp" ".control" "run" \
         "set filetype=ascii" "write $name.raw" ".endc" ".end"
@@ -214,12 +215,12 @@ if {[catch {
         foreach node {mid c1} { dict set leak_ic xdut.xfilter.${node}_$side $value }
     }
     write_start power_up power_up $leak_ic {}
-    set held_state [run_start power_up 3.5e-6 3.0e-6]
+    set held_state [run_start power_up 6e-6 5.5e-6]
     set held [pump::state_lines .ic $held_state]
     write_start release release $leak_ic $held
     set released [pump::state_lines .ic [run_start release 3e-9]]
     write_start settle settle $leak_ic $released
-    set idle_state [run_start settle 1.5e-6 1.0e-6]
+    set idle_state [run_start settle 2e-6 1.5e-6]
     write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 start $held]
     set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
