@@ -2,99 +2,143 @@ Pump bench: operating points of the mismatch samples
 ====================================================
 
 The pump bench (benches/pump.tcl) simulates the PFD, pump, cmfb and filter of
-one mismatch sample in three decks. Before the reset level repair, fast samples
-1, 4 and 5 found no operating point. With the repaired PFD and nodesets on rst
-and hd alone, fast samples 4 and 10 and typical sample 4 still found none
-(runs/pump-fast, runs/pump-typical), and with rshunt=1e10 added, fast samples
-3, 5, 6 and 9 found none (runs/pump2-fast). In each case ngspice's dynamic and
-true gmin stepping, source stepping and its transient operating point all
-failed, in the held decks as well as in the free one.
+one mismatch sample in three decks. The bracket and refine decks start with
+hold high, so the PFD is held in reset and each flop has one dc state. The leak
+deck starts with hold low, the clocks at their time-zero levels and the filter
+nodes at their initial conditions, where each PFD output latch has two stable
+states and a balance point between them.
 
-Fix
----
+Starts tried before
+-------------------
 
-Each sample now first ramps every supply together from 0 V in a dc sweep of 50
-steps, with the PFD held, the clocks at their time-zero levels and fast low.
-The node voltages of the last point are given as nodesets to all three decks,
-and the .ic on the filter of the leak deck still applies. The free PFD is not
-ramped, because its output latches each have two states and fast sample 10
-stopped such a ramp at 1.84 V (runs/pump3-fast). The held ramp leaves both
-outputs low, as in the leak deck's own idle state. A ramp that does not reach
-the supply, or a raw file that is short or holds nan, stops the bench. The
-ramp takes about 2 s.
+Before the reset level repair, fast samples 1, 4 and 5 found no operating
+point. With the repaired PFD and nodesets on rst and hd alone, fast samples 4
+and 10 and typical sample 4 still found none (runs/pump-fast, runs/pump-typical),
+and with rshunt=1e10 added, fast samples 3, 5, 6 and 9 found none
+(runs/pump2-fast). In each case ngspice's dynamic and true gmin stepping,
+source stepping and its transient operating point all failed, in the held
+decks as well as in the free one.
+
+The bench then ramped every supply together in a dc sweep of 50 steps, with
+the PFD held, the clocks at their time-zero levels and fast low, and gave the
+node voltages of the last point as nodesets to all three decks. A ramp of the
+free PFD was not used, because fast sample 10 stopped such a ramp at 1.84 V
+(runs/pump3-fast). With the class AB cmfb, the ramp from 0 V stopped near
+0.47 V in five fast samples, and from 0.5 V three samples of thirty still gave
+no figure. Each was run again on the commit before the present start (c35a6c1,
+schematic, image's ngspice 45, runs/static-phase-fast0 and
+runs/static-phase-typical0), and each failed as before.
+
+========= ========================================== ==========================================
+Sample    Failure                                    Cause
+========= ========================================== ==========================================
+fast 6    ramp stops at its first point, 0.5 V       numerical, at a point of no physical meaning
+fast 7    leak deck finds no operating point         numerical, and the state found on the other
+                                                     build is a latch balance point
+typical 6 bracket deck finds no operating point      numerical, in the release of the nodesets
+========= ========================================== ==========================================
+
+Fast sample 6. At 0.5 V the ideal 50 uA bias sources drive ib_pfd to about
+0.9 V, above the supply, and every tail base on that line forward biases its
+collector junction. Both builds (the image's ngspice 45 and Debian's 44.2)
+stop there on xpfd.xbias.xq1 with NaN in the HBT temperature limiting
+function. A transient power-up of the same sample, with supplies, bias
+currents and vcm rising together in 200 ns and the PFD held, settled to the
+state of the other samples. Every node of the PFD outputs, bias, cmfb and
+filter was within 60 mV of fast sample 5, the largest difference being cmg
+(1.912 V against 1.971 V), and the filter settled within 1 us. A dc ramp from
+0 V with the bias currents scaled with the supply also converged and matched
+the power-up to 0.1 mV at those nodes (runs/static-phase-dbg/fast6). There is
+no start-up dead zone in the PFD bias, which is a diode fed by its current.
+
+Fast sample 7. With the held state as nodesets, the image's ngspice fails in
+every fallback. Debian's ngspice 44.2 converges by true gmin stepping, but to
+the balance point of the PFD output latches: up and dn start 2.0 and 0.7 mV
+apart, both outputs rise together 0.2 ns into the run, and the run gave
+q2 = -1.728e-16 C and qleak = -6.504e-16 C. Started from a transient in which
+hold fell and the filter nodes were pulled to their initial conditions, both
+builds converged directly to the idle state (outputs 257 and 268 mV low) and
+gave q2 = -2.068e-16 C and qleak = -7.398e-16 C (runs/static-phase-dbg/fast7).
+The PFD holds its state with the clocks stopped by design, so the balance
+point is a numerical hazard rather than a fault of the circuit. Samples that
+ran with the old start also began in wrong states. The leak deck of fast sample 4
+started on the balance point (up and dn 23 and 25 mV low, vctl_n at 0.972 V
+against its initial condition of 1.0 V, and the cmfb sinks off with cmn at
+0.196 V), and that of typical sample 5 started with dn asserted (291 mV high).
+Their leak figures were 0.006% and 0.019% of Icp, against 0.325% and 0.122%
+from the present start, while the static phase error, which the held decks
+give, agrees within 0.003 ps (runs/static-phase-dbg/oldfast4, oldtyp5).
+
+Typical sample 6. The exact last point of the dc ramp, given as nodesets, fails
+in both builds in every fallback, and so does the state of a 1.5 us power-up.
+An operating point alone on the image's build fails as well with the thermal
+and substrate nodes left out of the nodesets. With every node held at the
+ramp's point by .ic, the operating point converges by dynamic gmin stepping.
+After 6 us of power-up (the present start) every node of this sample is within
+6 uV of the dc ramp's point, but for the flop nodes named below. Why the
+nodeset release diverges was not traced (runs/static-phase-dbg/typ6).
+
+None of the three is a second state of the class AB cmfb. In every power-up
+the cmfb settled to the values of its neighbours, and no circuit was changed.
+Its sinks come up late, though. With the supplies up at 200 ns, cmn still
+rises by 0.1 to 0.3 V between 1 and 2 us and settles by about 2.5 us
+(power-up runs of the slow and typical samples). The cause was not traced. A
+cold-start bench of cmfb and filter from 0 V would
+show whether that delays the control common mode at power-up.
+
+Present start
+-------------
+
+Each sample first runs three short transients on Debian's ngspice 44.2, and
+every deck then starts with all its nodes held by .ic at the state that the
+transients reached, while ngspice solves the deck's own operating point
+(device-internal nodes included). The holds are released at time zero.
+
+============ ============================================== ============== =========
+Run          Stimulus                                       Step           Read at
+============ ============================================== ============== =========
+power_up     supplies, 50 uA bias currents, vcm and the     5 ns at most   5.5, 6.0 us
+             clock levels rise from 0 in 200 ns, hold
+             follows the supply
+release      from the held state, hold falls at 0.5 ns,     10 ps at most  3 ns
+             the filter clamps come in over 1 to 2 ns
+settle       from the released state, hold low, clamps on   5 ns at most   1.5, 2.0 us
+============ ============================================== ============== =========
+
+The held state (6 us) starts the bracket and refine decks, and the settled
+idle state (2 us) starts the leak deck, whose filter nodes keep their own
+initial conditions. The clamps are conductances of 0.1 S from each filter node
+to its initial condition (vctl_p, mid_p and c1_p at 1.4 V, the n side at
+1.0 V). The release has its own run because the power-up with a 5 ns step
+stopped 53 ns into a hold release of 100 ns and 0.6 ns into one of 0.1 ns
+(slow sample 1, also under gear, runs/static-phase-dbg/slow1). At a step of
+10 ps, as in the decks, the same release ran.
+
+The bench fails a sample when any start run or deck stops, when the power-up
+does not reach the supply, when the filter, cmfb or PFD output nodes move by
+more than 50 uV over the last 0.5 us of the power-up or of the settle run, or
+when a deck starts with up or dn less than 0.1 V low. A power-up read at 3.5 us
+failed the settling check in slow sample 2 (cmn moved by 57 uV), so it runs to
+6 us. The three start runs add about 23 s to a sample.
+
+The nodes held by .ic include the emitter and collector nodes of the PFD flops
+that no current defines while a pair is off (hm, ds, rm and rs). At 6 us they
+are still moving by about 2 mV in 0.5 us, and the dc solution puts them higher
+(hm at 2.151 V against 2.103 V in typical sample 6). Their start level sets the
+voltage that the first clock edge puts across the devices on them, so the
+bench's worst vce now reads lower than with the dc start. In typical sample 1
+it fell from 1.625 to 1.552 V in the leak deck and from 1.585 to 1.529 V in
+the bracket deck. With the old start the worst devices were xpfd.xfb.xqm5 in
+the leak deck and xpfd.xfb.xqm2 in the bracket deck
+(runs/static-phase-dbg/old-typ1), devices of the PFD flops and not of the
+pump, cmfb or filter. The stress in a long idle, where those nodes drift to
+the level that leakage sets, is not judged by this bench. The static phase
+figures do not depend on it (below).
 
 Results
 -------
 
-With the ramp, all ten samples ran at each corner (`signoff sim` of bench pump
-with two samples at a time, schematic, the image's ngspice 45). The runs took
-about 4 minutes at typical, 5.5 minutes at slow and 7 minutes at fast of wall
-time. The pump gain is the slope of the net charge between 20 and 200 ps of
-offset on each side.
-
-======== ====== ======== ======= ======= ========= ======== ============= ============
-corner   sample spe (ps) up (uA) dn (uA) fast (uA) leak (%) worst vce (V) worst lv (V)
-======== ====== ======== ======= ======= ========= ======== ============= ============
-typical  1      17.440   23.782  24.234  100.051   0.0108   1.5618        1.2240
-typical  2      14.505   24.114  23.723  99.525    0.0044   1.6391        1.2316
-typical  3      20.070   24.103  24.133  100.597   0.0198   1.6436        1.2198
-typical  4      4.012    24.257  24.128  100.748   0.0056   1.6311        1.2186
-typical  5      15.125   24.407  24.396  101.442   0.0103   1.5959        1.2246
-typical  6      0.030    23.694  23.819  99.571    0.0004   1.6283        1.2192
-typical  7      3.008    23.822  23.923  101.031   0.0102   1.5817        1.2242
-typical  8      0.229    24.391  24.056  100.662   0.0004   1.6210        1.2255
-typical  9      10.037   23.832  24.052  100.162   0.0040   1.5784        1.2322
-typical  10     4.463    23.625  23.960  99.597    0.0800   1.6338        1.2199
-slow     1      31.274   23.576  24.249  89.884    0.0417   1.4832        1.1706
-slow     2      19.135   24.038  23.748  89.672    0.0393   1.5853        1.1746
-slow     3      30.286   23.977  24.232  90.651    0.0592   1.5839        1.1635
-slow     4      6.371    23.983  24.080  90.115    0.0204   1.5679        1.1631
-slow     5      23.979   24.202  24.324  90.739    0.0550   1.5839        1.1685
-slow     6      1.998    23.663  23.835  89.192    0.0086   1.4674        1.1644
-slow     7      5.037    23.679  23.879  90.365    0.1504   1.5744        1.1689
-slow     8      4.212    24.141  24.077  90.184    0.0065   1.5652        1.1700
-slow     9      18.429   23.685  24.106  89.852    0.0076   1.4532        1.1767
-slow     10     6.571    23.475  23.979  89.235    0.0092   1.4922        1.1641
-fast     1      10.678   24.182  24.558  104.864   0.0050   1.5707        1.3129
-fast     2      10.702   24.458  24.089  104.225   0.0005   1.5733        1.3237
-fast     3      14.236   24.360  24.325  104.879   0.0072   1.5912        1.3109
-fast     4      3.157    24.827  24.511  106.081   0.0017   1.5871        1.3090
-fast     5      10.911   24.961  24.767  106.691   0.0037   1.5847        1.3161
-fast     6      0.997    24.028  24.138  104.410   0.0013   1.5688        1.3100
-fast     7      1.011    24.257  24.332  106.369   0.0029   1.5807        1.3149
-fast     8      2.263    24.941  24.426  105.985   0.0002   1.5719        1.3166
-fast     9      5.269    24.188  24.336  105.118   0.0564   1.5713        1.3233
-fast     10     2.680    24.081  24.305  104.700   0.0011   1.5780        1.3109
-======== ====== ======== ======= ======= ========= ======== ============= ============
-
-The figures are from runs/pump4-typical, runs/pump4-slow and runs/pump4-fast.
-The static phase error stays within 25 ps at typical (20.1 ps at most) and at
-fast (14.2 ps), and misses it at slow in samples 1 and 3 (31.3 and 30.3 ps),
-where the reset pulse is 328 ps long. The worst HBT vce reaches 1.644 V at
-typical and the worst LV MOS voltage 1.324 V at fast. The PFD's own tristate
-bench puts its HBTs at 1.481 V at typical, and the PFD has no LV devices, so
-both are taken to lie in the pump, cmfb or filter. The device was not found.
-
-These samples were run before CFp and CFn were placed across the clock
-resistors of the flops. The note on the PFD clock edge at the latch pairs
-gives the samples with the capacitors.
-
-With the new cmfb
------------------
-
-The cmfb that holds the control common mode (class AB sources and sinks on
-both C1 nodes) came in after the runs above. With it, the held ramp stops at
-fast near 0.47 V on an HBT of the PFD bias (xpfd.xbias.xq1) in samples 1, 6,
-7, 8 and 10, and typical sample 6 finds no operating point of its bracket
-deck from the ramp's nodesets, so 6 of the 30 samples give no figure. The
-samples that ran give 19.6 ps worst of ten at slow (`signoff sim` of bench
-pump on commit e348fb2, three corners, six samples at a time, schematic, the
-image's ngspice 45, build/signoff/pump-merged). A copy of the five failing
-fast ramps started at 0.5 V in place of 0 V, run by hand, reached the full
-supply in samples 1, 7, 8 and 10 and stopped at 0.5 V in sample 6. The bench
-now starts its ramp at 0.5 V at every corner. With that ramp, fast sample 6 still
-stops in it, fast sample 7 finds no operating point of its leak deck and
-typical sample 6 still finds none for its bracket deck, and the other 27 give 13.1, 19.6 and 10.6 ps worst at
-typical, slow and fast (`signoff sim` of bench pump, three corners, seven
-samples at a time, schematic, the image's ngspice 45, build/signoff/pump-ramp
-of that commit). static_phase stays in the pending list with these figures.
+Every sample ran at typical, slow and fast. Where a sample ran with both
+starts, the static phase error agrees within 0.011 ps (typical samples 1 to 5
+and 7 to 10, fast 1 to 5 and 8 to 10). The figures of every sample are given in
+the note on the static phase offset under mismatch.
