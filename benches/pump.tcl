@@ -107,7 +107,7 @@ proc write_deck {name offsets measured options} {
 # mismatch samples, and for some not even from the exact dc solution given as
 # nodesets. In the power-up, supplies, bias currents and vcm rise together in
 # 200 ns with the pfd held, and the held state is read at 6 us, since the
-# sinks of the class AB cmfb come up as late as 2.5 us. From there
+# sinks of the class AB cmfb are still coming up at 2.5 us. From there
 # hold falls and the leak deck's initial conditions are pulled onto the filter
 # in a short run at the 10 ps step of the measuring decks, because a longer step
 # stops as the reset releases, and a last run settles the idle state for

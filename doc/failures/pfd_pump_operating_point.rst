@@ -81,8 +81,9 @@ nodeset release diverges was not traced (runs/static-phase-dbg/typ6).
 None of the three is a second state of the class AB cmfb. In every power-up
 the cmfb settled to the values of its neighbours, and no circuit was changed.
 Its sinks come up late, though. With the supplies up at 200 ns, cmn still
-rises by 0.1 to 0.3 V between 1 and 2 us and settles by about 2.5 us
-(power-up runs of the slow and typical samples). The cause was not traced. A
+rises by up to 0.35 V between 1 and 2 us, and in some samples it moves by more
+than 1 mV in the 0.5 us up to 2.5 us (power-up runs of all thirty samples).
+The cause was not traced. A
 cold-start bench of cmfb and filter from 0 V would
 show whether that delays the control common mode at power-up.
 
