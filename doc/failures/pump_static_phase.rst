@@ -87,5 +87,8 @@ The leak figure is taken with the control at 1.4 and 1.0 V, the end of its
 range. It exceeds the 0.3% of Icp that the serfrac architecture, Budgets,
 gives all continuous differential currents together in fast samples 4
 (0.325%) and 7 (0.306%). Every fast sample puts an LV device at 1.327 to
-1.338 V, above the 1.32 V rule. The runs
+1.338 V, above the 1.32 V rule. The highest is the drain to source voltage of
+MN3 in the pump (fast sample 9, refine deck, runs/static-phase-dbg/fast9).
+The worst HBT, at 1.562 V, is QV1 of the PFD reset (fast sample 8, bracket
+deck, runs/static-phase-dbg/fast8). The runs
 took 441 s at typical, 423 s at slow and 280 s at fast of wall time.
