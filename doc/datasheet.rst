@@ -545,12 +545,13 @@ Closed loop on transistors
 The loop testbench (benches/loop.tcl, bench loop) runs the whole IP on
 Debian's ngspice 44.2, which .ci/run installs, because the image's ngspice 45
 stops decks of several CML blocks. Every run starts from the dc state with run
-low. A dc sweep of avdd from 0 V with the run's inputs reaches that state, and
-while ngspice solves the run's operating point every node outside the pump
-and filter is held there by .ic, with the preset control on the filter
-capacitors and a 20 mV offset on one ring node. The reasons are given in
-Closed loop: no operating point for the whole IP, among the failure notes in
-doc/failures/.
+low. A dc sweep of avdd from 0.5 V with hold high reaches that state, one
+sweep for every word and band, and while ngspice solves the run's operating
+point every node outside the pump and filter is held there by .ic, with the
+preset control on the filter capacitors and a 20 mV offset on one ring node.
+The run itself starts with hold low, 9 ns before run is released. The reasons
+are given in Closed loop: no operating point for the whole IP and Closed
+loop: supply sweeps at slow and fast, among the failure notes in doc/failures/.
 
 The presets come from ring-alone decks at the corner (the ring with its phase
 and tap buffers and their loads), every band at 0 V and the preset band at
@@ -565,15 +566,17 @@ cmfb and filter measures the pump gain that the sign test uses.
 
 At every corner the bench makes a 40-cycle run at W = 39 with a lead and a
 ten-cycle run with a lag. At typical it adds ten-cycle lead runs at W = 32,
-33, 34 and 36, the power run at W = 40 and the settling run on transistors at
-W = 39, whose length is one setting (128 reference cycles), and which alone
-prints transistor_lock_ppm. lock_ppm comes from the settling run with
-behavioural ring and dividers fitted at the corner, around the transistor
-refbuf, PFD, pump, cmfb, filter and bias, and the line lock_run names that
-run (Behavioural loop, Settling run at a corner). Three decks run at once at typical and
-two at slow and fast. ``make loop-long`` makes the 320-cycle settling run on
-transistors at typical outside CI and writes its windows and CPU time to
-runs/loop-long.txt.
+33, 34 and 36 and the power run at W = 40. lock_ppm comes from the settling
+run of 128 reference cycles with behavioural ring and dividers fitted at the
+corner, around the transistor refbuf, PFD, pump, cmfb, filter and bias, and
+the line lock_run names that run (Behavioural loop, Settling run at a
+corner). Three decks run at once at typical and two at slow and fast. The
+settling run on transistors at typical, which alone prints
+transistor_lock_ppm, is left out of a whole run, because with it CI would
+exceed 90 minutes. ``make loop-long`` makes it for 320 reference cycles
+outside CI and writes its windows, every cycle's offset and control, and its
+CPU time to doc/records/loop_long_typical.txt, from which doc/plots/settle.py
+draws doc/lock_transistor.png.
 
 .. list-table:: Figures of the loop bench
    :header-rows: 1

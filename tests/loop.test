@@ -297,6 +297,72 @@ test loop-jobs {two jobs in one lane, one of which fails, each with its times} -
     file delete [file join $::folder good.log] [file join $::folder bad.log]
 } -result {1 {} it's 1}
 
+# a stand-in simulator that stops with a time step too small while the
+# deck's maximum step is 10 ps, and runs through at any other step
+proc fake_ngspice {folder} {
+    set path [file join $folder fake_ngspice]
+    set file [open $path w]
+    puts $file "#!/bin/sh"
+    puts $file {if grep -q '^tran 1p 2e-08 0 1e-11$' "$2"; then echo "Timestep too small; time = 1.1e-08"; exit 1; fi}
+    puts $file {echo "Total analysis time (seconds) = 1"}
+    close $file
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc write_tran_deck {folder name step} {
+    set path [file join $folder $name.sp]
+    set file [open $path w]
+    puts $file "* serfrac loop: $name\n.control\ntran 1p 2e-08 0 $step\n.endc\n.end"
+    close $file
+    return $path
+}
+
+test loop-jobs-retry {a deck stopped by a time step too small runs once more at 0.7 of its step} -setup {
+    set ::folder [file join [temporaryDirectory] retry]
+    file mkdir $::folder
+    set fake [fake_ngspice $::folder]
+} -body {
+    set deck [write_tran_deck $::folder stalled 1e-11]
+    set other [write_tran_deck $::folder clean 2e-11]
+    set results [run_jobs [dict create stalled [list $fake -b $deck] clean [list $fake -b $other]] 1]
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    list [lindex [dict get $results stalled] 2] [lindex [dict get $results clean] 2] \
+        [regexp -line {^tran 1p 2e-08 0 7e-12$} $text] [file exists [file join $::folder stalled.first.log]] \
+        [file exists [file join $::folder clean.first.log]]
+} -cleanup {
+    file delete -force $::folder
+} -output "step_retry_stalled_ps = 7.0000\n" -result {{} {} 1 1 0}
+
+test loop-jobs-retry-once {a deck that stops again fails} -setup {
+    set ::folder [file join [temporaryDirectory] retry]
+    file mkdir $::folder
+    set path [file join $::folder always]
+    set file [open $path w]
+    puts $file "#!/bin/sh\necho 'Timestep too small'\nexit 1"
+    close $file
+    file attributes $path -permissions 0755
+} -body {
+    set deck [write_tran_deck $::folder stalled 1e-11]
+    set results [run_jobs [dict create stalled [list $path -b $deck]] 1]
+    expr {[lindex [dict get $results stalled] 2] ne ""}
+} -cleanup {
+    file delete -force $::folder
+} -output "step_retry_stalled_ps = 7.0000\n" -result 1
+
+test loop-jobs-no-retry {a deck that fails for another reason is not run again} -setup {
+    set ::folder [file join [temporaryDirectory] retry]
+    file mkdir $::folder
+} -body {
+    set deck [write_tran_deck $::folder broken 1e-11]
+    set results [run_jobs [dict create broken [list sh -c {echo 'Error: no such vector'; exit 1} -b $deck]] 1]
+    list [expr {[lindex [dict get $results broken] 2] ne ""}] [file exists [file join $::folder broken.first.log]]
+} -cleanup {
+    file delete -force $::folder
+} -result {1 0}
+
 proc cleared_point {tc fb} {
     set point {}
     foreach net {tc fb w7 p0 p1 p2 m5} {

@@ -234,6 +234,8 @@ proc run_jobs {jobs width} {
     set waiting [dict keys $jobs]
     set ::running 0
     set ::finished {}
+    set results {}
+    set retried {}
     while {[llength $waiting] || $::running} {
         while {[llength $waiting] && $::running < $width} {
             set name [lindex $waiting 0]
@@ -246,16 +248,51 @@ proc run_jobs {jobs width} {
             incr ::running
         }
         vwait ::running
-    }
-    set results {}
-    foreach {name status wall} $::finished {
-        if {[catch {job_cpu $folder/$name.log} cpu]} {
-            if {$status eq ""} { set status $cpu }
-            set cpu 0.0
+        foreach {name status wall} $::finished {
+            if {[catch {job_cpu $folder/$name.log} cpu]} {
+                if {$status eq ""} { set status $cpu }
+                set cpu 0.0
+            }
+            if {[dict exists $retried $name]} {
+                lassign [dict get $retried $name] first_cpu first_wall
+                set cpu [expr {$cpu + $first_cpu}]
+                set wall [expr {$wall + $first_wall}]
+            } elseif {$status ne "" && [retry_deck $name [dict get $jobs $name]]} {
+                dict set retried $name [list $cpu $wall]
+                set waiting [linsert $waiting 0 $name]
+                continue
+            }
+            dict set results $name [list $cpu $wall $status]
         }
-        dict set results $name [list $cpu $wall $status]
+        set ::finished {}
     }
     return $results
+}
+
+# An npn13G2 model now and then stops a run with NaN and a time step too
+# small, a few nanoseconds after the release, and at another step the same
+# deck runs through. Such a deck runs once more at 0.7 of its maximum step,
+# and its first log is kept as NAME.first.log.
+proc retry_deck {name command} {
+    global folder
+    if {[llength $command] != 3 || [lindex $command 1] ne "-b"} { return 0 }
+    set log [open $folder/$name.log]
+    set text [read $log]
+    close $log
+    if {![regexp {Timestep too small} $text]} { return 0 }
+    set path [lindex $command 2]
+    set file [open $path]
+    set deck [read $file]
+    close $file
+    if {![regexp -line {^tran 1p (\S+) 0 (\S+)$} $deck line stop step]} { return 0 }
+    set step [format %.6g [expr {0.7 * $step}]]
+    set deck [string map [list $line "tran 1p $stop 0 $step"] $deck]
+    set file [open $path w]
+    puts -nonewline $file $deck
+    close $file
+    file rename -force $folder/$name.log $folder/$name.first.log
+    puts [format "step_retry_%s_ps = %.4f" $name [expr {$step * 1e12}]]
+    return 1
 }
 
 proc shell_quote {word} {
