@@ -95,16 +95,12 @@ proc feedback::deck_text {name settings options} {
     return [join $lines \n]\n
 }
 
-# dvdd follows avdd in the delay fit's supply sweep, which finds the fast
-# corner's operating points where a held dvdd does not, and reaches its own
-# value at the end. The settling deck sweeps with dvdd held, for the same
-# reason the other way round.
+# dvdd is held in the supply sweep as in the settling deck. With dvdd
+# following avdd, the sweep in steps that land on 2.625 V stopped near
+# 1.12 V at fast, where held it ran in under a minute (Closed loop: supply
+# sweeps at slow and fast).
 proc feedback::dvdd_line {settings options} {
-    set dvdd [dict get $settings dvdd]
-    if {[dict exists $options sweep] && [dict get $options sweep]} {
-        return "edvdd dvdd 0 avdd 0 [expr {$dvdd / [dict get $settings vdd]}]"
-    }
-    return "vdvdd dvdd 0 $dvdd"
+    return "vdvdd dvdd 0 [dict get $settings dvdd]"
 }
 
 # .ic of every node at the sweep's last point but those that sources drive,

@@ -89,8 +89,17 @@ With hold high, which holds the PFD in reset, every sweep tried ran in one to
 two minutes. The operating-point deck of the testbench, which holds hold high,
 never stalled.
 
+The delay fit of the behavioural settling run sweeps its own deck of
+refbuf, word register, divider, selector, accumulator and output stage, with
+hold high. With dvdd following avdd it stopped at 1.12 V at fast (a time step
+too small in the word register's shift channel, after 961 s), and from 0.5 V
+in 10 mV steps it had not passed 1.11 V after 4 minutes. With dvdd held, as
+in the settling deck and the loop runs, it ran in 52 s, and with dvdd
+following avdd up to its own value in 55 s.
+
 Fix: the sweep holds hold high, as the logic does until it releases the loop,
 and the run starts with hold low at time zero, 9 ns before run is released.
 The sweep starts at 0.5 V with the longest equal step of at most 10 mV that
 lands on the supply (measure::sweep_step), and the runs of one word and band
 share one sweep, which cuts the sweeps at slow and fast from three to one.
+The delay fit's sweep holds dvdd at its own value.
