@@ -13,7 +13,7 @@ HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlists headers test unit signoff sim clean loop-long
+.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow
 all: netlists headers build/spice/.spiceinit
 
 netlists: $(NETLISTS)
@@ -52,8 +52,21 @@ loop-long: all
 	{ echo "# written by make loop-long from $(LOOP_LONG), schematic, Debian's ngspice 44.2"; \
 	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
 	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)' $(LOOP_LONG)/command.log; \
+	  grep -E '^loop: ' $(LOOP_LONG)/command.log | sed 's/^/# /'; \
 	  tclsh benches/loop/cycle_record.tcl $(LOOP_LONG) settle_w39; } > $(LOOP_RECORD); \
 	echo "windows, cycles and CPU time in $(LOOP_RECORD)"; exit $$status
+
+LOOP_SLOW := runs/loop-slow-slow
+LOOP_SLOW_RECORD := doc/records/loop_slow.txt
+loop-slow: all
+	@mkdir -p runs doc/records
+	ln -sf ../benches/loop.tcl runs/loop-slow.tcl
+	LOOP_RUNS="step_w39_lead ten_w39_lag" tclsh benches/sim.tcl runs/loop-slow.tcl slow; status=$$?; \
+	{ echo "# written by make loop-slow from $(LOOP_SLOW), schematic, Debian's ngspice 44.2"; \
+	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
+	  grep -E '^(initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|release_shift_|reference_delay|pump_gain|step_retry_|cpu_s_|wall_s_)' $(LOOP_SLOW)/command.log; \
+	  grep -E '^loop: ' $(LOOP_SLOW)/command.log | sed 's/^/# /'; } > $(LOOP_SLOW_RECORD); \
+	echo "figures and CPU time in $(LOOP_SLOW_RECORD)"; exit $$status
 
 unit: all
 	tclsh tests/all.tcl

@@ -41,12 +41,19 @@ if {$corner eq "typical"} {
     foreach word {32 33 34 36} { dict set runs ten_w${word}_lead [list $word 1 10 ten] }
     dict set runs power_w40 {40 1 10 power}
 }
-# The settling run on transistors at typical runs only when it is asked for
-# (make loop-long): with it the sign-off run would exceed the 90 minutes that
-# CI aims at, so transistor_lock_ppm is left out of a whole run.
+
+# Runs made only when asked for. The settling run on transistors at typical
+# (make loop-long) would take the sign-off run past the 90 minutes that CI
+# aims at. At slow every transistor deck spends over 15 minutes of CPU in its
+# operating point, and the pre-run took 1953 s, so the step and lag runs are
+# made by make loop-slow and not in a whole run.
 set optional [dict create]
 if {$corner eq "typical"} {
     dict set optional settle_w39 [list 39 1 $settle_cycles settle]
+}
+if {$corner eq "slow"} {
+    set optional $runs
+    set runs [dict create]
 }
 # The behavioural settling runs of 320 reference cycles at typical and slow
 # were within 100 ppm from their fourth window of 16 cycles on, and so was the
@@ -81,7 +88,8 @@ if {[info exists env(LOOP_RUNS)]} {
     set runs $chosen
     set complete 0
 }
-set words [lsort -integer -unique [concat [lmap {name run} $runs {lindex $run 0}] [expr {$behavioural ? 39 : {}}]]]
+set run_words [lsort -integer -unique [lmap {name run} $runs {lindex $run 0}]]
+set words [lsort -integer -unique [concat $run_words [expr {$behavioural ? 39 : {}}]]]
 cd $folder
 
 # At 1/50 of the ring period three of six pre-runs stopped a few nanoseconds
@@ -166,15 +174,17 @@ proc preset_frequency {wave} {
 # first feedback edges after it, and the delay of the reference path from an
 # early pulse while run is low.
 set names {}
-foreach word $words {
+foreach word $run_words {
     set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
     dict set options body [transient_body first_w$word $options [loop_saves] [loop_vectors]]
     write_deck first_w$word $options
     lappend names first_w$word
 }
-set times [dict merge $times [run_loop_decks $names $width]]
+if {[llength $names]} {
+    set times [dict merge $times [run_loop_decks $names $width]]
+}
 set drift 0.0
-foreach word $words {
+foreach word $run_words {
     set wave [read_loop first_w$word]
     set target [expr {$word * $fref / 8}]
     set frequency [preset_frequency $wave]
@@ -220,8 +230,10 @@ foreach word $words {
     puts "preset_corrected_w${word}_v = $corrected"
     puts "release_shift_w${word}_ps = [expr {$release * ($scale - 1) * 1e12}]"
 }
-puts "reference_delay_ps = [expr {[dict get $delay [lindex $words 0]] * 1e12}]"
-puts "preset_drift_mv = [expr {$drift * 1e3}]"
+if {[llength $run_words]} {
+    puts "reference_delay_ps = [expr {[dict get $delay [lindex $run_words 0]] * 1e12}]"
+    puts "preset_drift_mv = [expr {$drift * 1e3}]"
+}
 
 # One lead-in reference edge is placed on the first feedback edge and the
 # train on the second, each with the same lead or lag, so that the placement
@@ -350,7 +362,7 @@ dict for {name run} $runs {
         dict set failures $name $message
     }
 }
-if {$complete && ![dict size $failures]} {
+if {$complete && ![dict size $failures] && [dict size $runs]} {
     puts "count_errors = $count_errors"
     puts "sign_errors = $sign_errors"
 }
