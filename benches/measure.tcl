@@ -65,6 +65,25 @@ proc measure::sweep_step {supply {floor 0.5} {step 0.01}} {
     return [format %.14f [expr {floor(($supply - $floor) / $steps * 1e14) / 1e14}]]
 }
 
+# The npn13G2 model now and then stops a deck with NaN and a time step too
+# small, in a transient a few nanoseconds in or at one point of a supply
+# sweep, and at another step the same deck runs through. For such a log this
+# gives the deck with its transient at 0.7 of its maximum step or its sweep
+# in one step more, and an empty string for any other failure.
+proc measure::retry_text {deck log} {
+    if {![regexp {Timestep too small} $log]} { return "" }
+    if {[regexp -line {^tran 1p (\S+) 0 (\S+)$} $deck line stop step]} {
+        set step [format %.6g [expr {0.7 * $step}]]
+        return [string map [list $line "tran 1p $stop 0 $step"] $deck]
+    }
+    if {[regexp -line {^dc (\S+) (\S+) (\S+) (\S+)$} $deck line source start stop step]} {
+        set steps [expr {int(round(($stop - $start) / $step)) + 1}]
+        set step [format %.14f [expr {floor(($stop - $start) / $steps * 1e14) / 1e14}]]
+        return [string map [list $line "dc $source $start $stop $step"] $deck]
+    }
+    return ""
+}
+
 # last point of an ngspice binary raw file (real data), as vector name to value
 proc measure::raw_last_point {path} {
     if {![file readable $path]} {

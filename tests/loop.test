@@ -334,7 +334,7 @@ test loop-jobs-retry {a deck stopped by a time step too small runs once more at 
         [file exists [file join $::folder clean.first.log]]
 } -cleanup {
     file delete -force $::folder
-} -output "step_retry_stalled_ps = 7.0000\n" -result {{} {} 1 1 0}
+} -output "step_retry_stalled = 1\n" -result {{} {} 1 1 0}
 
 test loop-jobs-retry-once {a deck that stops again fails} -setup {
     set ::folder [file join [temporaryDirectory] retry]
@@ -350,7 +350,7 @@ test loop-jobs-retry-once {a deck that stops again fails} -setup {
     expr {[lindex [dict get $results stalled] 2] ne ""}
 } -cleanup {
     file delete -force $::folder
-} -output "step_retry_stalled_ps = 7.0000\n" -result 1
+} -output "step_retry_stalled = 1\n" -result 1
 
 test loop-jobs-no-retry {a deck that fails for another reason is not run again} -setup {
     set ::folder [file join [temporaryDirectory] retry]

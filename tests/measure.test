@@ -532,4 +532,19 @@ test sweep-step-below {a supply under the floor fails} -body {
     measure::sweep_step 0.4
 } -returnCodes error -match glob -result {*no sweep*}
 
+test retry-tran {a transient stopped by a time step too small runs at 0.7 of its step} -body {
+    measure::retry_text "* t\n.control\ntran 1p 2e-08 0 1e-11\n.endc\n" "doAnalyses: TRAN:  Timestep too small; time = 1e-08"
+} -result "* t\n.control\ntran 1p 2e-08 0 7e-12\n.endc\n"
+
+test retry-sweep {a sweep stopped by a time step too small runs in one step more} -body {
+    set text [measure::retry_text "* t\n.control\ndc vavdd 0.5 2.5 0.01\n.endc\n" "doAnalyses: DC:  Timestep too small;  vavdd = 1.04"]
+    regexp -line {^dc vavdd 0.5 2.5 (\S+)$} $text -> step
+    list [expr {$step < 0.01}] [expr {abs(201 * $step - 2.0) < 1e-11}] [expr {201 * $step <= 2.0}]
+} -result {1 1 1}
+
+test retry-other {a deck that fails for another reason is not run again} -body {
+    list [measure::retry_text "tran 1p 2e-08 0 1e-11\n" "Error: no such vector"] \
+        [measure::retry_text "op\n" "Timestep too small"]
+} -result {{} {}}
+
 cleanupTests

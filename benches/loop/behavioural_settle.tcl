@@ -288,13 +288,28 @@ proc settle::run_deck {settings name} {
     set here [pwd]
     cd $folder
     set status [catch {exec [dict get $settings ngspice] -b $name.sp > $name.log 2>@1} message]
+    set file [open $name.log]
+    set log [read $file]
+    close $file
+
+    # a deck stopped by a time step too small runs once more
+    set file [open $name.sp]
+    set retry [measure::retry_text [read $file] $log]
+    close $file
+    if {$retry ne ""} {
+        set file [open $name.sp w]
+        puts -nonewline $file $retry
+        close $file
+        file rename -force $name.log $name.first.log
+        set status [catch {exec [dict get $settings ngspice] -b $name.sp > $name.log 2>@1} message]
+        set file [open $name.log]
+        set log [read $file]
+        close $file
+    }
     cd $here
     if {$status} {
         error "ngspice failed on $name: $message (see $folder/$name.log)"
     }
-    set file [open $folder/$name.log]
-    set log [read $file]
-    close $file
     foreach pattern {{(?m)^\s*Error\y} {Timestep too small} {simulation\(s\) aborted} {(?m)^Fatal} {no convergence}} {
         if {[regexp -nocase $pattern $log]} {
             error "ngspice reported a fault in $name (see $folder/$name.log)"

@@ -269,29 +269,25 @@ proc run_jobs {jobs width} {
     return $results
 }
 
-# An npn13G2 model now and then stops a run with NaN and a time step too
-# small, a few nanoseconds after the release, and at another step the same
-# deck runs through. Such a deck runs once more at 0.7 of its maximum step,
+# A deck stopped by a time step too small runs once more (measure::retry_text),
 # and its first log is kept as NAME.first.log.
 proc retry_deck {name command} {
     global folder
     if {[llength $command] != 3 || [lindex $command 1] ne "-b"} { return 0 }
-    set log [open $folder/$name.log]
-    set text [read $log]
-    close $log
-    if {![regexp {Timestep too small} $text]} { return 0 }
+    set file [open $folder/$name.log]
+    set log [read $file]
+    close $file
     set path [lindex $command 2]
     set file [open $path]
     set deck [read $file]
     close $file
-    if {![regexp -line {^tran 1p (\S+) 0 (\S+)$} $deck line stop step]} { return 0 }
-    set step [format %.6g [expr {0.7 * $step}]]
-    set deck [string map [list $line "tran 1p $stop 0 $step"] $deck]
+    set text [measure::retry_text $deck $log]
+    if {$text eq ""} { return 0 }
     set file [open $path w]
-    puts -nonewline $file $deck
+    puts -nonewline $file $text
     close $file
     file rename -force $folder/$name.log $folder/$name.first.log
-    puts [format "step_retry_%s_ps = %.4f" $name [expr {$step * 1e12}]]
+    puts "step_retry_$name = 1"
     return 1
 }
 
