@@ -95,12 +95,13 @@ proc feedback::deck_text {name settings options} {
     return [join $lines \n]\n
 }
 
-# dvdd is held in the supply sweep as in the settling deck. With dvdd
-# following avdd, the sweep in steps that land on 2.625 V stopped near
-# 1.12 V at fast, where held it ran in under a minute (Closed loop: supply
-# sweeps at slow and fast).
+# dvdd is held in the supply sweep, or follows avdd up to its own value
 proc feedback::dvdd_line {settings options} {
-    return "vdvdd dvdd 0 [dict get $settings dvdd]"
+    set dvdd [dict get $settings dvdd]
+    if {[dict exists $options follows] && [dict get $options follows]} {
+        return "edvdd dvdd 0 avdd 0 [expr {$dvdd / [dict get $settings vdd]}]"
+    }
+    return "vdvdd dvdd 0 $dvdd"
 }
 
 # .ic of every node at the sweep's last point but those that sources drive,
@@ -122,20 +123,12 @@ proc feedback::start_lines {point driven} {
 # Fits the delay from tap0 to fb at each pointer value, and the levels and
 # 20 to 80% edge of fb at the PFD input, from a run of the transistor feedback
 # path clocked by the transistor ring.
-proc feedback::fit {settings run_deck} {
+# supply sweep and the feedback run from its end, with their CPU time
+proc feedback::start_and_run {settings run_deck release stop step follows} {
     set folder [dict get $settings folder]
-    set word [dict get $settings word]
-    set fref 312.5e6
-    set tref [expr {1.0 / $fref}]
-    set release 4e-9
-    set stop [expr {$release + 9.5 * $tref}]
-    set step [expr {1.0 / (50 * $word * $fref / 8)}]
-
-    # The sweep starts at 0.5 V, because at the fast corner (-40 C) no
-    # operating point is found at avdd = 0.
     set sweep feedback_sweep
     set body [list ".option method=trap sparse" ".control" "dc vavdd 0.5 [dict get $settings vdd] [measure::sweep_step [dict get $settings vdd]]" "rusage time" "write $sweep.raw" ".endc"]
-    write_file $folder/$sweep.sp [deck_text $sweep $settings [dict create release never sweep 1 body $body]]
+    write_file $folder/$sweep.sp [deck_text $sweep $settings [dict create release never sweep 1 follows $follows body $body]]
     set cpu [{*}$run_deck $sweep]
     set point [measure::raw_last_point $folder/$sweep.raw]
     file delete $folder/$sweep.raw
@@ -150,7 +143,31 @@ proc feedback::fit {settings run_deck} {
         ".save v(tap0_p) v(tap0_n) v(fb_p) v(fb_n)" ".control" "tran 1p $stop 0 $step" \
         "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]]
     write_file $folder/$name.sp [deck_text $name $settings [dict create release $release body $body]]
-    set cpu [expr {$cpu + [{*}$run_deck $name]}]
+    return [expr {$cpu + [{*}$run_deck $name]}]
+}
+
+proc feedback::fit {settings run_deck} {
+    set folder [dict get $settings folder]
+    set word [dict get $settings word]
+    set fref 312.5e6
+    set tref [expr {1.0 / $fref}]
+    set release 4e-9
+    set stop [expr {$release + 9.5 * $tref}]
+    set step [expr {1.0 / (50 * $word * $fref / 8)}]
+
+    # The sweep starts at 0.5 V, because at the fast corner (-40 C) no
+    # operating point is found at avdd = 0. With dvdd following avdd the sweep
+    # stalled near 1.12 V at fast, and with dvdd held the run from its end
+    # stopped at 6.1 ns at typical with NaN in the cml2cmos follower, so a
+    # start with dvdd held that fails is made once more with dvdd following
+    # (Closed loop: supply sweeps at slow and fast).
+    set name feedback_run
+    if {[catch {start_and_run $settings $run_deck $release $stop $step 0} cpu]} {
+        set held $cpu
+        if {[catch {start_and_run $settings $run_deck $release $stop $step 1} cpu]} {
+            error "feedback fit: with dvdd held: $held; with dvdd following avdd: $cpu"
+        }
+    }
 
     set wave [measure::read_wrdata $folder/$name.txt {tap0 fb fb_p}]
     set time [dict get $wave time]

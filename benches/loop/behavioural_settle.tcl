@@ -371,7 +371,7 @@ proc settle::deck_text {name settings parameters options} {
     # logic inputs, held as the logic holds them in the run
     set k [expr {$word % 8}]
     foreach bit {0 1 2} { lappend lines "vk$bit k$bit 0 [expr {($k >> $bit) & 1 ? $dvdd : 0}]" }
-    lappend lines "vn5 n5 0 [expr {$word == 40 ? $dvdd : 0}]" "vload load 0 0" "vhold hold 0 0" "vfast fast 0 0" \
+    lappend lines "vn5 n5 0 [expr {$word == 40 ? $dvdd : 0}]" "vload load 0 0" "vhold hold 0 [expr {[dict exists $options hold] && [dict get $options hold] ? $dvdd : 0}]" "vfast fast 0 0" \
         "vbias_en bias_en 0 $dvdd"
     set release [dict get $options release]
     if {$release eq "never"} {
@@ -560,9 +560,11 @@ proc behavioural_settle {settings} {
         fb_swing [expr {[dict get $path high] - [dict get $path low]}] fb_ramp [expr {[dict get $path edge_s] / 0.6}]]
     for {set pointer 0} {$pointer < 8} {incr pointer} { dict set parameters window_delay$pointer $nominal }
 
-    # dc state with run low, then the held operating point around the preset
+    # dc state with run low, then the held operating point around the preset;
+    # the sweep holds hold high, as the loop runs' sweeps do, since with hold
+    # low it stopped near 1.0 V at fast in the bias core
     set sweep behavioural_sweep
-    set options [dict create release never early $early]
+    set options [dict create release never early $early hold 1]
     dict set options body [list ".option method=trap sparse" ".control" "dc vavdd 0.5 [dict get $settings vdd] [measure::sweep_step [dict get $settings vdd]]" "rusage time" "write $sweep.raw" ".endc"]
     settle::write_file $folder/$sweep.sp [settle::deck_text $sweep $settings $parameters $options]
     set cpu [expr {$cpu + [settle::run_deck $settings $sweep]}]
@@ -577,6 +579,7 @@ proc behavioural_settle {settings} {
     set vcm [dict get $point v(vcm)]
     set held [concat [settle::held_lines $point] [settle::preset_lines $vcm $preset]]
     dict set options release $release
+    dict set options hold 0
 
     # The output stage's resistor and the PFD input slow the bridge's ramp, so
     # a first pre-run measures how much and a second one runs with the ramp

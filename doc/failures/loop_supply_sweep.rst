@@ -97,9 +97,19 @@ in 10 mV steps it had not passed 1.11 V after 4 minutes. With dvdd held, as
 in the settling deck and the loop runs, it ran in 52 s, and with dvdd
 following avdd up to its own value in 55 s.
 
+The settling run's own supply sweep (behavioural ring and dividers, hold low)
+stopped near 1.0 V at fast in the bias core, in steps that land on 2.625 V
+and in 10 mV steps alike (94 and 100 s), and ran in 8 s with hold high. The
+delay fit's run from its sweep with dvdd held stopped at 6.1 ns at typical,
+twice, with NaN in the follower of the cml2cmos core, where the same fit
+with dvdd following avdd had run in earlier hand runs.
+
 Fix: the sweep holds hold high, as the logic does until it releases the loop,
 and the run starts with hold low at time zero, 9 ns before run is released.
 The sweep starts at 0.5 V with the longest equal step of at most 10 mV that
 lands on the supply (measure::sweep_step), and the runs of one word and band
 share one sweep, which cuts the sweeps at slow and fast from three to one.
-The delay fit's sweep holds dvdd at its own value.
+The settling run's sweep holds hold high too. The delay fit sweeps with
+dvdd held, and where that start fails, once more with dvdd following avdd.
+A deck stopped by a time step too small runs once more at 0.7 of its
+maximum step, or a sweep in one step more (measure::retry_text).
