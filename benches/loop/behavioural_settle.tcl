@@ -400,9 +400,10 @@ proc settle::held_lines {point} {
     set lines {}
     dict for {vector value} $point {
         if {![regexp {^v\(([^#()]+)\)$} $vector -> node]} { continue }
-        if {[string match xpump.* $node] || $node in {vctl_p vctl_n}} { continue }
+        if {[string match xpump.* $node] || $node in {vctl_p vctl_n} || [string match xshift_hold.* $node] ||
+            $node in {hold_hv xpfd.xreset.hold_n}} { continue }
         if {[string match {x*.*} $node] || [string match ib_* $node] ||
-            $node in {vcm ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n hold_hv fast_hv run_hv bias_en_hv}} {
+            $node in {vcm ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n fast_hv run_hv bias_en_hv}} {
             lappend lines ".ic v($node)=$value"
         }
     }

@@ -179,10 +179,21 @@ proc preset_conditions {options} {
     return $conditions
 }
 
+# Nodes that follow hold, which the sweep holds high: the operating point
+# solves them with hold low. Held at their high values, they left the pump's
+# hold switches closed in the operating point, and opening them at time zero
+# moved the control by 12.5 mV at typical before the first feedback edge.
+proc hold_node {node} {
+    foreach pattern {*hold_hv *xshift_hold.* *xpfd.xreset.hold_n} {
+        if {[string match $pattern $node]} { return 1 }
+    }
+    return 0
+}
+
 # initial conditions from the sweep's last point on every node of the IP but
 # the pump's and the filter's, which the operating point solves around the
-# preset, and those that the run sets itself; nodes inside device models take
-# none
+# preset, those that follow hold, and those that the run sets itself; nodes
+# inside device models take none
 proc write_start {name} {
     global folder vdd
     set point [measure::raw_last_point $folder/$::sweep_of($name).raw]
@@ -192,7 +203,7 @@ proc write_start {name} {
     set lines {}
     dict for {vector value} $point {
         if {![regexp {^v\((xdut\.[^#()]+)\)$} $vector -> node]} { continue }
-        if {$node in $::held($name) || [string match xdut.xpump.* $node]} { continue }
+        if {$node in $::held($name) || [string match xdut.xpump.* $node] || [hold_node $node]} { continue }
         lappend lines ".ic v($node)=$value"
     }
     if {![llength $lines]} {
