@@ -22,7 +22,9 @@ proc feedback::top_level {root} {
 proc feedback::path_lines {top} {
     set lines {}
     dict for {instance line} [dict get $top instances] {
-        if {$instance in {xpump xrefdiv}} { continue }
+        # The cml2cmos is off the feedback path, and its follower stopped the
+        # fit's run at typical with NaN in the npn13G2 self-heating.
+        if {$instance in {xpump xrefdiv xc2c}} { continue }
         lappend lines [regsub -all {\mvss\M} $line 0]
     }
     foreach instance {xring xdivider xselector xaccumulator xpfd} {
