@@ -51,7 +51,7 @@ loop-long: all
 	LOOP_RUNS=settle_w39 LOOP_SETTLE_CYCLES=320 tclsh benches/sim.tcl runs/loop-long.tcl typical; status=$$?; \
 	{ echo "# written by make loop-long from $(LOOP_LONG), schematic, Debian's ngspice 44.2"; \
 	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
-	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)' $(LOOP_LONG)/command.log; \
+	  grep -E '^(transistor_|initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|pump_gain|cpu_s_|wall_s_)[a-z0-9_]* = ' $(LOOP_LONG)/command.log; \
 	  grep -E '^loop: ' $(LOOP_LONG)/command.log | sed 's/^/# /'; \
 	  tclsh benches/loop/cycle_record.tcl $(LOOP_LONG) settle_w39; } > $(LOOP_RECORD); \
 	echo "windows, cycles and CPU time in $(LOOP_RECORD)"; exit $$status
@@ -64,7 +64,7 @@ loop-slow: all
 	LOOP_RUNS="step_w39_lead ten_w39_lag" tclsh benches/sim.tcl runs/loop-slow.tcl slow; status=$$?; \
 	{ echo "# written by make loop-slow from $(LOOP_SLOW), schematic, Debian's ngspice 44.2"; \
 	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
-	  grep -E '^(initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|release_shift_|reference_delay|pump_gain|step_retry_|cpu_s_|wall_s_)' $(LOOP_SLOW)/command.log; \
+	  grep -E '^(initial_offset_|last_offset_|control_common_|vcm_|cm_|count_errors_|sign_errors_|preset_|first_period_|release_shift_|reference_delay|pump_gain|step_retry_|cpu_s_|wall_s_)[a-z0-9_]* = ' $(LOOP_SLOW)/command.log; \
 	  grep -E '^loop: ' $(LOOP_SLOW)/command.log | sed 's/^/# /'; } > $(LOOP_SLOW_RECORD); \
 	echo "figures and CPU time in $(LOOP_SLOW_RECORD)"; exit $$status
 
