@@ -612,11 +612,41 @@ The runs use gear integration with a maximum step of 1/100 of the ring
 period, because at 1/50 half of the pre-runs stopped a few nanoseconds after
 the release of run with NaN in an npn13G2 model.
 
-The bench is not in the sign-off configuration. Its decks were timed at
-typical (Closed loop: run time of the loop testbench), and a whole run comes
-to about 80 minutes at typical with the 128-cycle settling run on transistors
-and about 50 minutes at slow and fast, which with the other benches leaves CI
-over its 90 minutes.
+The bench is in the sign-off configuration at every corner. At slow every
+transistor deck spends over 15 minutes of CPU in its operating point, and the
+pre-run alone took 1953 s, so there the step and lag runs are made by ``make
+loop-slow`` and not in the sign-off run, which leaves lock_count and
+lock_sign pending at slow (Closed loop: run time of the loop testbench).
+A deck that ngspice stops with a time step too small, which the npn13G2
+model now and then does with NaN in its self-heating, runs once more at 0.7
+of its maximum step, or in one step more for a supply sweep, and the bench
+prints a line step_retry_<run> for it.
+
+Settling run on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-long`` on commit e5b80b6 (typical, W = 39, 320 reference cycles,
+schematic, record doc/records/loop_long_typical.txt) gave transistor_lock_ppm
+of 0.77 ppm over its last four windows of 16 reference cycles. The offset fell
+from 78.2 ps to -0.9 ps, every cycle had one UP and one DN pulse, and no
+count or sign error was found. The windows were 1170, 119.7, 34.9, 31.1 and
+25.5 ppm in the first five, and every window from the third on stayed within
+100 ppm, so the run that the limit needs is six windows, 96 cycles. That is
+about an hour of one core, so the run stays out of CI and lock_typical
+stands pending with this figure. The run took 10449 s of CPU (10989 s of
+wall time) on one core, with the other designers' runs sharing the machine.
+
+.. figure:: lock_transistor.png
+
+   Settling run on transistors at typical (``make loop-long``, commit e5b80b6,
+   schematic): offset of the feedback edge from the reference edge, the
+   differential control at each reference edge and the tap0 frequency error
+   over windows of 16 reference cycles. Drawn by doc/plots/settle.py from the
+   record.
+
+The offset falls from 78.2 ps to 9.7 ps within 25 cycles and then settles
+with a slow tail (6.8 ps at cycle 50, 3.2 ps at 100, 0.8 ps at 150), which
+holds the windows between 35 and 10 ppm for the next 120 cycles.
 
 Runs on the repaired blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

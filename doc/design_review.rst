@@ -428,17 +428,28 @@ unless a row says otherwise.
      - lock_typical reads transistor_lock_ppm, which only the settling run
        on transistors prints, and lock_ppm is printed with a line that
        names its run.
-     - The loop bench is not in the sign-off configuration yet, so
-       lock_typical has no figure (pending).
+     - make loop-long on commit e5b80b6 (320 reference cycles, typical,
+       schematic): transistor_lock_ppm 0.77 ppm, windows of 1170, 119.7,
+       34.9 and 31.1 ppm in the first four and every window from the third
+       on within 100 ppm, no count or sign error, 10449 s of CPU (record
+       doc/records/loop_long_typical.txt, plot doc/lock_transistor.png).
+       The run is left out of the sign-off run, which would exceed 90
+       minutes with it, so lock_typical stands pending with that figure.
+       The bench's lock_ppm comes from the settling run with behavioural
+       ring and dividers, and the line lock_run names it.
    * - B23
      - The loop bench could not finish in 25 minutes at slow and fast.
      - serious
-     - One pre-run a word, three decks at once at typical and two at slow
-       and fast, and every run prints its CPU and wall time.
-     - Measured at typical: a ten-cycle run takes 600 to 700 s of CPU and
-       the 128-cycle settling run 4058 s. The whole bench is estimated at
-       about 100 minutes at typical and 55 at slow and fast, so it stays
-       out of the sign-off configuration (pending row loop_bench).
+     - One pre-run a word, one supply sweep a word and band, three decks at
+       once at typical and two at slow and fast, and every run prints its
+       CPU and wall time. At slow, where every deck spends over 15 minutes
+       of CPU in its operating point, the step and lag runs move to make
+       loop-slow.
+     - The bench is in the sign-off configuration at every corner. Hand runs
+       before the last fixes took 76 minutes of wall time at typical, 43 at
+       fast and 23 at slow, with eight to ten runs sharing the eight cores
+       (Closed loop: run time of the loop testbench). lock_count and
+       lock_sign stand pending at slow.
    * - B24
      - The selector's 60 ps bound was left over from the old window chain.
      - serious

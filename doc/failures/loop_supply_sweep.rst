@@ -113,3 +113,20 @@ The settling run's sweep holds hold high too. The delay fit sweeps with
 dvdd held, and where that start fails, once more with dvdd following avdd.
 A deck stopped by a time step too small runs once more at 0.7 of its
 maximum step, or a sweep in one step more (measure::retry_text).
+
+The first runs from the hold-high sweep started with the control moving. The
+.ic of the start held hold_hv and the other nodes that follow hold at their
+high values while the operating point was solved, so the pump's hold switches
+were closed in it and opened at time zero. Before the first feedback edge the
+differential control moved by 12.5 mV at typical (hand run on commit 80ebcd2)
+and by -8.5 mV at fast (commit e88a81c), against -0.02 mV in the earlier run
+from a hold-low sweep at typical (commit f1fa8d6). The runs then started far
+off frequency. At typical the 40-cycle lead run went from 73.0 to 123.0 ps and
+four of the seven runs counted a sign error because their last offset was
+larger than their first, and at fast the lag run went from -56.8 to
+-107.3 ps, although every cycle's charge had the right sign. The start now
+leaves the nodes that follow hold (hold_hv, the hold level shifter and the
+PFD reset's hold_n) to the operating point, which solves them with hold low.
+On commit 980d509 the control moved by -0.002 mV at typical and -0.011 mV at
+fast before the first feedback edge, and the lag run at fast went from -82.2
+to 3.3 ps with no count or sign error.
