@@ -612,7 +612,8 @@ The runs use gear integration with a maximum step of 1/100 of the ring
 period, because at 1/50 half of the pre-runs stopped a few nanoseconds after
 the release of run with NaN in an npn13G2 model.
 
-The bench is in the sign-off configuration at every corner. At slow every
+The bench is out of the sign-off configuration for now, for the reason
+given under Sign-off results. At slow every
 transistor deck spends over 15 minutes of CPU in its operating point, and the
 pre-run alone took 1953 s, so there the step and lag runs are made by ``make
 loop-slow`` and not in the sign-off run, which leaves lock_count and
@@ -745,10 +746,15 @@ before the blocks were repaired (W = 39, schematic, Behavioural loop, Settling r
 Sign-off results
 ----------------
 
-The figures below come from the ``signoff run`` made by .ci/run on a clean
-clone of commit 529eaef. Every figure is from the schematic with estimated
-wire loads. A row with no bench yet has no
-figure, and every row not met stands in the pending list.
+The block figures below come from the ``signoff run`` made by .ci/run on a
+clean clone of commit 874e30f, which leaves the loop bench out. The loop
+figures come from the loop bench inside the sign-off run of commit a231477,
+which had it in and was stopped before its typical transistor runs printed
+their figures. Every figure is from the schematic with estimated wire
+loads, and lock comes from the settling run with behavioural ring and
+dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias. A
+row with no bench yet has no figure, and every row not met stands in the
+pending list.
 
 .. list-table:: Sign-off results
    :header-rows: 1
@@ -786,9 +792,9 @@ figure, and every row not met stands in the pending list.
      - ring, schematic (the project's own row)
    * - static_phase, worst sample
      - 25 ps max
-     - 13.1 (9 of 10 ran)
-     - 19.6
-     - 10.6 (8 of 10 ran)
+     - 13.13
+     - 19.64
+     - 10.57
      - pump, 10 mismatch samples, schematic
    * - word_register
      - 0 max
@@ -808,6 +814,37 @@ figure, and every row not met stands in the pending list.
      - 0.008
      - 0.006
      - cmfb, schematic (the project's own row)
+   * - lock
+     - 100 ppm max
+     - 1468.9 (did not lock)
+     - 10.52
+     - 86.96
+     - loop in the run of a231477, settling run with behavioural ring and
+       dividers, 128 cycles
+   * - lock_count
+     - 0 max
+     - not printed
+     - not run in CI
+     - 0
+     - loop in the run of a231477, transistor runs, schematic
+   * - lock_sign
+     - 0 max
+     - not printed
+     - not run in CI
+     - 0
+     - loop in the run of a231477, transistor runs, schematic
+   * - power
+     - 120 mW max
+     - 90.4
+     -
+     -
+     - loop, power run at W = 40, hand run on commit 80ebcd2, schematic
+   * - lock_typical
+     - 100 ppm max
+     - 0.77 (make loop-long, not in CI)
+     -
+     -
+     - loop, settling run on transistors, commit e5b80b6, schematic
    * - relock, coldstart, bandwidth, peaking, jitter, lol_flag, lol_pass
      - as specified
      - no bench
@@ -820,18 +857,11 @@ figure, and every row not met stands in the pending list.
      - no bench
      - no bench
      - spur, not built
-   * - power, lock_typical, lock, lock_count, lock_sign
-     - as specified
-     - not in the configuration
-     - not in the configuration
-     - not in the configuration
-     - loop, by hand at typical; its figures are under Closed loop on
-       transistors
    * - model_agreement
      - 20% max
-     - no bench
-     - no bench
-     - no bench
+     - no model
+     - no model
+     - no model
      - model, not built
    * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
      - as specified
@@ -840,14 +870,22 @@ figure, and every row not met stands in the pending list.
      - no bench
      - logic and flow, not built
 
-With the new cmfb three of the thirty pump bench samples find no operating
-point (fast sample 6 in the held dc ramp, which now starts at 0.5 V, fast
-sample 7 in its leak deck and typical sample 6 in its bracket deck), so static_phase stands in the
-pending list although every sample that ran is within 25 ps. Before the cmfb came in, all thirty
-ran with 13.0, 20.1 and 10.6 ps at typical, slow and fast (PFD with the
-bypassed clock shift, pump bench on its own branch, failure note Pump bench:
-operating points of the mismatch samples). The cmfb bench runs its decks on
-Debian's ngspice 44.2.
+Every pump bench sample now starts from a transient power-up of its own
+mismatch sample, and all thirty give a figure (Pump bench: static phase
+error, among the failure notes).
+
+In the run of a231477 the loop bench took 42.5 minutes of wall time at fast
+and 21.5 at slow. At fast the step run went from 77.9 to 3.8 ps and the lag
+run from -82.2 to 3.3 ps with no count or sign error, and the behavioural
+settling run was still settling slowly at the end of its 128 cycles (windows
+of -87.0, -51.9, -40.5 and -28.5 ppm), so its lock figure is close to the
+limit. At typical the first start of the delay fit stopped at 6.18 ns, 2.2 ns
+after the release of run, with NaN in an npn13G2 of div16, also at 0.7 of the
+step. Its second start, with dvdd following avdd in the sweep, ran, but gave
+window delays of 623 ps where about 15 ps are expected, and the settling run
+built on them counted 81 period errors and ended 1049 ps off. The fit has no
+check of its delays against the ring period yet, so the bench is out of the
+sign-off configuration until it has one and the div16 stop is traced.
 
 The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
 the run and gate nothing.
@@ -869,9 +907,9 @@ is made while one does.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The loop bench in the sign-off configuration at every corner, a complete
-  320-cycle settling run on the repaired blocks, and the model agreement.
-  Its start holds every node at the dc state of a sweep by .ic, which the
+* The step and lag runs on transistors at slow in the sign-off run, the
+  settling run on transistors in CI, and the model agreement. The loop
+  runs' start holds every node at the dc state of a sweep by .ic, which the
   design review does not yet accept.
 * The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
 * The planted faults of the filter resistor, the loss-of-lock threshold and
@@ -892,6 +930,12 @@ the design review. The main ones are these.
   span that temperature drift needs.
 * In the closed loop the charge of each cycle fits a point of zero charge
   about 22 ps from the measured zero of offset, not yet traced.
+* About 2 ns after the release of run an npn13G2 in div16 or in the
+  cml2cmos follower stops some runs with NaN in its self-heating. Such a run
+  is made once more at a shorter step, and the delay fit of the settling
+  run starts once more from another sweep, but the cause is not traced.
+* The idle leak of two fast pump samples is just over the 0.3% of Icp that
+  the plan allows, and the cmfb sinks settle late in the power-up.
 
 Plots
 -----

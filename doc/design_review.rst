@@ -445,11 +445,14 @@ unless a row says otherwise.
        CPU and wall time. At slow, where every deck spends over 15 minutes
        of CPU in its operating point, the step and lag runs move to make
        loop-slow.
-     - The bench is in the sign-off configuration at every corner. Hand runs
-       before the last fixes took 76 minutes of wall time at typical, 43 at
-       fast and 23 at slow, with eight to ten runs sharing the eight cores
-       (Closed loop: run time of the loop testbench). lock_count and
-       lock_sign stand pending at slow.
+     - Inside the sign-off run of commit a231477 the bench took 42.5
+       minutes of wall time at fast and 21.5 at slow, and a hand run at
+       typical before the last fixes 76 minutes, with eight to ten runs
+       sharing the eight cores (Closed loop: run time of the loop
+       testbench). The bench is out of the sign-off configuration again,
+       because at typical its behavioural settling run's delay fit gave
+       window delays of 623 ps and the run did not lock (pending row
+       loop_bench), and lock_count and lock_sign stand pending.
    * - B24
      - The selector's 60 ps bound was left over from the old window chain.
      - serious
