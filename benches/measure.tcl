@@ -78,10 +78,39 @@ proc measure::retry_text {deck log} {
     }
     if {[regexp -line {^dc (\S+) (\S+) (\S+) (\S+)$} $deck line source start stop step]} {
         set steps [expr {int(round(($stop - $start) / $step)) + 1}]
-        set step [format %.14f [expr {floor(($stop - $start) / $steps * 1e14) / 1e14}]]
+        set step [sweep_step $stop $start [expr {($stop - $start) / $steps}]]
         return [string map [list $line "dc $source $start $stop $step"] $deck]
     }
     return ""
+}
+
+# Rewrites a deck stopped by a time step too small for its second run and
+# keeps its first log as NAME.first.log; 0 when the failure is another.
+proc measure::retry_deck {deck log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set file [open $deck]
+    set retry [retry_text [read $file] $text]
+    close $file
+    if {$retry eq ""} { return 0 }
+    set file [open $deck w]
+    puts -nonewline $file $retry
+    close $file
+    file rename -force $log [file rootname $log].first.log
+    return 1
+}
+
+# Nodes that follow hold. The supply sweeps hold hold high, and the runs
+# leave these nodes to their operating point, which solves them with hold
+# low: held at their high values, they left the pump's hold switches closed
+# in the operating point, and opening them at time zero moved the control by
+# 12.5 mV at typical before the first feedback edge.
+proc measure::follows_hold {node} {
+    foreach pattern {*hold_hv *xshift_hold.* *xpfd.xreset.hold_n} {
+        if {[string match $pattern $node]} { return 1 }
+    }
+    return 0
 }
 
 # last point of an ngspice binary raw file (real data), as vector name to value

@@ -414,9 +414,10 @@ test loop-start {initial conditions on the IP's nodes but the filter's, those th
     file delete [file join $::folder t_start.inc] $path
 } -result {{.ic v(xdut.a_p)=2.05} 1}
 
-test loop-hold-nodes {the nodes that follow hold are left to the operating point} -body {
-    lmap node {xdut.hold_hv xdut.xshift_hold.xcore.high xdut.xpfd.xreset.hold_n xdut.xring.r0_p xdut.xpfd.xreset.rst xdut.holdover} {hold_node $node}
-} -result {1 1 1 0 0 0}
+test loop-hold-nodes {the nodes that follow hold are left to the operating point, with or without the top-level prefix} -body {
+    lmap node {xdut.hold_hv xdut.xshift_hold.xcore.high xdut.xpfd.xreset.hold_n xdut.xring.r0_p xdut.xpfd.xreset.rst xdut.holdover
+               hold_hv xshift_hold.xcore.low xpfd.xreset.hold_n xpump.xfilter.c1_p} {measure::follows_hold $node}
+} -result {1 1 1 0 0 0 1 1 1 0}
 
 test loop-start-short {a sweep that stops below avdd fails} -setup {
     set ::folder [temporaryDirectory]

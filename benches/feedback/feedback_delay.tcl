@@ -22,9 +22,7 @@ proc feedback::top_level {root} {
 proc feedback::path_lines {top} {
     set lines {}
     dict for {instance line} [dict get $top instances] {
-        # The cml2cmos is off the feedback path, and its follower stopped the
-        # fit's run at typical with NaN in the npn13G2 self-heating.
-        if {$instance in {xpump xrefdiv xc2c}} { continue }
+        if {$instance in {xpump xrefdiv}} { continue }
         lappend lines [regsub -all {\mvss\M} $line 0]
     }
     foreach instance {xring xdivider xselector xaccumulator xpfd} {
@@ -122,10 +120,9 @@ proc feedback::start_lines {point driven} {
     return $lines
 }
 
-# Fits the delay from tap0 to fb at each pointer value, and the levels and
-# 20 to 80% edge of fb at the PFD input, from a run of the transistor feedback
-# path clocked by the transistor ring.
-# supply sweep and the feedback run from its end, with their CPU time
+# Supply sweep from 0.5 V, because at the fast corner (-40 C) no operating
+# point is found at avdd = 0, and the feedback run from its end; returns
+# their CPU time.
 proc feedback::start_and_run {settings run_deck release stop step follows} {
     set folder [dict get $settings folder]
     set sweep feedback_sweep
@@ -148,6 +145,9 @@ proc feedback::start_and_run {settings run_deck release stop step follows} {
     return [expr {$cpu + [{*}$run_deck $name]}]
 }
 
+# Fits the delay from tap0 to fb at each pointer value, and the levels and
+# 20 to 80% edge of fb at the PFD input, from a run of the transistor feedback
+# path clocked by the transistor ring.
 proc feedback::fit {settings run_deck} {
     set folder [dict get $settings folder]
     set word [dict get $settings word]
@@ -157,12 +157,11 @@ proc feedback::fit {settings run_deck} {
     set stop [expr {$release + 9.5 * $tref}]
     set step [expr {1.0 / (50 * $word * $fref / 8)}]
 
-    # The sweep starts at 0.5 V, because at the fast corner (-40 C) no
-    # operating point is found at avdd = 0. With dvdd following avdd the sweep
-    # stalled near 1.12 V at fast, and with dvdd held the run from its end
-    # stopped at 6.1 ns at typical with NaN in the cml2cmos follower, so a
-    # start with dvdd held that fails is made once more with dvdd following
-    # (Closed loop: supply sweeps at slow and fast).
+    # With dvdd following avdd the sweep stalled near 1.12 V at fast, and
+    # with dvdd held the run from its end stopped at 6.1 ns at typical with
+    # NaN in the cml2cmos follower, so a start with dvdd held that fails is
+    # made once more with dvdd following (Closed loop: supply sweeps at slow
+    # and fast).
     set name feedback_run
     if {[catch {start_and_run $settings $run_deck $release $stop $step 0} cpu]} {
         set held $cpu

@@ -288,24 +288,14 @@ proc settle::run_deck {settings name} {
     set here [pwd]
     cd $folder
     set status [catch {exec [dict get $settings ngspice] -b $name.sp > $name.log 2>@1} message]
+
+    # a deck stopped by a time step too small runs once more
+    if {[measure::retry_deck $name.sp $name.log]} {
+        set status [catch {exec [dict get $settings ngspice] -b $name.sp > $name.log 2>@1} message]
+    }
     set file [open $name.log]
     set log [read $file]
     close $file
-
-    # a deck stopped by a time step too small runs once more
-    set file [open $name.sp]
-    set retry [measure::retry_text [read $file] $log]
-    close $file
-    if {$retry ne ""} {
-        set file [open $name.sp w]
-        puts -nonewline $file $retry
-        close $file
-        file rename -force $name.log $name.first.log
-        set status [catch {exec [dict get $settings ngspice] -b $name.sp > $name.log 2>@1} message]
-        set file [open $name.log]
-        set log [read $file]
-        close $file
-    }
     cd $here
     if {$status} {
         error "ngspice failed on $name: $message (see $folder/$name.log)"
@@ -400,8 +390,7 @@ proc settle::held_lines {point} {
     set lines {}
     dict for {vector value} $point {
         if {![regexp {^v\(([^#()]+)\)$} $vector -> node]} { continue }
-        if {[string match xpump.* $node] || $node in {vctl_p vctl_n} || [string match xshift_hold.* $node] ||
-            $node in {hold_hv xpfd.xreset.hold_n}} { continue }
+        if {[string match xpump.* $node] || $node in {vctl_p vctl_n} || [measure::follows_hold $node]} { continue }
         if {[string match {x*.*} $node] || [string match ib_* $node] ||
             $node in {vcm ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n fast_hv run_hv bias_en_hv}} {
             lappend lines ".ic v($node)=$value"

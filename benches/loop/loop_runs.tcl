@@ -179,17 +179,6 @@ proc preset_conditions {options} {
     return $conditions
 }
 
-# Nodes that follow hold, which the sweep holds high: the operating point
-# solves them with hold low. Held at their high values, they left the pump's
-# hold switches closed in the operating point, and opening them at time zero
-# moved the control by 12.5 mV at typical before the first feedback edge.
-proc hold_node {node} {
-    foreach pattern {*hold_hv *xshift_hold.* *xpfd.xreset.hold_n} {
-        if {[string match $pattern $node]} { return 1 }
-    }
-    return 0
-}
-
 # initial conditions from the sweep's last point on every node of the IP but
 # the pump's and the filter's, which the operating point solves around the
 # preset, those that follow hold, and those that the run sets itself; nodes
@@ -203,7 +192,7 @@ proc write_start {name} {
     set lines {}
     dict for {vector value} $point {
         if {![regexp {^v\((xdut\.[^#()]+)\)$} $vector -> node]} { continue }
-        if {$node in $::held($name) || [string match xdut.xpump.* $node] || [hold_node $node]} { continue }
+        if {$node in $::held($name) || [string match xdut.xpump.* $node] || [measure::follows_hold $node]} { continue }
         lappend lines ".ic v($node)=$value"
     }
     if {![llength $lines]} {
@@ -280,24 +269,11 @@ proc run_jobs {jobs width} {
     return $results
 }
 
-# A deck stopped by a time step too small runs once more (measure::retry_text),
-# and its first log is kept as NAME.first.log.
+# A deck stopped by a time step too small runs once more (measure::retry_deck).
 proc retry_deck {name command} {
     global folder
     if {[llength $command] != 3 || [lindex $command 1] ne "-b"} { return 0 }
-    set file [open $folder/$name.log]
-    set log [read $file]
-    close $file
-    set path [lindex $command 2]
-    set file [open $path]
-    set deck [read $file]
-    close $file
-    set text [measure::retry_text $deck $log]
-    if {$text eq ""} { return 0 }
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-    file rename -force $folder/$name.log $folder/$name.first.log
+    if {![measure::retry_deck [lindex $command 2] $folder/$name.log]} { return 0 }
     puts "step_retry_$name = 1"
     return 1
 }
