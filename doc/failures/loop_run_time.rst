@@ -92,8 +92,8 @@ pre-run at W = 39 took 1953 s of CPU against 406 to 498 s at typical, and
 its deck cut to 20 ps of transient had not finished its operating point after
 13.5 minutes of CPU. The 40-cycle step run had used 23 minutes of CPU and the
 lag run 4 minutes when the run was stopped to free the cores, so neither
-gave a figure. A whole run at slow with the step and lag runs would take
-about 90 minutes on two lanes. At slow these two runs are therefore made by
+gave a figure. A whole run at slow with the step and lag runs was estimated
+at about 90 minutes on two lanes, from these figures. At slow these two runs are therefore made by
 ``make loop-slow`` (record doc/records/loop_slow.txt) and not in the
 sign-off run, and the rows lock_count and lock_sign stand pending at slow.
 ``make loop-slow`` has not been run to its end.

@@ -17,9 +17,11 @@ the sweep reaches the supply.
 Moving the start to 0.495 V or cutting the step to 9.97 mV, so that the sweep
 lands on the supply, made the sweeps at slow and fast take minutes in place of
 under one. The table gives the sweep of the pre-run at W = 39 run alone
-(schematic, Debian's ngspice 44.2, run folder runs/loop-slow or
-runs/loop-fast of the loop-corners work, hand runs while the other designers'
-runs kept the eight cores busy).
+(schematic, Debian's ngspice 44.2, run alone by hand from the decks that
+the loop testbench wrote at slow and fast on commit 9fbcf63, while the other
+designers' runs kept the eight cores busy). The delay fit's decks below came
+from the run at fast on commit d90eb5d, and the settling run's sweep from the
+run at fast on commit 9c39e1b.
 
 .. list-table:: Supply sweeps of the pre-run deck at W = 39
    :header-rows: 1
