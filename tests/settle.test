@@ -93,38 +93,119 @@ proc feedback_edges {delays sequence} {
 set delays {100e-12 105e-12 110e-12 95e-12 120e-12 90e-12 101e-12 99e-12}
 
 test pointer-known {pointer values and delays of every edge} -body {
-    lassign [feedback_edges $delays {0 7 6 5 4 3 2 1 0}] tap0 fb
-    set pairs [settle::pointer_delays $tap0 $fb]
+    set sequence {0 7 6 5 4 3 2 1 0}
+    lassign [feedback_edges $delays $sequence] tap0 fb
+    set pairs [settle::pointer_delays $tap0 $fb $sequence]
     set fit [settle::delay_fit $pairs]
     list [lmap pair $pairs { lindex $pair 0 }] \
         [lmap got [dict get $fit delays] want $delays { close_to $got $want 1e-6 }] \
         [close_to [dict get $fit spread] 30e-12 1e-6]
 } -result {{0 7 6 5 4 3 2 1 0} {1 1 1 1 1 1 1 1} 1}
 
-test pointer-first-period {a repeated first pointer, as with a cleared word} -body {
-    lassign [feedback_edges $delays {0 0 7 6 5 4 3 2 1}] tap0 fb
-    lmap pair [settle::pointer_delays $tap0 $fb] { lindex $pair 0 }
-} -result {0 0 7 6 5 4 3 2 1}
+test pointer-later-start {the same delays when the first edge after the release comes at pointer 7} -body {
+    set sequence {7 6 5 4 3 2 1 0 7}
+    lassign [feedback_edges $delays $sequence] tap0 fb
+    set fit [settle::delay_fit [settle::pointer_delays $tap0 $fb $sequence]]
+    lmap got [dict get $fit delays] want $delays { close_to $got $want 1e-6 }
+} -result {1 1 1 1 1 1 1 1}
+
+test pointer-label-low {pointer values one below the held ones put 90 to 120 ps delays past the quarter period} -body {
+    set sequence {0 7 6 5 4 3 2 1 0}
+    lassign [feedback_edges $delays $sequence] tap0 fb
+    settle::pointer_delays $tap0 $fb [lmap pointer $sequence { expr {($pointer + 7) % 8} }]
+} -returnCodes error -match glob -result {*outside 0 to a quarter*}
+
+test pointer-label-first-zero {50 ps delays from a start at pointer 7, labelled as if the first edge were at 0, fail} -body {
+    set short {50e-12 50e-12 50e-12 50e-12 50e-12 50e-12 50e-12 50e-12}
+    lassign [feedback_edges $short {7 6 5 4 3 2 1 0}] tap0 fb
+    settle::pointer_delays $tap0 $fb {0 7 6 5 4 3 2 1}
+} -returnCodes error -match glob -result {*-32.0 ps after its phase*}
 
 test pointer-across-period {a late edge at pointer 7 falls past the next tap0 edge} -body {
-    set late {300e-12 300e-12 300e-12 300e-12 300e-12 300e-12 300e-12 300e-12}
-    lassign [feedback_edges $late {0 7 6 5 4 3 2 1}] tap0 fb
-    set fit [settle::delay_fit [settle::pointer_delays $tap0 $fb]]
-    list [close_to [dict get $fit mean] 300e-12 1e-6] [expr {[dict get $fit spread] < 1e-15}]
+    set late {120e-12 120e-12 120e-12 120e-12 120e-12 120e-12 120e-12 120e-12}
+    set sequence {0 7 6 5 4 3 2 1}
+    lassign [feedback_edges $late $sequence] tap0 fb
+    set fit [settle::delay_fit [settle::pointer_delays $tap0 $fb $sequence]]
+    list [close_to [dict get $fit mean] 120e-12 1e-6] [expr {[dict get $fit spread] < 1e-15}]
 } -result {1 1}
 
+test pointer-too-late {a delay beyond a quarter of the ring period fails} -body {
+    set late {300e-12 300e-12 300e-12 300e-12 300e-12 300e-12 300e-12 300e-12}
+    set sequence {0 7 6 5 4 3 2 1}
+    lassign [feedback_edges $late $sequence] tap0 fb
+    settle::pointer_delays $tap0 $fb $sequence
+} -returnCodes error -match glob -result {*300.0 ps after its phase*}
+
 test pointer-missing {a pointer value that never occurs fails} -body {
-    lassign [feedback_edges $delays {0 4 0 4 0 4 0 4}] tap0 fb
-    settle::delay_fit [settle::pointer_delays $tap0 $fb]
+    set sequence {0 4 0 4 0 4 0 4}
+    lassign [feedback_edges $delays $sequence] tap0 fb
+    settle::delay_fit [settle::pointer_delays $tap0 $fb $sequence]
 } -returnCodes error -match glob -result {*pointer value 1*}
 
+test pointer-count {fewer pointer values than edges fail} -body {
+    lassign [feedback_edges $delays {0 7 6}] tap0 fb
+    settle::pointer_delays $tap0 $fb {0 7}
+} -returnCodes error -match glob -result {*2 pointer values for 3 feedback edges*}
+
+test pointer-garbled {a pointer value outside 0 to 7 fails} -body {
+    lassign [feedback_edges $delays {0 7}] tap0 fb
+    settle::pointer_delays $tap0 $fb {0 8}
+} -returnCodes error -match glob -result {*'8'*not 0 to 7*}
+
 test pointer-no-tap0 {a feedback edge with no tap0 period around it fails} -body {
-    settle::pointer_delays {0 656e-12} {100e-12}
+    settle::pointer_delays {0 656e-12} {100e-12} {0}
 } -returnCodes error -match glob -result {*no tap0 period*}
 
 test pointer-empty {no feedback edge fails} -body {
-    settle::pointer_delays {0 656e-12 1312e-12} {}
+    settle::pointer_delays {0 656e-12 1312e-12} {} {}
 } -returnCodes error -result {pointer_delays: no feedback edge}
+
+# pointer bits stepping through 5 (101) and 2 (010) at 1 ns, +-0.3 V, with
+# a feedback edge 100 ps after each change and one just before the second
+proc pointer_bits {} {
+    set time {}
+    set bits {{} {} {}}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend time $t
+        set value [expr {$t < 1e-9 ? 5 : 2}]
+        set row {}
+        foreach bit {0 1 2} {
+            lappend row [expr {($value >> $bit) & 1 ? 0.3 : -0.3}]
+        }
+        lset bits 0 [concat [lindex $bits 0] [lindex $row 0]]
+        lset bits 1 [concat [lindex $bits 1] [lindex $row 1]]
+        lset bits 2 [concat [lindex $bits 2] [lindex $row 2]]
+    }
+    return [list $time $bits]
+}
+
+test pointers-read {each edge gets the P held an eighth of a period before it} -body {
+    lassign [pointer_bits] time bits
+    settle::pointers_at $time $bits {0.9e-9 1.3e-9 1.9e-9} 656e-12
+} -result {5 2 2}
+
+test pointers-before-change {an edge within an eighth of a period after a change reads the old P} -body {
+    lassign [pointer_bits] time bits
+    settle::pointers_at $time $bits {1.05e-9} 656e-12
+} -result {5}
+
+test pointers-undecided {a bit near zero fails} -body {
+    lassign [pointer_bits] time bits
+    lset bits 1 [lmap value [lindex $bits 1] { expr {0.05} }]
+    settle::pointers_at $time $bits {1.5e-9} 656e-12
+} -returnCodes error -match glob -result {*within 0.15 V of zero*}
+
+test pointers-two-bits {two bit waveforms fail} -body {
+    lassign [pointer_bits] time bits
+    settle::pointers_at $time [lrange $bits 0 1] {1.5e-9} 656e-12
+} -returnCodes error -match glob -result {*2 pointer bits*}
+
+test pointers-short {a bit with fewer points than times fails} -body {
+    lassign [pointer_bits] time bits
+    lset bits 2 [lrange [lindex $bits 2] 0 10]
+    settle::pointers_at $time $bits {1.5e-9} 656e-12
+} -returnCodes error -match glob -result {*11 points*}
 
 # trapezoid from 2.2 to 2.5 V, 800 ps period, 40 ps linear edges
 proc pulse_wave {} {

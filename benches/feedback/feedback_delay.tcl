@@ -136,10 +136,10 @@ proc feedback::start_and_run {settings run_deck release stop step follows} {
     }
 
     set name feedback_run
-    set vectors {v(tap0_p)-v(tap0_n) v(fb_p)-v(fb_n) v(fb_p)}
+    set vectors {v(tap0_p)-v(tap0_n) v(fb_p)-v(fb_n) v(fb_p) v(p0_p)-v(p0_n) v(p1_p)-v(p1_n) v(p2_p)-v(p2_n)}
     set driven {v-sweep avdd dvdd ref_source ref_in ctl_p ctl_n band0 band1 band2 k0 k1 k2 n5 hold fast run bias_en reset_n load}
     set body [concat [start_lines $point $driven] [list ".option method=gear klu noopiter" \
-        ".save v(tap0_p) v(tap0_n) v(fb_p) v(fb_n)" ".control" "tran 1p $stop 0 $step" \
+        ".save v(tap0_p) v(tap0_n) v(fb_p) v(fb_n) v(p0_p) v(p0_n) v(p1_p) v(p1_n) v(p2_p) v(p2_n)" ".control" "tran 1p $stop 0 $step" \
         "rusage time" "wrdata $name.txt [join $vectors]" ".endc"]]
     write_file $folder/$name.sp [deck_text $name $settings [dict create release $release body $body]]
     return [expr {$cpu + [{*}$run_deck $name]}]
@@ -155,13 +155,16 @@ proc feedback::fit {settings run_deck} {
     set tref [expr {1.0 / $fref}]
     set release 4e-9
     set stop [expr {$release + 9.5 * $tref}]
-    set step [expr {1.0 / (50 * $word * $fref / 8)}]
+    # a hundredth of the ring period, the step that runs of the whole IP
+    # need: at a fiftieth this run stopped at typical with NaN in an npn13G2
+    # about 2 ns after the release (Closed loop: runs stopped with NaN after
+    # the release of run)
+    set step [expr {1.0 / (100 * $word * $fref / 8)}]
 
-    # With dvdd following avdd the sweep stalled near 1.12 V at fast, and
-    # with dvdd held the run from its end stopped at 6.1 ns at typical with
-    # NaN in the cml2cmos follower, so a start with dvdd held that fails is
-    # made once more with dvdd following (Closed loop: supply sweeps at slow
-    # and fast).
+    # With dvdd following avdd the sweep stalled near 1.12 V at fast, so the
+    # start holds dvdd first, and a start with dvdd held that fails is made
+    # once more with dvdd following (Closed loop: supply sweeps at slow and
+    # fast).
     set name feedback_run
     if {[catch {start_and_run $settings $run_deck $release $stop $step 0} cpu]} {
         set held $cpu
@@ -170,7 +173,7 @@ proc feedback::fit {settings run_deck} {
         }
     }
 
-    set wave [measure::read_wrdata $folder/$name.txt {tap0 fb fb_p}]
+    set wave [measure::read_wrdata $folder/$name.txt {tap0 fb fb_p p0 p1 p2}]
     set time [dict get $wave time]
     set tap0 [measure::crossings $time [dict get $wave tap0] 0.0 rise]
     set rises {}
@@ -184,7 +187,14 @@ proc feedback::fit {settings run_deck} {
     if {[llength $rises] < 8} {
         error "feedback fit: [llength $rises] feedback edges after the release, eight needed"
     }
-    set delays [settle::delay_fit [settle::pointer_delays $tap0 $rises]]
+    set late [lmap edge $tap0 { expr {$edge > $release ? $edge : [continue]} }]
+    if {[llength $late] < 2} {
+        error "feedback fit: [llength $late] tap0 edges after the release, two needed"
+    }
+    set period [expr {([lindex $late end] - [lindex $late 0]) / ([llength $late] - 1)}]
+    set bits [list [dict get $wave p0] [dict get $wave p1] [dict get $wave p2]]
+    set pointers [settle::pointers_at $time $bits $rises $period]
+    set delays [settle::delay_fit [settle::pointer_delays $tap0 $rises $pointers]]
     set levels [settle::pulse_levels $time [dict get $wave fb_p] $rises $falls]
     set swing [expr {[dict get $levels high] - [dict get $levels low]}]
     set edge [settle::edge_time $time [dict get $wave fb] [lrange $rises 1 end] [expr {-0.6 * $swing}] [expr {0.6 * $swing}]]

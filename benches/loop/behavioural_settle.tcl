@@ -127,34 +127,75 @@ proc settle::solve_tuning {fit target} {
 }
 
 # Pointer value and delay of every feedback edge. The pointer is the edge's
-# position in the ring period, in eighths from the first edge after the
-# release, where run has cleared it to 0. The delay is taken from the last
-# tap0 edge before it, less P eighths, and kept within half a period of the
-# first edge's delay.
-proc settle::pointer_delays {tap0 feedback} {
+# Delay from tap0 to each feedback edge, less the P eighths of a ring period
+# that the pointer register held for it. P is read from the circuit (or is
+# the stand-in's cleared 0), so the fit does not depend on which window came
+# first after the release. The delay is taken from the last tap0 edge before
+# the feedback edge and brought within half a period of zero. The window
+# chain gives each flip-flop a quarter of the ring period (serfrac
+# architecture, Selector timing), so a delay outside 0 to T/4 is no delay of
+# this path and fails.
+proc settle::pointer_delays {tap0 feedback pointers} {
     if {[llength $feedback] == 0} {
         error "pointer_delays: no feedback edge"
+    }
+    if {[llength $pointers] != [llength $feedback]} {
+        error "pointer_delays: [llength $pointers] pointer values for [llength $feedback] feedback edges"
     }
     set result {}
     set index 0
     set last [expr {[llength $tap0] - 1}]
-    foreach edge $feedback {
+    foreach edge $feedback pointer $pointers {
+        if {![string is integer -strict $pointer] || $pointer < 0 || $pointer > 7} {
+            error "pointer_delays: pointer value '$pointer' at $edge s is not 0 to 7"
+        }
         while {$index < $last && [lindex $tap0 [expr {$index + 1}]] <= $edge} { incr index }
         if {$index < 1 || $index >= $last || [lindex $tap0 $index] > $edge} {
             error "pointer_delays: the feedback edge at $edge s has no tap0 period on either side"
         }
         set early [lindex $tap0 $index]
         set period [expr {([lindex $tap0 [expr {$index + 1}]] - [lindex $tap0 [expr {$index - 1}]]) / 2.0}]
-        set position [expr {8.0 * ($edge - $early) / $period}]
-        if {![info exists first]} {
-            set first $position
-            set reference [expr {$edge - $early}]
-        }
-        set pointer [expr {((round($position - $first) % 8) + 8) % 8}]
         set delay [expr {$edge - $early - $pointer * $period / 8.0}]
-        while {$delay > $reference + $period / 2} { set delay [expr {$delay - $period}] }
-        while {$delay <= $reference - $period / 2} { set delay [expr {$delay + $period}] }
+        while {$delay >= $period / 2} { set delay [expr {$delay - $period}] }
+        while {$delay < -$period / 2} { set delay [expr {$delay + $period}] }
+        if {$delay <= 0 || $delay >= $period / 4} {
+            error "pointer_delays: the feedback edge at $edge s comes [format %.1f [expr {$delay * 1e12}]] ps after its phase at pointer value $pointer, outside 0 to a quarter of the ring period ([format %.1f [expr {$period / 4 * 1e12}]] ps)"
+        }
         lappend result [list $pointer $delay]
+    }
+    return $result
+}
+
+# P as the pointer register holds it for each feedback edge, its three bits
+# read an eighth of a ring period before the edge. P changes only at the fall
+# of w7, after every window has closed (serfrac architecture, Selector
+# timing), so that value selected the edge. A bit within threshold of zero
+# fails.
+proc settle::pointers_at {time bits edges period {threshold 0.15}} {
+    if {[llength $bits] != 3} {
+        error "pointers_at: [llength $bits] pointer bits, three needed"
+    }
+    foreach values $bits {
+        if {[llength $values] != [llength $time]} {
+            error "pointers_at: a pointer bit has [llength $values] points against [llength $time] times"
+        }
+    }
+    if {!($period > 0)} { error "pointers_at: ring period '$period' is not positive" }
+    set result {}
+    foreach edge $edges {
+        set instant [expr {$edge - $period / 8.0}]
+        if {$instant < [lindex $time 0]} {
+            error "pointers_at: the feedback edge at $edge s comes before the waveform"
+        }
+        set pointer 0
+        foreach values $bits weight {1 2 4} {
+            set value [measure::value_at $time $values $instant]
+            if {abs($value) < $threshold} {
+                error "pointers_at: a pointer bit reads [format %.3f $value] V before the feedback edge at $edge s, within $threshold V of zero"
+            }
+            if {$value > 0} { incr pointer $weight }
+        }
+        lappend result $pointer
     }
     return $result
 }
@@ -451,7 +492,7 @@ proc settle::pre_run {settings parameters options held name tprobe} {
     # first feedback edge is timed, because the PFD holds DN from it on and
     # the ring slows.
     set tap0 [lmap edge [dict get $wave tap0_edges] { expr {$edge - $tprobe / 2}}]
-    set delay [lindex [pointer_delays $tap0 [lrange $fb 0 0]] 0 1]
+    set delay [lindex [pointer_delays $tap0 [lrange $fb 0 0] 0] 0 1]
     set falls {}
     foreach edge [measure::crossings $time [dict get $wave fb] 0.0 fall] {
         if {$edge > $release} { lappend falls $edge }
