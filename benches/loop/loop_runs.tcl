@@ -183,6 +183,11 @@ proc preset_conditions {options} {
 # the pump's and the filter's, which the operating point solves around the
 # preset, those that follow hold, and those that the run sets itself; nodes
 # inside device models take none
+#
+# The temperature nodes of the pump's HBTs are held as well. With them free,
+# dynamic gmin stepping failed at slow and true gmin stepping took over, at
+# about five times the CPU time. An HBT's temperature node is told from a net
+# named t by the model's substrate node s1 beside it.
 proc write_start {name} {
     global folder vdd
     set point [measure::raw_last_point $folder/$::sweep_of($name).raw]
@@ -192,7 +197,10 @@ proc write_start {name} {
     set lines {}
     dict for {vector value} $point {
         if {![regexp {^v\((xdut\.[^#()]+)\)$} $vector -> node]} { continue }
-        if {$node in $::held($name) || [string match xdut.xpump.* $node] || [measure::follows_hold $node]} { continue }
+        if {$node in $::held($name) || [measure::follows_hold $node]} { continue }
+        if {[string match xdut.xpump.* $node] && !([string match *.t $node] && [dict exists $point v([string range $node 0 end-2].s1)])} {
+            continue
+        }
         lappend lines ".ic v($node)=$value"
     }
     if {![llength $lines]} {
