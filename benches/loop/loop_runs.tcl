@@ -184,10 +184,13 @@ proc preset_conditions {options} {
 # preset, those that follow hold, and those that the run sets itself; nodes
 # inside device models take none
 #
-# The temperature nodes of the pump's HBTs are held as well. With them free,
-# dynamic gmin stepping failed at slow and true gmin stepping took over, at
-# about five times the CPU time. An HBT's temperature node is told from a net
-# named t by the model's substrate node s1 beside it.
+# ngspice clears the row of each node held by .ic on every Newton iteration
+# of the operating point, with a search over every node of the circuit, so
+# its time grows with the number of held nodes. The HBTs' substrate nodes and
+# the resistors' thermal nodes are therefore left free. The HBTs' temperature
+# nodes are held, the pump's too, because with the pump's free dynamic gmin
+# stepping failed at slow and the operating point took about five times as
+# long.
 proc write_start {name} {
     global folder vdd
     set point [measure::raw_last_point $folder/$::sweep_of($name).raw]
@@ -198,9 +201,9 @@ proc write_start {name} {
     dict for {vector value} $point {
         if {![regexp {^v\((xdut\.[^#()]+)\)$} $vector -> node]} { continue }
         if {$node in $::held($name) || [measure::follows_hold $node]} { continue }
-        if {[string match xdut.xpump.* $node] && !([string match *.t $node] && [dict exists $point v([string range $node 0 end-2].s1)])} {
-            continue
-        }
+        set kind [device_node $point $node]
+        if {$kind in {substrate resistor_temperature}} { continue }
+        if {[string match xdut.xpump.* $node] && $kind ne "temperature"} { continue }
         lappend lines ".ic v($node)=$value"
     }
     if {![llength $lines]} {
@@ -209,6 +212,19 @@ proc write_start {name} {
     set file [open $folder/[start_file $name] w]
     puts $file [join $lines \n]
     close $file
+}
+
+# kind of a node inside a kit device's subcircuit, told by the model's own
+# nodes beside it in the sweep; empty for any other node
+proc device_node {point node} {
+    set device [string range $node 0 [string last . $node]-1]
+    set leaf [string range $node [string last . $node]+1 end]
+    if {[dict exists $point v(q.$device.qnpn13g2#collci)]} {
+        if {$leaf eq "t"} { return temperature }
+        if {$leaf eq "s1"} { return substrate }
+    }
+    if {$leaf eq "dt" && [dict exists $point v(n.$device.nr1#i1)]} { return resistor_temperature }
+    return ""
 }
 
 # Sweeps first, then the runs from their held operating points. Returns each
