@@ -97,3 +97,136 @@ at about 90 minutes on two lanes, from these figures. At slow these two runs are
 ``make loop-slow`` (record doc/records/loop_slow.txt) and not in the
 sign-off run, and the rows lock_count and lock_sign stand pending at slow.
 ``make loop-slow`` has not been run to its end.
+
+Operating point at slow
+-----------------------
+
+The operating point's time goes into the initial conditions and not into the
+devices. While it is solved, ngspice clears the matrix row of every node held
+by .ic on each Newton iteration, and it finds that row's entries by a search
+over every node of the circuit (12972 equations, 9180 nodes with those inside
+the device models). A profile of the held operating point at slow put nearly
+all of its CPU time in that search. Plain Newton iteration on the same deck,
+stopped after 25 iterations, took 15.8 s of matrix load time against 0.16 s
+of reordering, factoring and solving, which is about 0.63 s an iteration with
+the 3162 nodes that the start then held. The time of the operating point is
+therefore its number of iterations times a cost in proportion to the number
+of held nodes.
+
+The trials below were made on the pre-run deck at W = 39 of ``make
+loop-slow`` on commit 100a7da, cut to 20 ps of transient (slow, schematic,
+Debian's ngspice 44.2, run folder runs/loop-op-slow, with three to seven
+other runs sharing the eight cores). Each was changed from the present start
+in one way only. CPU time is that of ngspice as the shell reports it, and a
+stopped trial was stopped by hand before it had an operating point.
+
+.. list-table:: Operating point of the W = 39 pre-run at slow (schematic)
+   :header-rows: 1
+
+   * - Trial
+     - Held by .ic
+     - CPU (s)
+     - Result
+   * - present start
+     - 3162
+     - 1666
+     - dynamic gmin stepping failed, true gmin stepping completed
+   * - sparse solver in place of KLU
+     - 3162
+     - 394
+     - stopped
+   * - HBT temperature nodes free
+     - 2379
+     - 394
+     - stopped
+   * - HBT substrate and resistor thermal nodes free
+     - 1872
+     - 657
+     - stopped in dynamic gmin stepping
+   * - HBT temperature, HBT substrate and resistor thermal nodes free
+     - 1089
+     - 771
+     - dynamic gmin stepping failed, stopped in true gmin stepping
+   * - .ic on the 378 differential nodes, .nodeset on the other 711
+     - 378
+     - 475
+     - stopped
+   * - .ic on the latch outputs, the ring, the reference divider and the
+       bias lines only
+     - 273
+     - 263
+     - no operating point (gmin stepping, source stepping and the
+       transient operating point failed)
+   * - source stepping alone (gminsteps = 0, srcsteps = 1)
+     - 3162
+     - 33
+     - no operating point (source stepping and the transient operating
+       point failed)
+   * - fixed gmin stepping (gminsteps = 10, itl2 = 100)
+     - 3162
+     - 55
+     - no operating point (gmin stepping, source stepping and the
+       transient operating point failed)
+   * - pump's 17 HBT temperature nodes held too
+     - 3179
+     - 353
+     - dynamic gmin stepping completed
+   * - as above, HBT substrate and resistor thermal nodes free
+     - 1889
+     - 214
+     - dynamic gmin stepping completed
+
+In every trial that left the pump's HBT temperature nodes free, ngspice
+reported NaN in the HBT model's temperature limiting function, and in none
+that held them. Held at the sweep's values, they let dynamic gmin stepping
+complete at slow as it does at typical. The HBTs' substrate nodes and the
+resistors' thermal nodes (sw_et is 0 in the kit's rppd) are then solved by
+the operating point in a few iterations and need not be held.
+
+The loop runs now take the last of these starts: the pump's HBT temperature
+nodes are held with the other nodes, and the HBTs' substrate nodes and the
+resistors' thermal nodes are not. For the W = 39 pre-run at slow this holds
+1890 nodes (the last trial left the selector's select net s1 free by
+mistake, and the runs hold it). Its operating point matches that of the
+present start to within 6.2 uV on every node. The largest differences are on
+the pump's temperature nodes (6.2 uK), every circuit node is within 6 nV,
+and the control, the latches, the ring's held node and the bias lines are
+among them.
+
+The whole pre-run deck at W = 39 was then run once at slow with this start
+(run folder runs/loop-op-slow, deck whole_final) and compared with the same
+deck from the present start in the run of ``make loop-slow`` on commit
+100a7da (run folder runs/loop-slow-slow), both schematic on Debian's ngspice
+44.2. The figures are computed from each wave file as the loop testbench
+computes them.
+
+.. list-table:: W = 39 pre-run at slow, present and new start (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Present start
+     - New start
+   * - CPU time of the deck (s)
+     - 1839
+     - 360
+   * - preset check (ppm)
+     - -1436.1930
+     - -1436.1930
+   * - first period (ring periods)
+     - 4.8427967
+     - 4.8427967
+   * - release shift (ps)
+     - -12.92574
+     - -12.92574
+   * - reference delay (ps)
+     - 149.27904
+     - 149.27904
+   * - control drift to the first feedback edge (mV)
+     - 0.00048
+     - 0.00048
+
+The saved voltages of the two runs (the ring's tap, the feedback and
+reference clocks, both sides of the control and of c1, vcm, UP and DN)
+differ by at most 0.2 nV over the first 2 ns and by at most 5.6 nV over the
+whole 20.2 ns, and the supply currents by at most 0.13 nA, so the new start
+is not kicked. The step and lag runs at slow were not rerun with it.
