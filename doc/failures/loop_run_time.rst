@@ -105,19 +105,19 @@ The operating point's time goes into the initial conditions and not into the
 devices. While it is solved, ngspice clears the matrix row of every node held
 by .ic on each Newton iteration, and it finds that row's entries by a search
 over every node of the circuit (12972 equations, 9180 nodes with those inside
-the device models). A profile of the held operating point at slow put nearly
-all of its CPU time in that search. Plain Newton iteration on the same deck,
-stopped after 25 iterations, took 15.8 s of matrix load time against 0.16 s
-of reordering, factoring and solving, which is about 0.63 s an iteration with
-the 3162 nodes that the start then held. The time of the operating point is
-therefore its number of iterations times a cost in proportion to the number
-of held nodes.
+the device models). A profile (perf) of the present start's operating point
+on the deck below put nearly all of its CPU time in that search. The same
+deck with plain Newton iteration and no stepping gave up after 25 iterations
+and took 15.8 s of matrix load time against 0.16 s of reordering, factoring
+and solving, about 0.63 s an iteration with the 3162 nodes that the present
+start holds. The time of the operating point is therefore its number of
+iterations times a cost in proportion to the number of held nodes.
 
 The trials below were made on the pre-run deck at W = 39 of ``make
 loop-slow`` on commit 100a7da, cut to 20 ps of transient (slow, schematic,
 Debian's ngspice 44.2, run folder runs/loop-op-slow, with three to seven
-other runs sharing the eight cores). Each was changed from the present start
-in one way only. CPU time is that of ngspice as the shell reports it, and a
+other runs sharing the eight cores). Each differs from the present start as
+its row says. CPU time is that of ngspice as the shell reports it, and a
 stopped trial was stopped by hand before it had an operating point.
 
 .. list-table:: Operating point of the W = 39 pre-run at slow (schematic)
@@ -180,18 +180,20 @@ In every trial that left the pump's HBT temperature nodes free, ngspice
 reported NaN in the HBT model's temperature limiting function, and in none
 that held them. Held at the sweep's values, they let dynamic gmin stepping
 complete at slow as it does at typical. The HBTs' substrate nodes and the
-resistors' thermal nodes (sw_et is 0 in the kit's rppd) are then solved by
-the operating point in a few iterations and need not be held.
+resistors' thermal nodes (the kit's rppd leaves self-heating off) then come
+out of the operating point at the same values and need not be held.
 
 The loop runs now take the last of these starts: the pump's HBT temperature
 nodes are held with the other nodes, and the HBTs' substrate nodes and the
 resistors' thermal nodes are not. For the W = 39 pre-run at slow this holds
-1890 nodes (the last trial left the selector's select net s1 free by
-mistake, and the runs hold it). Its operating point matches that of the
-present start to within 6.2 uV on every node. The largest differences are on
-the pump's temperature nodes (6.2 uK), every circuit node is within 6 nV,
-and the control, the latches, the ring's held node and the bias lines are
-among them.
+1890 nodes, the last trial's 1889 and the selector's net s1, which that
+trial left free as well. The last trial's operating point matches that of the
+present start to within 6.2 µV on every node. The largest differences are on
+the pump's temperature nodes (6.2 µK), and every circuit node, the control,
+the latches, the ring's held node and the bias lines among them, is within
+7 nV. The initial solution that the whole run below prints agrees with the
+present start's to the six digits printed, but for the same temperature
+nodes.
 
 The whole pre-run deck at W = 39 was then run once at slow with this start
 (run folder runs/loop-op-slow, deck whole_final) and compared with the same
@@ -230,3 +232,43 @@ reference clocks, both sides of the control and of c1, vcm, UP and DN)
 differ by at most 0.2 nV over the first 2 ns and by at most 5.6 nV over the
 whole 20.2 ns, and the supply currents by at most 0.13 nA, so the new start
 is not kicked. The step and lag runs at slow were not rerun with it.
+
+At typical the present start's dynamic gmin stepping completes, and the new
+start saves the smaller part of the time that goes with the held nodes. Its
+check used the W = 39 pre-run deck of the hand run on commit f1fa8d6 (band 5,
+preset control -74.7 mV), started from a new supply sweep on the netlists of
+commit 100a7da (typical, schematic, Debian's ngspice 44.2, run folder
+runs/loop-op-typical). This is not a deck of a run of the testbench.
+
+.. list-table:: W = 39 pre-run at typical, present and new start (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Present start
+     - New start
+   * - CPU time of the deck cut to 20 ps (s)
+     - 342
+     - 204
+   * - CPU time of the whole deck, 20.2 ns (s)
+     - 520
+     - 402
+   * - preset check (ppm)
+     - -4521.2746
+     - -4521.2746
+   * - first period (ring periods)
+     - 4.8520853
+     - 4.8520853
+   * - release shift (ps)
+     - -40.69147
+     - -40.69147
+   * - reference delay (ps)
+     - 105.28693
+     - 105.28693
+   * - control drift to the first feedback edge (mV)
+     - -0.0020
+     - -0.0020
+
+The operating points differ by at most 8.9 µV, on the pump's temperature
+nodes, and by at most 9 nV on every circuit node. Over the whole run the
+saved voltages differ by at most 9.9 nV, the avdd current by at most 0.6 nA
+and the dvdd current by at most 20 nA.
