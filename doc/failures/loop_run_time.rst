@@ -171,6 +171,10 @@ stopped trial was stopped by hand before it had an operating point.
      - 3179
      - 353
      - dynamic gmin stepping completed
+   * - as above, resistor thermal nodes free
+     - 2628
+     - 117
+     - stopped
    * - as above, HBT substrate and resistor thermal nodes free
      - 1889
      - 214
