@@ -171,11 +171,12 @@ stopped trial was stopped by hand before it had an operating point.
      - 3179
      - 353
      - dynamic gmin stepping completed
-   * - as above, resistor thermal nodes free
+   * - pump's temperature nodes held, resistor thermal nodes free
      - 2628
      - 117
      - stopped
-   * - as above, HBT substrate and resistor thermal nodes free
+   * - pump's temperature nodes held, HBT substrate and resistor thermal
+       nodes free
      - 1889
      - 214
      - dynamic gmin stepping completed
