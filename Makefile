@@ -56,6 +56,8 @@ loop-long: all
 	  tclsh benches/loop/cycle_record.tcl $(LOOP_LONG) settle_w39; } > $(LOOP_RECORD); \
 	echo "windows, cycles and CPU time in $(LOOP_RECORD)"; exit $$status
 
+# The step and lag runs at slow alone, with their record; the sign-off run
+# makes them too.
 LOOP_SLOW := runs/loop-slow-slow
 LOOP_SLOW_RECORD := doc/records/loop_slow.txt
 loop-slow: all

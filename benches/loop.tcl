@@ -42,18 +42,12 @@ if {$corner eq "typical"} {
     dict set runs power_w40 {40 1 10 power}
 }
 
-# Runs made only when asked for. The settling run on transistors at typical
-# (make loop-long) would take the sign-off run past the 90 minutes that CI
-# aims at. At slow every transistor deck spends over 15 minutes of CPU in its
-# operating point, and the pre-run took 1953 s, so the step and lag runs are
-# made by make loop-slow and not in a whole run.
+# The settling run on transistors at typical (make loop-long) would take the
+# sign-off run past the 90 minutes that CI aims at, so it is made only when
+# asked for.
 set optional [dict create]
 if {$corner eq "typical"} {
     dict set optional settle_w39 [list 39 1 $settle_cycles settle]
-}
-if {$corner eq "slow"} {
-    set optional $runs
-    set runs [dict create]
 }
 # The behavioural settling runs of 320 reference cycles at typical and slow
 # were within 100 ppm from their fourth window of 16 cycles on, and so was the

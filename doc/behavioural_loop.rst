@@ -328,14 +328,27 @@ reference divider, connected as in spice/serfrac.spice, with the preset
 control applied through 6 kohm per side and the loop bench's loads on the
 ports. hold is high, so the PFD is held in reset and loads fb as in the loop.
 Every node is held at the last point of a dc sweep of avdd (from 0.5 V, with
-dvdd following avdd) while the operating point is solved, with a 20 mV kick on
-one ring node, and run is released 4 ns into the run at W = 39. The maximum
-step is 1/50 of the ring period. The run covers every pointer value, and from
-its feedback edges the procedure takes the delay from tap0 to fb at each
-pointer value (pointer values counted in eighths of the ring period from the
-first edge after the release, where run has cleared P to 0), the high and low
-levels of fb_p at the middle of its pulses, and the 20 to 80% time of fb_p -
-fb_n.
+dvdd held; a start that fails is made once more with dvdd following avdd)
+while the operating point is solved, with a 20 mV kick on one ring node, and
+run is released 4 ns into the run at W = 39. The maximum step is 1/100 of
+the ring period, the step that runs of the whole IP need (at 1/50 the run
+stopped at typical with NaN in an npn13G2, Closed loop: runs stopped with NaN
+after the release of run). The run covers every pointer value, and from its
+feedback edges the procedure takes the delay from tap0 to fb at each pointer
+value, the high and low levels of fb_p at the middle of its pulses, and the
+20 to 80% time of fb_p - fb_n. Each edge's pointer value is read from the
+pointer register's three bits an eighth of a ring period before the edge (P
+changes only at the fall of w7, after every window has closed), so the fit
+does not depend on which window comes first after the release. The delay is
+taken from the last tap0 edge before the feedback edge, less P eighths of
+the ring period, and brought within half a period of zero; a delay outside
+0 to a quarter of the ring period, the time that the window chain gives each
+flip-flop, stops the fit. Before this, the pointer values were counted from
+the first edge after the release as 0, and the second start at typical
+gave window delays of 623 ps, which is what a first edge at P = 7 with a
+delay near 50 ps gives when counted as 0 (7/8 of 656 ps plus 50 ps); the
+pointer register was not saved in that run, so this is not confirmed
+(Closed loop: runs stopped with NaN after the release of run).
 
 Two short pre-runs of the settling deck then set the output stage. The first
 runs with a bridge ramp of the fitted edge over 0.6 and measures the edge at

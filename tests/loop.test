@@ -414,6 +414,41 @@ test loop-start {initial conditions on the IP's nodes but the filter's, those th
     file delete [file join $::folder t_start.inc] $path
 } -result {{.ic v(xdut.a_p)=2.05} 1}
 
+test loop-start-device-nodes {substrate and resistor thermal nodes are left free, HBT temperature nodes held, the pump's too} -setup {
+    set ::folder [temporaryDirectory]
+    set ::vdd 2.5
+    set ::held(d) {}
+    set ::sweep_of(d) d_sweep
+    set path [file join $::folder d_sweep.raw]
+    set names {v(avdd) v(q.xdut.xq1.qnpn13g2#collci) v(xdut.xq1.t) v(xdut.xq1.s1)
+               v(n.xdut.xr1.nr1#i1) v(xdut.xr1.dt) v(xdut.xsel.s1) v(xdut.xsel.t)
+               v(q.xdut.xpump.xq2.qnpn13g2#collci) v(xdut.xpump.xq2.t) v(xdut.xpump.xq2.s1) v(xdut.xpump.out)}
+    set values {2.5 1.9 0.4 0.001 1.0 0.02 1.7 1.1 2.0 0.8 0.002 1.2}
+    set file [open $path wb]
+    puts $file "Flags: real\nNo. Variables: [llength $names]\nNo. Points: 1\nVariables:"
+    set index 0
+    foreach name $names {
+        puts $file "\t$index\t$name\tvoltage"
+        incr index
+    }
+    puts $file "Binary:"
+    puts -nonewline $file [binary format q* $values]
+    close $file
+} -body {
+    write_start d
+    set file [open [file join $::folder d_start.inc]]
+    set text [split [string trim [read $file]] \n]
+    close $file
+    set text
+} -cleanup {
+    file delete [file join $::folder d_start.inc] $path
+} -result {{.ic v(xdut.xq1.t)=0.4} {.ic v(xdut.xsel.s1)=1.7} {.ic v(xdut.xsel.t)=1.1} {.ic v(xdut.xpump.xq2.t)=0.8}}
+
+test loop-device-node-kinds {kinds are told by the model's own node beside them} -body {
+    set point [dict create v(q.xdut.xq1.qnpn13g2#collci) 1 v(n.xdut.xr1.nr1#i1) 1]
+    lmap node {xdut.xq1.t xdut.xq1.s1 xdut.xr1.dt xdut.xq2.t xdut.xq2.s1 xdut.xr2.dt xdut.xq1.c} {device_node $point $node}
+} -result {temperature substrate resistor_temperature {} {} {} {}}
+
 test loop-hold-nodes {the nodes that follow hold are left to the operating point, with or without the top-level prefix} -body {
     lmap node {xdut.hold_hv xdut.xshift_hold.xcore.high xdut.xpfd.xreset.hold_n xdut.xring.r0_p xdut.xpfd.xreset.rst xdut.holdover
                hold_hv xshift_hold.xcore.low xpfd.xreset.hold_n xpump.xfilter.c1_p} {measure::follows_hold $node}
