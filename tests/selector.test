@@ -107,4 +107,67 @@ test selector-13 {a figure that is not a number fails} -body {
     stress::failures {vce nan} {vce max 1.6}
 } -returnCodes error -result {failures: vce is 'nan', not a number}
 
+# the judging of the release deck on stub waveforms: tc every 2.6 ns from 10 ns, windows a
+# sixth of a nanosecond apart, clear falling from 1.75 to 1.05 V between 8.5 and 9 ns
+proc release_control {} {
+    set file [open [file join $::root benches selector release.sp]]
+    set text [read $file]
+    close $file
+    if {![regexp {\n(\.control\n.*\n\.endc)\n} $text -> control]} { error "release.sp has no control block" }
+    return $control
+}
+
+proc release_stub {args} {
+    array set option {lost {} clear_end 9n pointer 0 drop {}}
+    array set option $args
+    set period 656p
+    set lines [list "release stub" ".param period=$period release=8n" ".csparam period={period} release={release}"]
+    lappend lines ".subckt selector"
+    lappend lines "vclear clear 0 pwl(0 1.75 8.5n 1.75 $option(clear_end) 1.05)"
+    if {$option(drop) ne "cascode"} { lappend lines "vcascode cascode 0 pwl(0 2.5 8.5n 2.5 $option(clear_end) 1.77)" }
+    foreach index {0 1 2 3 4 5 6 7} {
+        set delay [expr {10.3e-9 + $index * 82e-12 + ($index in $option(lost) ? 2.6e-9 : 0)}]
+        lappend lines "vw${index}p window${index}_p 0 pulse(2.2 2.5 $delay 10p 10p 300p 2.6n)"
+        lappend lines "vw${index}n window${index}_n 0 pulse(2.5 2.2 $delay 10p 10p 300p 2.6n)"
+    }
+    lappend lines ".ends" "xsel selector"
+    lappend lines "vtcp tc_p 0 pulse(2.2 2.5 10n 10p 10p 600p 2.6n)" "vtcn tc_n 0 pulse(2.5 2.2 10n 10p 10p 600p 2.6n)"
+    lappend lines "vph0p ph0_p 0 pulse(2.2 2.5 0 10p 10p 318p $period)" "vph0n ph0_n 0 pulse(2.5 2.2 0 10p 10p 318p $period)"
+    set fb [expr {10.3e-9 + $option(pointer) * 82e-12}]
+    lappend lines "vfbp fb_p 0 pulse(2.2 2.5 $fb 10p 10p 300p 2.6n)" "vfbn fb_n 0 pulse(2.5 2.2 $fb 10p 10p 300p 2.6n)"
+    foreach bit {0 1 2} {
+        set high [expr {($option(pointer) >> $bit) & 1}]
+        lappend lines "vp${bit}p p${bit}_p 0 [expr {$high ? 2.5 : 2.2}]" "vp${bit}n p${bit}_n 0 [expr {$high ? 2.2 : 2.5}]"
+    }
+    lappend lines ".tran 1p 18.5n 0 5p" [release_control] ".end"
+    set folder [makeDirectory release_stub]
+    set deck [file join $folder stub.sp]
+    set file [open $deck w]
+    puts $file [join $lines \n]
+    close $file
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    set figures {}
+    foreach name {first_windows_opened first_fb_pointer} {
+        if {[regexp -line "^$name = (\\S+)" $output -> value]} { lappend figures $value } else { lappend figures none }
+    }
+    set margin [expr {[regexp -line {^clear_release_margin_ps = (\S+)} $output -> value] ? round($value) : "none"}]
+    return [list $status {*}$figures $margin]
+}
+
+test selector-14 {release: every window and fb at P = 0 in the first terminal count, clear released 1.5 ns ahead of the first edge} -body {
+    release_stub
+} -result {0 8 0 1537}
+
+test selector-15 {release: a window that first opens at the second terminal count fails} -body {
+    list [release_stub lost 2] [release_stub lost {0 4 6}]
+} -result {{1 6 0 1537} {1 2 0 1537}}
+
+test selector-16 {release: fb first rising at P = 7, or the clear settling after the first edge, fails} -body {
+    list [release_stub pointer 7] [release_stub clear_end 10.8n]
+} -result {{1 8 7 1537} {1 8 0 -135}}
+
+test selector-17 {release: a missing vector fails} -body {
+    release_stub drop cascode
+} -result {1 none none none}
+
 cleanupTests
