@@ -7,18 +7,17 @@ selector and divider released through the run level shifter at 1.52 GHz
 .include spice/selector.spice
 
 .param freq=1.5234375e9
-.param period={1/freq} edge=40p swing=0.3 word_swing=0.33 release=8n
+.param period={1/freq} edge=40p swing=0.3 word_swing=0.33 release=3n
 .csparam period={period} release={release}
 .option method=trap xmu=0.49
 
-* supplies and bias ramp from 0 V, which gives the transient a trivial operating point, and
-* run stays low for 6 ns after the ramp
-vavdd avdd 0 pwl(0 0 1n {vdd})
-vdvdd dvdd 0 pwl(0 0 1n 1.2)
+* supplies and bias currents
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 1.2
 vvss vss 0 0
-isel avdd ib_sel pwl(0 0 1n 0 1.5n 50u)
-idiv avdd ib_div pwl(0 0 1n 0 1.5n 50u)
-iacc avdd ib_acc pwl(0 0 1n 0 1.5n 50u)
+isel avdd ib_sel 50u
+idiv avdd ib_div 50u
+iacc avdd ib_acc 50u
 
 * run from a dvdd logic output through about 1 kohm, then the top level's shifter
 vrun drive_run 0 pwl(0 0 {release} 0 {release+50p} 1.2)
