@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=run_n}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M5 w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeps the 24 um gate of M1 off run_hv, which then rises about four times faster, and lets cascode fall only after clear} 1540 -60 0 0 0.2 0.2 {}
+T {drives M1, so run_hv carries under 5 um of gate in place of 80 um and rises about four times faster. M1 turns off after run_n has fallen, so cascode falls after clear} 1540 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l13 lab=avdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=run_n}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l15 lab=gate}
@@ -71,7 +71,7 @@ C {devices/opin.sym} -300 -140 0 0 {name=p4 lab=clear}
 C {devices/opin.sym} -300 -120 0 0 {name=p5 lab=cascode}
 T {M2 to M5 hold avdd across drain and bulk in one state each, above the model's VDB_MAX of 1.6 V and inside the 3.3 V rating, as the inverters of the run shifter do} 0 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6500 300 0 0 {name=R5 w=0.5e-6 l=19.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kohm, with R6 sets top near 0.71 avdd once run is high, 74 uA} 6540 240 0 0 0.2 0.2 {}
+T {10 kohm, with R6 sets top near 0.71 avdd once run is high, 72 uA} 6540 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6500 270 0 0 {name=l97 lab=avdd}
 C {devices/lab_pin.sym} 6500 330 0 0 {name=l96 lab=top}
 C {sg13g2_pr/rppd.sym} 7000 300 0 0 {name=R6 w=0.5e-6 l=46.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

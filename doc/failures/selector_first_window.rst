@@ -1,0 +1,124 @@
+Selector: first window after the release of run
+================================================
+
+While run is low every window latch is cleared, and the clear is released by
+run_hv, the output of the run level shifter (hv_shift). The divider's clear
+switch is an HV NMOS on run_hv, so the divider starts counting once run_hv
+passes about 1 V. The selector's clear was held by an 80 um HV PMOS with its
+gate on run_hv, which only turns off near 2 V. Its clear level then fell
+through a 3.6 kohm divider on a line loaded by sixteen cascode bases and the
+PMOS drain. The first terminal count came while the clear was still between
+its asserted and released levels, so some latches of the first window chain
+were still partly cleared.
+
+Failure
+-------
+
+In the feedback path of the whole IP at typical (schematic, Debian's ngspice
+44.2, run folder runs/first-window of the main tree, not rerun here), run_hv
+rose from 0 at 4.1 ns to 2.4 V at 6.5 ns. The first terminal count rose at
+5.85 ns, when the clear level had only begun to fall (1.48 V at 6.0 ns, 1.06 V
+at 8.0 ns). Windows 0, 2, 4 and 6 did not open in the first window, the
+pointer register stepped to 7 and fb did not rise at P = 0. The first feedback
+edge after the release was lost.
+
+The release deck (benches/selector/release.sp) reproduces this with the run
+shifter, the divider, the accumulator and the selector, ring phases and tap0
+from sources through the phase buffer resistance, word 39 and a ring period of
+656 ps. Run rises through 1 kohm in 50 ps at 3 ns. The deck prints the time from
+the first terminal count to the clear's settling within 50 mV of its released
+level, the margin from that settling to the first rising edge of phase 0 after
+the terminal count, the windows that opened in order within the first
+terminal count and the pointer at the first fb edge. It exits non-zero when
+that margin is not positive, when a window is lost or when fb does not rise in
+the first terminal count at P = 0.
+
+Cause
+-----
+
+A design deck of the shifter, the selector and the run_hv loads of the
+divider, accumulator and PFD (runs/design, hand-run, typical, not kept in the
+project) gave these times after the edge of run:
+
+=========================  ===============  ============
+Event                      80 um PMOS       fix
+=========================  ===============  ============
+run_hv at 1 V              0.92 ns          0.36 ns
+run_hv at 2 V              1.91 ns          0.62 ns
+clear within 50 mV         3.51 ns          1.20 ns
+=========================  ===============  ============
+
+The 80 um gate was most of the load on run_hv, so the shifter's output rose at
+about 1 V/ns. The PMOS released cascode late in that ramp, and cascode then
+fell with a time constant near 0.7 ns. clear followed cascode one VBE lower.
+
+Fix
+---
+
+run_hv now drives a local pair of HV inverters in selector_clear. The first
+(a 4 um NMOS against a 0.6 um PMOS) trips near 1 V of run_hv, about where the
+divider's switch turns on. Its output, run_n, is the return of every divider
+in the cell, so none draws current while run is low. The second inverter
+drives a 24 um PMOS that holds cascode at avdd. Q1's base moved from cascode to
+a node of its own (top), made by 10 kohm from avdd and 24.5 kohm to run_n. top
+carries only one base, so clear falls as fast as its own pull-down (34 kohm to
+vss and 34 kohm to run_n) allows, ahead of cascode. Because clear leads, no
+cleared latch loses its cascode while its clear input still conducts.
+
+The asserted clear stays within 7 mV of its old level at every point, and the
+released clear is 10 to 34 mV higher (table below). The cell draws about
+0.25 mA while run is high, about 0.09 mA more than before (selector_tran at
+typical), and about 0.03 mA while run is low, against 0.23 mA before. run_hv now rises about four times faster,
+and the divider, the accumulator and the PFD see that faster edge.
+
+Results
+-------
+
+Release deck, schematic, Debian's ngspice 44.2, run folders runs/release-before-release-POINT
+on the design before the fix and runs/release-after-release-POINT after it:
+
+The point cold is ss at 2.375 V and -40 C. Run to TC is the time from the edge
+of run to the first terminal count, TC to clear from that terminal count to the
+clear's settling and margin from the settling to the first phase edge.
+
+=======  ======  ===========  ===========  ========  =========  ==========  =======  ========  ======
+Point    Design  Run to TC    TC to clear  Margin    Held       Released    Windows  Pointer   Result
+                 (ps)         (ps)         (ps)      clear (V)  clear (V)   opened   at fb
+=======  ======  ===========  ===========  ========  =========  ==========  =======  ========  ======
+typical  before  2056         1581         -1361     1.743      1.027       8        0         fails
+typical  after   1401         -206         426       1.746      1.061       8        0         passes
+slow     before  2749         1889         -1703     1.712      1.063       8        0         fails
+slow     after   2093         -566         751       1.719      1.091       8        0         passes
+fast     before  2030         1031         -786      1.801      1.040       8        0         fails
+fast     after   1374         -444         689       1.802      1.071       8        0         passes
+cold     before  2725         1230         -1022     1.542      0.880       8        0         fails
+cold     after   1413         23           185       1.541      0.890       8        0         passes
+=======  ======  ===========  ===========  ========  =========  ==========  =======  ========  ======
+
+On the design before the fix the deck fails at every point on the margin
+alone. With its phase of run against the ring the partly released latches
+still caught the first terminal count, so it did not lose a window as the
+whole IP did. After the fix the clear settles 185 to 751 ps ahead of the first
+phase edge, every window opens in order 82 ps apart and fb rises 18 ps after
+window 0 with the pointer at 0 (typical). cascode settles later, as intended,
+and is not judged.
+
+Trials that failed
+------------------
+
+A first form of the fix lowered the cascode divider to 2.4 and 7 kohm and the
+clear pull-down to 17 kohm, with Q1 still a diode from cascode. The design deck
+settled clear 1.53 ns after run at typical, but the asserted clear dropped by
+25 mV (Q1 at twice the current), and the selector operating points had left
+only 17 mV over the 0.15 V limit at the cold point. With Q1 at nx = 8 to
+recover that drop the design deck found no operating point at typical.
+
+The operating point of these decks is fragile. A design deck with
+rshunt = 1e9 failed where the same deck without it converged, and the release
+deck with the first form of the fix failed at typical (source stepping failed).
+A form of the release deck that ramped the supplies from 0 V to avoid the
+operating point was dropped, because the 50 uA bias current charged the
+selector's mirror gates by only 0.23 V in the 3 ns after the ramp, so the
+latches had no tail current and every window sat at 0 V (runs/debug-after,
+typical). The deck now starts from its operating point with fixed supplies and
+every point converged.
