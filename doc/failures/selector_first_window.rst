@@ -103,6 +103,37 @@ phase edge, every window opens in order 82 ps apart and fb rises 18 ps after
 window 0 with the pointer at 0 (typical). cascode settles later, as intended,
 and is not judged.
 
+Selector decks with the fix
+---------------------------
+
+Every selector deck passed at the four points before and after the fix
+(schematic, Debian's ngspice 44.2, run folders runs/release-before-DECK-POINT
+and runs/release-after-DECK-POINT). Over and under are the clear's margins
+above the clock high level and below the clock low level in selector_op (at
+least 0.15 V), tail VCE its least tail HBT VCE (at least 0.3 V), and VCE, LV
+and current come from selector_tran.
+
+=======  ======  ======  ======  ========  ========  ======  =======  ===========
+Point    Design  Over    Under   Tail VCE  VCE (V)   LV (V)  avdd     Chain
+                 (V)     (V)     (V)                         (mA)     margin (ps)
+=======  ======  ======  ======  ========  ========  ======  =======  ===========
+typical  before  0.195   0.248   0.508     1.531     0.958   8.231    68.8
+typical  after   0.198   0.222   0.429     1.532     0.918   8.321    68.8
+slow     before  0.191   0.201   0.534     1.327     1.011   8.001    86.4
+slow     after   0.198   0.166   0.456     1.311     0.966   8.072    86.4
+fast     before  0.198   0.290   0.474     1.562     0.968   8.588    53.5
+fast     after   0.199   0.266   0.388     1.562     0.966   8.700    55.4
+cold     before  0.167   0.232   0.539     1.536     0.693   7.626    36.7
+cold     after   0.166   0.220   0.471     1.536     0.649   7.708    38.6
+=======  ======  ======  ======  ========  ========  ======  =======  ===========
+
+The higher released clear costs 34 mV of the under margin at slow, which
+leaves 16 mV over its limit. A top divider of 10 and 22 kohm would lower the
+released clear by about 50 mV; it was not run. The step errors of
+selector_tran and its low form and the delay spread of the high form moved by
+0.06 ps or less. selector_op now finds its largest HV drain-to-bulk voltage,
+avdd, on M4 and M5 of selector_clear, where it found 20 mV on M1 before.
+
 Trials that failed
 ------------------
 
