@@ -22,8 +22,8 @@ at 8.0 ns). Windows 0, 2, 4 and 6 did not open in the first window, the
 pointer register stepped to 7 and fb did not rise at P = 0. The first feedback
 edge after the release was lost.
 
-The release deck (benches/selector/release.sp) reproduces this with the run
-shifter, the divider, the accumulator and the selector, ring phases and tap0
+The release deck (benches/selector/release.sp) checks the same release with the
+run shifter, the divider, the accumulator and the selector, ring phases and tap0
 from sources through the phase buffer resistance, word 39 and a ring period of
 656 ps. Run rises through 1 kohm in 50 ps at 3 ns. The deck prints the time from
 the first terminal count to the clear's settling within 50 mV of its released
@@ -131,7 +131,7 @@ The higher released clear costs 34 mV of the under margin at slow, which
 leaves 16 mV over its limit. A top divider of 10 and 22 kohm would lower the
 released clear by about 50 mV; it was not run. The step errors of
 selector_tran and its low form and the delay spread of the high form moved by
-0.06 ps or less. selector_op now finds its largest HV drain-to-bulk voltage,
+0.02 ps or less. selector_op now finds its largest HV drain-to-bulk voltage,
 avdd, on M4 and M5 of selector_clear, where it found 20 mV on M1 before.
 
 Trials that failed
