@@ -60,7 +60,7 @@ low while w7 still steps P to 7. The first feedback edge after the release
 is lost at typical. With the old count from the first edge this gave the
 623 ps delays of the second start. The release order of the selector and the
 divider is a design fault of its own (Selector: first window after the
-release).
+release of run).
 
 The div16 stop at 1/50 of the ring period was not traced further. It is
 the numerical failure that the other whole-IP runs meet at 1/50.

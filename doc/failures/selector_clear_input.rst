@@ -14,6 +14,13 @@ level by a further 0.15 to 0.17 V (0.147 V at the cold point) without delaying
 the edge. The tails carry 0.1 V of degeneration. All
 figures are from the schematic on Debian's ngspice 44.2.
 
+This note describes selector_clear as it was before the first window after
+the release was found lost. Since then run_hv drives a local pair of
+inverters in the cell, a 24 um PMOS holds cascode, and clear is a diode from
+a node of its own ahead of cascode (Selector: first window after the release
+of run, which gives the selector figures at four points after that change).
+The figures below are from the cell before it.
+
 Trials that failed
 ------------------
 
