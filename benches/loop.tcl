@@ -42,9 +42,9 @@ if {$corner eq "typical"} {
     dict set runs power_w40 {40 1 10 power}
 }
 
-# The settling run on transistors at typical (make loop-long) would take the
-# sign-off run past the 90 minutes that CI aims at, so it is made only when
-# asked for.
+# The settling run on transistors at typical (make loop-long) adds about 50
+# minutes of one core; it has not been tried within the 90 minutes that CI
+# aims at, so it is made only when asked for.
 set optional [dict create]
 if {$corner eq "typical"} {
     dict set optional settle_w39 [list 39 1 $settle_cycles settle]

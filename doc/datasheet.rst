@@ -572,8 +572,9 @@ corner, around the transistor refbuf, PFD, pump, cmfb, filter and bias, and
 the line lock_run names that run (Behavioural loop, Settling run at a
 corner). Three decks run at once at typical and two at slow and fast. The
 settling run on transistors at typical, which alone prints
-transistor_lock_ppm, is left out of a whole run, because with it CI would
-exceed 90 minutes. ``make loop-long`` makes it for 320 reference cycles
+transistor_lock_ppm, is left out of a whole run. A sign-off run with it
+has not been made, so whether CI would stay within its 90 minutes with it
+is not known. ``make loop-long`` makes it for 320 reference cycles
 outside CI and writes its windows, every cycle's offset and control, and its
 CPU time to doc/records/loop_long_typical.txt, from which doc/plots/settle.py
 draws doc/lock_transistor.png.
@@ -612,12 +613,16 @@ The runs use gear integration with a maximum step of 1/100 of the ring
 period, because at 1/50 half of the pre-runs stopped a few nanoseconds after
 the release of run with NaN in an npn13G2 model.
 
-The bench is out of the sign-off configuration for now, for the reason
-given under Sign-off results. At slow every
-transistor deck spends over 15 minutes of CPU in its operating point, and the
-pre-run alone took 1953 s, so there the step and lag runs are made by ``make
-loop-slow`` and not in the sign-off run, which leaves lock_count and
-lock_sign pending at slow (Closed loop: run time of the loop testbench).
+Each run holds the IP at the last point of its supply sweep by .ic while
+ngspice solves its operating point. ngspice clears the row of every held
+node on every Newton iteration with a search over all nodes of the circuit,
+so the operating point's time grows with the number of held nodes. The
+HBTs' substrate nodes and the resistors' thermal nodes are therefore left
+free, and the HBTs' temperature nodes are held, the pump's too. That cut the
+slow pre-run at W = 39 from 1839 s to 360 s of CPU with the same printed
+figures, and the typical one from 520 s to 402 s (hand runs of the same
+decks, schematic, Closed loop: run time of the loop testbench), which lets
+the step and lag runs at slow into the sign-off run.
 A deck that ngspice stops with a time step too small, which the npn13G2
 model now and then does with NaN in its self-heating, runs once more at 0.7
 of its maximum step, or in one step more for a supply sweep, and the bench
@@ -743,18 +748,23 @@ before the blocks were repaired (W = 39, schematic, Behavioural loop, Settling r
 0.070 ppm at typical and 2.288 ppm at slow over 320 reference cycles, and
 6.098 ppm at fast over 128, with no period error.
 
+``make loop-slow`` on commit 100a7da (slow, W = 39, schematic, Debian's
+ngspice 44.2, record doc/records/loop_slow.txt), made with the earlier start
+that held every node, ran the step and lag runs alone. The 40-cycle step run
+went from 79.6 ps to 3.4 ps and the lag run from -80.5 ps to -31.6 ps, with
+no count or sign error. The pre-run took 1839 s of CPU, the step run 1585 s
+and the lag run 686 s.
+
 Sign-off results
 ----------------
 
-The block figures below come from the ``signoff run`` made by .ci/run on a
-clean clone of commit 874e30f, which leaves the loop bench out. The loop
-figures come from the loop bench inside the sign-off run of commit a231477,
-which had it in and was stopped before its typical transistor runs printed
-their figures. Every figure is from the schematic with estimated wire
-loads, and lock comes from the settling run with behavioural ring and
-dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias. A
-row with no bench yet has no figure, and every row not met stands in the
-pending list.
+The figures below come from the ``signoff run`` made by .ci/run on a clean
+clone of commit 2ece6d6, which took 80 minutes on eight cores and ended in
+SIGNOFF OPEN with 12 of 29 rows met. Every figure is from the schematic with
+estimated wire loads, and lock comes from the settling run with behavioural
+ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and
+bias. A row with no bench yet has no figure, and every row not met stands in
+the pending list.
 
 .. list-table:: Sign-off results
    :header-rows: 1
@@ -816,29 +826,28 @@ pending list.
      - cmfb, schematic (the project's own row)
    * - lock
      - 100 ppm max
-     - 1468.9 (did not lock)
-     - 10.52
-     - 86.96
-     - loop in the run of a231477, settling run with behavioural ring and
-       dividers, 128 cycles
+     - 48.81
+     - 11.12
+     - 76.72
+     - loop, settling run with behavioural ring and dividers, 128 cycles
    * - lock_count
      - 0 max
-     - not printed
-     - not run in CI
      - 0
-     - loop in the run of a231477, transistor runs, schematic
+     - 0
+     - 0
+     - loop, transistor runs, schematic
    * - lock_sign
      - 0 max
-     - not printed
-     - not run in CI
      - 0
-     - loop in the run of a231477, transistor runs, schematic
+     - 0
+     - 0
+     - loop, transistor runs, schematic
    * - power
      - 120 mW max
-     - 90.4
+     - 90.62
      -
      -
-     - loop, power run at W = 40, hand run on commit 80ebcd2, schematic
+     - loop, power run at W = 40, schematic
    * - lock_typical
      - 100 ppm max
      - 0.77 (make loop-long, not in CI)
@@ -874,18 +883,71 @@ Every pump bench sample now starts from a transient power-up of its own
 mismatch sample, and all thirty give a figure (Pump bench: static phase
 error, among the failure notes).
 
-In the run of a231477 the loop bench took 42.5 minutes of wall time at fast
-and 21.5 at slow. At fast the step run went from 77.9 to 3.8 ps and the lag
-run from -82.2 to 3.3 ps with no count or sign error, and the behavioural
-settling run was still settling slowly at the end of its 128 cycles (windows
-of -87.0, -51.9, -40.5 and -28.5 ppm), so its lock figure is close to the
-limit. At typical the first start of the delay fit stopped at 6.18 ns, 2.2 ns
-after the release of run, with NaN in an npn13G2 of div16, also at 0.7 of the
-step. Its second start, with dvdd following avdd in the sweep, ran, but gave
-window delays of 623 ps where about 15 ps are expected, and the settling run
-built on them counted 81 period errors and ended 1049 ps off. The fit has no
-check of its delays against the ring period yet, so the bench is out of the
-sign-off configuration until it has one and the div16 stop is traced.
+In that run the loop bench took 62.6 minutes of wall time at typical, 42.7
+at slow and 39.8 at fast, with the three corners side by side and the other
+benches sharing the cores for the first half hour.
+
+.. list-table:: Loop bench runs in the sign-off run of 2ece6d6 (schematic)
+   :header-rows: 1
+
+   * - Corner and run
+     - Initial offset (ps)
+     - Last offset (ps)
+     - CPU (s)
+   * - typical, W = 39, lead, 40 cycles
+     - 78.1
+     - 7.5
+     - 1617
+   * - typical, W = 39, lag
+     - -81.8
+     - -5.0
+     - 665
+   * - typical, W = 32, lead
+     - 79.6
+     - 28.7
+     - 661
+   * - typical, W = 33, lead
+     - 77.0
+     - 23.8
+     - 599
+   * - typical, W = 34, lead
+     - 78.3
+     - 26.7
+     - 601
+   * - typical, W = 36, lead
+     - 77.2
+     - 24.2
+     - 643
+   * - typical, W = 40, lead, power
+     - 77.2
+     - 23.0
+     - 623
+   * - slow, W = 39, lead, 40 cycles
+     - 79.2
+     - 2.2
+     - 1524
+   * - slow, W = 39, lag
+     - -81.0
+     - -26.5
+     - 716
+   * - fast, W = 39, lead, 40 cycles
+     - 78.0
+     - 3.8
+     - 1506
+   * - fast, W = 39, lag
+     - -82.3
+     - 3.1
+     - 621
+
+No run had a count or a sign error, and every judged cycle had one UP and
+one DN pulse. The pre-runs took 377 to 419 s of CPU at typical and slow and
+294 s at fast. The behavioural settling runs fitted window delays of 41.4 to
+41.9, 57.0 to 57.4 and 30.6 to 31.0 ps (typical, slow, fast), and their
+windows of 16 reference cycles were 917, 297, 100, 67.0, 48.8, 34.8, 28.8
+and 21.2 ppm at typical, 1252, 399, 41.6, -8.2, -11.1, -8.2, -5.8 and -5.7
+ppm at slow, and 2086, -55.6, -172, -124, -76.7, -53.4, -37.3 and -23.2 ppm
+at fast, where the run is still settling at its end and its lock figure is
+the closest to the limit.
 
 The stretch rows (relock within 0.5 us, jitter within 6 ps) are printed by
 the run and gate nothing.

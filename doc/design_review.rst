@@ -10,7 +10,8 @@ to 19. Each finding below is a failing case worked by hand, with its fix and
 the test or run that covers it. A test marked pending is listed in the pending
 list (signoff/pending) until its part is built. The first transistor build
 was then reviewed as a whole, which added findings B1 to B17 in the second
-table, and the second build added B18 to B27 in the third.
+table, and the second build added B18 to B27 in the third. Faults that the
+project's own runs found after that are F1 and F2 in the fourth.
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +434,11 @@ unless a row says otherwise.
        34.9 and 31.1 ppm in the first four and every window from the third
        on within 100 ppm, no count or sign error, 10449 s of CPU (record
        doc/records/loop_long_typical.txt, plot doc/lock_transistor.png).
-       The run is left out of the sign-off run, which would exceed 90
-       minutes with it, so lock_typical stands pending with that figure.
+       The run is left out of the sign-off run, so lock_typical stands
+       pending with that figure. The sign-off run of 2ece6d6 took 80
+       minutes without it; a 96-cycle run would add about 50 minutes of
+       one core at typical in a fourth lane, and no sign-off run with it has
+       been made, so whether CI would stay within 90 minutes is not known.
        The bench's lock_ppm comes from the settling run with behavioural
        ring and dividers, and the line lock_run names it.
    * - B23
@@ -442,17 +446,14 @@ unless a row says otherwise.
      - serious
      - One pre-run a word, one supply sweep a word and band, three decks at
        once at typical and two at slow and fast, and every run prints its
-       CPU and wall time. At slow, where every deck spends over 15 minutes
-       of CPU in its operating point, the step and lag runs move to make
-       loop-slow.
-     - Inside the sign-off run of commit a231477 the bench took 42.5
-       minutes of wall time at fast and 21.5 at slow, and a hand run at
-       typical before the last fixes 76 minutes, with eight to ten runs
-       sharing the eight cores (Closed loop: run time of the loop
-       testbench). The bench is out of the sign-off configuration again,
-       because at typical its behavioural settling run's delay fit gave
-       window delays of 623 ps and the run did not lock (pending row
-       loop_bench), and lock_count and lock_sign stand pending.
+       CPU and wall time. The held start leaves the HBTs' substrate nodes
+       and the resistors' thermal nodes free, because ngspice's cost per
+       held node made the operating point at slow take over 15 minutes of
+       CPU a deck.
+     - Inside the sign-off run of commit 2ece6d6 the bench took 62.6
+       minutes of wall time at typical, 42.7 at slow and 39.8 at fast, and
+       the whole CI run 80 minutes on eight cores, with every run of the
+       bench at every corner (Closed loop: run time of the loop testbench).
    * - B24
      - The selector's 60 ps bound was left over from the old window chain.
      - serious
@@ -490,6 +491,55 @@ unless a row says otherwise.
        and -40 C). In the loop bench's runs (hand run on commit f1fa8d6,
        typical) the control common mode ended 3.8 to 4.5 mV below vcm,
        moving towards it; no run there lasts a microsecond.
+
+Found while closing the loop
+----------------------------
+
+These faults were found by the project's own runs after the second review,
+not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The first feedback edge after the release of run was lost at
+       typical. run_hv rises over about 2 ns, the divider starts counting
+       near 1 V of it, but the selector's clear, held by an 80 um HV PMOS
+       on run_hv, only began to fall near 2 V and settled near 8 ns. Windows
+       0, 2, 4 and 6 missed the first terminal count, fb stayed low and P
+       stepped to 7 (feedback path of the whole IP, runs/first-window).
+     - serious
+     - selector_clear buffers run_hv with a local pair of HV inverters that
+       trip near 1 V, a 24 um PMOS holds cascode, and clear is a diode from
+       a node of its own that falls ahead of cascode. run_hv now reaches
+       2 V 0.62 ns after run against 1.91 ns.
+     - Release deck (benches/selector/release.sp, run by hand at typical,
+       slow, fast and ss at 2.375 V and -40 C): clear settled 426, 751,
+       689 and 185 ps before the first phase edge after the first terminal
+       count, against 1361, 1703, 786 and 1022 ps after it before the fix.
+       That deck opened every window before the fix too, so the whole-IP
+       feedback path is the run that shows the fault: on commit ec06fd0 at
+       typical its first feedback edge after the release came at P = 0 and
+       the edges ran 0, 7, 6, ... 0 (runs/loop-beh2-typical). Selector
+       figures at the four points after the change are in Selector: first
+       window after the release of run.
+   * - F2
+     - The delay fit of the behavioural settling run counted pointer values
+       from the first feedback edge after the release, so with F1 it gave
+       window delays of 623 ps at typical and the run did not lock.
+     - serious
+     - The fit reads P from the pointer register at each feedback edge and
+       stops on a delay outside 0 to a quarter of the ring period; it runs
+       at 1/100 of the ring period.
+     - Unit tests of the fit (start at P = 7, labels an eighth off, a late
+       delay). Hand run on commit 100a7da at typical: delays 41.4 to 41.9 ps,
+       lock_ppm 47.26 ppm (runs/loop-beh-typical).
 
 Changes found sound
 -------------------

@@ -93,10 +93,12 @@ its deck cut to 20 ps of transient had not finished its operating point after
 13.5 minutes of CPU. The 40-cycle step run had used 23 minutes of CPU and the
 lag run 4 minutes when the run was stopped to free the cores, so neither
 gave a figure. A whole run at slow with the step and lag runs was estimated
-at about 90 minutes on two lanes, from these figures. At slow these two runs are therefore made by
-``make loop-slow`` (record doc/records/loop_slow.txt) and not in the
-sign-off run, and the rows lock_count and lock_sign stand pending at slow.
-``make loop-slow`` has not been run to its end.
+at about 90 minutes on two lanes, from these figures, so for a while these
+two runs were made only by ``make loop-slow``. Its run on commit 100a7da
+(record doc/records/loop_slow.txt) took 1839 s of CPU for the pre-run, 1585 s
+for the step run and 686 s for the lag run. With the start described under
+Operating point at slow the step and lag runs at slow are back in the
+sign-off run.
 
 Operating point at slow
 -----------------------

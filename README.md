@@ -29,30 +29,29 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 874e30f, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 874e30f, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 874e30f, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.13 | 19.64 | 10.57 | pump bench, CI of 874e30f, schematic |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 874e30f, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 874e30f, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 874e30f, schematic |
-| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 1468.9, did not lock | 10.52 | 86.96 | loop bench inside the sign-off run of a231477, stopped before its end, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
-| lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic |
-| count and sign errors of the transistor runs | 0 max | not finished | not run | 0 and 0 | loop bench inside the sign-off run of a231477, schematic |
-| power at W = 40, locked (mW) | 120 max | 90.4 | | | loop bench by hand on 80ebcd2, schematic |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 2ece6d6, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 2ece6d6, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 2ece6d6, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.13 | 19.64 | 10.57 | pump bench, CI of 2ece6d6, schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 2ece6d6, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 2ece6d6, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 2ece6d6, schematic |
+| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 48.81 | 11.12 | 76.72 | loop bench, CI of 2ece6d6, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
+| lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of 2ece6d6, schematic |
+| power at W = 40, locked (mW) | 120 max | 90.62 | | | loop bench, CI of 2ece6d6, schematic |
 
-The block rows come from the `signoff run` that .ci/run made on a clean
-clone of commit 874e30f. The loop bench (benches/loop.tcl) runs the whole IP
-on transistors at every corner, with the lock figure from a settling run
-with a behavioural ring and dividers fitted at the corner, as the
-specification allows. It is out of the sign-off configuration again: in the
-sign-off run of commit a231477 it met its rows at slow and fast, but at
-typical the delay fit of its behavioural settling run fitted window delays
-of 623 ps, after its first start had stopped with NaN in div16, and that
-run did not lock. That run was stopped before the typical transistor runs
-had printed their figures. The settling run on transistors, which `make
-loop-long` made outside CI, locked to 0.77 ppm. The figures and the hand runs
-behind them are in doc/datasheet.rst.
+Every row comes from the `signoff run` that .ci/run made on a clean clone of
+commit 2ece6d6 in 80 minutes on eight cores, except the settling run on
+transistors. The loop bench (benches/loop.tcl) runs the whole IP on
+transistors at every corner: a 40-cycle step run with a lead of 80 ps and a
+ten-cycle run with a lag at W = 39, and at typical ten-cycle runs at W = 32,
+33, 34 and 36 and the power run at W = 40. Its lock figure comes from a
+settling run with a behavioural ring and dividers fitted at the corner, as
+the specification allows. The settling run on transistors, which `make
+loop-long` made outside CI, locked to 0.77 ppm; it stays out of CI for its
+length, so lock_typical stands pending with that figure. The figures and the
+hand runs behind them are in doc/datasheet.rst.
 
 ## Setting up and testing
 
