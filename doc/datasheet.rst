@@ -621,7 +621,8 @@ HBTs' substrate nodes and the resistors' thermal nodes are therefore left
 free, and the HBTs' temperature nodes are held, the pump's too. That cut the
 slow pre-run at W = 39 from 1839 s to 360 s of CPU with the same printed
 figures, and the typical one from 520 s to 402 s (hand runs of the same
-decks, schematic, Closed loop: run time of the loop testbench), which lets
+decks, schematic, Debian's ngspice 44.2, run folders runs/loop-op-slow and
+runs/loop-op-typical, Closed loop: run time of the loop testbench), which lets
 the step and lag runs at slow into the sign-off run.
 A deck that ngspice stops with a time step too small, which the npn13G2
 model now and then does with NaN in its self-heating, runs once more at 0.7

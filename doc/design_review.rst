@@ -496,7 +496,7 @@ Found while closing the loop
 ----------------------------
 
 These faults were found by the project's own runs after the second review,
-not by a reviewer.
+not by a reviewer. Figures are from the schematic on Debian's ngspice 44.2.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +513,8 @@ not by a reviewer.
        near 1 V of it, but the selector's clear, held by an 80 um HV PMOS
        on run_hv, only began to fall near 2 V and settled near 8 ns. Windows
        0, 2, 4 and 6 missed the first terminal count, fb stayed low and P
-       stepped to 7 (feedback path of the whole IP, runs/first-window).
+       stepped to 7 (feedback path of the whole IP on commit 100a7da,
+       runs/first-window).
      - serious
      - selector_clear buffers run_hv with a local pair of HV inverters that
        trip near 1 V, a 24 um PMOS holds cascode, and clear is a diode from

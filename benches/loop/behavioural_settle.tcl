@@ -126,7 +126,6 @@ proc settle::solve_tuning {fit target} {
     return [expr {($low + $high) / 2}]
 }
 
-# Pointer value and delay of every feedback edge. The pointer is the edge's
 # Delay from tap0 to each feedback edge, less the P eighths of a ring period
 # that the pointer register held for it. P is read from the circuit (or is
 # the stand-in's cleared 0), so the fit does not depend on which window came
