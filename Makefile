@@ -13,7 +13,7 @@ HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow
+.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow venv
 all: netlists headers build/spice/.spiceinit
 
 netlists: $(NETLISTS)
@@ -70,7 +70,16 @@ loop-slow: all
 	  grep -E '^loop: ' $(LOOP_SLOW)/command.log | sed 's/^/# /'; } > $(LOOP_SLOW_RECORD); \
 	echo "figures and CPU time in $(LOOP_SLOW_RECORD)"; exit $$status
 
-unit: all
+# the model's interpreter, with the pinned packages; clean leaves it
+PYTHON := $(CURDIR)/.venv/bin/python
+venv: .venv/.installed
+
+.venv/.installed: model/requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -q --no-cache-dir -r model/requirements.txt
+	touch $@
+
+unit: all venv
 	tclsh tests/all.tcl
 
 test: unit
@@ -86,7 +95,7 @@ BEHAVIOURAL_W39 ?= runs/behavioural-typical/behavioural_w39.txt
 
 # redrawn from runs already made, with no simulation
 .PHONY: plots
-plots:
-	python3 doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)
-	python3 doc/plots/lock.py -w 39 -o doc/lock_transient.png $(BEHAVIOURAL_W39)
-	python3 doc/plots/settle.py -o doc/lock_transistor.png $(LOOP_RECORD)
+plots: venv
+	$(PYTHON) doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)
+	$(PYTHON) doc/plots/lock.py -w 39 -o doc/lock_transient.png $(BEHAVIOURAL_W39)
+	$(PYTHON) doc/plots/settle.py -o doc/lock_transistor.png $(LOOP_RECORD)

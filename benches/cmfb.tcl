@@ -133,8 +133,15 @@ proc write_deck {name options} {
     close $file
 }
 
-proc run_deck {name figures} {
-    set status [catch {exec [debian_ngspice] -b $name.sp > $name.log 2>@1} message]
+# a deck starts in its own ngspice process, so that the lock and hold decks
+# run side by side, one thread each; the pipe is opened for writing alone,
+# since the deck's output goes to its log, and closing it waits for the end
+proc start_deck {name} {
+    return [open [list | [debian_ngspice] -b $name.sp > $name.log 2>@1] w]
+}
+
+proc finish_deck {name pipe figures} {
+    set status [catch {close $pipe} message]
     set text [read_text [file join $::dir $name.log]]
     if {$status} { error "ngspice $name failed: $message" }
     if {[regexp -line {^.*(simulation\(s\) aborted|[Ee]rror: .*|Timestep too small.*)$} $text line]} {
@@ -156,7 +163,15 @@ if {[catch {
         foreach node [list vctl_$side xdut.xfilter.mid_$side xdut.xfilter.c1_$side] { append ic " v($node)=$value" }
     }
     write_deck cmfb_lock [dict create begin 0 stop $stop hold "0" ic [string trim $ic]]
-    set lock [run_deck cmfb_lock [concat vcm_mean $stress]]
+    # hold high then released, as each loop run starts
+    set release [list 0 "{vdd}" [format %.4g $hold_end] "{vdd}" [format %.4g [expr {$hold_end + 100e-12}]] 0]
+    write_deck cmfb_hold [dict create begin [expr {$hold_end + $period}] stop $hold_stop hold "pwl([join $release])"]
+    set lock_pipe [start_deck cmfb_lock]
+    set hold_pipe [start_deck cmfb_hold]
+    set lock_status [catch {finish_deck cmfb_lock $lock_pipe [concat vcm_mean $stress]} lock]
+    set hold_status [catch {finish_deck cmfb_hold $hold_pipe $stress} hold]
+    if {$lock_status} { error $lock }
+    if {$hold_status} { error $hold }
     set means [cmfb::cycle_means [dict get $lock time] [dict get $lock cm] $period 0]
     set from [expr {$stop - $judged}]
     set sum 0.0
@@ -173,10 +188,6 @@ if {[catch {
     set diff_means [cmfb::cycle_means [dict get $lock time] [dict get $lock diff] $period 0]
     set diff_drift [cmfb::slope $diff_means $from $stop]
 
-    # hold high then released, as each loop run starts
-    set release [list 0 "{vdd}" [format %.4g $hold_end] "{vdd}" [format %.4g [expr {$hold_end + 100e-12}]] 0]
-    write_deck cmfb_hold [dict create begin [expr {$hold_end + $period}] stop $hold_stop hold "pwl([join $release])"]
-    set hold [run_deck cmfb_hold $stress]
     set hold_means [cmfb::cycle_means [dict get $hold time] [dict get $hold cm] $period $hold_end]
     set hold_error [cmfb::largest $hold_means $hold_end $hold_stop]
     set hold_drift [cmfb::slope $hold_means [expr {$hold_stop - $judged / 2}] $hold_stop]
