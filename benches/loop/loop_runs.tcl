@@ -567,6 +567,9 @@ proc loop_vectors {} {
 proc read_loop {name} {
     set wave [measure::read_wrdata $name.txt {output fb ref vctl_p vctl_n c1_p c1_n vcm iavdd idvdd up dn}]
     set time [dict get $wave time]
+    foreach signal {up dn} {
+        dict set wave ${signal}_falls [measure::crossings $time [dict get $wave $signal] 0.0 fall]
+    }
     foreach signal {output fb ref up dn} {
         dict set wave $signal [measure::crossings $time [dict get $wave $signal] 0.0 rise]
     }
