@@ -81,6 +81,7 @@ venv: .venv/.installed
 
 unit: all venv
 	tclsh tests/all.tcl
+	$(PYTHON) -m unittest discover -s model/tests -t . -q
 
 test: unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
