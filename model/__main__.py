@@ -40,6 +40,17 @@ def figures(params):
         for (band, start, end), run in runs:
             print(f"model: relock band {band}, word {start} to {end}: {run['time_s'] * 1e6:.3f} us, "
                   f"{run['slips']} slips, control peak {run['control_peak_v']:.3f} V", file=sys.stderr)
+        try:
+            acquired = timedomain.acquire_figures(params, fast_cycles)
+        except timedomain.Unsettled as error:
+            print(f"model: {error}", file=sys.stderr)
+            status = 1
+        else:
+            word = max(acquired, key=lambda w: acquired[w][1]["time_s"])
+            band, run = acquired[word]
+            show("acquire_us", run["time_s"] * 1e6)
+            print(f"model: acquisition from hold is longest at word {word} on band {band}, "
+                  f"{run['slips']} slips, control peak {run['control_peak_v']:.3f} V", file=sys.stderr)
 
     if "startup" in params:
         show("startup_us", params["startup"]["time_s"] * 1e6)

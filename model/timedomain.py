@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.loop import tuning, word_frequency
+from model.loop import WORDS, tuning, usable_bands, word_frequency
 
 LOCK_PPM = 100.0
 FAST_CHOICES = (16, 32, 48, 64, 96, 128, 192, 256)
@@ -11,7 +11,7 @@ CONFIRM_CYCLES = 512
 NORMAL_CYCLES = 1024
 LEAD_CYCLES = 4
 
-NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)
+NODE_WEIGHTS = [((node + 1) / 2, weight) for node, weight in zip(*np.polynomial.legendre.leggauss(8))]
 
 
 class Unsettled(Exception):
@@ -86,11 +86,33 @@ class EventLoop:
             across = settled + (self.v2 - self.v1 - settled) * exp(-step / ripple)
         return (charge - self.c2 * across) / total, (charge + self.c1 * across) / total
 
+    def control_terms(self):
+        """v2 after a time t is a + b t + c exp(-rate t) with the present pump
+        current; the same sum as control_after, for the quadrature."""
+        if self.hold:
+            return 0.0, 0.0, 0.0, 0.0
+        resistance = self.resistances[self.fast]
+        current = self.pump_current()
+        total = self.c1 + self.c2
+        settled = current * resistance * self.c1 / total
+        start = (self.c1 * self.v1 + self.c2 * self.v2 + self.c1 * settled) / total
+        if self.c2 == 0:
+            return start, current / total, 0.0, 0.0
+        ripple = resistance * self.c1 * self.c2 / total
+        return start, current / total, self.c1 * (self.v2 - self.v1 - settled) / total, 1 / ripple
+
+    # Gauss-Legendre over the step, written out in scalars because numpy's
+    # call overhead on eight points costs more than the arithmetic
     def phase_gain(self, step):
         if step <= 0:
             return 0.0
-        control = self.control_after(step * (NODES + 1) / 2)[1]
-        return step / 2 * float(np.dot(WEIGHTS, self.tuning(control)))
+        a, b, c, rate = self.control_terms()
+        at, exp = self.tuning.at, math.exp
+        total = 0.0
+        for node, weight in NODE_WEIGHTS:
+            t = step * node
+            total += weight * at(a + b * t + c * exp(-rate * t))
+        return step / 2 * total
 
     def advance(self, step, gain=None):
         if step <= 0:
@@ -146,6 +168,10 @@ class EventLoop:
             self.up = self.down = False
             self.reset_end = None
             self.v2 = 0.0
+        # the divider is released with hold, on this reference edge
+        if self.hold and not hold:
+            self.pending = []
+            self.target = self.phase + self.word / 8
         self.hold = hold
 
     def run(self, cycles, changes=None):
@@ -180,12 +206,15 @@ class EventLoop:
                 self.pending.pop(0)
                 self.feedback_edge()
             if self.time >= next_reference:
-                if edge in changes:
-                    self.apply(changes[edge])
+                change = changes.get(edge, {})
+                release = self.hold and not change.get("hold", True)
+                self.apply(change)
                 self.result.reference.append(self.time)
                 self.result.phase.append(self.phase)
                 self.result.control.append(self.v2)
-                self.reference_edge()
+                # the PFD leaves reset just after the edge that releases hold
+                if not release:
+                    self.reference_edge()
                 edge += 1
         return self.result
 
@@ -231,23 +260,46 @@ def step(params, word, band, offset, cycles, control=None):
     return placed(params, band, word, control, offset).run(cycles).offsets()
 
 
+def settled_cycles(params, result, first, word):
+    """Reference cycles from the edge first until the output frequency over
+    every later cycle stays within LOCK_PPM of the word."""
+    frequencies = result.cycle_frequencies()[first:]
+    errors = 1e6 * (frequencies / word_frequency(params, word) - 1)
+    outside = np.nonzero(np.abs(errors) > LOCK_PPM)[0]
+    settled = int(outside[-1]) + 1 if len(outside) else 0
+    if settled > len(errors) - CONFIRM_CYCLES:
+        raise Unsettled(f"word {word}: not within {LOCK_PPM:g} ppm for {CONFIRM_CYCLES} cycles "
+                        f"by cycle {len(errors)}")
+    return settled
+
+
 def relock(params, band, start, end, fast_cycles, after=None):
-    """Time from the word change until the output frequency over every later
-    reference cycle stays within LOCK_PPM of the new word."""
     after = after or (fast_cycles or NORMAL_CYCLES) + CONFIRM_CYCLES
     loop = EventLoop(params, band, start, lock_control(params, band, start))
     changes = {LEAD_CYCLES: {"word": end, "fast": fast_cycles > 0}}
     if fast_cycles:
         changes[LEAD_CYCLES + fast_cycles] = {"fast": False}
     result = loop.run(LEAD_CYCLES + after, changes)
+    try:
+        settled = settled_cycles(params, result, LEAD_CYCLES, end)
+    except Unsettled as error:
+        raise Unsettled(f"band {band}, {start} to {error}") from None
+    return {"time_s": settled * loop.tref, "cycles": settled, "slips": result.slips,
+            "control_peak_v": result.control_peak}
 
-    frequencies = result.cycle_frequencies()[LEAD_CYCLES:]
-    errors = 1e6 * (frequencies / word_frequency(params, end) - 1)
-    outside = np.nonzero(np.abs(errors) > LOCK_PPM)[0]
-    settled = int(outside[-1]) + 1 if len(outside) else 0
-    if settled > len(errors) - CONFIRM_CYCLES:
-        raise Unsettled(f"band {band}, word {start} to {end}: not within {LOCK_PPM:g} ppm for "
-                        f"{CONFIRM_CYCLES} cycles by cycle {len(errors)}")
+
+def acquire(params, band, word, fast_cycles):
+    """From hold, with the control tied at 0, to lock: hold and the divider
+    are released on a reference edge with fast mode for fast_cycles."""
+    loop = EventLoop(params, band, word, 0.0)
+    changes = {0: {"hold": True}, LEAD_CYCLES: {"hold": False, "fast": fast_cycles > 0}}
+    if fast_cycles:
+        changes[LEAD_CYCLES + fast_cycles] = {"fast": False}
+    result = loop.run(LEAD_CYCLES + max(fast_cycles, 256) + CONFIRM_CYCLES, changes)
+    try:
+        settled = settled_cycles(params, result, LEAD_CYCLES, word)
+    except Unsettled as error:
+        raise Unsettled(f"acquisition on band {band}, {error}") from None
     return {"time_s": settled * loop.tref, "cycles": settled, "slips": result.slips,
             "control_peak_v": result.control_peak}
 
@@ -255,7 +307,6 @@ def relock(params, band, start, end, fast_cycles, after=None):
 def widest_change(params):
     """The largest word change that stays within one band, and every band
     where it does."""
-    from model.loop import WORDS, usable_bands
     spans = {}
     for word in WORDS:
         for band in usable_bands(params, word):
@@ -282,3 +333,16 @@ def relock_figures(params):
             continue
         return fast_cycles, list(zip(changes, runs))
     raise Unsettled(f"no fast mode length of {FAST_CHOICES} settles within it")
+
+
+def nearest_band(params, word):
+    target = word_frequency(params, word)
+    bands = [int(band) for band in params["ring"]["bands"]]
+    return min(bands, key=lambda band: abs(tuning(params, band).at(0.0) - target))
+
+
+def acquire_figures(params, fast_cycles):
+    """Acquisition at every word on the band whose centre is nearest to it,
+    as the band search leaves it."""
+    return {word: (band, acquire(params, band, word, fast_cycles))
+            for word in WORDS for band in [nearest_band(params, word)]}

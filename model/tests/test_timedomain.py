@@ -127,6 +127,26 @@ class HoldTest(unittest.TestCase):
         self.assertAlmostEqual(np.mean(periods) * ring, 4.5, delta=1e-6)
 
 
+class AcquireTest(unittest.TestCase):
+    def test_release_restarts_the_divider(self):
+        params = load("typical")
+        tref = 1 / params["reference_hz"]
+        event = timedomain.EventLoop(params, 4, 35, 0.0)
+        result = event.run(6, {0: {"hold": True}, 4: {"hold": False}})
+        first = [edge for edge in result.feedback if edge > 4 * tref][0]
+        ring = float(loop.tuning(params, 4)(0.0))
+        self.assertAlmostEqual(first, 4 * tref + 35 / 8 / ring + params["feedback"]["delay_s"], delta=1e-12)
+        self.assertEqual(result.slips, 0)
+
+    def test_acquisition_locks(self):
+        params = load("typical")
+        self.assertEqual(timedomain.nearest_band(params, 35), 4)
+        self.assertEqual(timedomain.nearest_band(params, 40), 5)
+        run = timedomain.acquire(params, 4, 35, 192)
+        self.assertGreater(run["cycles"], 50)
+        self.assertLess(run["time_s"], 1e-6)
+
+
 class RelockTest(unittest.TestCase):
     def test_fast_mode_is_shorter(self):
         params = load("typical")
