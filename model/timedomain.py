@@ -344,5 +344,8 @@ def nearest_band(params, word):
 def acquire_figures(params, fast_cycles):
     """Acquisition at every word on the band whose centre is nearest to it,
     as the band search leaves it."""
-    return {word: (band, acquire(params, band, word, fast_cycles))
-            for word in WORDS for band in [nearest_band(params, word)]}
+    found = {}
+    for word in WORDS:
+        band = nearest_band(params, word)
+        found[word] = band, acquire(params, band, word, fast_cycles)
+    return found
