@@ -25,6 +25,10 @@ def figures(params):
     show("crossover_max_mhz", found["crossover_max_hz"] / 1e6)
     for name in ("slope_spread", "current_code_needed", "icp_r_v", "icp_r_centred_v", "zero_ratio", "pole_ratio"):
         show(name, found[name])
+    for name in ("min", "max"):
+        show(f"kvco_n_{name}_mhz_v", found[f"kvco_n_{name}_hz_per_v"] / 1e6)
+    print(f"model: zero and pole ratios at the centre of the Kvco/N spread, "
+          f"{found['kvco_n_centre_hz_per_v'] / 1e6:.1f} MHz/V", file=sys.stderr)
     print(f"model: {len(found['rows'])} cases of word, usable band and control point", file=sys.stderr)
 
     try:

@@ -55,6 +55,9 @@ class Tuning:
     def control_for(self, frequency):
         span = self.high - self.low
         low, high = self.low - 4 * span, self.high + 4 * span
+        if not self.at(low) <= frequency <= self.at(high):
+            raise ValueError(f"{frequency / 1e9:.4f} GHz is beyond the tuning curve from "
+                             f"{self.frequency[0] / 1e9:.4f} to {self.frequency[-1] / 1e9:.4f} GHz")
         return brentq(lambda v: self.at(v) - frequency, low, high, xtol=1e-12)
 
 
@@ -218,6 +221,9 @@ def figures(params):
         "crossover_min_hz": min(row["crossover_hz"] for row in rows),
         "crossover_max_hz": max(row["crossover_hz"] for row in rows),
         "slope_spread": spread,
+        "kvco_n_min_hz_per_v": min(gains),
+        "kvco_n_max_hz_per_v": max(gains),
+        "kvco_n_centre_hz_per_v": centre,
         "current_code_needed": int(spread > SLOPE_SPREAD_LIMIT),
         "icp_r_v": params["pump"]["current_a"] * params["filter"]["r_ohm"],
         "icp_r_centred_v": centred_icp_r(params, centre),

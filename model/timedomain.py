@@ -257,6 +257,8 @@ def placed(params, band, word, control, offset):
 def step(params, word, band, offset, cycles, control=None):
     if control is None:
         control = lock_control(params, band, word)
+        if abs(control) > params["control_limit_v"]:
+            raise ValueError(f"word {word} locks at {control:.3f} V on band {band}, beyond the control limit")
     return placed(params, band, word, control, offset).run(cycles).offsets()
 
 

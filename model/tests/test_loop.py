@@ -86,6 +86,7 @@ class TypicalTest(unittest.TestCase):
         self.assertEqual(found["icp_r_v"], 25.75e-6 * 6300)
         gains = [row["kvco_hz_per_v"] / row["ratio"] for row in found["rows"]]
         self.assertEqual(found["slope_spread"], max(gains) / min(gains))
+        self.assertEqual(found["kvco_n_min_hz_per_v"], min(gains))
         self.assertEqual(found["current_code_needed"], int(found["slope_spread"] > 1.6))
         bandwidths = [row["bandwidth_hz"] for row in found["rows"]]
         self.assertIn(found["bandwidth_hz"], (min(bandwidths), max(bandwidths)))
@@ -131,6 +132,11 @@ class TuningTest(unittest.TestCase):
         self.assertGreater(float(curve.slope(0.0)), 1.3 * float(curve.slope(0.4)))
         beyond = curve.at(0.4) + 0.1 * float(curve.slope(0.4))
         self.assertAlmostEqual(curve.at(0.5), beyond, delta=1e-3)
+
+    def test_beyond_the_curve(self):
+        curve = loop.tuning(load("second_order"), 0)
+        with self.assertRaisesRegex(ValueError, "beyond the tuning curve"):
+            curve.control_for(3e9)
 
     def test_straight_line(self):
         curve = loop.tuning(load("second_order"), 0)

@@ -86,6 +86,12 @@ class StepTest(unittest.TestCase):
         values = [float(line.split()[3]) for line in lines]
         self.assertTrue(all(b < a for a, b in zip(values, values[1:])))
 
+    def test_band_out_of_reach(self):
+        status, out, err = run("step", case_path("typical"), "--word", "32", "--band", "7",
+                               "--offset-s", "8e-11", "--cycles", "5")
+        self.assertEqual((status, out), (1, ""))
+        self.assertIn("beyond the control limit", err)
+
     def test_unknown_band(self):
         data = raw("typical")
         del data["ring"]["bands"]["7"]
