@@ -29,6 +29,18 @@ it. Even on the band nearest each word, at its lock point with no drift, the
 bandwidth runs from 7.62 to 8.52 MHz, because Icp·R is 0.162 V (25.75 uA of
 measured gain and about 6.3 kohm) while the centre slopes call for less.
 
+Sets made in the same way from the sign-off run's slow and fast benches
+(tests/cases/model/slow_like.json and fast_like.json, run folders
+runs/model-slow and runs/model-fast, model) keep the typical filter resistance,
+since no bench measured it at those corners, so their figures are a guide only.
+
+======  ===============  ==============  ============  ============
+Corner  Bandwidth (MHz)  Kvco/N (MHz/V)  Slope spread  Peaking (dB)
+======  ===============  ==============  ============  ============
+slow    3.64 to 6.31     52.3 to 91.3    1.75          1.58
+fast    4.03 to 10.19    54.0 to 137.0   2.54          1.71
+======  ===============  ==============  ============  ============
+
 Nothing was changed in the circuits. The ways out are a flatter tuning curve
 over ±0.4 V (more degeneration in the steering pairs, or a narrower used
 control range with a finer band step), or a pump current that follows the

@@ -22,6 +22,10 @@ class LoadTest(unittest.TestCase):
         self.assertEqual(params["filter"]["c1_f"], 31.15e-12)
         self.assertEqual(len(params["ring"]["bands"]), 8)
 
+    def test_corner_sets_load(self):
+        for name in ("slow_like", "fast_like", "second_order"):
+            self.assertIn(load(case_path(name))["corner"], ("slow", "fast", "typical"))
+
     def test_missing_file(self):
         with self.assertRaises(ParameterError):
             load(case_path("nokit"))
