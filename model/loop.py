@@ -13,10 +13,9 @@ SLOPE_SPREAD_LIMIT = 1.6
 DRIFT = 0.04
 
 
+# a monotone cubic between the measured points, straight on with the end
+# slopes beyond them
 class Tuning:
-    """Ring frequency against differential control, a monotone cubic between
-    the measured points and straight on with the end slopes beyond them."""
-
     def __init__(self, control, frequency):
         self.control = np.asarray(control, float)
         self.frequency = np.asarray(frequency, float)
@@ -93,8 +92,7 @@ class Loop:
     def pole_hz(self):
         return math.inf if self.c2 == 0 else 1 / (2 * math.pi * self.ripple_time())
 
-    # The pump moves both sides, so the differential control is
-    # 2 Icp Z theta/(2 pi), and the ring turns it into 2 pi Kvco v/s.
+    # the pump drives both sides, so the control is 2 Icp Z theta / 2 pi
     def open_loop(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, float)
         forward = 2 * self.current * self.kvco * self.impedance(s) / s
@@ -163,10 +161,9 @@ def usable_bands(params, word):
     return bands
 
 
+# the lock point of every word on every usable band, and where a drift of the
+# tuning curve by DRIFT either way moves it, clipped to the control limit
 def cases(params):
-    """Every word, usable band and control point after calibration and drift:
-    the lock point and where a drift of the tuning curve by DRIFT either way
-    would move it, clipped to the control limit."""
     limit = params["control_limit_v"]
     found = []
     for word in WORDS:
@@ -183,14 +180,13 @@ def cases(params):
     return found
 
 
+# furthest outside or nearest to either limit
 def worst(values, low, high):
-    """The value furthest outside or nearest to either limit."""
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+# crossover at the geometric centre of its limits, by scaling the pump current
 def centred_icp_r(params, gain_per_ratio):
-    """Icp R that puts the crossover at the geometric centre of its limits for
-    the given Kvco/N, found by scaling the pump current."""
     base = loop_at(params, gain_per_ratio, 1.0)
     target = math.sqrt(CROSSOVER_LIMITS_HZ[0] * CROSSOVER_LIMITS_HZ[1])
     scale = brentq(lambda x: replace(base, current=x * base.current).crossover() - target, 1e-3, 1e3, xtol=1e-9)

@@ -35,10 +35,6 @@ class Result:
 
 
 class EventLoop:
-    """Tristate PFD with its reset pulse, pump into the differential filter,
-    ring on its band's tuning curve and the feedback edge at every W/8 ring
-    cycles plus the feedback delay."""
-
     def __init__(self, params, band, word, control, offset=0.0):
         pump, filter = params["pump"], params["filter"]
         self.tref = 1 / params["reference_hz"]
@@ -70,9 +66,8 @@ class EventLoop:
             return 0.0
         return 2 * self.currents[self.fast] * (int(self.up) - int(self.down))
 
+    # v1 and v2 a step later, exact for the R, C1, C2 network
     def control_after(self, step, exp=np.exp):
-        """Filter voltages (v1, v2) a step (or array of steps) later, with the
-        pump current of the present state; exact for the R, C1, C2 network."""
         resistance = self.resistances[self.fast]
         if self.hold:
             return self.v1 * exp(-step / (resistance * self.c1)), 0 * step
@@ -86,9 +81,8 @@ class EventLoop:
             across = settled + (self.v2 - self.v1 - settled) * exp(-step / ripple)
         return (charge - self.c2 * across) / total, (charge + self.c1 * across) / total
 
+    # v2 as a + b t + c exp(-rate t), the same sum as control_after
     def control_terms(self):
-        """v2 after a time t is a + b t + c exp(-rate t) with the present pump
-        current; the same sum as control_after, for the quadrature."""
         if self.hold:
             return 0.0, 0.0, 0.0, 0.0
         resistance = self.resistances[self.fast]
@@ -174,9 +168,8 @@ class EventLoop:
             self.target = self.phase + self.word / 8
         self.hold = hold
 
+    # changes of word, fast and hold, keyed by the reference edge they apply at
     def run(self, cycles, changes=None):
-        """Reference edges 0 to cycles, with changes (word, fast, hold) applied
-        at the reference edges named by their index."""
         changes = changes or {}
         stop = cycles * self.tref + self.tref / 2
         edge = 0
@@ -219,9 +212,8 @@ class EventLoop:
         return self.result
 
 
+# nearest feedback edge minus each reference edge, as the loop bench takes it
 def edge_offsets(reference, feedback):
-    """Nearest feedback edge minus each reference edge, as the loop bench
-    takes it: positive when the feedback is late."""
     if not len(reference) or not len(feedback):
         raise ValueError(f"{len(reference)} reference and {len(feedback)} feedback edges")
     offsets = []
@@ -237,9 +229,9 @@ def lock_control(params, band, word):
     return tuning(params, band).control_for(word_frequency(params, word))
 
 
+# The pump already runs between the two edges when the feedback is late, so
+# the starting phase is corrected until the first feedback edge lands exactly.
 def placed(params, band, word, control, offset):
-    """A loop whose first feedback edge comes exactly at the offset, although
-    the pump already runs between the two edges when the feedback is late."""
     shift = 0.0
     for _ in range(20):
         trial = EventLoop(params, band, word, control, offset)
@@ -262,9 +254,8 @@ def step(params, word, band, offset, cycles, control=None):
     return placed(params, band, word, control, offset).run(cycles).offsets()
 
 
+# cycles from the edge first until every later cycle stays within LOCK_PPM
 def settled_cycles(params, result, first, word):
-    """Reference cycles from the edge first until the output frequency over
-    every later cycle stays within LOCK_PPM of the word."""
     frequencies = result.cycle_frequencies()[first:]
     errors = 1e6 * (frequencies / word_frequency(params, word) - 1)
     outside = np.nonzero(np.abs(errors) > LOCK_PPM)[0]
@@ -291,8 +282,6 @@ def relock(params, band, start, end, fast_cycles, after=None):
 
 
 def acquire(params, band, word, fast_cycles):
-    """From hold, with the control tied at 0, to lock: hold and the divider
-    are released on a reference edge with fast mode for fast_cycles."""
     loop = EventLoop(params, band, word, 0.0)
     changes = {0: {"hold": True}, LEAD_CYCLES: {"hold": False, "fast": fast_cycles > 0}}
     if fast_cycles:
@@ -307,8 +296,6 @@ def acquire(params, band, word, fast_cycles):
 
 
 def widest_change(params):
-    """The largest word change that stays within one band, and every band
-    where it does."""
     spans = {}
     for word in WORDS:
         for band in usable_bands(params, word):
@@ -322,12 +309,11 @@ def widest_change(params):
             if max(words) - min(words) == width]
 
 
+# The least fast mode length for which every widest change, both ways, stays
+# within LOCK_PPM from the switch back on. A run of fast_cycles plus
+# CONFIRM_CYCLES is unsettled exactly when it leaves the limit after the switch.
 def relock_figures(params):
-    """fast_cycles is the least of FAST_CHOICES for which every widest change,
-    both ways, is within LOCK_PPM by the switch back to normal mode."""
     changes = [(band, a, b) for band, low, high in widest_change(params) for a, b in ((low, high), (high, low))]
-    # a run of fast_cycles plus CONFIRM_CYCLES is unsettled exactly when it
-    # leaves the limit after the switch back
     for fast_cycles in FAST_CHOICES:
         try:
             runs = [relock(params, band, a, b, fast_cycles) for band, a, b in changes]
@@ -343,9 +329,8 @@ def nearest_band(params, word):
     return min(bands, key=lambda band: abs(tuning(params, band).at(0.0) - target))
 
 
+# on the band whose centre is nearest, as the band search leaves it
 def acquire_figures(params, fast_cycles):
-    """Acquisition at every word on the band whose centre is nearest to it,
-    as the band search leaves it."""
     found = {}
     for word in WORDS:
         band = nearest_band(params, word)

@@ -28,8 +28,6 @@ def changed(name, change):
 
 
 class Written:
-    """A parameter set written to a temporary file, for load to read."""
-
     def __init__(self, text):
         self.text = text
 

@@ -22,8 +22,8 @@ def settling_cycles(errors, tolerance):
     return int(outside[-1]) + 1
 
 
+# -3 dB point and peak of 1 - (1 - 1/z) E(z) for a phase step's errors E
 def response_bandwidth(errors, period, frequencies):
-    """-3 dB point of 1 - (1 - 1/z) E(z), from a phase step's error sequence."""
     z = np.exp(2j * np.pi * frequencies * period)
     total = np.power.outer(1 / z, np.arange(len(errors))) @ errors
     response = np.abs(1 - (1 - 1 / z) * total)
