@@ -170,8 +170,10 @@ def cases(params):
         target = word_frequency(params, word)
         for band in usable_bands(params, word):
             curve = tuning(params, band)
+            low, high = curve.at(-limit), curve.at(limit)
             for drift in (0.0, DRIFT, -DRIFT):
-                control = float(np.clip(curve.control_for(target / (1 + drift)), -limit, limit))
+                moved = target / (1 + drift)
+                control = -limit if moved <= low else limit if moved >= high else curve.control_for(moved)
                 kvco = (1 + drift) * float(curve.slope(control))
                 found.append({"word": word, "band": band, "drift": drift, "control_v": control,
                               "kvco_hz_per_v": kvco, "ratio": word / 8})
