@@ -7,6 +7,7 @@ import types
 import unittest
 from unittest import mock
 
+from model import timedomain
 from model.__main__ import main
 from model.tests.common import Written, case_path, raw
 
@@ -54,25 +55,69 @@ class FiguresTest(unittest.TestCase):
         self.assertIn("nokit", err)
 
 
-class NoiseTest(unittest.TestCase):
-    def test_worst_word_and_its_shares(self):
-        def estimate(params, word):
-            jitter = {35: 3.5, 38: 4.25}.get(word, 2.0)
-            return {"jitter_ps": jitter, "share": {"ring": 0.75, "pump": 0.25} if word == 38 else {"ring": 1.0}}
-        fake = types.SimpleNamespace(estimate=estimate)
+def patched_figures(path, relock_runs, acquired, jitter=None):
+    modules = {"model.jitter": jitter} if jitter else {}
+    with mock.patch.dict(sys.modules, modules), \
+            mock.patch("model.timedomain.relock_figures", return_value=(48, relock_runs)), \
+            mock.patch("model.timedomain.acquire_figures", return_value=acquired):
+        return run("figures", path)
+
+
+def timed(microseconds):
+    return dict(RUN, time_s=microseconds * 1e-6)
+
+
+class WorstTest(unittest.TestCase):
+    def test_longest_relock_and_acquisition(self):
+        relocks = [(SHORT, timed(0.3)), ((4, 40, 33), timed(0.5))]
+        acquired = {32: (3, timed(0.2)), 40: (5, timed(0.45))}
+        for order in (1, -1):
+            status, out, err = patched_figures(case_path("typical"), relocks[::order],
+                                               dict(list(acquired.items())[::order]))
+            self.assertEqual(status, 0, err)
+            found = figures_of(out)
+            self.assertAlmostEqual(found["relock_us"], 0.5, delta=1e-9)
+            self.assertAlmostEqual(found["acquire_us"], 0.45, delta=1e-9)
+            self.assertEqual(found["fast_cycles"], 48)
+
+    def test_worst_jitter_word_and_its_shares(self):
         data = raw("typical")
         data["noise"] = {"sample": 1}
         data["startup"] = {"time_s": 3.0e-7}
-        with Written(json.dumps(data)) as path, \
-                mock.patch.dict(sys.modules, {"model.jitter": fake}), \
-                mock.patch("model.timedomain.relock_figures", return_value=(16, [(SHORT, RUN)])):
+        for worst in (33, 38):
+            def estimate(params, word, worst=worst):
+                if word == worst:
+                    return {"jitter_ps": 4.25, "share": {"ring": 0.75, "pump": 0.25}}
+                return {"jitter_ps": 2.0 + word / 100, "share": {"ring": 1.0}}
+            with Written(json.dumps(data)) as path:
+                status, out, err = patched_figures(path, [(SHORT, RUN)], {32: (3, RUN)},
+                                                   types.SimpleNamespace(estimate=estimate))
+            self.assertEqual(status, 0, err)
+            found = figures_of(out)
+            self.assertEqual(found["jitter_ps"], 4.25)
+            self.assertEqual(found["jitter_share_ring_pct"], 75)
+            self.assertEqual(found["jitter_share_pump_pct"], 25)
+            self.assertAlmostEqual(found["startup_us"], 0.3, delta=1e-9)
+
+
+class FailureTest(unittest.TestCase):
+    def test_unsettled_relock_fails(self):
+        with mock.patch("model.timedomain.relock_figures", side_effect=timedomain.Unsettled("no lock")):
+            status, out, err = run("figures", case_path("typical"))
+        self.assertEqual(status, 1)
+        self.assertNotIn("relock_us", figures_of(out))
+        self.assertIn("no lock", err)
+
+    def test_noise_without_its_module_fails(self):
+        data = raw("typical")
+        data["noise"] = {"sample": 1}
+        with Written(json.dumps(data)) as path, mock.patch.dict(sys.modules, {"model.jitter": None}), \
+                mock.patch("model.timedomain.relock_figures", return_value=(48, [(SHORT, RUN)])), \
+                mock.patch("model.timedomain.acquire_figures", return_value={32: (3, RUN)}):
             status, out, err = run("figures", path)
-        self.assertEqual(status, 0, err)
-        found = figures_of(out)
-        self.assertEqual(found["jitter_ps"], 4.25)
-        self.assertEqual(found["jitter_share_ring_pct"], 75)
-        self.assertEqual(found["jitter_share_pump_pct"], 25)
-        self.assertAlmostEqual(found["startup_us"], 0.3, delta=1e-9)
+        self.assertEqual(status, 1)
+        self.assertNotIn("jitter_ps", figures_of(out))
+        self.assertIn("no jitter estimate", err)
 
 
 class StepTest(unittest.TestCase):
