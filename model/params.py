@@ -26,6 +26,8 @@ def load(path):
             text = file.read()
     except OSError as error:
         raise ParameterError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ParameterError(f"{path}: not text") from None
     try:
         return validate(json.loads(text, parse_constant=reject_constant))
     except ParameterError as error:

@@ -32,6 +32,12 @@ class LoadTest(unittest.TestCase):
 
     def test_not_json(self):
         self.refused('{"corner": "typical",', "not JSON")
+        self.refused('[1, 2]', "not an object")
+        with Written("") as path:
+            with open(path, "wb") as file:
+                file.write(b"\xff\xfe\x00garbled")
+            with self.assertRaisesRegex(ParameterError, "not text"):
+                load(path)
 
     def test_missing_key(self):
         self.refused(broken(lambda d: d["filter"].pop("c1_f")), r"filter lacks \['c1_f'\]")
