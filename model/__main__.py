@@ -30,6 +30,10 @@ def figures(params):
     print(f"model: zero and pole ratios at the centre of the Kvco/N spread, "
           f"{found['kvco_n_centre_hz_per_v'] / 1e6:.1f} MHz/V", file=sys.stderr)
     print(f"model: {len(found['rows'])} cases of word, usable band and control point", file=sys.stderr)
+    for label, row in (("least", min(found["rows"], key=lambda r: r["bandwidth_hz"])),
+                       ("largest", max(found["rows"], key=lambda r: r["bandwidth_hz"]))):
+        print(f"model: {label} bandwidth {row['bandwidth_hz'] / 1e6:.3f} MHz at word {row['word']}, "
+              f"band {row['band']}, {row['control_v']:+.3f} V, drift {100 * row['drift']:+.0f}%", file=sys.stderr)
 
     try:
         fast_cycles, runs = timedomain.relock_figures(params)
