@@ -159,6 +159,22 @@ test ring-drifting {a ring whose frequency still drifts at the end fails} -body 
     coldstart::ring_figures [dict create time $times tap $values]
 } -returnCodes error -match glob -result {settling_time: not settled*}
 
+test shift-known {a ring 0.1% faster over the same window, either way round} -body {
+    set coldstart::ring_window 8e-9
+    lassign [ring_wave 30e-9 1.4e9 0.3 2e-9] times values
+    set reference [dict create time $times tap $values]
+    lassign [ring_wave 16e-9 1.4014e9 0.3 2e-9] times values
+    set faster [dict create time $times tap $values]
+    list [near [coldstart::shift_ppm $reference $faster 16e-9] 1000 20] \
+        [near [coldstart::shift_ppm $faster $reference 16e-9] -999 20]
+} -result {1 1}
+
+test shift-short {a window with fewer than two edges fails} -body {
+    lassign [ring_wave 30e-9 1.4e9 0.3 2e-9] times values
+    set reference [dict create time $times tap $values]
+    coldstart::shift_ppm $reference $reference 40e-9
+} -returnCodes error -match glob -result {frequency: fewer than two edges*}
+
 # supply deck figures from a synthetic start
 
 proc supply_wave {cm_tau} {

@@ -175,6 +175,20 @@ proc coldstart::cycles {times values} {
     return $result
 }
 
+# Frequency change of a ring wave against a reference wave over the same
+# window, the last ring_window before the given stop, because the ring still
+# drifts slowly as its devices warm.
+proc coldstart::shift_ppm {reference wave stop} {
+    variable ring_window
+    set from [expr {$stop - $ring_window}]
+    foreach name {reference wave} {
+        set data [set $name]
+        set edges [measure::crossings [dict get $data time] [dict get $data tap] 0.0 rise]
+        set frequency($name) [measure::frequency $edges $from $stop]
+    }
+    return [expr {($frequency(wave) / $frequency(reference) - 1) * 1e6}]
+}
+
 proc coldstart::fill {template map} {
     set file [open $template]
     set text [read $file]
@@ -415,9 +429,9 @@ proc coldstart::measure {folder header netlist corner} {
     set offset [expr {[dict get $figures bias_end_cm_error_mv] * 1e-3}]
     write_ring $folder $header $netlist coldstart_ring_shifted $shifted_stop $offset
     dict set cpu shifted [run_deck $folder coldstart_ring_shifted]
-    set shifted [ring_figures [read_wave [file join $folder coldstart_ring_shifted.txt] {tap vcm}] $shifted_stop]
-    set ratio [expr {[dict get $shifted settled_ring_ghz] / [dict get $figures settled_ring_ghz]}]
-    dict set figures ring_bias_end_shift_ppm [expr {($ratio - 1) * 1e6}]
+    set shifted [read_wave [file join $folder coldstart_ring_shifted.txt] {tap vcm}]
+    ring_figures $shifted $shifted_stop
+    dict set figures ring_bias_end_shift_ppm [shift_ppm $ring $shifted $shifted_stop]
     set figures [combine $figures]
 
     dict set figures ring_band $band
