@@ -248,6 +248,51 @@ test wave-backwards {time that does not rise fails} -body {
     coldstart::read_wave $path {ib vcm}
 } -returnCodes error -result {read_wave: time does not rise at 0 in backwards.txt}
 
+# device stress
+
+set stress_devices {
+    {sg13_lv_nmos x.m1 {{d a} {g b} {s 0} {b 0}}}
+    {npn13g2 x.q1 {{c avdd} {b b} {e e} {s 0}}}
+    {sg13_hv_pmos x.m2 {{d a} {g b} {s avdd} {b avdd}}}
+}
+
+test stress-pairs {every LV pair with the bulk, HBT c-e and HV d-b, each against its own limit, over the run and the window} -body {
+    set lines [coldstart::stress_lines $stress_devices 2.5e-6 3e-6]
+    list [llength [lsearch -all -glob $lines "let stress_value = *"]] \
+        [expr {"let stress_value = vecmax(abs(v(b)-v(a)))" in $lines}] \
+        [expr {"let stress_value = vecmax(abs(v(b)-v(a)) * held_window)" in $lines}] \
+        [expr {"let stress_value = vecmax(abs(v(avdd)-v(e)))" in $lines}] \
+        [expr {"let stress_value = vecmax(abs(v(a)-v(avdd)))" in $lines}] \
+        [llength [lsearch -all $lines "if stress_value > 1.32"]] \
+        [llength [lsearch -all $lines "if stress_value > 1.6"]] \
+        [lindex $lines 0]
+} -result {14 1 1 1 1 10 4 {let held_window = (time ge 2.5e-06) * (time le 3e-06)}}
+
+test stress-missing {a deck without HV devices fails} -body {
+    coldstart::stress_lines [lrange $stress_devices 0 1] 2.5e-6 3e-6
+} -returnCodes error -result {stress_lines: no device for worst_hv_vdb_v}
+
+test log-known {figures from the log} -body {
+    coldstart::log_figures "ramp_worst_lv_v = 1.25\nover x.m1 v(a) 1.4\nramp_worst_vce_v = 1.5e+00\n" \
+        {ramp_worst_lv_v ramp_worst_vce_v}
+} -result {ramp_worst_lv_v 1.25 ramp_worst_vce_v 1.5e+00}
+
+test log-missing {a figure missing from the log fails} -body {
+    coldstart::log_figures "ramp_worst_lv_v = 1.25\n" {ramp_worst_lv_v ramp_worst_vce_v}
+} -returnCodes error -result {log_figures: no ramp_worst_vce_v in the log}
+
+test log-garbled {a figure that is not a number fails} -body {
+    coldstart::log_figures "ramp_worst_lv_v = 1.2x\n" {ramp_worst_lv_v}
+} -returnCodes error -result {log_figures: no ramp_worst_lv_v in the log}
+
+test log-nan {a figure of nan fails} -body {
+    coldstart::log_figures "ramp_worst_lv_v = nan\n" {ramp_worst_lv_v}
+} -returnCodes error -result {log_figures: ramp_worst_lv_v is nan}
+
+test over-known {devices over their limit, over the run and the window} -body {
+    coldstart::over_lines "ramp_worst_lv_v = 1.4\nover x.m1 v(a) 1.4\nheld_over x.m1 v(a)-v(b) 1.33\nnote\n"
+} -result {{over x.m1 v(a) 1.4} {held_over x.m1 v(a)-v(b) 1.33}}
+
 test cpu-known {CPU time from the lines of times} -body {
     coldstart::cpu_seconds "ngspice log\n0m0.000000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"
 } -result 62.75

@@ -34,6 +34,9 @@ namespace eval coldstart {
 if {[info commands measure::read_wrdata] eq ""} {
     source [file join $coldstart::root benches measure.tcl]
 }
+if {[info commands pump::flatten] eq ""} {
+    source [file join $coldstart::root benches pump measure.tcl]
+}
 if {[info commands debian_ngspice] eq ""} {
     source [file join $coldstart::root benches simulator.tcl]
 }
@@ -231,8 +234,86 @@ proc coldstart::number {value} {
     return [format %.6g $value]
 }
 
+# Control lines that leave the largest voltage over the run on every terminal
+# pair of an LV MOS (bulk included), collector to emitter of an HBT and drain
+# to bulk of an HV MOS, as ramp_worst_lv_v, ramp_worst_vce_v and
+# ramp_worst_hv_vdb_v, and the same over the settled window (from, to) as
+# held_worst_*, and echo each device over its limit in either.
+proc coldstart::stress_lines {devices from to} {
+    set body [dict create worst_lv_v {} worst_vce_v {} worst_hv_vdb_v {}]
+    foreach device $devices {
+        lassign $device model path pins
+        set net [dict create {*}[concat {*}$pins]]
+        switch -glob -- $model {
+            npn13g2 { set figure worst_vce_v; set pairs {{c e}} }
+            sg13_lv_* { set figure worst_lv_v; set pairs {{g s} {d s} {g d} {g b} {d b} {s b}} }
+            sg13_hv_* { set figure worst_hv_vdb_v; set pairs {{d b}} }
+            default { continue }
+        }
+        foreach pair $pairs {
+            set expression [pump::difference [dict get $net [lindex $pair 0]] [dict get $net [lindex $pair 1]]]
+            if {$expression ne ""} { dict lappend body $figure [list $path $expression] }
+        }
+    }
+    set lines [list "let held_window = (time ge [number $from]) * (time le [number $to])"]
+    dict for {figure entries} $body {
+        if {![llength $entries]} {
+            error "stress_lines: no device for $figure"
+        }
+        set limit [dict get {worst_lv_v 1.32 worst_vce_v 1.6 worst_hv_vdb_v 1.6} $figure]
+        lappend lines "let ramp_$figure = 0" "let held_$figure = 0"
+        foreach entry $entries {
+            lassign $entry path expression
+            foreach scope {ramp held} weight {"" " * held_window"} prefix {over held_over} {
+                lappend lines "let stress_value = vecmax(abs($expression)$weight)" \
+                    "if stress_value > ${scope}_$figure" "let ${scope}_$figure = stress_value" "end" \
+                    "if stress_value > $limit" "echo \"$prefix $path $expression \$&stress_value\"" "end"
+            }
+        }
+        lappend lines "echo \"ramp_$figure = \$&ramp_$figure\"" "echo \"held_$figure = \$&held_$figure\""
+    }
+    return $lines
+}
+
+# kit devices of the supply deck
+proc coldstart::supply_devices {netlist} {
+    variable root
+    set text {}
+    foreach path [list $netlist [file join $root spice bias.spice] [file join $root spice pump_filter.spice]] {
+        set file [open $path]
+        append text [read $file] \n
+        close $file
+    }
+    set cells [pump::subcircuits $text]
+    return [concat \
+        [pump::flatten $cells xbias {avdd 0 en ib_ring ib_sel ib_div ib_acc ib_pfd ib_pump ib_out ib_div16 ib_c2c ib_ref ib_shift vcm} bias] \
+        [pump::flatten $cells xring_bias {ring_ib 0} ring_bias] \
+        [pump::flatten $cells xdut {avdd 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n} pump_filter]]
+}
+
+# figures printed as "name = number", each of which must be there
+proc coldstart::log_figures {text names} {
+    set result {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+            error "log_figures: no $name in the log"
+        }
+        if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "log_figures: $name is $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# devices over their limit, as echoed by the stress lines
+proc coldstart::over_lines {text} {
+    return [regexp -all -line -inline {^(?:held_)?over \S+ \S+ \S+$} $text]
+}
+
 proc coldstart::write_supply {folder header netlist} {
     variable root
+    variable hold_window
     variable ramp
     variable release
     variable stop
@@ -240,7 +321,8 @@ proc coldstart::write_supply {folder header netlist} {
     set map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @NAME@ coldstart_supply \
         @RAMP@ [number $ramp] @RELEASE@ [number $release] @RELEASE_END@ [number [expr {$release + 100e-12}]] \
         @STEP@ [number [expr {$supply_step / 4}]] @STOP@ [number $stop] @MAXSTEP@ [number $supply_step] \
-        @STOP_CHECK@ [number [expr {$stop * 0.9999}]]]
+        @STOP_CHECK@ [number [expr {$stop * 0.9999}]] \
+        @STRESS@ [join [stress_lines [supply_devices $netlist] [expr {$release - $hold_window}] $release] \n]]
     set file [open [file join $folder coldstart_supply.sp] w]
     puts -nonewline $file [fill [file join $root benches model coldstart supply.sp] $map]
     close $file
@@ -411,8 +493,9 @@ proc coldstart::read_wave {path names} {
     return $wave
 }
 
-# Runs the supply deck and the ring deck one after the other and returns the
-# startup section (time_s), the figures and the source of the section.
+# Runs the supply deck and the ring decks one after the other and returns the
+# startup section (time_s), the figures, the source of the section and the
+# devices over their limit during the ramp (lines of the ngspice log).
 proc coldstart::measure {folder header netlist corner} {
     variable band
     variable ring_stop
@@ -424,6 +507,11 @@ proc coldstart::measure {folder header netlist corner} {
     set supply [read_wave [file join $folder coldstart_supply.txt] {ib vcm cm diff c1 cmn cmg avdd}]
     set ring [read_wave [file join $folder coldstart_ring.txt] {tap vcm}]
     set figures [dict merge [supply_figures $supply] [ring_figures $ring]]
+    set file [open [file join $folder coldstart_supply.log]]
+    set log [read $file]
+    close $file
+    set figures [dict merge $figures [log_figures $log {ramp_worst_lv_v ramp_worst_vce_v ramp_worst_hv_vdb_v
+                                                        held_worst_lv_v held_worst_vce_v held_worst_hv_vdb_v}]]
 
     # the ring at the common mode that the end of the bias state leaves
     set offset [expr {[dict get $figures bias_end_cm_error_mv] * 1e-3}]
@@ -442,6 +530,7 @@ proc coldstart::measure {folder header netlist corner} {
     }
     dict set figures cpu_s $total
     return [dict create startup [dict create time_s [expr {[dict get $figures startup_us] * 1e-6}]] figures $figures \
+        over [over_lines $log] \
         source "cold-start decks coldstart_supply.sp, coldstart_ring.sp and coldstart_ring_shifted.sp, $corner, schematic, ngspice-44.2"]
 }
 
@@ -460,4 +549,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     puts "startup_time_s = [dict get $result startup time_s]"
     dict for {name value} [dict get $result figures] { puts "$name = $value" }
+    foreach line [dict get $result over] { puts "# $line" }
 }

@@ -56,5 +56,6 @@ let cm = (v(vctl_p) + v(vctl_n)) / 2
 let diff = v(vctl_p) - v(vctl_n)
 let c1 = (v(xdut.xfilter.c1_p) + v(xdut.xfilter.c1_n)) / 2
 wrdata @NAME@.txt ib v(vcm) cm diff c1 v(xdut.cmn) v(xdut.cmg) v(avdd)
+@STRESS@
 .endc
 .end
