@@ -7,7 +7,7 @@ namespace eval coldstart {
     variable ramp 100e-9
     variable logic_period 12.8e-9
     variable bias_cycles 16
-    variable release [expr {100e-9 + (16 + 3 * 72) * 12.8e-9}]
+    variable release [expr {$ramp + ($bias_cycles + 3 * 72) * $logic_period}]
     variable stop 4.5e-6
     variable supply_step 2e-9
 

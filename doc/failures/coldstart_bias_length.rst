@@ -6,8 +6,9 @@ cold-start budget 0.3 us for bias and ring. The cold-start bench (schematic,
 Debian's ngspice 44.2, band 4, runs/coldstart-typical, coldstart-slow and
 coldstart-fast) measured the start-up from the start of a 100 ns avdd ramp
 until bias, control common mode and ring had all settled at 0.512, 0.783 and
-0.245 us (typical, slow, fast). Counted from the end of the ramp, that is 33,
-54 and 12 cycles, so the 16 cycles cover it only at the fast corner.
+0.245 us (typical, slow, fast) and 0.760 us at ss, 2.375 V and -40 C
+(coldstart-slow_cold). Counted from the end of the ramp, that is 33, 54, 12
+and 52 cycles, so the 16 cycles cover it only at the fast corner.
 
 The common mode sets the figure at typical and slow. With hold high the filter
 is charged from vcm through the hold switches. The control lines follow vcm
@@ -22,7 +23,8 @@ The search does not need the common mode, only the ring. The ring at the
 common mode left at the end of BIAS runs 296 and 2417 ppm faster than at vcm
 (typical and slow, coldstart_ring_shifted), well inside a count step of
 1.25 to 1.56%. The ring itself starts within 1.4 to 2.8 ns of a settled bias,
-so it is ready 13, 21 and 12 cycles after the ramp. The 16 cycles of BIAS are
+so it is ready 13, 21 and 12 cycles after the ramp (11 at ss, 2.375 V and
+-40 C). The 16 cycles of BIAS are
 short by 5 cycles at slow, but each trial band of the search waits 8 cycles
 before it counts, so the first count begins 24 cycles after the ramp, after
 the ring has settled at every corner. The common mode has settled 2.3 us or
