@@ -2,6 +2,17 @@
 
 The cold-start bench brings the bias block, the cmfb, the pump and the loop filter up from 0 V on transistors, and starts the ring from the settled bias. It gives the phase-domain model its start-up time (the `startup` section of the parameter set) and sets the length of the logic's BIAS state. The model bench calls `coldstart::measure` (benches/model/coldstart.tcl) at each corner. The decks are run on Debian's ngspice 44.2, one after the other.
 
+`coldstart::measure folder header netlist corner` writes the decks into folder, runs them and returns a dict:
+
+| Key | Contents |
+|---|---|
+| startup | the parameter set's section, `time_s` alone |
+| figures | every figure below, by name, in the units that the name gives |
+| source | the decks, corner and simulator that made the section |
+| over | the lines of the supply deck's log that name a device over its limit |
+
+Run by hand, `tclsh benches/sim.tcl benches/model/coldstart.tcl CORNER` prints the figures as `name = value` in runs/coldstart-CORNER/command.log.
+
 ## Decks
 
 | Deck | Circuit | Stimulus | Run |
@@ -29,7 +40,7 @@ Every time is counted from the start of the avdd ramp. A settling time is the la
 | startup_us, startup.time_s | the largest of startup_bias_us, startup_cm_us and startup_ring_us | |
 | bias_cycles_needed, ring_cycles_needed | clk_logic cycles from the end of the ramp to startup_us and to startup_ring_us | |
 | bias_end_cm_error_mv | control common mode against vcm at the end of the 16 cycles of BIAS | |
-| ring_bias_end_shift_ppm | frequency of the shifted ring deck against the ring deck, over its last 8 ns | |
+| ring_bias_end_shift_ppm | frequency of the shifted ring deck against the ring deck, both over the last 8 ns of the shifted deck | |
 | release_cm_error_mv, release_cm_settled_ns, release_cm_final_mv | control common mode against vcm after hold falls: largest, settled within 5 mV, mean over the last 0.4 us | |
 | ramp_worst_lv_v, ramp_worst_vce_v, ramp_worst_hv_vdb_v | largest voltage over the supply deck on any terminal pair of an LV MOS (bulk included), collector to emitter of an HBT, drain to bulk of an HV MOS | printed, not judged |
 | held_worst_lv_v, held_worst_vce_v, held_worst_hv_vdb_v | the same over the last 0.4 us before the release | printed, not judged |
