@@ -725,7 +725,7 @@ proc noise::bias_current {text} {
     return [expr {abs($value)}]
 }
 
-proc noise::measure {folder header netlist corner} {
+proc noise::measure {folder header netlist corner {width 2}} {
     variable band
     variable gates
     variable points
@@ -733,13 +733,13 @@ proc noise::measure {folder header netlist corner} {
     set plan [isf_deck $folder $header $netlist $corner]
     pump_deck $folder $header $netlist
     bias_deck $folder $header $netlist
-    set times [run $folder {noise_isf noise_isf.sp noise_pump noise_pump.sp noise_bias noise_bias.sp}]
+    set times [run $folder {noise_isf noise_isf.sp noise_pump noise_pump.sp noise_bias noise_bias.sp} $width]
 
     set held [held_bias [read_file [file join $folder noise_isf.log]]]
     set ring [isf_analysis [file join $folder noise_isf.txt] $plan $held]
     stage_deck $folder $header $netlist $held [dict get $ring points]
     edge_deck $folder $header $netlist $held [dict get $ring crossing_v]
-    set times [dict merge $times [run $folder {noise_stage noise_stage.sp noise_edge noise_edge.sp}]]
+    set times [dict merge $times [run $folder {noise_stage noise_stage.sp noise_edge noise_edge.sp} $width]]
 
     # stage points
     set spectra {}

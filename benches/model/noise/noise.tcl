@@ -25,7 +25,7 @@ puts "df_dib_mhz_per_ua = [format %.4f [expr {[dict get $section bias df_dib_hz_
 puts "edge_gate_jitter_fs = [format %.1f [expr {[dict get $section edge jitter_s] * 1e15}]]"
 set total 0.0
 dict for {name seconds} [dict get $section cpu_s] {
-    puts "cpu_s_$name = $seconds"
+    puts "cpu_s_$name = [format %.1f $seconds]"
     set total [expr {$total + $seconds}]
 }
-puts "cpu_s_noise = $total"
+puts "cpu_s_noise = [format %.1f $total]"
