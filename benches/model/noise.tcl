@@ -28,7 +28,6 @@ namespace eval noise {
 
     # band 4 at the centre of the control range, from the ring bench
     variable guesses {typical 1.42e9 slow 1.15e9 fast 1.77e9}
-    variable levels {cml_high 0.0 cml_low -0.3}
 }
 
 if {![llength [info procs ::debian_ngspice]]} {
@@ -124,8 +123,10 @@ proc noise::isf_deck {folder header netlist corner {charge ""}} {
     lappend lines ".save $vectors v(ib) v(xring.capsel0) v(xring.capsel1) v(xring.capsel2)"
     lappend lines ".control" "tran 1p $stop 0 [expr {$period / $steps}]" "rusage time"
     lappend lines "wrdata noise_isf.txt $vectors"
+
+    # bias before the kicks and the ib step
     foreach {name vector} {nbias_v v(ib) capsel0_v v(xring.capsel0) capsel1_v v(xring.capsel1) capsel2_v v(xring.capsel2)} {
-        lappend lines "meas tran $name avg $vector from=[expr {$stop - 2e-9}] to=$stop"
+        lappend lines "meas tran $name avg $vector from=[expr {[lindex $times 0] - 3 * $period}] to=[expr {[lindex $times 0] - $period}]"
     }
     lappend lines ".endc" ".end"
     write_file [file join $folder noise_isf.sp] [join $lines \n]\n
