@@ -104,60 +104,79 @@ The figures below were made with a textbook third-order loop response in
 place of model.loop, which was not yet available: the measured pump gain of
 the loop bench, the filter capacitors of its operating point, the filter
 resistance from the filter's own noise, the ring bench's tuning slope of the
-band in use and a feedback delay of 57 ps. They are model figures from
-schematic decks on Debian's ngspice 44.2 (runs/noise-slow and
-runs/noise-typical), at W = 36 unless stated.
+band nearest the output (band 6 at slow, 4 at typical, 1 at fast) and a
+feedback delay of 57 ps. They are model figures from schematic decks on
+Debian's ngspice 44.2 (runs/noise-slow, runs/noise-typical and
+runs/noise-fast), at W = 36 unless stated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Figure
      - Slow
      - Typical
+     - Fast
    * - ring frequency, band 4, 0 V (GHz)
      - 1.150
      - 1.425
+     - 1.772
    * - largest delay and advance per charge (ps/fC)
      - 1.50, 1.69
      - 1.42, 1.46
+     - 1.25, 1.38
    * - fit residual (ps rms)
      - 0.10
      - 0.09
+     - 0.08
    * - ib into the ring (uA), df/dib (MHz/uA)
      - 45.1, 1.48
      - 50.1, 1.59
+     - 55.8, 1.53
    * - one CML gate's edge jitter (fs rms)
      - 209
      - 147
+     - 113
+   * - free-running ring at 1 MHz from its carrier (dBc/Hz)
+     - -94.8
+     - -95.0
+     - -95.0
    * - crossover of the stand-in loop (MHz), peaking (dB)
      - 4.28, 1.03
      - 4.84, 1.09
+     - 4.84, 1.27
    * - jitter_ps
-     - 2.67
-     - 1.99
+     - 2.66
+     - 1.98
+     - 1.57
    * - ring (ps, share of variance)
-     - 2.48, 86.3%
-     - 1.82, 83.6%
+     - 2.47, 86.3%
+     - 1.81, 83.5%
+     - 1.43, 83.3%
    * - bias
-     - 0.87, 10.5%
-     - 0.67, 11.3%
+     - 0.87, 10.6%
+     - 0.67, 11.4%
+     - 0.49, 9.8%
    * - filter
      - 0.41, 2.4%
      - 0.39, 3.9%
+     - 0.35, 5.1%
    * - pump
      - 0.20, 0.6%
      - 0.20, 1.0%
+     - 0.20, 1.5%
    * - reference
      - 0.12, 0.2%
      - 0.09, 0.2%
-   * - L(1 MHz), total (dBc/Hz)
-     - -105.0
-     - -108.6
+     - 0.07, 0.2%
+   * - L(1 MHz) at the output, total (dBc/Hz)
+     - -105.1
+     - -108.7
+     - -111.3
 
-At slow the estimate is 2.63 ps at W = 32 and 2.72 ps at W = 40 with the same
-ring data. The free-running ring at slow is -94.8 dBc/Hz at 1 MHz from its
-1.15 GHz carrier and falls at 20 dB a decade from 100 kHz to 100 MHz, so its
+At slow the estimate is 2.62 ps at W = 32 and 2.71 ps at W = 40 with the same
+ring data, against the 3 ps of the ring's budget and 8 ps in all. The
+free-running ring falls at 20 dB a decade from 100 kHz to 100 MHz, so its
 white noise sets the jitter. Removing the mean of the sensitivity, which
 carries the flicker, changes the ring's part by less than 0.01 ps. At the
 crossing point at slow, a by-hand summary of the stage deck
@@ -165,9 +184,10 @@ crossing point at slow, a by-hand summary of the stage deck
 load resistors and 38% in the four HBTs at 1 GHz; at 100 kHz the fixed tail
 M4 gives 36%, the steering pair 27% and the load resistors' flicker 23%.
 
-The decks take 169 s (typical) and 176 s (slow) of CPU a corner, of which the
-kick transient takes 165 to 169 s; the wall time is about 3.2 minutes with
-two decks at once.
+The decks take 96 s (fast), 134 s (typical) and 129 s (slow) of CPU a
+corner, of which the kick transient takes 93 to 131 s; with other runs on
+the machine the same decks took up to 176 s. The wall time is about 2.5 to
+3.2 minutes with two decks at once, nearly all of it the kick transient.
 
 What the estimate leaves out
 ----------------------------
