@@ -100,14 +100,8 @@ Sources
 Results
 -------
 
-The figures below were made with a textbook third-order loop response in
-place of model.loop, which was not yet available: the measured pump gain of
-the loop bench, the filter capacitors of its operating point, the filter
-resistance from the filter's own noise, the ring bench's tuning slope of the
-band nearest the output (band 6 at slow, 4 at typical, 1 at fast) and a
-feedback delay of 57 ps. They are model figures from schematic decks on
-Debian's ngspice 44.2 (runs/noise-slow, runs/noise-typical and
-runs/noise-fast), at W = 36 unless stated.
+The deck figures come from schematic decks on Debian's ngspice 44.2 in the
+hand runs runs/noise-slow, runs/noise-typical and runs/noise-fast.
 
 .. list-table::
    :header-rows: 1
@@ -141,43 +135,60 @@ runs/noise-fast), at W = 36 unless stated.
      - -94.8
      - -95.0
      - -95.0
-   * - crossover of the stand-in loop (MHz), peaking (dB)
-     - 4.28, 1.03
-     - 4.84, 1.09
-     - 4.84, 1.27
-   * - jitter_ps
-     - 2.66
-     - 1.98
-     - 1.57
-   * - ring (ps, share of variance)
-     - 2.47, 86.3%
-     - 1.81, 83.5%
-     - 1.43, 83.3%
-   * - bias
-     - 0.87, 10.6%
-     - 0.67, 11.4%
-     - 0.49, 9.8%
-   * - filter
-     - 0.41, 2.4%
-     - 0.39, 3.9%
-     - 0.35, 5.1%
-   * - pump
-     - 0.20, 0.6%
-     - 0.20, 1.0%
-     - 0.20, 1.5%
-   * - reference
-     - 0.12, 0.2%
-     - 0.09, 0.2%
-     - 0.07, 0.2%
-   * - L(1 MHz) at the output, total (dBc/Hz)
-     - -105.1
-     - -108.7
-     - -111.3
 
-At slow the estimate is 2.62 ps at W = 32 and 2.71 ps at W = 40 with the same
-ring data, against the 3 ps of the ring's budget and 8 ps in all. The
-free-running ring falls at 20 dB a decade from 100 kHz to 100 MHz, so its
-white noise sets the jitter. Removing the mean of the sensitivity, which
+The jitter below is the model's, from these noise sections with model.loop
+of commit ca4e3d9 and the parameter sets of the model bench's hand runs
+model-slow, model-typical-first and model-fast-first (pump gain, reset
+pulse, filter, feedback delay and the ring's tuning curves of each corner).
+The loop response is taken at each word's lock point on the band whose
+control lies nearest the centre. The word with the largest jitter is shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+   * - jitter_ps, largest word
+     - 2.57 (W = 37)
+     - 1.87 (W = 40)
+     - 1.44 (W = 38)
+   * - least over W = 32 to 40 (ps)
+     - 2.49
+     - 1.82
+     - 1.40
+   * - ring (ps, share of variance)
+     - 2.38, 85.7%
+     - 1.70, 82.4%
+     - 1.29, 81.1%
+   * - bias
+     - 0.83, 10.4%
+     - 0.62, 11.1%
+     - 0.44, 9.3%
+   * - filter
+     - 0.43, 2.8%
+     - 0.42, 5.0%
+     - 0.40, 7.6%
+   * - pump
+     - 0.25, 0.9%
+     - 0.21, 1.3%
+     - 0.19, 1.7%
+   * - reference
+     - 0.13, 0.2%
+     - 0.10, 0.3%
+     - 0.08, 0.3%
+
+The slow corner's 2.57 ps compares with 8 ps for the row, and each source
+stays inside its part of the noise budget (ring 3 ps, pump, filter and bias
+1.5 ps together, reference path 1.5 ps). A textbook third-order response
+built by hand from the loop bench's pump gain and filter and the ring
+bench's slopes gives 2.62 to 2.71 ps at slow and 1.98 ps at typical at
+W = 36, so the figures do not hang on the details of the loop model.
+
+The free-running ring falls at 20 dB a decade from 100 kHz to 100 MHz, so
+its white noise sets the jitter. Removing the mean of the sensitivity, which
 carries the flicker, changes the ring's part by less than 0.01 ps. At the
 crossing point at slow, a by-hand summary of the stage deck
 (runs/noise-slow/stage_devices.sp) puts 48% of the white current in the two

@@ -240,11 +240,22 @@ def _charge_to_time(params):
 
 
 def loop_transfer(params, word):
-    """Closed-loop response from reference to output edge time, from model.loop."""
-    from model import loop
+    """Closed-loop response G / (1 + G) from model.loop at the word's lock
+    point, with no drift, on the usable band whose control lies nearest the
+    centre (the band that the search picks)."""
+    try:
+        from model import loop
+        found = [case for case in loop.cases(params) if case["word"] == word and case["drift"] == 0.0]
+    except (ImportError, AttributeError, KeyError) as error:
+        raise NoiseError(f"no loop response from model.loop: {error}") from error
+    if not found:
+        raise NoiseError(f"no band reaches word {word}")
+    case = min(found, key=lambda item: abs(item["control_v"]))
+    response = loop.loop_at(params, case["kvco_hz_per_v"], case["ratio"])
 
     def transfer(frequency_hz):
-        return np.asarray(loop.closed_loop(params, word, frequency_hz), dtype=complex)
+        gain = np.asarray(response.open_loop(frequency_hz), dtype=complex)
+        return gain / (1 + gain)
     return transfer
 
 

@@ -306,11 +306,19 @@ test noise-supply {vdd from the corner header} -setup {
     noise::supply $path
 } -result 2.375
 
+test noise-figures {printed figures and the CPU total} -body {
+    set isf [dict create frequency_hz 1.15e9 delay_s_per_c {-1.6e3 0 1.5e3} residual_s 1e-13]
+    set figures [noise::figures $isf 45e-6 1.5e12 2e-13 {noise_isf 120.0 noise_pump 3.0}]
+    lmap name {noise_ring_ghz noise_isf_delay_ps_per_fc noise_isf_advance_ps_per_fc noise_gate_jitter_fs cpu_s_noise} {
+        dict get $figures $name
+    }
+} -result {1.1500 1.5000 1.6000 200.0 123.0}
+
 # JSON
 
 test noise-json {numbers, lists, lists of lists and text} -body {
     noise::json [dict create isf [dict create frequency_hz 1.1e9 phase {0.1 0.2}] \
-        ring [dict create current_a2_hz {{1 2} {3 4}}] source "decks at slow"]
+        ring [dict create current_a2_hz {{1 2} {3 4}}] figures [dict create cpu_s_noise 1.0] source "decks at slow"]
 } -result {{"isf": {"frequency_hz": 1100000000.0, "phase": [0.1, 0.2]}, "ring": {"current_a2_hz": [[1.0, 2.0], [3.0, 4.0]]}, "source": "decks at slow"}}
 
 cleanupTests

@@ -770,23 +770,43 @@ proc noise::measure {folder header netlist corner {width 2}} {
     set bias_a [bias_current [read_file [file join $folder noise_bias.log]]]
     set edge_v [edge_total [read_file [file join $folder noise_edge.log]]]
 
-    set cpu 0.0
-    dict for {name seconds} $times { set cpu [expr {$cpu + $seconds}] }
+    set isf [dict create band $band control_v 0.0 frequency_hz [dict get $ring frequency_hz] \
+        charge_c [dict get $plan charge] phase [dict get $ring phase] \
+        delay_s_per_c [dict get $ring delay_s_per_c] residual_s [dict get $ring residual_s]]
+    set edge_s [expr {$edge_v / [dict get $ring tap_slope_v_per_s]}]
+    set figures [figures $isf $bias_a [dict get $ring df_dib_hz_per_a] $edge_s $times]
     return [dict create \
-        isf [dict create band $band control_v 0.0 frequency_hz [dict get $ring frequency_hz] \
-            charge_c [dict get $plan charge] phase [dict get $ring phase] \
-            delay_s_per_c [dict get $ring delay_s_per_c] residual_s [dict get $ring residual_s]] \
-        ring [dict create stages 4 phase [phase_grid $points] \
-            frequency_hz $stage_frequency current_a2_hz $spectra] \
+        isf $isf \
+        ring [dict create stages 4 phase [phase_grid $points] frequency_hz $stage_frequency current_a2_hz $spectra] \
         bias [dict create frequency_hz $bias_frequency current_a2_hz $bias_density current_a $bias_a \
             df_dib_hz_per_a [dict get $ring df_dib_hz_per_a]] \
         pump [dict create frequency_hz $pump_frequency idle_a2_hz [dict get $pump idle] \
             reset_a2_hz [dict get $pump reset] up_a2_hz [dict get $pump up]] \
         filter [dict create frequency_hz $pump_frequency current_a2_hz $filter] \
-        edge [dict create noise_v $edge_v slope_v_per_s [dict get $ring tap_slope_v_per_s] \
-            jitter_s [expr {$edge_v / [dict get $ring tap_slope_v_per_s]}] gates $gates] \
-        cpu_s $times \
-        source "noise decks noise_isf, noise_stage, noise_pump, noise_bias and noise_edge at $corner, schematic, ngspice-44.2"]
+        edge [dict create noise_v $edge_v slope_v_per_s [dict get $ring tap_slope_v_per_s] jitter_s $edge_s gates $gates] \
+        figures $figures \
+        source "noise decks noise_isf, noise_stage, noise_pump, noise_bias and noise_edge, $corner, schematic, ngspice-44.2"]
+}
+
+# figures that the bench prints beside the model's, with each deck's CPU time
+proc noise::figures {isf bias_a sensitivity edge_s times} {
+    set delays [dict get $isf delay_s_per_c]
+    set figures [dict create \
+        noise_isf_kicks [llength $delays] \
+        noise_ring_ghz [format %.4f [expr {[dict get $isf frequency_hz] / 1e9}]] \
+        noise_isf_delay_ps_per_fc [format %.4f [expr {[tcl::mathfunc::max {*}$delays] * 1e-3}]] \
+        noise_isf_advance_ps_per_fc [format %.4f [expr {-[tcl::mathfunc::min {*}$delays] * 1e-3}]] \
+        noise_isf_residual_ps [format %.4f [expr {[dict get $isf residual_s] * 1e12}]] \
+        noise_ring_bias_ua [format %.3f [expr {$bias_a * 1e6}]] \
+        noise_df_dib_mhz_per_ua [format %.4f [expr {$sensitivity * 1e-12}]] \
+        noise_gate_jitter_fs [format %.1f [expr {$edge_s * 1e15}]]]
+    set total 0.0
+    dict for {name seconds} $times {
+        dict set figures cpu_s_$name [format %.1f $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    dict set figures cpu_s_noise [format %.1f $total]
+    return $figures
 }
 
 proc noise::phase_grid {count} {
@@ -795,13 +815,15 @@ proc noise::phase_grid {count} {
     return $phases
 }
 
-# The noise section as JSON; the model bench writes it as it stands, since a
-# Tcl list of two numbers cannot be told from a dict.
+# The noise section (without figures and source) as JSON; the model bench
+# writes it as it stands, since a Tcl list of two numbers cannot be told from
+# a dict.
 proc noise::json {section} {
     set parts {}
     dict for {key value} $section {
         switch -- $key {
-            isf - ring - bias - pump - filter - edge - cpu_s {
+            figures {}
+            isf - ring - bias - pump - filter - edge {
                 set inner {}
                 dict for {name item} $value {
                     lappend inner "\"$name\": [json_value $item]"

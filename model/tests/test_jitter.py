@@ -232,3 +232,72 @@ class Garbled(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LoopResponse(unittest.TestCase):
+    """The response taken from model.loop, with a stand-in module."""
+
+    def setUp(self):
+        import sys
+        import types
+        self.modules = sys.modules
+        self.saved = sys.modules.get("model.loop")
+        stand_in = types.ModuleType("model.loop")
+        self.chosen = []
+
+        class Response:
+            def __init__(self, kvco, ratio):
+                self.kvco, self.ratio = kvco, ratio
+
+            def open_loop(self, frequency):
+                return self.kvco / self.ratio / (2j * np.pi * np.asarray(frequency, float))
+
+        def cases(params):
+            return [{"word": 36, "band": 3, "drift": 0.0, "control_v": 0.3, "kvco_hz_per_v": 1e6, "ratio": 4.5},
+                    {"word": 36, "band": 4, "drift": 0.04, "control_v": 0.01, "kvco_hz_per_v": 9e6, "ratio": 4.5},
+                    {"word": 36, "band": 4, "drift": 0.0, "control_v": -0.1, "kvco_hz_per_v": 4.5e6, "ratio": 4.5},
+                    {"word": 37, "band": 4, "drift": 0.0, "control_v": 0.0, "kvco_hz_per_v": 7e6, "ratio": 4.625}]
+
+        def loop_at(params, kvco, ratio, fast=False):
+            self.chosen.append((kvco, ratio, fast))
+            return Response(kvco, ratio)
+
+        stand_in.cases = cases
+        stand_in.loop_at = loop_at
+        sys.modules["model.loop"] = stand_in
+        import model
+        self.attribute = getattr(model, "loop", None)
+        model.loop = stand_in
+
+    def tearDown(self):
+        import model
+        if self.saved is None:
+            self.modules.pop("model.loop", None)
+        else:
+            self.modules["model.loop"] = self.saved
+        if self.attribute is None:
+            del model.loop
+        else:
+            model.loop = self.attribute
+
+    def test_centre_band_without_drift(self):
+        transfer = jitter.loop_transfer(silent_params(), 36)
+        self.assertEqual(self.chosen, [(4.5e6, 4.5, False)])
+        corner = 4.5e6 / 4.5 / (2 * math.pi)
+        response = transfer(np.array([corner / 10, corner, corner * 10]))
+        self.assertAlmostEqual(abs(response[1]), 1 / math.sqrt(2), places=9)
+        self.assertAlmostEqual(np.angle(response[1]), -math.pi / 4, places=9)
+        self.assertGreater(abs(response[0]), 0.99)
+        self.assertLess(abs(response[2]), 0.11)
+
+    def test_estimate_uses_it(self):
+        params = silent_params()
+        params["noise"]["edge"] = {"jitter_s": 1e-12, "gates": 1}
+        result = jitter.estimate(params, 36)
+        corner = 1e6 / (2 * math.pi)
+        expected = 2e-24 / REFERENCE * corner * (math.atan(1e8 / corner) - math.atan(1e5 / corner))
+        self.assertAlmostEqual(result["jitter_ps"], math.sqrt(expected) * 1e12, places=6)
+
+    def test_word_out_of_reach(self):
+        with self.assertRaises(jitter.NoiseError):
+            jitter.loop_transfer(silent_params(), 40)
