@@ -195,8 +195,8 @@ crossing point at slow, a by-hand summary of the stage deck
 load resistors and 38% in the four HBTs at 1 GHz; at 100 kHz the fixed tail
 M4 gives 36%, the steering pair 27% and the load resistors' flicker 23%.
 
-The decks take 96 s (fast), 134 s (typical) and 129 s (slow) of CPU a
-corner, of which the kick transient takes 93 to 131 s; with other runs on
+The decks take 96 s (fast), 134 s (typical) and 129 to 133 s (slow) of CPU a
+corner, of which the kick transient takes 93 to 131 s. With other runs on
 the machine the same decks took up to 176 s. The wall time is about 2.5 to
 3.2 minutes with two decks at once, nearly all of it the kick transient.
 
