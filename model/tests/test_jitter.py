@@ -244,6 +244,7 @@ class LoopResponse(unittest.TestCase):
         self.saved = sys.modules.get("model.loop")
         stand_in = types.ModuleType("model.loop")
         self.chosen = []
+        self.reverse = False
 
         class Response:
             def __init__(self, kvco, ratio):
@@ -253,10 +254,11 @@ class LoopResponse(unittest.TestCase):
                 return self.kvco / self.ratio / (2j * np.pi * np.asarray(frequency, float))
 
         def cases(params):
-            return [{"word": 36, "band": 3, "drift": 0.0, "control_v": 0.3, "kvco_hz_per_v": 1e6, "ratio": 4.5},
+            found = [{"word": 36, "band": 3, "drift": 0.0, "control_v": 0.3, "kvco_hz_per_v": 1e6, "ratio": 4.5},
                     {"word": 36, "band": 4, "drift": 0.04, "control_v": 0.01, "kvco_hz_per_v": 9e6, "ratio": 4.5},
                     {"word": 36, "band": 4, "drift": 0.0, "control_v": -0.1, "kvco_hz_per_v": 4.5e6, "ratio": 4.5},
                     {"word": 37, "band": 4, "drift": 0.0, "control_v": 0.0, "kvco_hz_per_v": 7e6, "ratio": 4.625}]
+            return found[::-1] if self.reverse else found
 
         def loop_at(params, kvco, ratio, fast=False):
             self.chosen.append((kvco, ratio, fast))
@@ -289,6 +291,11 @@ class LoopResponse(unittest.TestCase):
         self.assertAlmostEqual(np.angle(response[1]), -math.pi / 4, places=9)
         self.assertGreater(abs(response[0]), 0.99)
         self.assertLess(abs(response[2]), 0.11)
+
+    def test_choice_in_either_order(self):
+        self.reverse = True
+        jitter.loop_transfer(silent_params(), 36)
+        self.assertEqual(self.chosen, [(4.5e6, 4.5, False)])
 
     def test_estimate_uses_it(self):
         params = silent_params()
