@@ -1,5 +1,6 @@
 import copy
 import math
+import sys
 import unittest
 
 import numpy as np
@@ -230,6 +231,15 @@ class Garbled(unittest.TestCase):
         self.assertEqual(params, before)
 
 
+# Later test modules stand in for model.jitter through sys.modules, which the
+# package attribute left by this module's import would shadow.
+def tearDownModule():
+    import model
+    sys.modules.pop("model.jitter", None)
+    if hasattr(model, "jitter"):
+        delattr(model, "jitter")
+
+
 if __name__ == "__main__":
     unittest.main()
 
@@ -238,7 +248,6 @@ class LoopResponse(unittest.TestCase):
     """The response taken from model.loop, with a stand-in module."""
 
     def setUp(self):
-        import sys
         import types
         self.modules = sys.modules
         self.saved = sys.modules.get("model.loop")
