@@ -37,7 +37,7 @@ layout is given in model/jitter.py.
        kicks by least squares, leaving out 1.5 periods after each kick; each
        kick's delay over its charge is the sensitivity at its phase. A step of
        1 uA on ib at the end gives the frequency's sensitivity to the bias.
-       The step is 1/200 of the period.
+       The time step is at most 1/200 of the period.
    * - noise_stage
      - One ring_stage held at the terminal voltages of 16 points of the cycle
        taken from noise_isf (inputs, outputs, the control at 1.2 V, the ring's
