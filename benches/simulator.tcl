@@ -7,3 +7,13 @@ proc debian_ngspice {} {
     }
     return $path
 }
+
+# the project's Python with the model's packages, made by make venv
+set ::project_root [file dirname [file dirname [file normalize [info script]]]]
+proc model_python {} {
+    set path [file join $::project_root .venv bin python]
+    if {![file executable $path]} {
+        error "$path is missing (run make venv)"
+    }
+    return $path
+}
