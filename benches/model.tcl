@@ -49,6 +49,16 @@ foreach part $parts {
         exit 1
     }
 }
+# A hand run may take fewer lanes.
+if {[info exists env(MODEL_DECKS)]} {
+    if {![string is integer -strict $env(MODEL_DECKS)] || $env(MODEL_DECKS) < 2} {
+        puts stderr "model: MODEL_DECKS must be 2 or more"
+        exit 1
+    }
+    set width [expr {min($width, $env(MODEL_DECKS))}]
+    set complete 0
+}
+
 # noise runs two of its decks at once
 set lanes [dict create noise 2 coldstart 1]
 

@@ -295,7 +295,7 @@ proc model::filter_fit {frequencies reals imaginaries {limit 0.01}} {
 # Gaussian elimination with partial pivoting on a 3 by 3 system
 proc model::solve3 {matrix vector} {
     set rows {}
-    foreach row $matrix value $vector { lappend rows [concat $row $value] }
+    foreach row $matrix value $vector { lappend rows [lmap item [concat $row $value] {expr {double($item)}}] }
     for {set column 0} {$column < 3} {incr column} {
         set pivot $column
         for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
