@@ -114,11 +114,15 @@ foreach part $parts {
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $corner $folder/$part.result]
 }
 
-# a fiftieth of the highest ring period of any band and corner
+# A fiftieth of the highest ring period of any band and corner. Each point
+# is counted over five periods at 0.75 of the band's lowest frequency at
+# typical (0.91 GHz on band 0, about 9% more a band), which leaves five edges
+# at slow, where band 0 runs at 0.75 GHz.
 set ring_step 8e-12
 for {set band 0} {$band < 8} {incr band} {
     set name model_ring_b$band
-    dict set windows $band [model::ring_deck $name $band $vcm $controls 3e-9 1.5e-9 5e-9 $ring_step]
+    set count [expr {5.0 / (0.68e9 * pow(1.09, $band))}]
+    dict set windows $band [model::ring_deck $name $band $vcm $controls 3e-9 1.5e-9 $count $ring_step]
     dict set jobs $name [list $ngspice -b $folder/$name.sp]
 }
 

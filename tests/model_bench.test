@@ -303,7 +303,7 @@ test model-feedback-deck {pointer 0, the stop and the step} -body {
     model::feedback_deck feedback 1.5e9 2
     set text [model::read_file $folder/feedback.sp]
     list [regexp -line {^vp0p p0_p 0 \{low\}$} $text] [regexp -line {^vp2n p2_n 0 \{high\}$} $text] \
-        [regexp -line {^tran 1p 8.1666666\d*e-9 0 3.333333\d*e-12$} $text]
+        [regexp -line {^tran 1p 6.(5|49)\d*e-9 0 3.333333\d*e-12$} $text]
 } -result {1 1 1}
 
 test model-log-figure {a figure from a log, a missing or garbled one fails} -body {

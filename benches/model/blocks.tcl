@@ -337,7 +337,8 @@ proc model::filter_sides {path} {
 
 # The selector alone at a ring frequency, its phases driven through the
 # phase buffers' resistance as in the selector testbench, with the pointer
-# at 0 and a terminal count one ring period in four. The PFD's clock input
+# at 0 and a terminal count one ring period in four, which gives a feedback
+# edge about one period after each count. The PFD's clock input
 # loads fb and three register inputs load w7. The step is a two hundredth of
 # the period, because at a hundredth the selector testbench stopped on the
 # first phase edges.
@@ -345,7 +346,7 @@ proc model::feedback_deck {name frequency cycles} {
     global env root folder
     set period [expr {1.0 / $frequency}]
     set start 2.5e-9
-    set stop [expr {$start + (4 * $cycles + 0.5) * $period}]
+    set stop [expr {$start + (4 * $cycles - 2) * $period}]
     set lines [list "* serfrac model: feedback path delay" ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" ".include $root/spice/selector.spice"]
     lappend lines ".param period=$period start=$start edge=40p high={vdd} low={vdd-0.3}" ".option method=trap xmu=0.49"
