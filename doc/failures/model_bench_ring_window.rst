@@ -28,11 +28,13 @@ The stepped form was compared with the loop bench's ring-alone decks of one
 control each, from an earlier sign-off run at typical. On bands 3, 4 and 5 the
 stepped points at -0.4, -0.2, 0.2 and 0.4 V came out 0.02% to 0.06% lower, and
 the centre points of every band 0.10% to 0.17% lower
-(runs/model-typical-first). A
-ring-alone deck's own period drifts by about 0.1% over its 25 ns (band 4 at
-0 V, 700.45 to 701.19 ps), which is where the centre points differ. The slope
-between -0.2 and 0.2 V of band 4 was 492.4 MHz/V against 492.7 MHz/V. The
-largest drift within any window was 69 ppm at typical. The band ends agree
-with the ring bench's sign-off figures: band 0 at -0.4 V at 0.912, 0.751 and
-1.116 GHz, band 7 at 0.4 V at 2.136, 1.682 and 2.690 GHz (typical, slow and
-fast).
+(runs/model-typical-first). The period of a ring-alone deck drifts by about as
+much over its 25 ns (band 4 at 0 V, 700.45 to 701.19 ps). The slope between
+-0.2 and 0.2 V of band 4 was 492.4 MHz/V against 492.7 MHz/V, and the largest
+drift within any window was 69 ppm at typical.
+
+The band ends agree with the ring bench's sign-off figures. Band 0 at -0.4 V
+ran at 0.912, 0.751 and 1.118 GHz against the ring bench's 0.911, 0.750 and
+1.116 GHz, and band 7 at 0.4 V at 2.136, 1.682 and 2.690 GHz against 2.136,
+1.682 and 2.692 GHz (typical, slow and fast; runs/model-typical-first,
+runs/model-slow and runs/model-fast-first).
