@@ -227,7 +227,11 @@ foreach part $parts {
         }
         dict set sections [dict get {noise noise coldstart startup} $part] [dict get $result json]
         dict set part_sources [dict get {noise noise coldstart startup} $part] [dict get $result source]
-        dict for {figure value} [dict get $result figures] { puts "$figure = $value" }
+        dict for {figure value} [dict get $result figures] {
+            # a part's own times would clash with the bench's
+            if {[regexp {^(cpu|wall)_s(_|$)} $figure]} { set figure ${part}_$figure }
+            puts "$figure = $value"
+        }
     } message]} {
         dict set failures $part $message
     }
