@@ -193,8 +193,9 @@ proc model::mean {values} {
 
 # The filter cell alone, each control line driven from vcm by a source of
 # one volt ac, the two in opposite phase as the pump drives them. Hold is
-# low and the cmfb devices are off, so their junctions load the filter as in
-# the loop. The second analysis has fast high.
+# low and the cmfb devices are off, so their junctions load the filter but
+# their output conductance in the loop is left out. The second analysis has
+# fast high.
 proc model::filter_deck {name common} {
     global env folder vdd
     set lines [list "* serfrac model: loop filter" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
