@@ -66,7 +66,12 @@ if {[catch {
     set controls {-0.1 0.1}
     set change 3e-9
     set stop 5.5e-9
-    run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop]
+    # The operating point under the kick can fail with KLU, as in the ring
+    # bench, and the sparse solver's gmin stepping then reaches it.
+    if {[catch {run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop klu]}]} {
+        file rename -force $folder/spur_tuning.log $folder/spur_tuning.klu.log
+        run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop sparse]
+    }
     set edges [dict get [rising $folder/spur_tuning.txt {tap0}] tap0]
     set points [list [list [lindex $controls 0] [measure::frequency $edges 1e-9 $change]] \
                      [list [lindex $controls 1] [measure::frequency $edges [expr {$change + 0.5e-9}] $stop]]]
@@ -176,7 +181,8 @@ puts [format "filter_c1_pf = %.4f" [expr {$c1 * 1e12}]]
 puts [format "filter_c2_pf = %.4f" [expr {$c2 * 1e12}]]
 
 # loop response and spur in the model
-set sources "$corner sample $seed, schematic, [exec $ngspice -v | head -1]"
+if {![regexp {ngspice-[0-9.]+} [exec $ngspice -v] simulator]} { set simulator $ngspice }
+set sources "$corner sample $seed, schematic, $simulator"
 set params [format {{
   "corner": "%s",
   "reference_hz": %.10g,
@@ -193,9 +199,8 @@ set file [open $folder/spur_params.json w]
 puts -nonewline $file $params
 close $file
 
-set total [tcl::mathop::+ {*}[dict values $cpu]]
 dict for {name seconds} $cpu { puts [format "cpu_s_%s = %.1f" $name $seconds] }
-puts [format "cpu_s = %.1f" $total]
+puts [format "cpu_s = %.1f" $spur::spent]
 
 # the model bench's interpreter, where benches/simulator.tcl does not yet give it
 if {[info procs model_python] eq ""} {

@@ -62,8 +62,20 @@ def tones(offsets_s, step, start=0):
 
 
 def loop_transfer(params, word, frequency_hz):
+    """Closed-loop reference-to-output transfer H (unity at dc) of the word's
+    lock point, on the band whose centre is nearest the word, as the band
+    search picks it."""
     from model import loop
-    return loop.closed_loop(params, word, frequency_hz)
+    target = loop.word_frequency(params, word)
+    bands = loop.usable_bands(params, word)
+    if not bands:
+        raise SpurError(f"no band of the parameter set reaches word {word}")
+    band = min(bands, key=lambda band: abs(math.log(float(loop.tuning(params, band)(0.0)) / target)))
+    curve = loop.tuning(params, band)
+    kvco = float(curve.slope(curve.control_for(target)))
+    model = loop.loop_at(params, kvco, word / 8)
+    gain = model.open_loop(frequency_hz)
+    return gain / (1 + gain)
 
 
 def word_spurs(params, offsets_s, word, transfer=None):

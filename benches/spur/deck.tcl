@@ -1,5 +1,7 @@
 namespace eval spur {
     variable here [file dirname [file normalize [info script]]]
+    # CPU time of every deck run, failed runs included
+    variable spent 0.0
 }
 if {[namespace which settle::pointer_delays] eq ""} {
     source [file join $spur::here .. loop behavioural_settle.tcl]
@@ -7,9 +9,8 @@ if {[namespace which settle::pointer_delays] eq ""} {
 
 # The ring with its phase and tap buffers, the divider and the selector, with
 # the level shifters that feed them. The accumulator gives
-# way to sources that hold the pointer at 0 and the modulus at 4, and the PFD,
-# out_driver, div16 and the accumulator's clock input are each left as the
-# input load that they put on fb, tap0 or w7. Each bias input follows vbg/R
+# way to sources that hold the pointer at 0 and the modulus at 4, and
+# out_driver and div16 are each left as the input load that they put on tap0. Each bias input follows vbg/R
 # in rppd, as in the ring bench, because ngspice finds no operating point
 # with the bandgap from its own guess.
 proc spur::path_lines {top} {
@@ -73,14 +74,16 @@ proc spur::deck_text {name settings body} {
     lappend lines "vcp ctl_p 0 [expr {1.2 + $control / 2.0}]" "vcn ctl_n 0 [expr {1.2 - $control / 2.0}]" \
         "rcp ctl_p vctl_p 6k" "rcn ctl_n vctl_n 6k"
 
-    # out_driver and div16 on tap0, the PFD on fb, the pointer register on w7
+    # out_driver and div16 on tap0, and the wires of the PFD on fb and of the
+    # pointer register on w7. Follower loads on the static fb and w7 stopped
+    # runs about 0.7 ns after the release with NaN, under trap, damped trap
+    # and gear alike; neither times a window edge, and the mux deck loads fb
+    # with the PFD's follower.
     foreach net {tap0_p tap0_n} {
         foreach index {1 2} { lappend lines {*}[input_load $net $index] }
     }
-    foreach net {fb_p fb_n} { lappend lines {*}[input_load $net 1] }
-    foreach net {w7_p w7_n} {
-        foreach index {1 2 3} { lappend lines {*}[input_load $net $index] }
-    }
+    foreach net {fb_p fb_n} { lappend lines "xcload_$net $net 0 cparasitic C=20f" }
+    foreach net {w7_p w7_n} { lappend lines "xcload_$net $net 0 cparasitic C=60f" }
 
     lappend lines "vbg vbg 0 1.04" "xrbg vbg bg_sense 0 rppd w=1e-6 l=80.7e-6 m=1 b=0" "vbg_sense bg_sense 0 0"
     foreach net {ib_ring ib_div ib_sel} { lappend lines "f$net follow $net vbg_sense 1" }
@@ -97,8 +100,8 @@ proc spur::bias_lines {nets} {
 
 # The ring and its buffers alone, loaded as in the ring bench, with the
 # control stepped from the first to the second value at `change` through
-# 1 kohm.
-proc spur::tuning_text {name settings controls change stop} {
+# 1 kohm. solver is klu or sparse.
+proc spur::tuning_text {name settings controls change stop solver} {
     set root [dict get $settings root]
     set vdd [dict get $settings vdd]
     set band [dict get $settings band]
@@ -123,7 +126,7 @@ proc spur::tuning_text {name settings controls change stop} {
         foreach index {1 2 3} { lappend lines {*}[input_load $net $index] }
     }
     lappend lines ".ic v(xring.r0_p)=[expr {$vdd - 0.14}] v(xring.r0_n)=[expr {$vdd - 0.18}]" \
-        ".option method=trap klu" ".save v(tap0_p) v(tap0_n)" ".control" "tran 1p $stop 0 5p" \
+        ".option method=trap $solver" ".save v(tap0_p) v(tap0_n)" ".control" "tran 1p $stop 0 5e-12" \
         "wrdata $name.txt v(tap0_p)-v(tap0_n)" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -232,9 +235,10 @@ proc spur::write_file {path text} {
 }
 
 # Runs a deck on Debian's ngspice and returns the CPU time of ngspice, which
-# the shell's times gives for its children. A deck stopped by a time step too
+# the shell's times gives for its children, and adds it to spent. A deck stopped by a time step too
 # small runs once more at a shorter step.
 proc spur::run_deck {ngspice folder name} {
+    variable spent
     set here [pwd]
     cd $folder
     set command "$ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"
@@ -244,6 +248,7 @@ proc spur::run_deck {ngspice folder name} {
         set status [catch {exec bash -c $command} output]
         set cpu [expr {$cpu + [child_cpu $output]}]
     }
+    set spent [expr {$spent + $cpu}]
     set file [open $name.log]
     set log [read $file]
     close $file
