@@ -103,10 +103,9 @@ if {[catch {
     file delete $folder/$name.raw
 
     # One pass of the terminal count down the window chain after the
-    # release. Plain trap at a seventieth of the ring period stopped at
-    # typical with NaN in a static npn13G2 load; slightly damped trap (as in
-    # the selector testbench) ran clean at a fiftieth, with window delays
-    # within 0.2 ps of the plain run at a hundredth about their mean.
+    # release, at a hundredth of the ring period like every run of the whole
+    # IP: at a fiftieth and at a seventieth runs stopped with NaN in an
+    # npn13G2 model about 0.7 ns after the release.
     set period [expr {1.0 / $target}]
     set release 1.2e-9
     set stop [expr {$release + 3.2e-9}]
@@ -126,7 +125,7 @@ if {[catch {
     set name spur_path
     run $name [spur::deck_text $name $settings [concat [spur::start_lines $point $driven] \
         [list ".option method=trap xmu=0.49 klu noopiter" ".save [join $saves]" ".control" \
-        "tran 1p [format %.6g $stop] 0 [format %.6g [expr {$period / 50}]]" "wrdata $name.txt [join $vectors]" ".endc"]]]
+        "tran 1p [format %.6g $stop] 0 [format %.6g [expr {$period / 100}]]" "wrdata $name.txt [join $vectors]" ".endc"]]]
     set wave [measure::read_wrdata $folder/$name.txt $names]
     set time [dict get $wave time]
     set tap0 [measure::crossings $time [dict get $wave tap0] 0.0 rise]
@@ -149,9 +148,9 @@ if {[catch {
     set edge [expr {($later - $early) / 0.6}]
 
     # mux delay of every pointer value
-    set start 0.5e-9
-    set cycle [expr {2.5 * $ring_period}]
-    run spur_mux [spur::mux_text spur_mux $settings $ring_period $cycle $start [list $high $low] $edge]
+    set cycle [expr {3.0 * $ring_period}]
+    set start [expr {0.5e-9 + $cycle}]
+    run spur_mux [spur::mux_text spur_mux $settings $ring_period $cycle 2.1 $start [list $high $low] $edge]
     set names {fb}
     for {set i 0} {$i < 8} {incr i} { lappend names w$i }
     set mux [rising $folder/spur_mux.txt $names]

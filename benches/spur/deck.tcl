@@ -9,8 +9,9 @@ if {[namespace which settle::pointer_delays] eq ""} {
 
 # The ring with its phase and tap buffers, the divider and the selector, with
 # the level shifters that feed them. The accumulator gives
-# way to sources that hold the pointer at 0 and the modulus at 4, and
-# out_driver and div16 are each left as the input load that they put on tap0. Each bias input follows vbg/R
+# way to sources that hold the pointer at 0 and the modulus at 4, and the PFD,
+# out_driver, div16 and the pointer register's clock input are each left as
+# the input load that they put on fb, tap0 or w7. Each bias input follows vbg/R
 # in rppd, as in the ring bench, because ngspice finds no operating point
 # with the bandgap from its own guess.
 proc spur::path_lines {top} {
@@ -74,16 +75,14 @@ proc spur::deck_text {name settings body} {
     lappend lines "vcp ctl_p 0 [expr {1.2 + $control / 2.0}]" "vcn ctl_n 0 [expr {1.2 - $control / 2.0}]" \
         "rcp ctl_p vctl_p 6k" "rcn ctl_n vctl_n 6k"
 
-    # out_driver and div16 on tap0, and the wires of the PFD on fb and of the
-    # pointer register on w7. Follower loads on the static fb and w7 stopped
-    # runs about 0.7 ns after the release with NaN, under trap, damped trap
-    # and gear alike; neither times a window edge, and the mux deck loads fb
-    # with the PFD's follower.
+    # out_driver and div16 on tap0, the PFD on fb, the pointer register on w7
     foreach net {tap0_p tap0_n} {
         foreach index {1 2} { lappend lines {*}[input_load $net $index] }
     }
-    foreach net {fb_p fb_n} { lappend lines "xcload_$net $net 0 cparasitic C=20f" }
-    foreach net {w7_p w7_n} { lappend lines "xcload_$net $net 0 cparasitic C=60f" }
+    foreach net {fb_p fb_n} { lappend lines {*}[input_load $net 1] }
+    foreach net {w7_p w7_n} {
+        foreach index {1 2 3} { lappend lines {*}[input_load $net $index] }
+    }
 
     lappend lines "vbg vbg 0 1.04" "xrbg vbg bg_sense 0 rppd w=1e-6 l=80.7e-6 m=1 b=0" "vbg_sense bg_sense 0 0"
     foreach net {ib_ring ib_div ib_sel} { lappend lines "f$net follow $net vbg_sense 1" }
@@ -134,9 +133,11 @@ proc spur::tuning_text {name settings controls change stop solver} {
 # The one-hot decoder and mux of the selector with their bias, each window
 # input driven through the selector bench's source resistance. Window i rises
 # i/8 of a ring period into each cycle and stays high for one period, and the
-# pointer steps by one in the gap after window 7 falls. levels holds the
-# windows' high and low levels and rise the 0 to 100% time of their edges.
-proc spur::mux_text {name settings period cycle start levels rise} {
+# pointer steps by one `change` periods into the cycle, after window 7 falls,
+# so that it holds P in the cycle from start + P cycle.
+# levels holds the windows' high and low levels and rise the 0 to 100% time
+# of their edges.
+proc spur::mux_text {name settings period cycle change start levels rise} {
     set root [dict get $settings root]
     lassign $levels high low
     set lines [list "* serfrac spur: $name" ".include [dict get $settings header]" ".include [dict get $settings netlist]"]
@@ -152,24 +153,27 @@ proc spur::mux_text {name settings period cycle start levels rise} {
     lappend lines "xmux avdd 0 ib [join $windows] s0 s1 s2 s3 s4 s5 s6 s7 fb_p fb_n selector_mux"
     foreach net {fb_p fb_n} { lappend lines {*}[input_load $net 1] }
 
-    # window pulses, opposite on the two sides
+    # window pulses, opposite on the two sides, from a lead cycle at pointer
+    # value 7, so that the cycle of pointer 0 follows one like every other
+    set lead [expr {$start - $cycle}]
+    if {$lead < 0.2e-9} { error "mux_text: the lead cycle would begin at $lead s" }
     set width [expr {$period - $rise}]
     for {set i 0} {$i < 8} {incr i} {
-        set delay [format %.6g [expr {$start + $i * $period / 8.0}]]
+        set delay [format %.6g [expr {$lead + $i * $period / 8.0}]]
         lappend lines "vw${i}_p drive_w${i}_p 0 pulse($low $high $delay $rise $rise $width $cycle)" \
             "vw${i}_n drive_w${i}_n 0 pulse($high $low $delay $rise $rise $width $cycle)" \
             "xrw${i}_p drive_w${i}_p w${i}_p 0 rppd w=1e-6 l=3.6e-6 m=1 b=0" \
             "xrw${i}_n drive_w${i}_n w${i}_n 0 rppd w=1e-6 l=3.6e-6 m=1 b=0"
     }
 
-    # pointer bits, CML levels with 40 ps edges, changing at 2.25 periods into a cycle
+    # pointer bits, CML levels with 40 ps edges
     foreach bit {0 1 2} {
-        set points [list 0 0]
-        set previous 0
-        for {set count 1} {$count < 8} {incr count} {
-            set value [expr {($count >> $bit) & 1}]
+        set previous 1
+        set points [list 0 1]
+        for {set pointer 0} {$pointer < 8} {incr pointer} {
+            set value [expr {($pointer >> $bit) & 1}]
             if {$value == $previous} { continue }
-            set edge [expr {$start + ($count - 1) * $cycle + 2.25 * $period}]
+            set edge [expr {$lead + $pointer * $cycle + $change * $period}]
             lappend points [format %.6g $edge] $previous [format %.6g [expr {$edge + 40e-12}]] $value
             set previous $value
         }
