@@ -42,10 +42,21 @@ set settings [dict create root $root header $env(SIGNOFF_HEADER) netlist $env(SI
     vdd $vdd dvdd $env(SIGNOFF_DVDD) band $band release never]
 set cpu [dict create]
 
+# The operating point of a deck can fail with KLU where the sparse solver's
+# gmin stepping reaches it (ring bench, and here the ring tuning at typical
+# sample 3 and the mux at slow sample 2), so a failed deck runs once more on
+# the sparse solver.
 proc run {name text} {
     global ngspice folder cpu
     spur::write_file $folder/$name.sp $text
-    dict set cpu $name [spur::run_deck $ngspice $folder $name]
+    if {[catch {spur::run_deck $ngspice $folder $name} seconds]} {
+        if {![regexp -line {^\.option .*\mklu\M} $text]} { error $seconds }
+        file rename -force $folder/$name.log $folder/$name.klu.log
+        regsub -line {^(\.option .*)\mklu\M} $text {\1sparse} text
+        spur::write_file $folder/$name.sp $text
+        set seconds [spur::run_deck $ngspice $folder $name]
+    }
+    dict set cpu $name $seconds
     set file [open $folder/$name.log]
     set log [read $file]
     close $file
@@ -66,12 +77,7 @@ if {[catch {
     set controls {-0.1 0.1}
     set change 3e-9
     set stop 5.5e-9
-    # The operating point under the kick can fail with KLU, as in the ring
-    # bench, and the sparse solver's gmin stepping then reaches it.
-    if {[catch {run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop klu]}]} {
-        file rename -force $folder/spur_tuning.log $folder/spur_tuning.klu.log
-        run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop sparse]
-    }
+    run spur_tuning [spur::tuning_text spur_tuning $settings $controls $change $stop klu]
     set edges [dict get [rising $folder/spur_tuning.txt {tap0}] tap0]
     set points [list [list [lindex $controls 0] [measure::frequency $edges 1e-9 $change]] \
                      [list [lindex $controls 1] [measure::frequency $edges [expr {$change + 0.5e-9}] $stop]]]
@@ -161,6 +167,12 @@ if {[catch {
 }
 
 set offsets [lmap window $window_delays mux $mux_delays { expr {$window + $mux} }]
+foreach offset $offsets {
+    if {$offset <= 0 || $offset >= $ring_period / 4} {
+        puts stderr "spur: a feedback edge offset of [format %.1f [expr {$offset * 1e12}]] ps lies outside 0 to a quarter of the ring period"
+        exit 1
+    }
+}
 set pointer 0
 foreach offset $offsets window $window_delays mux $mux_delays {
     puts [format "offset_p%d_ps = %.4f" $pointer [expr {$offset * 1e12}]]

@@ -84,7 +84,17 @@ test windows-known {window i rises i/8 of a period plus its own delay after tap0
     ps [spur::window_delays $tap0 $windows 0.9e-9]
 } -result {30.00 31.00 29.00 32.00 30.00 28.00 33.00 30.00}
 
-test windows-swapped {windows 3 and 4 swapped put 3 a period late and fail} -body {
+test windows-early {a window that leads its phase by 2 ps, the first and the last} -body {
+    set period 700e-12
+    set tap0 [ring_edges $period 8]
+    set windows {}
+    foreach i {0 1 2 3 4 5 6 7} extra {-2 31 29 32 30 28 33 -2} {
+        lappend windows [list [expr {1e-9 + 3 * $period + $i * $period / 8 + $extra * 1e-12}]]
+    }
+    ps [spur::window_delays $tap0 $windows 0.9e-9]
+} -result {-2.00 31.00 29.00 32.00 30.00 28.00 33.00 -2.00}
+
+test windows-swapped {windows 3 and 4 swapped put each an eighth of a period off and fail} -body {
     set period 700e-12
     set tap0 [ring_edges $period 8]
     set windows {}
@@ -92,11 +102,12 @@ test windows-swapped {windows 3 and 4 swapped put 3 a period late and fail} -bod
         lappend windows [list [expr {1e-9 + 3 * $period + $i * $period / 8 + 30e-12}]]
     }
     spur::window_delays $tap0 $windows 0.9e-9
-} -returnCodes error -match glob -result {*outside 0 to a quarter*}
+} -returnCodes error -match glob -result {*an eighth of the period or more}
 
 test windows-missing {a window with no edge after the release fails} -body {
-    set tap0 [ring_edges 700e-12 8]
-    set windows [lrepeat 8 [list 3e-9]]
+    set period 700e-12
+    set tap0 [ring_edges $period 8]
+    set windows [lmap i {0 1 2 3 4 5 6 7} { list [expr {1e-9 + 3 * $period + $i * $period / 8 + 30e-12}] }]
     lset windows 5 {0.5e-9}
     spur::window_delays $tap0 $windows 0.9e-9
 } -returnCodes error -match glob -result {*no edge after*}

@@ -333,15 +333,32 @@ proc spur::first_after {edges time} {
 }
 
 # Delay of each window's first rising edge after the release from its phase:
-# from the last tap0 edge before it, less i/8 of a ring period.
+# from the last tap0 edge before it, less i/8 of a ring period, brought within
+# half a period of zero. With mismatch a window can lead its phase by a few
+# ps, so the delay may be negative, but beyond an eighth of a period either
+# way the edge is another phase's and fails.
 proc spur::window_delays {tap0 windows release} {
     if {[llength $windows] != 8} {
         error "window_delays: [llength $windows] windows, eight needed"
     }
-    set edges {}
-    foreach rises $windows { lappend edges [first_after $rises $release] }
-    set pairs [settle::pointer_delays $tap0 $edges {0 1 2 3 4 5 6 7}]
-    return [lmap pair $pairs { lindex $pair 1 }]
+    set delays {}
+    set window 0
+    foreach rises $windows {
+        set edge [first_after $rises $release]
+        set index [expr {[llength [lmap time $tap0 { expr {$time <= $edge ? 1 : [continue]} }]] - 1}]
+        if {$index < 1 || $index >= [llength $tap0] - 1} {
+            error "window_delays: window $window at $edge s has no tap0 period on either side"
+        }
+        set period [expr {([lindex $tap0 [expr {$index + 1}]] - [lindex $tap0 [expr {$index - 1}]]) / 2.0}]
+        set delay [expr {$edge - [lindex $tap0 $index] - $window * $period / 8.0}]
+        set delay [expr {$delay - $period * round($delay / $period)}]
+        if {abs($delay) >= $period / 8} {
+            error "window_delays: window $window comes [format %.1f [expr {$delay * 1e12}]] ps from its phase, an eighth of the period or more"
+        }
+        lappend delays $delay
+        incr window
+    }
+    return $delays
 }
 
 # Delay from window P to fb in cycle P of the mux deck, where window P is

@@ -29,9 +29,12 @@ bench now measures the two parts in separate decks:
   the whole window chain, so every window rises once.
 * The mux deck runs the decoder and mux with their bias, every window driven
   through the same source resistance with the levels and edge that the path
-  deck measured on window 0, in the window pattern of the chain and with a
-  2.5-period cycle, and the pointer stepping 0 to 7 in the gap after window 7
-  falls.
+  deck measured on window 0, in the window pattern of the chain with a cycle
+  of three ring periods, and the pointer stepping 0 to 7 2.1 periods into
+  each cycle, after window 7 falls. A lead cycle at pointer 7 comes first.
+  Without it the plain typical models gave pointer 0 a delay 0.27 ps above
+  the others, and with it the eight delays lie within 0.03 ps (standard
+  deviation) of each other (runs/muxcheck, mux_a and mux_d).
 
 The divider and accumulator have no part in the time of a feedback edge once
 the terminal count and pointer arrive within their margins, so no offset

@@ -154,5 +154,38 @@ class Garbled(unittest.TestCase):
                     self.assertIn("spur:", error.getvalue())
 
 
+class LoopResponse(unittest.TestCase):
+    # the word's lock point through model.loop: a straight tuning line of
+    # 500 MHz/V gives the pump_loop above at every word
+    params = {"reference_hz": FREF, "control_limit_v": 0.4,
+              "ring": {"bands": {"4": {"control_v": [-0.1, 0.1], "frequency_hz": [1.35e9, 1.45e9]},
+                                 "5": {"control_v": [-0.1, 0.1], "frequency_hz": [1.50e9, 1.60e9]}}},
+              "pump": {"current_a": 25e-6}, "filter": {"r_ohm": 6e3, "c1_f": 31e-12, "c2_f": 1.2e-12},
+              "feedback": {"delay_s": 0.0}}
+
+    def test_known_loop(self):
+        frequency = np.array([FREF / 8, FREF / 4])
+        for word in (33, 36, 39):
+            with self.subTest(word=word):
+                expected = pump_loop(self.params, word, frequency)
+                got = spur.loop_transfer(self.params, word, frequency)
+                self.assertTrue(np.allclose(got, expected, rtol=1e-6, atol=0))
+
+    def test_delay(self):
+        delayed = json.loads(json.dumps(self.params))
+        delayed["feedback"]["delay_s"] = 100e-12
+        frequency = np.array([FREF / 8])
+        plain = spur.loop_transfer(self.params, 33, frequency)[0]
+        late = spur.loop_transfer(delayed, 33, frequency)[0]
+        self.assertAlmostEqual(abs(late / plain), 1.0, delta=0.01)
+        self.assertLess(np.angle(late / plain), -0.01)
+
+    def test_no_band(self):
+        far = json.loads(json.dumps(self.params))
+        far["ring"]["bands"] = {"0": {"control_v": [-0.1, 0.1], "frequency_hz": [0.9e9, 0.95e9]}}
+        with self.assertRaises(spur.SpurError):
+            spur.loop_transfer(far, 36, np.array([FREF / 8]))
+
+
 if __name__ == "__main__":
     unittest.main()
