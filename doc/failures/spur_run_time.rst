@@ -51,25 +51,94 @@ Checks of the split (typical, schematic, Debian's ngspice 44.2):
   delays with a standard deviation of 0.32 ps about their mean, against
   2.3 ps with the mismatch of sample 1, so the spread is the mismatch's.
 
-The CPU of one sample at typical is about 65 s (table). The control of the
-mid word comes from a ring-alone deck at two controls, and the pump current
-and filter from a deck of operating points and a small-signal analysis, so
-every loop parameter is a simulation at the corner.
+The control of the mid word comes from a ring-alone deck at two controls, and
+the pump current and filter from a deck of operating points and a
+small-signal analysis, so every loop parameter is a simulation at the corner.
+The pump current is the static current with UP or DN held, 24.7 uA at typical
+sample 1, where the loop testbench's charge-based pump gain read 25.75 uA
+without mismatch.
 
-.. list-table:: CPU a sample at typical (runs/spur-typical-2, Debian's ngspice 44.2)
+.. list-table:: CPU of sample 1 at typical (runs/spur-typical-1, Debian's ngspice 44.2)
    :header-rows: 1
 
    * - Deck
      - CPU (s)
    * - ring tuning at two controls
-     - 8.7
+     - 7.0
    * - pump current and filter
-     - 0.9
+     - 1.4
    * - supply sweep
-     - 8.0
-   * - path, one pass of the window chain
-     - 40.9
+     - 10.9
+   * - path, one pass of the window chain, 1/100 of the ring period
+     - 46.3
    * - mux, eight pointer values
-     - 6.3
+     - 7.5
    * - total
-     - 64.8
+     - 73.0
+
+Results
+-------
+
+The table gives the runs of the present bench (schematic, Debian's ngspice
+44.2, runs/spur-CORNER-SAMPLE). The sideband comes from model.spur with the
+loop of model.loop as it stands on the model branch (commit ca4e3d9), which
+this branch does not hold yet, so the bench itself stops at its model step
+and these figures were made from its parameter file and offsets by hand. The
+worst word is 33 in every sample but two, where it is 35.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Offsets, rms about their mean (ps)
+     - spur_dbc, worst word (dBc)
+     - CPU (s)
+   * - typical 1
+     - 2.59
+     - -61.5
+     - 73.0
+   * - typical 2
+     - 4.12
+     - -56.6
+     - 52.4
+   * - typical 3
+     - 3.32
+     - -58.9
+     - 82.6
+   * - typical 4
+     - 6.37
+     - -51.9
+     - 52.5
+   * - typical 5
+     - 4.08
+     - -56.8
+     - 55.8
+   * - typical 6
+     - 5.83
+     - -54.1
+     - 58.4
+   * - typical 7
+     - 3.85
+     - -56.8
+     - 75.3
+   * - slow 1
+     - 3.92
+     - -61.4
+     - 77.7
+   * - slow 2
+     - 5.38
+     - -57.3
+     - 62.8
+   * - fast 1
+     - 1.89
+     - -61.8
+     - 45.8
+   * - fast 2
+     - 3.30
+     - -56.7
+     - 33.7
+
+Samples 8 to 10 and slow and fast samples 3 to 10 were not run. Every sample
+run is within the 90 s of CPU, with the least margin at typical sample 3,
+where the operating point of the ring tuning failed under KLU, failed again
+at 0.7 of the step, and was then reached by the sparse solver.
