@@ -26,8 +26,8 @@ if {[catch {spur::check_sample $header $seed} message]} {
 }
 
 # W = 36 at 1.40625 GHz, on the band whose centre the ring bench put nearest
-# (sign-off run of 2ece6d6, schematic: 1.423 GHz on band 4 at typical,
-# 1.389 GHz on band 6 at slow, 1.376 GHz on band 1 at fast)
+# in a sign-off run (schematic: 1.423 GHz on band 4 at typical, 1.389 GHz on
+# band 6 at slow, 1.376 GHz on band 1 at fast); the control is solved here
 set fref 312.5e6
 set word 36
 set target [expr {$word * $fref / 8}]
