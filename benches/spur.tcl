@@ -149,9 +149,12 @@ if {[catch {
     set low [measure::value_at $time [dict get $wave level] [expr {$rise0 - $ring_period / 4}]]
     set swing [expr {$high - $low}]
     if {$swing < 0.15} { error "window 0 swings [format %.3f $swing] V" }
-    set early [spur::first_after [measure::crossings $time [dict get $wave window0] [expr {-0.6 * $swing}] rise] $release]
     set later [spur::first_after [measure::crossings $time [dict get $wave window0] [expr {0.6 * $swing}] rise] $release]
+    set early [spur::last_before [measure::crossings $time [dict get $wave window0] [expr {-0.6 * $swing}] rise] $later]
     set edge [expr {($later - $early) / 0.6}]
+    if {$edge >= $ring_period / 4} {
+        error "window 0 rises over [format %.1f [expr {$edge * 1e12}]] ps, a quarter period or more"
+    }
 
     # mux delay of every pointer value
     set cycle [expr {3.0 * $ring_period}]

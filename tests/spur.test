@@ -67,6 +67,16 @@ test lock-beyond {a target beyond the control range fails} -body {
     spur::lock_control {{-0.1 1.35e9} {0.1 1.45e9}} 1.7e9 0.4
 } -returnCodes error -match glob -result {*beyond 0.4 V}
 
+# edges around a time
+
+test edges-around {first edge after and last edge before a time, ties left out} -body {
+    list [spur::first_after {1 2 3 4} 2] [spur::last_before {1 2 3 4} 3] [spur::first_after {4 3 5} 3.5]
+} -result {3 2 4}
+
+test edges-none {no edge on the asked side fails} -body {
+    list [catch {spur::first_after {1 2} 2}] [catch {spur::last_before {1 2} 1}]
+} -result {1 1}
+
 # window delays from tap0
 
 proc ring_edges {period count} {

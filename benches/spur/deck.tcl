@@ -332,6 +332,15 @@ proc spur::first_after {edges time} {
     error "first_after: no edge after $time s"
 }
 
+proc spur::last_before {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$edge < $time} { set found $edge }
+    }
+    if {$found eq ""} { error "last_before: no edge before $time s" }
+    return $found
+}
+
 # Delay of each window's first rising edge after the release from its phase:
 # from the last tap0 edge before it, less i/8 of a ring period, brought within
 # half a period of zero. With mismatch a window can lead its phase by a few
