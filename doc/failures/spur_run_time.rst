@@ -79,66 +79,139 @@ without mismatch.
 Results
 -------
 
-The table gives the runs of the present bench (schematic, Debian's ngspice
-44.2, runs/spur-CORNER-SAMPLE). The sideband comes from model.spur with the
+All ten samples of each corner were run with the present bench (schematic,
+Debian's ngspice 44.2, runs/spur-CORNER-SAMPLE, typical samples 1 to 7 before
+the edge of window 0 was timed from its own 20% crossing, a change that moves
+no figure of a run that passed). The sideband comes from model.spur with the
 loop of model.loop as it stands on the model branch (commit ca4e3d9), which
-this branch does not hold yet, so the bench itself stops at its model step
-and these figures were made from its parameter file and offsets by hand. The
-worst word is 33 in every sample but two, where it is 35.
+this branch does not hold, so the bench itself stops at its model step, and
+these figures were made from its parameter file and offsets by hand. Two runs
+of signoff sim with that model.loop copied in gave the same figures for
+typical samples 1 and 2.
 
-.. list-table::
+.. list-table:: Offsets rms about their mean (ps), spur_dbc at the worst word (dBc) and CPU (s)
    :header-rows: 1
 
-   * - Corner, sample
-     - Offsets, rms about their mean (ps)
-     - spur_dbc, worst word (dBc)
-     - CPU (s)
-   * - typical 1
+   * - Sample
+     - typical rms
+     - typical spur
+     - typical CPU
+     - slow rms
+     - slow spur
+     - slow CPU
+     - fast rms
+     - fast spur
+     - fast CPU
+   * - 1
      - 2.59
      - -61.5
      - 73.0
-   * - typical 2
-     - 4.12
-     - -56.6
-     - 52.4
-   * - typical 3
-     - 3.32
-     - -58.9
-     - 82.6
-   * - typical 4
-     - 6.37
-     - -51.9
-     - 52.5
-   * - typical 5
-     - 4.08
-     - -56.8
-     - 55.8
-   * - typical 6
-     - 5.83
-     - -54.1
-     - 58.4
-   * - typical 7
-     - 3.85
-     - -56.8
-     - 75.3
-   * - slow 1
      - 3.92
      - -61.4
      - 77.7
-   * - slow 2
-     - 5.38
-     - -57.3
-     - 62.8
-   * - fast 1
      - 1.89
      - -61.8
      - 45.8
-   * - fast 2
+   * - 2
+     - 4.12
+     - -56.6
+     - 52.4
+     - 5.38
+     - -57.3
+     - 62.8
      - 3.30
      - -56.7
      - 33.7
+   * - 3
+     - 3.32
+     - -58.9
+     - 82.6
+     - 4.41
+     - -59.9
+     - 82.8
+     - 2.63
+     - -59.3
+     - 48.6
+   * - 4
+     - 6.37
+     - -51.9
+     - 52.5
+     - 9.08
+     - -51.9
+     - 89.2
+     - 4.75
+     - -52.7
+     - 38.7
+   * - 5
+     - 4.08
+     - -56.8
+     - 55.8
+     - 5.71
+     - -56.8
+     - 81.0
+     - 3.21
+     - -57.0
+     - 53.9
+   * - 6
+     - 5.83
+     - -54.1
+     - 58.4
+     - 8.69
+     - -53.7
+     - 84.0
+     - 4.51
+     - -54.6
+     - 34.4
+   * - 7
+     - 3.85
+     - -56.8
+     - 75.3
+     - 5.13
+     - -57.6
+     - 54.7
+     - 3.03
+     - -56.9
+     - 47.0
+   * - 8
+     - 2.85
+     - -59.0
+     - 70.3
+     - 4.09
+     - -58.8
+     - 60.6
+     - 2.14
+     - -59.8
+     - 48.1
+   * - 9
+     - 4.19
+     - -55.3
+     - 76.8
+     - 6.32
+     - -54.7
+     - 60.3
+     - 3.07
+     - -56.4
+     - 54.1
+   * - 10
+     - 4.11
+     - -56.7
+     - 83.6
+     - 5.77
+     - -56.5
+     - 52.6
+     - 3.22
+     - -57.5
+     - 44.2
 
-Samples 8 to 10 and slow and fast samples 3 to 10 were not run. Every sample
-run is within the 90 s of CPU, with the least margin at typical sample 3,
-where the operating point of the ring tuning failed under KLU, failed again
-at 0.7 of the step, and was then reached by the sparse solver.
+The worst word is 33 in every sample but typical 1 and fast 1, where it is
+35. The worst sideband is -51.9 dBc (typical sample 4 and slow sample 4)
+against the limit of -35 dBc, with offsets of 6.4 and 9.1 ps rms, so the
+phase-spacing budget of 3 ps rms is exceeded by most samples while the spur
+row keeps 17 dB. Every run is within the 90 s of CPU, but slow sample 4 took
+89.2 s, of which 21.6 s went to the supply sweep, on a machine busy with other
+runs.
+
+At fast sample 4 the first run stopped in the mux deck (runs/spur-fast-4-old):
+a bump on window 0 after the release crossed 20% of its swing, so the edge
+was timed at 1.8 ns and no window of the mux deck rose in its cycle. The edge
+is now timed from the last 20% crossing before the 80% one.
