@@ -8,12 +8,11 @@ if {[namespace which settle::pointer_delays] eq ""} {
 }
 
 # The ring with its phase and tap buffers, the divider and the selector, with
-# the level shifters that feed them. The accumulator gives
-# way to sources that hold the pointer at 0 and the modulus at 4, and the PFD,
-# out_driver, div16 and the pointer register's clock input are each left as
-# the input load that they put on fb, tap0 or w7. Each bias input follows vbg/R
-# in rppd, as in the ring bench, because ngspice finds no operating point
-# with the bandgap from its own guess.
+# the level shifters that feed them. The accumulator gives way to sources that
+# hold the pointer at 0 and the modulus at 4, and the PFD, out_driver, div16
+# and the pointer register's clock input are each left as the input load that
+# they put on fb, tap0 or w7. Each bias input follows vbg/R in rppd, as in the
+# ring bench, in place of the bias block.
 proc spur::path_lines {top} {
     set kept {xshift_band0 xshift_band1 xshift_band2 xshift_run xring xdivider xselector}
     set lines {}
@@ -84,13 +83,11 @@ proc spur::deck_text {name settings body} {
         foreach index {1 2 3} { lappend lines {*}[input_load $net $index] }
     }
 
-    lappend lines "vbg vbg 0 1.04" "xrbg vbg bg_sense 0 rppd w=1e-6 l=80.7e-6 m=1 b=0" "vbg_sense bg_sense 0 0"
-    foreach net {ib_ring ib_div ib_sel} { lappend lines "f$net follow $net vbg_sense 1" }
-    lappend lines {*}$body ".end"
+    lappend lines {*}[bias_lines {ib_ring ib_div ib_sel}] {*}$body ".end"
     return [join $lines \n]\n
 }
 
-# bias input of one block, following vbg/R in rppd as the bias block makes it
+# bias inputs, each following vbg/R in rppd as the bias block makes it
 proc spur::bias_lines {nets} {
     set lines [list "vbg vbg 0 1.04" "xrbg vbg bg_sense 0 rppd w=1e-6 l=80.7e-6 m=1 b=0" "vbg_sense bg_sense 0 0"]
     foreach net $nets { lappend lines "f$net follow $net vbg_sense 1" }
@@ -134,9 +131,8 @@ proc spur::tuning_text {name settings controls change stop solver} {
 # input driven through the selector bench's source resistance. Window i rises
 # i/8 of a ring period into each cycle and stays high for one period, and the
 # pointer steps by one `change` periods into the cycle, after window 7 falls,
-# so that it holds P in the cycle from start + P cycle.
-# levels holds the windows' high and low levels and rise the 0 to 100% time
-# of their edges.
+# so that it holds P in the cycle from start + P cycle. levels holds the
+# windows' high and low levels and rise the 0 to 100% time of their edges.
 proc spur::mux_text {name settings period cycle change start levels rise} {
     set root [dict get $settings root]
     lassign $levels high low
@@ -239,8 +235,8 @@ proc spur::write_file {path text} {
 }
 
 # Runs a deck on Debian's ngspice and returns the CPU time of ngspice, which
-# the shell's times gives for its children, and adds it to spent. A deck stopped by a time step too
-# small runs once more at a shorter step.
+# the shell's times gives for its children, and adds it to spent. A deck
+# stopped by a time step too small runs once more at a shorter step.
 proc spur::run_deck {ngspice folder name} {
     variable spent
     set here [pwd]
