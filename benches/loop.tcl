@@ -2,6 +2,8 @@
 set root [pwd]
 source $root/benches/measure.tcl
 source $root/benches/loop/loop_runs.tcl
+source $root/benches/loop/agreement.tcl
+source $root/benches/model/blocks.tcl
 source $root/benches/simulator.tcl
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DVDD} {
@@ -101,6 +103,7 @@ proc print_times {name pair} {
 }
 
 set times {}
+set compared {}
 set bench_start [clock milliseconds]
 
 # dc state with run low
@@ -120,9 +123,30 @@ set requests {}
 for {set band 0} {$band < 8} {incr band} { lappend requests [list $band 0.0] }
 set gain_offsets [list 0 0 $lead $lead 0 [expr {-$lead}] [expr {-$lead}] 0]
 set gain_reference [pump_gain_deck pump_gain $vcm $gain_offsets]
-set centres [ring_alone $requests $vcm $width [list pump_gain]]
+
+# the model's filter, fast pump gain and feedback delay, for the step comparison
+model::filter_deck model_filter $vcm
+set fast_reference [model::pump_deck model_pump_fast $vcm $gain_offsets 1]
+model::feedback_deck model_feedback [expr {39 * $fref / 8}] 2
+
+set centres [ring_alone $requests $vcm $width [list pump_gain model_filter model_pump_fast model_feedback]]
 set times [dict merge $times [dict get $centres times]]
 set gain [pump_gain pump_gain $gain_reference $gain_offsets $c1 $c2]
+set fast_gain [pump_gain model_pump_fast $fast_reference $gain_offsets $c1 $c2]
+set normal [model::filter_sides model_filter_normal.txt]
+set fast [model::filter_sides model_filter_fast.txt]
+set filter_values [dict create run "filter deck model_filter, ac of the loop filter cell alone, $corner, schematic, ngspice-44.2"]
+foreach {key mode field} {r_ohm normal r r_fast_ohm fast r c1_f normal c1 c2_f normal c2} {
+    dict set filter_values $key [expr {([dict get [set $mode] p $field] + [dict get [set $mode] n $field]) / 2}]
+}
+set wave [measure::read_wrdata model_feedback.txt {fb ph0}]
+set delays [model::feedback_delays [measure::crossings [dict get $wave time] [dict get $wave fb] 0.0 rise] \
+    [measure::crossings [dict get $wave time] [dict get $wave ph0] 0.0 rise] [expr {8 / (39 * $fref)}]]
+set feedback_delay [dict create delay_s [model::mean $delays] run "feedback deck model_feedback, selector alone at W = 39, $corner, schematic, ngspice-44.2"]
+puts "filter_r_kohm = [expr {[dict get $filter_values r_ohm] / 1e3}]"
+puts "filter_r_fast_kohm = [expr {[dict get $filter_values r_fast_ohm] / 1e3}]"
+puts "pump_gain_fast_ua = [expr {[dict get $fast_gain gain] * 1e6}]"
+puts "feedback_delay_ps = [expr {[dict get $feedback_delay delay_s] * 1e12}]"
 puts "pump_gain_ua = [expr {[dict get $gain gain] * 1e6}]"
 puts "pump_gain_up_ua = [expr {[dict get $gain up] * 1e6}]"
 puts "pump_gain_dn_ua = [expr {[dict get $gain down] * 1e6}]"
@@ -337,6 +361,12 @@ dict for {name run} $runs {
             incr index
         }
 
+        if {$kind in {step settle}} {
+            set c1_wave [lmap p [dict get $wave c1_p] n [dict get $wave c1_n] {expr {$p - $n}}]
+            dict set compared $name [list $word $offsets \
+                [agreement::reset_width [dict get $wave up] [dict get $wave up_falls] [dict get $wave dn] [dict get $wave dn_falls]] \
+                [agreement::control_shift $time $c1_wave $reference]]
+        }
         if {$kind eq "settle"} {
             set target [expr {$word * $fref / 8}]
             set windows [measure::output_window_errors [dict get $wave output] $reference 16 $target [expr {([llength $reference] - 1) / 16}]]
@@ -389,6 +419,48 @@ if {$behavioural && ![dict exists $failures behavioural] && [catch {
     puts "lock_ppm = [dict get $result lock_ppm]"
 } message]} {
     dict set failures behavioural $message
+}
+
+# the model on the same steps, from the measured first offsets, with the
+# parameters that this run measured at the corner
+if {[dict size $compared]} {
+    if {[catch {
+        set curves {}
+        foreach point $points {
+            lassign $point band differential frequency
+            dict lappend curves $band [list $differential $frequency]
+        }
+        set curves [dict filter $curves script {band curve} {expr {[llength $curve] >= 5}}]
+        set worst ""
+        dict for {name entry} $compared {
+            lassign $entry word offsets reset shift
+            puts [format "release_control_shift_%s_mv = %.3f" $name [expr {$shift * 1e3}]]
+            set band [lindex [dict get $corrections $word] 0]
+            set pump [dict create current_a [dict get $gain gain] fast_current_a [dict get $fast_gain gain] reset_s $reset]
+            set sources [dict create ring "ring_alone decks at five controls, $corner, schematic, ngspice-44.2" \
+                pump "pump_gain decks with fast low and high, PFD reset from $name" filter "[dict get $filter_values run]" \
+                feedback "[dict get $feedback_delay run]"]
+            set file [open model_$name.json w]
+            puts $file [agreement::parameters $corner $fref 0.4 $curves $pump [dict remove $filter_values run] \
+                [dict get $feedback_delay delay_s] $sources]
+            close $file
+            # The model starts from its own lock point moved by the run's
+            # shift: the run's corrected preset would be 0.5 to 1% fast on
+            # the ring-alone curve.
+            set text [exec env PYTHONPATH=$root [model_python] -m model step model_$name.json --word $word --band $band \
+                --offset-s [lindex $offsets 0] --cycles [llength $offsets] --control-shift-v $shift 2>@stderr]
+            set model [agreement::read_step $text]
+            set error [agreement::step_error_pct $offsets $model]
+            puts [format "step_error_%s_pct = %.2f" $name $error]
+            foreach measured $offsets modelled [lrange $model 0 [expr {[llength $offsets] - 1}]] index [lsearch -all $offsets *] {
+                puts stderr [format "%s model cycle %d: transistors %.2f ps, model %.2f ps" $name $index [expr {$measured * 1e12}] [expr {$modelled * 1e12}]]
+            }
+            if {$worst eq "" || $error > $worst} { set worst $error }
+        }
+        if {$complete} { puts [format "step_error_pct = %.2f" $worst] }
+    } message]} {
+        dict set failures model $message
+    }
 }
 
 # CPU and wall time of every deck

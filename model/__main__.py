@@ -98,8 +98,12 @@ def noise(params):
 def step(params, arguments):
     if str(arguments.band) not in params["ring"]["bands"]:
         raise ParameterError(f"band {arguments.band} is not in the parameter set")
-    offsets = timedomain.step(params, arguments.word, arguments.band, arguments.offset_s, arguments.cycles,
-                              arguments.control_v)
+    control = arguments.control_v
+    if arguments.control_shift_v is not None:
+        if control is not None:
+            raise ParameterError("--control-v and --control-shift-v exclude each other")
+        control = timedomain.lock_control(params, arguments.band, arguments.word) + arguments.control_shift_v
+    offsets = timedomain.step(params, arguments.word, arguments.band, arguments.offset_s, arguments.cycles, control)
     for index, offset in enumerate(offsets):
         print(f"cycle {index} offset_s {offset:.6e}")
     return 0
@@ -140,6 +144,7 @@ def main(argv=None):
     command.add_argument("--offset-s", type=finite, required=True)
     command.add_argument("--cycles", type=int, required=True)
     command.add_argument("--control-v", type=finite)
+    command.add_argument("--control-shift-v", type=finite)
     command = commands.add_parser("spur")
     command.add_argument("params")
     command.add_argument("--offsets-s", type=finite, nargs=8, required=True)

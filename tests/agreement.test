@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/benches/measure.tcl
 source $root/benches/loop/agreement.tcl
 
 proc close_to {value expected {tolerance 1e-9}} {
@@ -109,5 +110,25 @@ test agreement-reset-median {one long cycle does not move the median of three} -
 test agreement-reset-none {pulses that never overlap fail} -body {
     agreement::reset_width {1e-9} {1.1e-9} {2e-9} {2.1e-9}
 } -returnCodes error -match glob -result {*never high together*}
+
+test agreement-shift-known {C1 from -60 mV rising by 2 mV over the run gives -2 mV} -body {
+    set time {}
+    set c1 {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend time [expr {$i * 1e-10}]
+        lappend c1 [expr {-0.060 + 0.002 * min($i, 60) / 60.0}]
+    }
+    close_to [agreement::control_shift $time $c1 {0.0 3.2e-9 6.4e-9 9.6e-9}] -0.002 1e-6
+} -result 1
+
+test agreement-shift-sign {C1 falling over the run gives a positive shift} -body {
+    set time {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+    set c1 {0.010 0.009 0.008 0.007 0.007 0.007}
+    expr {[agreement::control_shift $time $c1 {0 2e-9 3e-9 5e-9}] > 0}
+} -result 1
+
+test agreement-shift-short {two reference edges are not enough} -body {
+    agreement::control_shift {0 1e-9 2e-9} {0 0 0} {0 1e-9}
+} -returnCodes error -match glob -result {*at least three*}
 
 cleanupTests

@@ -122,3 +122,16 @@ proc agreement::reset_width {up_rises up_falls dn_rises dn_falls} {
     }
     return [expr {([lindex $overlaps [expr {$middle - 1}]] + [lindex $overlaps $middle]) / 2.0}]
 }
+
+# The ring in the whole IP runs slower once run is released than the preset
+# from before the release gives, so the model starts from that error: the
+# differential C1 voltage at the first reference edge less its mean over the
+# run's last cycle, which the integrating path gathered to hold the lock.
+proc agreement::control_shift {time c1 reference} {
+    if {[llength $reference] < 3} {
+        error "control_shift: [llength $reference] reference edges, at least three needed"
+    }
+    set start [measure::value_at $time $c1 [lindex $reference 0]]
+    set end [measure::average $time $c1 [lindex $reference end-1] [lindex $reference end]]
+    return [expr {$start - $end}]
+}

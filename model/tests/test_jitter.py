@@ -231,15 +231,6 @@ class Garbled(unittest.TestCase):
         self.assertEqual(params, before)
 
 
-# Later test modules stand in for model.jitter through sys.modules, which the
-# package attribute left by this module's import would shadow.
-def tearDownModule():
-    import model
-    sys.modules.pop("model.jitter", None)
-    if hasattr(model, "jitter"):
-        delattr(model, "jitter")
-
-
 if __name__ == "__main__":
     unittest.main()
 

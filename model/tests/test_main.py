@@ -55,9 +55,31 @@ class FiguresTest(unittest.TestCase):
         self.assertIn("nokit", err)
 
 
+# A stand-in for one of the model's modules, or None for a missing one. The
+# package attribute is swapped too, since once the real module has been
+# imported "from model import name" finds it there first.
+@contextlib.contextmanager
+def stand_in(name, module):
+    import model
+    had = hasattr(model, name)
+    saved = getattr(model, name, None)
+    with mock.patch.dict(sys.modules, {f"model.{name}": module}):
+        if module is None:
+            if had:
+                delattr(model, name)
+        else:
+            setattr(model, name, module)
+        try:
+            yield
+        finally:
+            if had:
+                setattr(model, name, saved)
+            elif hasattr(model, name):
+                delattr(model, name)
+
+
 def patched_figures(path, relock_runs, acquired, jitter=None):
-    modules = {"model.jitter": jitter} if jitter else {}
-    with mock.patch.dict(sys.modules, modules), \
+    with (stand_in("jitter", jitter) if jitter else contextlib.nullcontext()), \
             mock.patch("model.timedomain.relock_figures", return_value=(48, relock_runs)), \
             mock.patch("model.timedomain.acquire_figures", return_value=acquired):
         return run("figures", path)
@@ -111,7 +133,7 @@ class FailureTest(unittest.TestCase):
     def test_noise_without_its_module_fails(self):
         data = raw("typical")
         data["noise"] = {"sample": 1}
-        with Written(json.dumps(data)) as path, mock.patch.dict(sys.modules, {"model.jitter": None}), \
+        with Written(json.dumps(data)) as path, stand_in("jitter", None), \
                 mock.patch("model.timedomain.relock_figures", return_value=(48, [(SHORT, RUN)])), \
                 mock.patch("model.timedomain.acquire_figures", return_value={32: (3, RUN)}):
             status, out, err = run("figures", path)
@@ -152,7 +174,7 @@ class SpurTest(unittest.TestCase):
         for worst in (33, 39):
             fake = types.SimpleNamespace(spur_dbc=lambda params, values, word, worst=worst:
                                          -40.0 if word == worst else -60.0 - word / 10)
-            with mock.patch.dict(sys.modules, {"model.spur": fake}):
+            with stand_in("spur", fake):
                 status, out, err = run("spur", case_path("typical"), "--offsets-s", *offsets)
             found = figures_of(out)
             self.assertEqual(found["spur_dbc"], -40.0)
