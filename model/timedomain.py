@@ -6,7 +6,7 @@ import numpy as np
 from model.loop import WORDS, tuning, usable_bands, word_frequency
 
 LOCK_PPM = 100.0
-FAST_CHOICES = (16, 32, 48, 64, 96, 128, 192, 256)
+FAST_CHOICES = (16, 32, 48, 64, 96, 128, 192, 256, 320, 384, 512)
 CONFIRM_CYCLES = 512
 NORMAL_CYCLES = 1024
 LEAD_CYCLES = 4
