@@ -100,7 +100,7 @@ test largest-empty {no sample in the window fails} -body {
 proc combined {bias cm shift} {
     set figures [coldstart::combine [dict create startup_bias_us $bias startup_cm_us $cm \
         ring_frequency_ns 2.0 ring_amplitude_ns 1.5 ring_bias_end_shift_ppm $shift]]
-    return [list [dict get $figures startup_ring_us] [dict get $figures startup_us] \
+    return [list [dict get $figures startup_ring_us] [dict get $figures startup_settled_us] \
         [dict get $figures bias_cycles_needed] [dict get $figures ring_cycles_needed]]
 }
 

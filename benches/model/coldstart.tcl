@@ -473,8 +473,8 @@ proc coldstart::combine {figures} {
     set time_us [expr {max([dict get $figures startup_bias_us], [dict get $figures startup_cm_us], $ring)}]
     dict set figures startup_ring_own_ns [expr {$own * 1e3}]
     dict set figures startup_ring_us $ring
-    dict set figures startup_us $time_us
-    foreach name {startup_us startup_ring_us} cycles {bias_cycles_needed ring_cycles_needed} {
+    dict set figures startup_settled_us $time_us
+    foreach name {startup_settled_us startup_ring_us} cycles {bias_cycles_needed ring_cycles_needed} {
         dict set figures $cycles [expr {int(ceil(([dict get $figures $name] * 1e-6 - $ramp) / $logic_period))}]
     }
     return $figures
@@ -529,7 +529,7 @@ proc coldstart::measure {folder header netlist corner} {
         set total [expr {$total + $seconds}]
     }
     dict set figures cpu_s $total
-    return [dict create startup [dict create time_s [expr {[dict get $figures startup_us] * 1e-6}]] figures $figures \
+    return [dict create startup [dict create time_s [expr {[dict get $figures startup_settled_us] * 1e-6}]] figures $figures \
         over [over_lines $log] \
         source "cold-start decks coldstart_supply.sp, coldstart_ring.sp and coldstart_ring_shifted.sp, $corner, schematic, ngspice-44.2"]
 }

@@ -37,8 +37,8 @@ Every time is counted from the start of the avdd ramp. A settling time is the la
 | startup_cmn_us | gate line cmn of the cmfb sinks | 5 mV |
 | ring_frequency_ns, ring_amplitude_ns | frequency and half the peak-to-peak swing of each tap0 cycle, ring deck | 1% and 2% of their final values |
 | startup_ring_us | startup_bias_us plus the later of the ring's two times, or the later of startup_bias_us and startup_cm_us when the common-mode error at the end of BIAS moves the ring by more than 1% | |
-| startup_us, startup.time_s | the largest of startup_bias_us, startup_cm_us and startup_ring_us | |
-| bias_cycles_needed, ring_cycles_needed | clk_logic cycles from the end of the ramp to startup_us and to startup_ring_us | |
+| startup_settled_us, startup.time_s | the largest of startup_bias_us, startup_cm_us and startup_ring_us | |
+| bias_cycles_needed, ring_cycles_needed | clk_logic cycles from the end of the ramp to startup_settled_us and to startup_ring_us | |
 | bias_end_cm_error_mv | control common mode against vcm at the end of the 16 cycles of BIAS | |
 | ring_bias_end_shift_ppm | frequency of the shifted ring deck against the ring deck, both over the last 8 ns of the shifted deck | |
 | release_cm_error_mv, release_cm_settled_ns, release_cm_final_mv | control common mode against vcm after hold falls: largest, settled within 5 mV, mean over the last 0.4 us | |
@@ -51,7 +51,7 @@ Schematic, Debian's ngspice 44.2, band 4, one run a corner (runs/coldstart-typic
 
 | Figure | Typical | Slow | Fast | ss, -40 C |
 |---|---|---|---|---|
-| startup_us | 0.512 | 0.783 | 0.245 | 0.760 |
+| startup_settled_us | 0.512 | 0.783 | 0.245 | 0.760 |
 | startup_ib_us | 0.240 | 0.322 | 0.195 | 0.229 |
 | startup_vcm_us | 0.262 | 0.360 | 0.243 | 0.230 |
 | startup_cm_us | 0.512 | 0.783 | 0.222 | 0.760 |
