@@ -33,10 +33,10 @@ set judged 10
 set release 9e-9
 set early 1e-9
 
-# decks at once: the three corners run side by side within eight cores, four
-# at typical, which has the most runs (9864 s of CPU in the sign-off run of
-# 2ece6d6 against 4060 s at slow), and two at slow and fast
-set width [expr {$corner eq "typical" ? 4 : 2}]
+# decks at once: the three corners run side by side, five at typical, which
+# has the most runs (9864 s of CPU in the sign-off run of 2ece6d6 against
+# 4060 s at slow), and two at slow and fast, so that all three end together
+set width [expr {$corner eq "typical" ? 5 : 2}]
 
 # runs by name: word, sign of the offset, reference cycles and kind
 set runs [dict create step_w39_lead {39 1 40 step} ten_w39_lag {39 -1 10 ten}]
