@@ -93,6 +93,9 @@ RING_TYPICAL ?= runs/ring-typical/command.log
 RING_SLOW ?= runs/ring-slow/command.log
 RING_FAST ?= runs/ring-fast/command.log
 BEHAVIOURAL_W39 ?= runs/behavioural-typical/behavioural_w39.txt
+STEP_LOG ?= runs/loop-typical/command.log
+STEP_PARAMS ?= runs/loop-typical/model_step_w39_lead.json
+NOISE_PARAMS ?= runs/model-slow/params.json
 
 # redrawn from runs already made, with no simulation
 .PHONY: plots
@@ -100,3 +103,5 @@ plots: venv
 	$(PYTHON) doc/plots/tuning.py -o doc/tuning.png typical=$(RING_TYPICAL) slow=$(RING_SLOW) fast=$(RING_FAST)
 	$(PYTHON) doc/plots/lock.py -w 39 -o doc/lock_transient.png $(BEHAVIOURAL_W39)
 	$(PYTHON) doc/plots/settle.py -o doc/lock_transistor.png $(LOOP_RECORD)
+	$(PYTHON) doc/plots/step.py --run step_w39_lead -o doc/step_response.png $(STEP_PARAMS) $(STEP_LOG)
+	$(PYTHON) doc/plots/phase_noise.py $(NOISE_PARAMS) doc/phase_noise.png

@@ -18,6 +18,7 @@ from model import timedomain  # noqa: E402
 RECORD = re.compile(r"^transistor_offset_cycle(\d+)_ps = (\S+)$")
 BENCH = re.compile(r"^(\w+) cycle (\d+): offset (\S+) ps\b")
 PRESET = re.compile(r"^preset_band_w(\d+) = (\d+)$")
+COMPARED = re.compile(r"^(\w+) model cycle (\d+): transistors (\S+) ps, model (\S+) ps$")
 
 
 def fail(message):
@@ -33,8 +34,18 @@ def read_offsets(path):
 
     runs = {}
     bands = {}
+    compared = {}
     for number, line in enumerate(lines, 1):
         line = line.strip()
+        match = COMPARED.match(line)
+        if match:
+            run, index, measured, modelled = match.groups()
+            try:
+                pair = (float(measured) * 1e-12, float(modelled) * 1e-12)
+            except ValueError:
+                fail(f"{path} line {number}: '{measured}' or '{modelled}' is not an offset")
+            compared.setdefault(run, {})[int(index)] = pair
+            continue
         match = RECORD.match(line)
         if match:
             run, (index, text) = "transistor", match.groups()
@@ -58,6 +69,10 @@ def read_offsets(path):
             fail(f"{path} line {number}: cycle {index} of {run} again")
         cycles[int(index)] = value * 1e-12
 
+    # the loop bench's own comparison, where there is one, replaces its
+    # ten judged cycles and carries the model's response as the bench ran it
+    for run, cycles in compared.items():
+        runs[run] = cycles
     for run, cycles in runs.items():
         if sorted(cycles) != list(range(len(cycles))):
             fail(f"{path}: the cycles of {run} are not 0 to {len(cycles) - 1}")
@@ -67,7 +82,8 @@ def read_offsets(path):
 def main():
     parser = argparse.ArgumentParser(description="The model's response to a transistor run's first phase offset.")
     parser.add_argument("params", help="parameter set of the model")
-    parser.add_argument("log", help="command.log of the loop bench or a loop-long record")
+    parser.add_argument("log", help="command.log of the loop bench or a loop-long record; the bench's "
+                        "model cycle lines give the model's response as the bench ran it")
     parser.add_argument("--run", help="run name in the log (needed when it holds several)")
     parser.add_argument("--word", type=int, help="word of the run (default: from the run name)")
     parser.add_argument("--band", type=int, help="band of the run (default: the log's preset band)")
@@ -88,6 +104,9 @@ def main():
     if run not in runs:
         fail(f"{options.log} has no run {run}")
     measured = runs[run]
+    modelled = None
+    if measured.ndim == 2:
+        measured, modelled = measured[:, 0], measured[:, 1]
 
     word = options.word
     if word is None:
@@ -101,7 +120,8 @@ def main():
     if str(band) not in params["ring"]["bands"]:
         fail(f"band {band} is not in {options.params}")
 
-    modelled = timedomain.step(params, word, band, measured[0], len(measured) - 1, options.control_v)
+    if modelled is None:
+        modelled = timedomain.step(params, word, band, measured[0], len(measured) - 1, options.control_v)
     cycles = np.arange(len(measured))
     figure, axis = plt.subplots(figsize=(5.0, 3.2))
     axis.plot(cycles, measured * 1e12, "o", markersize=3, label=f"{run}, schematic")
