@@ -444,11 +444,12 @@ if {[dict size $compared]} {
             puts $file [agreement::parameters $corner $fref 0.4 $curves $pump [dict remove $filter_values run] \
                 [dict get $feedback_delay delay_s] $sources]
             close $file
-            # The model starts from its own lock point moved by the run's
-            # shift: the run's corrected preset would be 0.5 to 1% fast on
-            # the ring-alone curve.
+            # The model starts at its own lock point, since the run's
+            # corrected preset would be 0.5 to 1% fast on the ring-alone
+            # curve. The shift printed above is not passed on, because part
+            # of it is the step's own charge on C1.
             set text [exec env PYTHONPATH=$root [model_python] -m model step model_$name.json --word $word --band $band \
-                --offset-s [lindex $offsets 0] --cycles [llength $offsets] --control-shift-v $shift 2>@stderr]
+                --offset-s [lindex $offsets 0] --cycles [llength $offsets] 2>@stderr]
             set model [agreement::read_step $text]
             set error [agreement::step_error_pct $offsets $model]
             puts [format "step_error_%s_pct = %.2f" $name $error]

@@ -124,9 +124,9 @@ proc agreement::reset_width {up_rises up_falls dn_rises dn_falls} {
 }
 
 # The ring in the whole IP runs slower once run is released than the preset
-# from before the release gives, so the model starts from that error: the
-# differential C1 voltage at the first reference edge less its mean over the
-# run's last cycle, which the integrating path gathered to hold the lock.
+# from before the release gives. Its trace in a run is the differential C1
+# voltage at the first reference edge less its mean over the run's last
+# cycle, which holds the step's own charge as well while C1 is still settling.
 proc agreement::control_shift {time c1 reference} {
     if {[llength $reference] < 3} {
         error "control_shift: [llength $reference] reference edges, at least three needed"
