@@ -21,7 +21,7 @@ def main():
     parser = argparse.ArgumentParser(description="Estimated output phase noise by source.")
     parser.add_argument("params", help="parameter set with a noise section")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--word", type=int, default=36)
+    parser.add_argument("--word", type=int, help="word to draw (default: the one with the most jitter)")
     arguments = parser.parse_args()
 
     try:
@@ -29,13 +29,16 @@ def main():
             params = json.load(file)
     except (OSError, json.JSONDecodeError) as error:
         fail(f"cannot read {arguments.params}: {error}")
+    words = [arguments.word] if arguments.word is not None else list(range(32, 41))
     try:
-        result = jitter.estimate(params, arguments.word)
+        results = {word: jitter.estimate(params, word) for word in words}
     except (jitter.NoiseError, KeyError, ImportError, AttributeError) as error:
         fail(str(error))
+    word = max(results, key=lambda w: results[w]["jitter_ps"])
+    result = results[word]
 
     offsets = result["offset_hz"]
-    figure, axes = plt.subplots(figsize=(7, 4.5))
+    figure, axes = plt.subplots(figsize=(6, 3.8))
     total = np.zeros_like(offsets)
     for name in jitter.SOURCES:
         level = result["phase_noise_dbc_hz"][name]
@@ -45,7 +48,7 @@ def main():
     axes.semilogx(offsets, 10 * np.log10(total), color="black", linewidth=2,
                   label=f"total, {result['jitter_ps']:.2f} ps rms")
     corner = params.get("corner", "unknown corner")
-    axes.set_title(f"Estimated phase noise at the output, W = {arguments.word}, {corner} (model)")
+    axes.set_title(f"Estimated phase noise at the output, W = {word}, {corner} (model)")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(top=max(-60.0, float(np.max(10 * np.log10(total))) + 10))
@@ -55,7 +58,7 @@ def main():
     if source:
         figure.text(0.01, 0.01, f"noise: {source}", fontsize=6)
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=120)
+    figure.savefig(arguments.output, dpi=100)
 
 
 if __name__ == "__main__":
