@@ -34,7 +34,8 @@ The logic that runs on clk_logic (ref/4) holds the start-up sequencer, the
 binary band search, the lock and loss-of-lock detector with its watchdog and
 the register block. It is not built yet. The analog top level (spice/serfrac.spice)
 brings its control inputs out as dvdd ports, and every figure in this datasheet
-comes from the analog blocks alone or from the behavioural loop.
+comes from the analog blocks, the behavioural loop or the phase-domain model
+fitted to the blocks.
 
 Operating conditions
 --------------------
@@ -756,16 +757,331 @@ went from 79.6 ps to 3.4 ps and the lag run from -80.5 ps to -31.6 ps, with
 no count or sign error. The pre-run took 1839 s of CPU, the step run 1585 s
 and the lag run 686 s.
 
+Phase-domain loop model
+-----------------------
+
+The loop's bandwidth, peaking, relock, jitter and spur are judged on a
+phase-domain model (model/, NumPy and SciPy) whose parameters come from
+block testbenches run at the same corner in the same sign-off run. The model
+bench (benches/model.tcl, bench model) runs the block decks, writes the
+parameter set into its own run folder (params.json) and runs the model on
+it. Every loop figure below is therefore a model figure on schematic block
+parameters.
+
+In the s-domain each side of the filter is R in series with C1, with C2
+across the pair. The pump moves both sides, so a phase error θe at the PFD
+gives a differential control of 2·Icp·Z(s)·θe/(2π). The ring's frequency
+follows a monotone spline through the five measured points of its band, and
+its local slope sets Kvco at the lock point. The feedback divides by W/8 and
+carries the selector's fixed delay. The event-driven model adds the
+tristate PFD with its reset pulse and cycle slips, the pump and filter in
+normal and fast mode, and hold, and integrates the ring's phase through the
+tuning curve between edges.
+
+Bandwidth and peaking are taken at every word, on every band that reaches
+the word within ±0.4 V, at the lock point and at the points that a ±4%
+frequency drift moves it to, clipped to ±0.4 V. Relock is the largest word
+change that stays within one band, in both directions, with fast mode for a
+count of reference cycles that the model chooses (the smallest of 16 to 512
+after which the return to normal mode stays within 100 ppm), timed until the
+output stays within 100 ppm of the new word.
+
+.. list-table:: Parameters measured by the model bench in the sign-off run of 5f5728a (schematic, Debian's ngspice 44.2)
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+     - Deck
+   * - Pump gain, normal (uA)
+     - 25.96
+     - 25.16
+     - 26.65
+     - model_pump_normal
+   * - Pump gain, fast mode (uA)
+     - 94.39
+     - 86.91
+     - 98.27
+     - model_pump_fast
+   * - PFD reset pulse (ps)
+     - 213.2
+     - 304.0
+     - 157.6
+     - model_pump_normal
+   * - R a side (kohm)
+     - 6.360
+     - 7.109
+     - 5.693
+     - model_filter
+   * - R in fast mode (kohm)
+     - 3.259
+     - 3.893
+     - 2.818
+     - model_filter
+   * - C1 a side (pF)
+     - 31.20
+     - 34.33
+     - 28.08
+     - model_filter
+   * - C2 a side (pF)
+     - 1.218
+     - 1.339
+     - 1.097
+     - model_filter
+   * - Feedback path delay (ps)
+     - 42.1
+     - 57.8
+     - 31.7
+     - model_feedback
+   * - Band 4 at 0 V (GHz)
+     - 1.4245
+     - 1.1490
+     - 1.7697
+     - model_ring_b4
+   * - Start-up from 0 V (us)
+     - 0.512
+     - 0.783
+     - 0.245
+     - coldstart_supply, coldstart_ring
+
+.. list-table:: Model figures on the parameters above (model, sign-off run of 5f5728a)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - bandwidth_min_mhz
+     - 2.5 MHz min
+     - 3.94
+     - 4.15
+     - 3.67
+   * - bandwidth_max_mhz
+     - 7.5 MHz max
+     - 8.57
+     - 7.32
+     - 9.23
+   * - peaking_db
+     - 2 dB max
+     - 1.59
+     - 1.32
+     - 1.99
+   * - phase_margin_deg
+     -
+     - 66.5
+     - 66.6
+     - 63.4
+   * - slope_spread
+     -
+     - 2.16
+     - 1.73
+     - 2.62
+   * - icp_r_v
+     -
+     - 0.165
+     - 0.179
+     - 0.152
+   * - relock_us
+     - 1 us max
+     - 0.496
+     - 0.662
+     - 0.374
+   * - fast_cycles
+     -
+     - 192
+     - 256
+     - 128
+   * - jitter_ps
+     - 8 ps max at slow
+     - 1.87
+     - 2.57
+     - 1.44
+   * - jitter_share_ring_pct
+     -
+     - 82.4
+     - 85.7
+     - 81.1
+   * - jitter_share_bias_pct
+     -
+     - 11.1
+     - 10.4
+     - 9.3
+   * - jitter_share_filter_pct
+     -
+     - 5.0
+     - 2.8
+     - 7.6
+   * - jitter_share_pump_pct
+     -
+     - 1.3
+     - 0.9
+     - 1.7
+   * - jitter_share_reference_pct
+     -
+     - 0.28
+     - 0.25
+     - 0.31
+   * - cpu_s
+     -
+     - 485
+     - 518
+     - 560
+   * - wall_s
+     -
+     - 369
+     - 402
+     - 411
+
+The bandwidth misses its limit at typical and fast. Icp·R is 0.165, 0.179 and
+0.152 V, which centres the crossover on each corner's slopes, but the
+steering pair's tuning curve is S-shaped. Its slope at ±0.4 V is 0.5 to 0.6 of
+its value at the centre, and a 4% drift moves the lock point that far, so
+Kvco/N varies by 1.7 to 2.6:1 within one band and a pump current code from
+the band cannot narrow it. The model therefore prints current_code_needed = 1
+at every corner. A filter scaled by 0.76 (R by 0.76, C1 and C2 by 1/0.76²) put
+the bandwidth at 2.81 to 7.08 MHz over the corners with the same peaking, but
+it slowed the settling run at fast past its lock limit and needs a fast mode
+of 384 cycles at slow, so it was not taken (Loop bandwidth centred on the
+measured tuning slopes, among the design failure notes).
+
+The relock at slow drives the control to 0.52 V, beyond the measured ±0.4 V,
+where the model extends the tuning curve along its end slope, so the slow
+relock figure rests on that extension. The widest in-band change is timed,
+which is not always the slowest pair. Both are listed as open.
+
+Random jitter is an estimate, as ngspice has no periodic noise analysis and
+its devices are silent in transient. The ring's impulse sensitivity comes
+from 32 charge kicks of 3 fC in one transient at band 4 and 0 V, the device
+noise from .noise with a ring stage held at 16 points of its cycle, the pump
+and filter with their branches off, on and in reset, the bias into the ring's
+tails and one CML gate at its crossing. The model turns these into phase noise
+by source through the loop's transfer functions and integrates it from
+100 kHz to 100 MHz. The method and what it leaves out are given in Random
+jitter estimate, among the design documents. The estimate is taken at each
+word's drift-free lock point on the band nearest its centre, and leaves out
+the output driver.
+
+.. figure:: phase_noise.png
+   :width: 80%
+
+   Output phase noise by source at the slow corner, worst word (model, on
+   the parameters of the model bench at slow in the sign-off run of
+   5f5728a). Drawn by ``make plots`` (doc/plots/phase_noise.py).
+
+The cold-start decks run bias, cmfb, pump and filter from 0 V through a
+100 ns supply ramp with hold high, and the ring from the settled bias. The
+start-up is set by the control common mode charging C1 through the hold
+switches at typical and slow. The ring itself is ready 13, 21 and 12 clk_logic
+cycles after the ramp, so the logic's BIAS state of 16 cycles is short at
+slow unless the search's first 8-cycle wait is counted. During the ramp
+several LV devices of the cmfb, pump and vcm buffer and HBTs of the bandgap
+exceed their limits, which is listed as open.
+
+The loop bench compares the model with its 40-cycle step run at W = 39 at
+every corner. It builds a parameter set from its own decks (the ring-alone
+tuning points of the preset band, the pump gain in both modes, the filter
+fitted from an .ac of its cell, the selector's delay, and the PFD reset from
+the step run's UP and DN), starts the model locked with the run's measured
+first offset, and prints the largest difference per reference cycle as a
+share of that offset (step_error_pct).
+
+.. list-table:: Model against the 40-cycle step runs of the sign-off run of 5f5728a
+   :header-rows: 1
+
+   * - Corner
+     - First offset (ps)
+     - Last offset, transistors (ps)
+     - step_error_pct, model locked
+     - Release shift on C1 (mV)
+   * - typical
+     - 78.1
+     - 7.5
+     - 23.3
+     - -1.61
+   * - slow
+     - 79.2
+     - 2.2
+     - 15.5
+     - -1.63
+   * - fast
+     - 78.0
+     - 3.8
+     - 18.0
+     - -1.27
+
+The model falls faster over the first 15 cycles and then settles through
+zero to about -8 ps, while the transistor run keeps a slow positive tail. Once run is released the ring in the whole IP runs slower than the
+preset made before the release, which the loop meets with about 1.3 to
+1.6 mV more on C1, and the model has no such shift. That sign-off run
+started the model from the shift and printed 7.37, 7.08 and 7.58%, but the
+shift read off C1 holds part of the step's own charge and let a model with
+1.5 times the pump gain pass, so the bench no longer uses it. The figures in
+the table were worked from that run's step runs and parameter sets with the
+bench's own procedures and the model started locked, as the bench now runs
+it. The limit is 20%, so the row stands unmet at typical.
+
+.. figure:: step_response.png
+   :width: 70%
+
+   Feedback minus reference edge of the 40-cycle step run at W = 39 at
+   typical (schematic, loop bench in the sign-off run of 5f5728a) and the
+   model's response from the same first offset, started locked (model on
+   the parameter set that the run built). Drawn by doc/plots/step.py.
+
+The spur bench (benches/spur.tcl, bench spur) runs once for each of ten
+mismatch samples a corner. The ring alone at two controls gives the lock
+point and slope of a mid word, operating points give the pump current and the
+filter, a deck of ring, divider and selector times each window's edge from
+tap0, and a deck of the decoder and mux times each pointer value, so that
+each sample gives the feedback edge offset of every pointer value less its
+eighth of a ring period. The model turns the eight offsets into the periodic
+phase error of every fractional word and its sidebands through the loop.
+
+.. list-table:: Fractional spur in the sign-off run of 5f5728a (schematic offsets, model loop)
+   :header-rows: 1
+
+   * - Corner
+     - Offset spread, rms over P (ps)
+     - Worst spur_dbc, 10 samples
+     - Limit
+   * - typical
+     - 2.59 to 6.37
+     - -51.9
+     - -35 dBc max
+   * - slow
+     - 3.92 to 9.08
+     - -51.9
+     - -35 dBc max
+   * - fast
+     - 1.89 to 4.75
+     - -52.7
+     - -35 dBc max
+
+The spread is over the 3 ps per phase that the noise budget allows at every
+corner, and the spur row still holds with about 17 dB to spare, because the
+first fractional tone at f_ref/8 sits well above the loop bandwidth.
+
 Sign-off results
 ----------------
 
 The figures below come from the ``signoff run`` made by .ci/run on a clean
-clone of commit 2ece6d6, which took 80 minutes on eight cores and ended in
-SIGNOFF OPEN with 12 of 29 rows met. Every figure is from the schematic with
-estimated wire loads, and lock comes from the settling run with behavioural
-ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and
-bias. A row with no bench yet has no figure, and every row not met stands in
-the pending list.
+clone of commit 5f5728a, which took 66 minutes on eight cores. Its spec check
+ended open with 17 of 29 rows met after 57 minutes. Its faults check failed,
+because the bandwidth row that the filter-resistor fault is to move fails
+without the fault too, and because the fault's patched schematic was not
+netlisted again, so that run judged the unpatched filter. The fault now
+remakes the netlists and stands in the pending list until the bandwidth row
+is met. Every transistor figure is from the
+schematic with estimated wire loads, lock comes from the settling run with
+behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb,
+filter and bias, and the loop rows of the model come from the model on block
+parameters measured in the same run. That run started the model of the
+agreement row from a release shift that the loop bench no longer uses, so
+that row's figures are worked from its step runs as the bench now runs them
+(Phase-domain loop model). A row with no bench yet has no figure, and every
+row not met stands in the pending list.
 
 .. list-table:: Sign-off results
    :header-rows: 1
@@ -855,24 +1171,48 @@ the pending list.
      -
      -
      - loop, settling run on transistors, commit e5b80b6, schematic
-   * - relock, coldstart, bandwidth, peaking, jitter, lol_flag, lol_pass
-     - as specified
-     - no bench
-     - no bench
-     - no bench
-     - model, not built
-   * - spur
+   * - bandwidth, least to largest
+     - 2.5 to 7.5 MHz
+     - 3.94 to 8.57
+     - 4.15 to 7.32
+     - 3.67 to 9.23
+     - model, not met at typical and fast
+   * - peaking
+     - 2 dB max
+     - 1.59
+     - 1.32
+     - 1.99
+     - model
+   * - relock
+     - 1 us max
+     - 0.496
+     - 0.662
+     - 0.374
+     - model, fast mode of 192, 256 and 128 cycles
+   * - jitter
+     - 8 ps max at slow
+     - 1.87
+     - 2.57
+     - 1.44
+     - model, estimate from simulated sensitivities and device noise
+   * - spur, worst sample
      - -35 dBc max
-     - no bench
-     - no bench
-     - no bench
-     - spur, not built
+     - -51.9
+     - -51.9
+     - -52.7
+     - spur, 10 mismatch samples, schematic offsets, model loop
    * - model_agreement
      - 20% max
-     - no model
-     - no model
-     - no model
-     - model, not built
+     - 23.3
+     - 15.5
+     - 18.0
+     - loop step runs against the model started locked, not met at typical
+   * - coldstart, lol_flag, lol_pass
+     - as specified
+     - no figure
+     - no figure
+     - no figure
+     - model with the RTL, RTL not built
    * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
@@ -884,11 +1224,12 @@ Every pump bench sample now starts from a transient power-up of its own
 mismatch sample, and all thirty give a figure (Pump bench: static phase
 error, among the failure notes).
 
-In that run the loop bench took 62.6 minutes of wall time at typical, 42.7
-at slow and 39.8 at fast, with the three corners side by side and the other
-benches sharing the cores for the first half hour.
+In that run the loop bench took 43.7 minutes of wall time at typical (five
+decks at once), 40.6 at slow and 38.5 at fast (two each), with the three
+corners side by side and the other benches sharing the cores for its first
+quarter hour.
 
-.. list-table:: Loop bench runs in the sign-off run of 2ece6d6 (schematic)
+.. list-table:: Loop bench runs in the sign-off run of 5f5728a (schematic)
    :header-rows: 1
 
    * - Corner and run
@@ -898,51 +1239,51 @@ benches sharing the cores for the first half hour.
    * - typical, W = 39, lead, 40 cycles
      - 78.1
      - 7.5
-     - 1617
+     - 1320
    * - typical, W = 39, lag
      - -81.8
      - -5.0
-     - 665
+     - 551
    * - typical, W = 32, lead
      - 79.6
      - 28.7
-     - 661
+     - 517
    * - typical, W = 33, lead
      - 77.0
      - 23.8
-     - 599
+     - 505
    * - typical, W = 34, lead
      - 78.3
      - 26.7
-     - 601
+     - 537
    * - typical, W = 36, lead
      - 77.2
      - 24.2
-     - 643
+     - 550
    * - typical, W = 40, lead, power
      - 77.2
      - 23.0
-     - 623
+     - 573
    * - slow, W = 39, lead, 40 cycles
      - 79.2
      - 2.2
-     - 1524
+     - 1277
    * - slow, W = 39, lag
      - -81.0
      - -26.5
-     - 716
+     - 512
    * - fast, W = 39, lead, 40 cycles
      - 78.0
      - 3.8
-     - 1506
+     - 1354
    * - fast, W = 39, lag
      - -82.3
      - 3.1
-     - 621
+     - 478
 
 No run had a count or a sign error, and every judged cycle had one UP and
-one DN pulse. The pre-runs took 377 to 419 s of CPU at typical and slow and
-294 s at fast. The behavioural settling runs fitted window delays of 41.4 to
+one DN pulse. The pre-runs took 340 to 377 s of CPU at typical and slow and
+247 s at fast. The behavioural settling runs fitted window delays of 41.4 to
 41.9, 57.0 to 57.4 and 30.6 to 31.0 ps (typical, slow, fast), and their
 windows of 16 reference cycles were 917, 297, 100, 67.0, 48.8, 34.8, 28.8
 and 21.2 ppm at typical, 1252, 399, 41.6, -8.2, -11.1, -8.2, -5.8 and -5.7
@@ -959,25 +1300,29 @@ Not built and not met
 Every item below stands in the pending list (signoff/pending), and no release
 is made while one does.
 
-* The phase-domain loop model (NumPy and SciPy) fitted to the block
-  testbenches at each corner, and its bench, which would give relock, cold
-  start, bandwidth, peaking, jitter and the loss-of-lock rows.
 * The RTL (sequencer, band search, lock detector with watchdog, register
   block), its self-checking bench, its Icarus reset test and its OpenROAD
-  flow. The RTL must hold load high for two reference cycles and k and n5
-  until load has been low for four.
-* The spur bench at ten mismatch seeds a corner.
+  flow, and with them the cold start with band search and the loss-of-lock
+  rows that the model bench is to run around the RTL. The RTL must hold load
+  high for two reference cycles and k and n5 until load has been low for
+  four, and its BIAS state must last 24 clk_logic cycles, or count the
+  search's first 8-cycle wait, to cover the ring's start-up at slow.
+* The closed-loop bandwidth, 3.67 to 9.23 MHz over the corners against 2.5 to
+  7.5 MHz, set by the spread of the tuning slope within each band. A filter
+  scaled to centre it was tried and not taken.
+* The model's agreement with the 40-cycle step runs on transistors, which
+  misses at typical because the model has no slowing of the ring once run is
+  released.
 * The ring and phase buffers drawn in Magic Tcl, their configuration of kind
   analog and the extracted ring in the loop. Every ring figure above is
   therefore schematic.
-* The step and lag runs on transistors at slow in the sign-off run, the
-  settling run on transistors in CI, and the model agreement. The loop
-  runs' start holds every node at the dc state of a sweep by .ic, which the
-  design review does not yet accept.
-* The transistor start-up bench of bias, cmfb, filter and ring from 0 V.
-* The planted faults of the filter resistor, the loss-of-lock threshold and
-  the ring contact, which come with the model, the logic and the drawn ring.
-  The fault of the reversed band bits is in place and moves band_overlap.
+* The settling run on transistors in CI. The loop runs' start holds every
+  node at the dc state of a sweep by .ic, which the design review does not
+  yet accept.
+* The planted faults of the loss-of-lock threshold and the ring contact,
+  which come with the logic and the drawn ring. The faults of the reversed
+  band bits and of the filter resistor entered ten times too long are in
+  place and move band_overlap and bandwidth.
 * Each block's shortest bench run once slow and cold, fast and hot at
   2.375 V, and with passives against transistors.
 
@@ -986,26 +1331,35 @@ the design review. The main ones are these.
 
 * Releasing the divider's clears still steps its bias line by 18 to 25 mV.
 * At ss, 2.375 V and -40 C the PFD's tails dip to 0.230 V of VCE while the
-  clock pair crosses.
-* LV devices of the charge pump exceed 1.32 V to their bulk at fast.
+  clock pair crosses, and the PFD's reset pulse runs from 158 ps at fast to
+  304 ps at slow.
+* LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
+  during the supply ramp LV devices of the cmfb, pump and vcm buffer and
+  HBTs of the bandgap and vcm buffer exceed their limits.
 * The band search thresholds do not allow for band steps that grow from 7% to
   11%, so at the slow corner the search can leave less than the 4% of fine
   span that temperature drift needs.
 * In the closed loop the charge of each cycle fits a point of zero charge
   about 22 ps from the measured zero of offset, not yet traced.
+* The relock at slow drives the control beyond the measured ±0.4 V, so its
+  figure rests on the model's extension of the tuning curve, and relock is
+  timed on the widest in-band change rather than on every pair.
+* The feedback edge offsets spread by up to 9.1 ps rms under mismatch,
+  against 3 ps per phase in the noise budget.
 * About 2 ns after the release of run an npn13G2 in div16 or in the
   cml2cmos follower stops some runs with NaN in its self-heating. Such a run
   is made once more at a shorter step, and the delay fit of the settling
   run starts once more from another sweep, but the cause is not traced.
 * The idle leak of two fast pump samples is just over the 0.3% of Icp that
-  the plan allows, and the cmfb sinks settle late in the power-up.
+  the plan allows.
 
 Plots
 -----
 
-``make plots`` redraws both figures from runs already made and simulates
+``make plots`` redraws every figure from runs already made and simulates
 nothing. The logs default to runs/ring-typical/, runs/ring-slow/,
-runs/ring-fast/ and runs/behavioural-typical/, and each can be overridden
-(RING_TYPICAL, RING_SLOW, RING_FAST, BEHAVIOURAL_W39). The scripts need NumPy
-and matplotlib. Either script stops with an error on a missing file or a log
-that lacks a point.
+runs/ring-fast/, runs/behavioural-typical/, runs/loop-typical/ and
+runs/model-slow/, and each can be overridden (RING_TYPICAL, RING_SLOW,
+RING_FAST, BEHAVIOURAL_W39, STEP_LOG, STEP_PARAMS, NOISE_PARAMS). The scripts
+run on the project's Python (.venv). Each stops with an error on a missing
+file or a log that lacks a point.

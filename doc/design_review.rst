@@ -11,7 +11,8 @@ the test or run that covers it. A test marked pending is listed in the pending
 list (signoff/pending) until its part is built. The first transistor build
 was then reviewed as a whole, which added findings B1 to B17 in the second
 table, and the second build added B18 to B27 in the third. Faults that the
-project's own runs found after that are F1 and F2 in the fourth.
+project's own runs found after that are F1 to F6 in the fourth, and the
+review of the model build added R1 to R6 in the fifth.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +262,17 @@ who read the schematics and benches and ran short simulations of their own.
    * - B8, B16
      - Icp R of 0.16 V puts the fast corner's -3 dB bandwidth at 7.6 MHz.
      - serious
-     - Not fixed yet. Icp R centred on the measured gain. The pump bench now
-       measures 23.4 to 24.6 uA of gain at typical, not 27.5 uA.
-     - Model bench bandwidth and peaking (pending, model not built).
+     - Not fixed. The model bench measures Icp R of 0.165, 0.179 and
+       0.152 V (typical, slow, fast), which the model finds already
+       centred on each corner's crossover window, but the ring's S-shaped
+       tuning curve spreads the local slope by 1.7 to 2.6:1 within every
+       band, so the bandwidth spans 3.67 to 9.23 MHz and a current code
+       from the band cannot narrow it (F3). A filter scaled by 0.76 met
+       the row and was not taken (Loop bandwidth centred on the measured
+       tuning slopes).
+     - Model bench bandwidth and peaking at every word, usable band and
+       control point (rows bandwidth, pending with its figures, and
+       peaking, met).
    * - B9
      - The ring's range margin will not survive extraction.
      - serious
@@ -454,6 +463,9 @@ unless a row says otherwise.
        minutes of wall time at typical, 42.7 at slow and 39.8 at fast, and
        the whole CI run 80 minutes on eight cores, with every run of the
        bench at every corner (Closed loop: run time of the loop testbench).
+       With five decks at once at typical, the sign-off run of 5f5728a
+       took 43.7, 40.6 and 38.5 minutes, and the whole run 66 minutes with
+       the model and spur benches added.
    * - B24
      - The selector's 60 ps bound was left over from the old window chain.
      - serious
@@ -475,8 +487,13 @@ unless a row says otherwise.
    * - B26
      - Cold start would be judged before a start-up bench exists.
      - serious
-     - The cold-start bench comes with the model.
-     - Pending (rows coldstart_bench and model).
+     - Cold-start decks of bias, cmfb, pump, filter and ring from 0 V run
+       inside the model bench, and the model takes its start-up time from
+       them.
+     - Model bench, startup_us 0.51, 0.78 and 0.24 us at typical, slow and
+       fast, set by the control common mode into C1 at typical and slow
+       (Cold start: start-up longer than the BIAS state). coldstart_us
+       waits for the RTL (pending row coldstart).
    * - B27
      - The control common mode fell at 14.6 mV a microsecond in lock.
      - serious
@@ -492,11 +509,12 @@ unless a row says otherwise.
        typical) the control common mode ended 3.8 to 4.5 mV below vcm,
        moving towards it; no run there lasts a microsecond.
 
-Found while closing the loop
-----------------------------
+Found by the project's own runs
+-------------------------------
 
 These faults were found by the project's own runs after the second review,
-not by a reviewer. Figures are from the schematic on Debian's ngspice 44.2.
+not by a reviewer, F1 and F2 while closing the loop and F3 to F6 while the
+model and its benches were built. Figures are from the schematic on Debian's ngspice 44.2.
 
 .. list-table::
    :header-rows: 1
@@ -541,6 +559,121 @@ not by a reviewer. Figures are from the schematic on Debian's ngspice 44.2.
      - Unit tests of the fit (start at P = 7, labels an eighth off, a late
        delay). Hand run on commit 100a7da at typical: delays 41.4 to 41.9 ps,
        lock_ppm 47.26 ppm (runs/loop-beh-typical).
+   * - F3
+     - The bandwidth reaches 8.57 MHz at typical and 9.23 MHz at fast
+       against 7.5 MHz. The steering pair's S-shaped tuning curve is
+       flattest at ±0.4 V, where its slope is 0.5 to 0.6 of its centre
+       value, and a 4% drift moves the lock point there, so Kvco/N varies by
+       1.7 to 2.6:1 within one band (model bench hand runs, model).
+     - serious
+     - Not fixed. Scaling R by 0.76 and C1 and C2 by 1/0.76² meets
+       bandwidth and peaking, but the slower loop puts the behavioural lock
+       at fast at 123.1 ppm in 128 cycles and needs a 384-cycle fast mode at
+       slow. A flatter tuning curve, or a settling run one window longer with
+       the longer fast mode, are the next attempts.
+     - Model bench (row bandwidth, pending with its figures). Loop bandwidth
+       centred on the measured tuning slopes records both attempts.
+   * - F4
+     - The model started locked misses the 40-cycle step run at W = 39 by
+       23.3% of the step at typical (15.6% at slow, 18.0% at fast), against
+       20%. Once run is released the ring in the whole IP runs slower than
+       its preset, which the loop meets with 1.3 to 1.6 mV more on C1, and
+       the model has no such shift.
+     - serious
+     - Not fixed. Starting the model from the shift read off C1 gave about
+       7% at every corner, but that shift holds part of the step's own
+       charge (R1), so it is printed and not used. Half the difference of
+       40-cycle lead and lag runs cancels the release error and is the next
+       attempt.
+     - Loop bench (row model_agreement, pending with its figures). The
+       figures above compare the earlier sign-off run's step runs with the
+       model bench's parameter sets by hand; runs/loop-agree-fast (commit
+       80c0cd0) gave 18.0% and, with the shift, 7.58%.
+   * - F5
+     - During the supply ramp LV devices of the cmfb, pump and vcm buffer
+       reach 2.3 to 3.4 V and HBTs of the bandgap and vcm buffer 2.4 V
+       collector to emitter, at every corner (cold-start decks).
+     - serious
+     - Not fixed. The cmfb's node w1 rising above avdd is not traced.
+     - Cold-start decks print each device over its limit (pending row
+       coldstart_ramp_stress).
+   * - F6
+     - The ring is ready 21 clk_logic cycles after the ramp at slow, and the
+       BIAS state lasts 16.
+     - minor
+     - The search's first trial waits 8 cycles before it counts, so the RTL
+       must make BIAS 24 cycles or count that wait.
+     - Logic bench cold start (pending row bias_state_length).
+
+Review of the model build
+-------------------------
+
+The model, its bench, the spur bench, the cold-start decks and the loop
+bench's comparison with the model were reviewed by a reviewer who had no part
+in them and read the specification, the plan and the code. Each finding was
+worked on the committed parameter sets with the committed model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The release shift read off C1 over a 40-cycle run holds part of the
+       step's own charge, since R·C1 is about 50 cycles. With the model
+       standing in for the transistors exactly in lock the shift reads
+       -0.67 mV, and a model with 1.5 times the pump gain scored 15.5%.
+     - serious
+     - The shift is no longer passed to the model (F4). Half the difference
+       of 40-cycle lead and lag runs, compared with the model in lock,
+       scored 0.1% for the right model and 32 to 36% for a factor of 2
+       on the stand-in.
+     - Loop bench (row model_agreement, pending).
+   * - R2
+     - At slow the relock drives the control to 0.55 V, beyond the measured
+       ±0.4 V. With a flat curve there no fast-mode length up to 512 cycles
+       settles, and with half the end slope the slow-like set takes 0.618
+       against 0.550 us.
+     - serious
+     - Not fixed. The ring must be measured to the control's real reach,
+       and the model must stop when a transient leaves the measured range.
+     - Pending row relock_control_range.
+   * - R3
+     - Relock is timed on the widest in-band change only. Band 3 from 37 to
+       32 takes 0.499 us at typical against the 0.480 us reported.
+     - minor
+     - Not fixed. Time every ordered pair within a band.
+     - Pending row relock_pairs.
+   * - R4
+     - Drift points beyond ±0.4 V are clipped to the limit and kept, so the
+       least bandwidth printed can come from a point the loop cannot reach
+       (2.81 against 3.37 MHz on the retuned fast set).
+     - minor
+     - Not fixed. It makes only the low side pessimistic.
+     - Model bench, row bandwidth.
+   * - R5
+     - Jitter is estimated at the drift-free lock point on the band nearest
+       the centre. At the worst reachable point of the retuned slow set it
+       is 3.43 ps against 2.94 ps, and the output driver is not a source.
+     - minor
+     - Not fixed. The margin to 8 ps is large.
+     - Model bench, row jitter.
+   * - R6
+     - The loop benches run 5 + 2 + 2 decks on eight cores against the
+       plan's 3 + 2 + 2, and the model and spur benches and the second fault
+       add about 3700 s of CPU, so 90 minutes was not shown.
+     - serious
+     - One timed sign-off run, recorded below.
+     - The sign-off run of commit 5f5728a (clean clone, eight cores) took
+       66 minutes, the spec check 57 and the faults check 8. The loop bench
+       took 43.7, 40.6 and 38.5 minutes at typical, slow and fast, the model
+       bench 6.1 to 6.8 and each spur sample at most 74 s of CPU. signoff
+       starts the loop benches 13 minutes in, after the ring, model, spur
+       and pump jobs.
 
 Changes found sound
 -------------------

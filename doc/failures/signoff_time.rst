@@ -27,7 +27,12 @@ thread each, and waits for both. A hand run at typical on commit d6be5c8
 (runs/cmfb-typical, schematic, Debian's ngspice 44.2) took 11 minutes of
 wall time with the same figures as before. Its limit is now 30 minutes.
 
-The loop bench at typical, the longest bench, now runs four decks at once
+The loop bench at typical, the longest bench, now runs five decks at once
 rather than three, because after the slow and fast loop benches end (43
 minutes into the run of 2ece6d6) five of the eight cores were idle while
 typical ran for another 20 minutes.
+
+In the sign-off run of commit 5f5728a (clean clone, eight cores, with the
+model and spur benches added) the cmfb bench took 577 to 656 s at the three
+corners, the loop bench 43.7 minutes at typical, and the whole run 66
+minutes.

@@ -88,6 +88,8 @@ def main():
     parser.add_argument("--word", type=int, help="word of the run (default: from the run name)")
     parser.add_argument("--band", type=int, help="band of the run (default: the log's preset band)")
     parser.add_argument("--control-v", type=float, help="starting control (default: the model's lock point)")
+    parser.add_argument("--rerun", action="store_true",
+                        help="run the model again from its lock point rather than take the bench's model column")
     parser.add_argument("-o", "--output", default="step.png")
     options = parser.parse_args()
 
@@ -107,6 +109,8 @@ def main():
     modelled = None
     if measured.ndim == 2:
         measured, modelled = measured[:, 0], measured[:, 1]
+        if options.rerun:
+            modelled = None
 
     word = options.word
     if word is None:

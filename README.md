@@ -29,29 +29,48 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 2ece6d6, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 2ece6d6, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 2ece6d6, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.13 | 19.64 | 10.57 | pump bench, CI of 2ece6d6, schematic |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 2ece6d6, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 2ece6d6, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 2ece6d6, schematic |
-| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 48.81 | 11.12 | 76.72 | loop bench, CI of 2ece6d6, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 5f5728a, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 5f5728a, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 5f5728a, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.13 | 19.64 | 10.57 | pump bench, CI of 5f5728a, schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 5f5728a, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 5f5728a, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 5f5728a, schematic |
+| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 48.81 | 11.12 | 76.72 | loop bench, CI of 5f5728a, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
 | lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
-| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of 2ece6d6, schematic |
-| power at W = 40, locked (mW) | 120 max | 90.62 | | | loop bench, CI of 2ece6d6, schematic |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of 5f5728a, schematic |
+| power at W = 40, locked (mW) | 120 max | 90.62 | | | loop bench, CI of 5f5728a, schematic |
+| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 3.94 to 8.57 | 4.15 to 7.32 | 3.67 to 9.23 | model bench, CI of 5f5728a, model on schematic blocks (not met) |
+| closed-loop peaking (dB) | 2 max | 1.59 | 1.32 | 1.99 | model bench, CI of 5f5728a, model |
+| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.662 | 0.374 | model bench, CI of 5f5728a, model |
+| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.87 | 2.57 | 1.44 | model bench, CI of 5f5728a, estimate from simulated sensitivities and device noise |
+| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -51.9 | -51.9 | -52.7 | spur bench, CI of 5f5728a, schematic offsets through the model's loop |
+| model against the 40-cycle transistor step run (%) | 20 max | 23.3 | 15.5 | 18.0 | loop bench step runs of the CI of 5f5728a against the model started locked, worked by hand as the bench now runs it (not met) |
 
 Every row comes from the `signoff run` that .ci/run made on a clean clone of
-commit 2ece6d6 in 80 minutes on eight cores, except the settling run on
-transistors. The loop bench (benches/loop.tcl) runs the whole IP on
+commit 5f5728a in 66 minutes on eight cores, except the settling run on
+transistors. That run ended in SIGNOFF FAIL on its faults check, since the
+planted filter-resistor fault cannot be caught while the bandwidth row
+fails without it and its schematic was not netlisted again; the fault now
+remakes the netlists and is listed as pending. The loop bench (benches/loop.tcl) runs the whole IP on
 transistors at every corner: a 40-cycle step run with a lead of 80 ps and a
 ten-cycle run with a lag at W = 39, and at typical ten-cycle runs at W = 32,
 33, 34 and 36 and the power run at W = 40. Its lock figure comes from a
 settling run with a behavioural ring and dividers fitted at the corner, as
 the specification allows. The settling run on transistors, which `make
 loop-long` made outside CI, locked to 0.77 ppm; it stays out of CI for its
-length, so lock_typical stands pending with that figure. The figures and the
-hand runs behind them are in doc/datasheet.rst.
+length, so lock_typical stands pending with that figure.
+
+The loop's dynamics are judged on a phase-domain model (model/, NumPy and
+SciPy) whose parameters the model bench (benches/model.tcl) measures at each
+corner in the same run: ring tuning of every band, pump gain in both modes,
+PFD reset, the filter, the feedback delay, the ring's impulse sensitivity and
+device noise, and the start-up from 0 V. Bandwidth misses its limit at
+typical and fast, because the ring's tuning slope varies by up to 2.6:1
+within a band, and the model misses the transistor step run at typical by
+23%, because the ring slows once run is released and the model does not.
+The figures, the runs behind them and what is not met are in
+doc/datasheet.rst.
 
 ## Setting up and testing
 
@@ -74,7 +93,9 @@ runs one bench by hand at one corner.
 
 ## Required tools
 
-ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop, accumulator
+Python 3 with NumPy, SciPy and Matplotlib at the versions pinned in
+model/requirements.txt, which `make venv` installs into .venv from PyPI for
+the phase-domain model, ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop, accumulator
 and cmfb benches run their decks on it, because the image's ngspice 45 is
 built with the predictor and stops decks of several CML blocks; .ci/run
 installs it), xschem, Tcl 8.6
@@ -90,6 +111,7 @@ specification is built and met.
 | cells | xschem leaf schematics, one folder a block |
 | spice | hand-written SPICE above the leaves, and the top level serfrac |
 | benches | ngspice decks and the Tcl bench scripts |
+| model | phase-domain loop model (NumPy and SciPy) and its unit tests |
 | signoff | configuration, the locked limits and the pending list |
 | tests | unit tests, cases, fixtures and planted faults |
 | doc | datasheet, design review, design failure notes |
