@@ -22,8 +22,9 @@ bias (bandgap, V/R current, vcm) -> every block     ref_in -> refdiv4 -> clk_log
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire
-loads, no layout) and names its run. The specification's limits are in
+Every transistor figure below is from the schematic (transistors with
+estimated wire loads, no layout), every loop figure of the phase-domain model
+says model, and each names its run. The specification's limits are in
 signoff/serfrac.limits.toml, and everything not met or not built yet is
 listed in signoff/pending.
 
@@ -52,8 +53,10 @@ commit 5f5728a in 66 minutes on eight cores, except the settling run on
 transistors. That run ended in SIGNOFF FAIL on its faults check, since the
 planted filter-resistor fault cannot be caught while the bandwidth row
 fails without it and its schematic was not netlisted again; the fault now
-remakes the netlists and is listed as pending. The loop bench (benches/loop.tcl) runs the whole IP on
-transistors at every corner: a 40-cycle step run with a lead of 80 ps and a
+remakes the netlists and is listed as pending.
+
+The loop bench (benches/loop.tcl) runs the whole IP on transistors at every
+corner: a 40-cycle step run with a lead of 80 ps and a
 ten-cycle run with a lag at W = 39, and at typical ten-cycle runs at W = 32,
 33, 34 and 36 and the power run at W = 40. Its lock figure comes from a
 settling run with a behavioural ring and dividers fitted at the corner, as
