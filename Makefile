@@ -13,8 +13,8 @@ HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow venv
-all: netlists headers build/spice/.spiceinit
+.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow venv rtl-lint rtl-synth
+all: netlists headers build/spice/.spiceinit rtl-synth
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,19 @@ build/spice/.spiceinit:
 	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; echo 'set numdgt=10'; \
 	  for f in $(KIT)/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; \
 	  echo 'setcs sourcepath = ( $$sourcepath '"'$(CURDIR)'"' )'; } > $@
+
+# the logic: lint, and synthesis onto the kit's standard cells
+RTL := $(wildcard rtl/*.sv)
+rtl-lint:
+	verilator --lint-only -Wall --top-module serfrac_logic $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s serfrac_logic -o build/rtl/serfrac_logic.vvp $(RTL)
+
+rtl-synth: build/rtl/serfrac_logic.v
+
+build/rtl/serfrac_logic.v: $(RTL) rtl/synth.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
 # one deck by hand: make sim DECK=benches/ring/ring_tran.sp CORNER=typical
 sim: all
@@ -74,9 +87,9 @@ loop-slow: all
 PYTHON := $(CURDIR)/.venv/bin/python
 venv: .venv/.installed
 
-.venv/.installed: model/requirements.txt
+.venv/.installed: model/requirements.txt benches/logic/requirements.txt
 	python3 -m venv .venv
-	.venv/bin/python -m pip install -q --no-cache-dir -r model/requirements.txt
+	.venv/bin/python -m pip install -q --no-cache-dir -r model/requirements.txt -r benches/logic/requirements.txt
 	touch $@
 
 unit: all venv
