@@ -1,11 +1,5 @@
-"""Writes the logic testbench's parameter sets from model bench run folders.
-
-python benches/logic/parameter_sets.py --commit HASH -o tests/cases/logic FOLDER...
-
-Each FOLDER is the model bench's run folder at one corner (params.json and
-command.log). The cold-start part's ring start (startup_ring_us) goes into the
-startup section as ring_s.
-"""
+# python benches/logic/parameter_sets.py --commit HASH -o tests/cases/logic FOLDER...
+# with FOLDER the model bench's run folder at one corner (params.json, command.log)
 import argparse
 import json
 import os
