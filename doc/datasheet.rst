@@ -30,12 +30,15 @@ sets every tail current as Vbg/R in rppd, so the pump's Icp·R follows Vbg
 alone. The HBT and CML blocks run from avdd (2.5 V), the logic interface from
 dvdd (1.2 V).
 
-The logic that runs on clk_logic (ref/4) holds the start-up sequencer, the
-binary band search, the lock and loss-of-lock detector with its watchdog and
-the register block. It is not built yet. The analog top level (spice/serfrac.spice)
-brings its control inputs out as dvdd ports, and every figure in this datasheet
-comes from the analog blocks, the behavioural loop or the phase-domain model
-fitted to the blocks.
+The logic runs on clk_logic (ref/4) and holds the start-up sequencer, the
+binary band search, the lock and loss-of-lock detector with its watchdog, the
+register block and the word load sequence. It is a SystemVerilog top level of
+its own (serfrac_logic), synthesised onto the kit's standard cells. The analog
+top level (spice/serfrac.spice) still brings the controls that the logic
+drives out as dvdd ports, and no netlist joins the two yet. Every analog
+figure in this datasheet comes from the analog blocks, the behavioural loop or
+the phase-domain model fitted to the blocks, and the only figures of the logic
+are those of its synthesis.
 
 Operating conditions
 --------------------
@@ -68,8 +71,9 @@ Ports
 -----
 
 The analog top level is the subcircuit ``serfrac``. Its ports are listed
-below. The control inputs in the second half of the table are driven by the
-logic once it is built, and by the testbench until then.
+below. The control inputs in the second half of the table are the ones that
+the logic drives (Logic), but in every run of this datasheet the testbench
+drives them.
 
 .. list-table::
    :header-rows: 1
@@ -140,54 +144,13 @@ Every feedback period is then that of the old word or of the new one, and run
 clears only the pointer and the load synchroniser, so the first period after
 the release is already the word's own.
 
-The complete IP adds the logic and its ports, which are planned as follows
-and are not built yet. The band, word, load, hold, fast, run and bias_en
-inputs above then become internal, and reset_n is released through a
-synchronizer.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 10 12 38
-
-   * - Port
-     - Direction
-     - Level
-     - Function
-   * - psel, penable, pwrite, paddr[2:0], pwdata[7:0]
-     - in
-     - dvdd
-     - register bus (APB), synchronous to clk_logic
-   * - prdata[7:0], pready, pslverr
-     - out
-     - dvdd
-     - pslverr is asserted on a refused write
-   * - locked, lol, cal_fail
-     - out
-     - dvdd
-     - status, valid even when clk_logic has stopped
-
-.. list-table:: Registers (planned, not built)
-   :header-rows: 1
-   :widths: 15 15 70
-
-   * - Register
-     - Address
-     - Fields
-   * - CTRL
-     - 0
-     - enable, restart (self-clearing), auto_recal, band_force
-   * - WORD
-     - 1
-     - word[5:0], 32 to 40
-   * - BAND
-     - 2
-     - band[2:0], the forced value, reads back the band in use
-   * - STATUS
-     - 3
-     - locked, lol (sticky, write 1 to clear), cal_fail, busy, state[2:0]
-   * - COUNT
-     - 4, 5
-     - last detector count, 10 bits
+The logic is a separate top level, serfrac_logic, with its own ports and
+registers (Logic). It drives band0 to band2, k0 to k2, n5, load, hold, fast,
+run and bias_en of the analog top level and is clocked by its clk_logic and
+ring_div16, and its register bus and its locked, lol and cal_fail outputs are
+the IP's interface to the serializer. No mixed-signal top level that joins
+serfrac and serfrac_logic in one netlist is built yet, so these connections
+exist in no netlist and no run, and each top level has its own reset_n.
 
 Frequency plan
 --------------
@@ -220,9 +183,522 @@ Frequency plan
      - 640
      - 80
 
-Any other word is refused by the register block, which keeps the old one.
+Any other word is refused with pslverr, and the old one is kept (Logic).
 At W = 39 all eight pointer values and both moduli occur, which is why the
 loop benches run at that word.
+
+Logic
+-----
+
+The logic (rtl/, top level serfrac_logic) contains the register block, the
+sequencer with the band search, the lock detector with its watchdog and the
+word load sequence. Every flip-flop runs on clk_logic except those of the
+detector's Gray counter and of the watchdog's ring side, which run on
+ring_div16. reset_n is asserted at once and released through a two-flop
+synchroniser in each of the two clock domains. Times are given in clk_logic
+cycles of 12.8 ns, four reference cycles each.
+
+rtl/synth.tcl (``make rtl-synth``) maps serfrac_logic with Yosys 0.69 onto the
+kit's sg13g2 standard cells at the typical Liberty (1.20 V, 25 C). On commit
+509bcab it gives 1000 cells, 154 of them flip-flops, and 15680.7 um² of cell
+area, with no latch and no unmapped cell. The logic has not been placed,
+routed or timed.
+
+Logic ports
+~~~~~~~~~~~
+
+Every port is at dvdd CMOS level. The reset column gives each output while
+reset_n is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 46
+
+   * - Port
+     - Direction
+     - Reset
+     - Function
+   * - clk_logic
+     - in
+     -
+     - ref/4 from the analog top level
+   * - ring_div16
+     - in
+     -
+     - tap0 divided by 16 from the analog top level, for the Gray counter
+       and the watchdog
+   * - reset_n
+     - in
+     -
+     - asynchronous reset, active low
+   * - psel, penable, pwrite, paddr[2:0], pwdata[7:0]
+     - in
+     -
+     - register bus (APB), synchronous to clk_logic
+   * - prdata[7:0]
+     - out
+     - 0
+     - read data, 0 unless a read is selected
+   * - pready
+     - out
+     - 1
+     - tied high, no wait states
+   * - pslverr
+     - out
+     - 0
+     - asserted in the access phase of a refused access
+   * - locked
+     - out
+     - 0
+     - sequencer in LOCKED, cleared by the watchdog without clk_logic
+   * - lol
+     - out
+     - 0
+     - sticky loss of lock (STATUS.lol), set by the watchdog without
+       clk_logic
+   * - cal_fail
+     - out
+     - 0
+     - sequencer in FAIL
+   * - band[2:0]
+     - out
+     - 0
+     - ring band, to band0 to band2
+   * - k[2:0], n5
+     - out
+     - 0, 1
+     - W[2:0] and W[3] of the word, to k0 to k2 and n5
+   * - load
+     - out
+     - 0
+     - word load strobe
+   * - hold, fast, run, bias_en
+     - out
+     - 1, 0, 0, 0
+     - to the analog inputs of the same names
+
+Registers
+~~~~~~~~~
+
+The registers are eight bits wide. A write takes effect at the clk_logic edge
+that ends its access phase, and since pready is always high every access
+takes two cycles. Bits not listed read 0 and are ignored when CTRL or BAND is
+written.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 9 12 16 9 7 47
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - CTRL
+     - 0 enable
+     - RW
+     - 0
+     - Runs the sequencer. Cleared, it returns the sequencer to RESET from
+       any state.
+   * - 0
+     - CTRL
+     - 1 restart
+     - W
+     - 0
+     - Writing 1 starts a new search, or ACQUIRE while band_force is set,
+       from any state but RESET. Reads 0.
+   * - 0
+     - CTRL
+     - 2 auto_recal
+     - RW
+     - 1
+     - A loss of lock starts a new search, up to three without a lock in
+       between.
+   * - 0
+     - CTRL
+     - 3 band_force
+     - RW
+     - 0
+     - The sequencer skips the search and acquires on the band in BAND.
+   * - 1
+     - WORD
+     - 5:0 word
+     - RW
+     - 40
+     - The word W. A byte outside 32 to 40 is refused and the old word is
+       kept. Reads the last word accepted, also while it waits for its load
+       sequence.
+   * - 2
+     - BAND
+     - 2:0 band
+     - RW
+     - 0
+     - Written, the band used while band_force is set. Read, the band on
+       the band outputs.
+   * - 3
+     - STATUS
+     - 0 locked
+     - R
+     - 0
+     - Sequencer in LOCKED.
+   * - 3
+     - STATUS
+     - 1 lol
+     - R, write 1 to clear
+     - 0
+     - Sticky loss of lock. A write of 1 clears it unless a loss of lock
+       comes in the same cycle.
+   * - 3
+     - STATUS
+     - 2 cal_fail
+     - R
+     - 0
+     - Sequencer in FAIL.
+   * - 3
+     - STATUS
+     - 3 busy
+     - R
+     - 0
+     - Sequencer in BIAS, SEARCH or ACQUIRE.
+   * - 3
+     - STATUS
+     - 6:4 state
+     - R
+     - 0
+     - State code (Sequencer states).
+   * - 4
+     - COUNT_LO
+     - 7:0 count[7:0]
+     - R
+     - 0
+     - ring_div16 cycles in the last completed search trial or detector
+       window.
+   * - 5
+     - COUNT_HI
+     - 1:0 count[9:8]
+     - R
+     - 0
+     - The two high bits of the same count.
+   * - 6, 7
+     -
+     -
+     - none
+     -
+     - Refused.
+
+pslverr is asserted, and a write changes nothing, for these accesses:
+
+* a write to WORD of a byte outside 32 to 40,
+* a write to STATUS with any bit set other than lol (bit 1),
+* a write to COUNT_LO or COUNT_HI,
+* a read or a write at address 6 or 7, which reads 0.
+
+A search trial counts ring_div16 over 64 cycles and a detector window over
+512, so COUNT reads near 2W during the search and near 16W once the detector
+runs. Its two bytes are not latched together, and a window that ends between
+their reads gives bytes of two windows. STATUS.locked and STATUS.lol read the
+sequencer's flag and the sticky flag, while the locked and lol outputs also
+follow the watchdog and so hold while clk_logic is stopped.
+
+Programming
+~~~~~~~~~~~
+
+With clk_logic running and reset_n released, the PLL is brought up as
+follows.
+
+#. Write WORD with W. While run is low, k and n5 follow it at once.
+#. Write CTRL with 0x05 (enable and auto_recal). The sequencer runs BIAS,
+   the band search and ACQUIRE.
+#. Wait for the locked output, or poll STATUS until bit 0 (locked) is set.
+   locked rises 880 cycles (11.3 us) after the CTRL write at the earliest,
+   and 952 cycles (12.2 us) when the search ends on band 0. cal_fail means
+   that no band reaches the word, or that auto_recal has used its three
+   searches.
+#. Write STATUS with 0x02 to clear any lol that a missed window set during
+   the start.
+
+A word written while locked keeps the band. locked falls at the edge of the
+write, a cycle before load rises, and the sequencer
+enters ACQUIRE with fast mode and the detector's blanking, so locked rises
+again 640 cycles (8.2 us) later at the earliest. A word that the band cannot
+reach makes the first window miss, which sets lol and, with auto_recal,
+starts a search. Writing CTRL with 0x07 (enable, restart and auto_recal)
+right after WORD searches at once instead and avoids that lol.
+
+lol stays set until STATUS is written with 0x02, also after the loop has
+locked again, so that a short loss of lock is still seen by a slow poll.
+
+CTRL is written whole, so a restart is written as 0x07, or as 0x03 without
+auto_recal. It clears the count of recalibration searches and starts a new
+search, or ACQUIRE with band_force, from any state but RESET and BIAS. A
+restart during BIAS is dropped, because the ring may not run yet, and BIAS
+leads to the search as usual.
+
+To run on a fixed band, write BAND with the band and CTRL with 0x09 (enable
+and band_force). BIAS and every restart then lead straight to ACQUIRE on that
+band, with no search and no reach check. In ACQUIRE and LOCKED a write of
+BAND or of band_force changes the band output at once without a new
+acquisition, so such a write is followed by a restart (0x0B). A word write in
+SEARCH or FAIL, and a loss of lock with auto_recal, still run a search, whose
+band is not used but whose reach check can end in FAIL.
+
+Sequencer states
+~~~~~~~~~~~~~~~~
+
+The sequencer's outputs are registered and change at the edge that enters a
+state.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+   :widths: 6 10 7 6 6 9 7 8 41
+
+   * - Code
+     - State
+     - bias_en
+     - hold
+     - run
+     - fast
+     - locked
+     - cal_fail
+     - Next state
+   * - 0
+     - RESET
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - To BIAS when enable is set.
+   * - 1
+     - BIAS
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - To SEARCH after 24 cycles, or to ACQUIRE with band_force.
+   * - 2
+     - SEARCH
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - To ACQUIRE when the search ends, or to FAIL when the band found
+       cannot reach the word. To SEARCH from the MSB on a word write.
+   * - 3
+     - ACQUIRE
+     - 1
+     - 0
+     - 1
+     - 1 for 64 cycles, then 0
+     - 0
+     - 0
+     - To LOCKED on a window within one count. On a missed window or a
+       stall with auto_recal, to SEARCH, or to FAIL after three searches.
+       To ACQUIRE again on a word write.
+   * - 4
+     - LOCKED
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - On a missed window or a stall, to SEARCH with auto_recal (FAIL after
+       three searches) and to ACQUIRE without. To ACQUIRE on a word write.
+   * - 5
+     - FAIL
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - To SEARCH on a word write.
+
+From every state but RESET and BIAS a restart leads to SEARCH, or to ACQUIRE
+with band_force, and from every state a clear enable leads to RESET. A word write
+in BIAS is taken but leaves BIAS to run its course. Without auto_recal a
+missed window in ACQUIRE sets lol while the detector goes on with its next
+window. The searches that auto_recal starts are counted, and a lock, a
+restart, a word write in FAIL and a clear enable set the count back to zero.
+A loss of lock after three such searches enters FAIL. The band output is 0
+in RESET and BIAS, the trial band in SEARCH, the band found (or BAND with
+band_force) in ACQUIRE and LOCKED, and the last band found in FAIL. Codes 6
+and 7 are not used.
+
+BIAS holds bias_en and hold high for 24 cycles (307 ns) before the first
+search trial, which waits 8 cycles more before it counts. The cold-start
+bench's ring starts 21 cycles after the supply ramp at slow, and 13 and 12
+at typical and fast (Phase-domain loop model).
+
+Band search
+~~~~~~~~~~~
+
+In SEARCH hold is high, so the control sits at vcm with no differential and
+the PFD is held in reset, and each count measures a band's centre. The search
+sets the band bits from the MSB down. Each trial sets its bit, waits 8 cycles
+for the ring to settle and counts ring_div16 over the next 64, which gives 2W
+at the word's frequency (Frequency plan). The bit is kept when the count is
+below 2W + W·s_b, where s_b is the step from band b - 1 to the trial band b.
+That threshold lies about halfway between the two band centres, so the search
+ends on the band whose centre is nearest the target. s_b is held as STEP_Q8
+in 1/256, from the band centres of the ring bench at typical (Ring tuning).
+
+.. list-table:: Band steps of the search
+   :header-rows: 1
+
+   * - Trial band b
+     - Step from b - 1, ring bench, typical (%)
+     - STEP_Q8 (1/256)
+     - s_b (%)
+   * - 1
+     - 7.2
+     - 18
+     - 7.0
+   * - 2
+     - 8.1
+     - 21
+     - 8.2
+   * - 3
+     - 8.2
+     - 21
+     - 8.2
+   * - 4
+     - 9.9
+     - 25
+     - 9.8
+   * - 5
+     - 9.6
+     - 24
+     - 9.4
+   * - 6
+     - 11.0
+     - 28
+     - 10.9
+   * - 7
+     - 11.0
+     - 28
+     - 10.9
+
+Three trials take 216 cycles (2.76 us). When none keeps its bit the search
+ends on band 0, which no trial has counted, so band 0 is counted once more
+(288 cycles, 3.69 us in all). The count of the band found is then compared
+with 2W. When they differ by more than 9.4% of 2W (24/256, just under the
+least fine span of any band at slow, ±9.5%), the band cannot reach the word
+and the sequencer enters FAIL. Otherwise it enters ACQUIRE on that band.
+
+Lock detector
+~~~~~~~~~~~~~
+
+A 10-bit counter on ring_div16 keeps a Gray-coded copy of its value in
+flip-flops of their own, and a two-flop synchroniser brings it into the
+clk_logic domain, where it is converted back to binary. A locked loop
+therefore reads 16W or one count off over a window of 512 cycles (6.55 us). A
+window within one count of 16W is a lock, and a miss of 2 counts or more
+(0.39% at W = 32, 0.31% at W = 40) is a loss of lock, so a frequency error of
+0.5% always reads as a miss. The detector starts on every entry to ACQUIRE,
+which includes every word write while run is high. It waits 128 cycles
+(1.64 us), so that the slips of a relock are not counted, and then runs
+windows back to back until run falls. The first window decides between LOCKED
+and a loss of lock, and every window in LOCKED checks the lock again.
+
+A loss of lock sets lol. With auto_recal the sequencer starts a new search,
+and after three searches without a lock in between the next loss of lock
+enters FAIL. Without auto_recal it stays in ACQUIRE, or returns to it from
+LOCKED with fast mode and blanking.
+
+Watchdog
+~~~~~~~~
+
+A stopped reference stops clk_logic, and with it the sequencer and the
+detector, while the ring runs on (Ring tuning). clk_logic toggles a flag in
+every cycle, which the ring_div16 domain samples through two flip-flops. When
+the flag has not changed for 16 ring_div16 cycles (205 ns at W = 32), the
+watchdog raises a stall, which clears the locked output and sets the lol
+output directly, without clk_logic. When clk_logic returns, the stall reaches
+the sequencer through a two-flop synchroniser and counts as a missed window in
+ACQUIRE and LOCKED, which sets STATUS.lol. In the other states it shows on
+the lol output only while it lasts.
+
+Word load
+~~~~~~~~~
+
+While run is low the accumulator's word register follows k and n5, so a new
+word goes to k and n5 at the edge of its write and no load is given. While
+run is high the logic gives each word with this sequence, which meets the
+register's timing (Ports):
+
+#. k and n5 change at a clk_logic edge, one cycle (four reference cycles)
+   before load rises.
+#. load is high for one cycle, four reference cycles.
+#. k and n5 hold while load is low for at least one more cycle, four
+   reference cycles.
+
+A word written during the sequence is kept pending and starts its own
+sequence as soon as the first ends, and a later write replaces a pending
+word. WORD reads back the pending word, while the search and the detector use
+the word on k and n5.
+
+Fast mode
+~~~~~~~~~
+
+fast rises on every entry to ACQUIRE, with run at its release and again on
+every word write while run is high, and stays high for FAST_CYCLES = 64
+cycles (256 reference cycles, 819 ns), during which the pump runs at 4 Icp
+with the filter resistor at R/2. That is the longest fast mode that the model
+bench chose over the three corners (fast_cycles of 192, 256 and 128 reference
+cycles at typical, slow and fast, model bench runs of ``signoff sim`` at each
+corner on commit ba30e21, model). FAST_CYCLES is a parameter of
+serfrac_logic.
+
+Figures of the logic
+~~~~~~~~~~~~~~~~~~~~
+
+The logic's testbench, its reset test and the model bench's runs around the
+RTL have given no figure yet, so the last column below is left empty until
+they are run.
+
+.. list-table:: Rows of the logic (no figure yet)
+   :header-rows: 1
+   :widths: 14 46 12 28
+
+   * - Row
+     - Definition
+     - Limit
+     - Figure, run
+   * - logic_bench
+     - failed checks of the self-checking logic bench
+     - 0 max
+     -
+   * - cal_fail
+     - cases that cannot calibrate and are flagged with cal_fail
+     - 1 min
+     -
+   * - reset
+     - outputs unknown after reset (Icarus)
+     - 0 max
+     -
+   * - coldstart
+     - cold start through bias, band search and acquisition until the
+       output stays within 100 ppm, worst word (model with the RTL)
+     - 5 us max
+     -
+   * - lol_flag
+     - frequency errors of +0.5% and -0.5% not flagged, every word (model
+       with the RTL)
+     - 0 max
+     -
+   * - lol_pass
+     - locked loops flagged, every word (model with the RTL)
+     - 0 max
+     -
 
 Blocks
 ------
@@ -537,8 +1013,9 @@ target and the first reference edge 80 ps ahead of the first feedback edge.
 The figures and their definitions are those of the Results section of
 Behavioural loop. The slow and fast runs give the same figures, because no
 fitted parameters are passed in yet. These are not relock or cold-start
-figures. Those need the phase-domain model with fast mode and the band search,
-which is not built.
+figures. Relock comes from the phase-domain model with fast mode, and the cold
+start with the band search needs the model bench's runs around the RTL, which
+have not been made.
 
 Closed loop on transistors
 --------------------------
@@ -974,10 +1451,9 @@ The cold-start decks run bias, cmfb, pump and filter from 0 V through a
 100 ns supply ramp with hold high, and the ring from the settled bias. The
 start-up is set by the control common mode charging C1 through the hold
 switches at typical and slow. The ring itself is ready 13, 21 and 12 clk_logic
-cycles after the ramp, so the logic's BIAS state of 16 cycles is short at
-slow unless the search's first 8-cycle wait is counted. During the ramp
-several LV devices of the cmfb, pump and vcm buffer and HBTs of the bandgap
-exceed their limits, which is listed as open.
+cycles after the ramp, within the logic's BIAS state of 24 cycles. During the
+ramp several LV devices of the cmfb, pump and vcm buffer and HBTs of the
+bandgap exceed their limits, which is listed as open.
 
 The loop bench compares the model with its 40-cycle step run at W = 39 at
 every corner. It builds a parameter set from its own decks (the ring-alone
@@ -1212,13 +1688,13 @@ row not met stands in the pending list.
      - no figure
      - no figure
      - no figure
-     - model with the RTL, RTL not built
+     - model with the RTL, built after that run
    * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
      - no bench
      - no bench
-     - logic and flow, not built
+     - logic bench (RTL built after that run) and flow (not built)
 
 Every pump bench sample now starts from a transient power-up of its own
 mismatch sample, and all thirty give a figure (Pump bench: static phase
@@ -1300,13 +1776,12 @@ Not built and not met
 Every item below stands in the pending list (signoff/pending), and no release
 is made while one does.
 
-* The RTL (sequencer, band search, lock detector with watchdog, register
-  block), its self-checking bench, its Icarus reset test and its OpenROAD
-  flow, and with them the cold start with band search and the loss-of-lock
-  rows that the model bench is to run around the RTL. The RTL must hold load
-  high for two reference cycles and k and n5 until load has been low for
-  four, and its BIAS state must last 24 clk_logic cycles, or count the
-  search's first 8-cycle wait, to cover the ring's start-up at slow.
+* The logic's self-checking bench, its Icarus reset test and its OpenROAD
+  flow, and the cold start with band search and the loss-of-lock rows that
+  the model bench is to run around the RTL. The RTL is built (Logic). Its
+  load sequence, built to the word register's timing, and its BIAS state of
+  24 cycles, built to the ring's start-up at slow, have not been run in any
+  bench.
 * The closed-loop bandwidth, 3.67 to 9.23 MHz over the corners against 2.5 to
   7.5 MHz, set by the spread of the tuning slope within each band. A filter
   scaled to centre it was tried and not taken.
@@ -1319,8 +1794,9 @@ is made while one does.
 * The settling run on transistors in CI. The loop runs' start holds every
   node at the dc state of a sweep by .ic, which the design review does not
   yet accept.
-* The planted faults of the loss-of-lock threshold and the ring contact,
-  which come with the logic and the drawn ring. The faults of the reversed
+* The planted fault of a loss-of-lock threshold of 3 counts, whose patch is
+  in place but which needs the logic bench to catch it, and that of the ring
+  contact, which comes with the drawn ring. The faults of the reversed
   band bits and of the filter resistor entered ten times too long are in
   place and move band_overlap and bandwidth.
 * Each block's shortest bench run once slow and cold, fast and hot at
@@ -1336,9 +1812,11 @@ the design review. The main ones are these.
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.
-* The band search thresholds do not allow for band steps that grow from 7% to
-  11%, so at the slow corner the search can leave less than the 4% of fine
-  span that temperature drift needs.
+* The band search ends on the band whose centre is nearest the target by the
+  typical steps, which can be half of an 11% step and one count away. With
+  the ±9.5% fine span of the top bands at slow it can then leave less than
+  the 4% that temperature drift needs, and no search over every word and
+  corner has been run.
 * In the closed loop the charge of each cycle fits a point of zero charge
   about 22 ps from the measured zero of offset, not yet traced.
 * The relock at slow drives the control beyond the measured ±0.4 V, so its

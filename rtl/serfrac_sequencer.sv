@@ -133,7 +133,8 @@ module serfrac_sequencer #(
         end else if (state == STATE_RESET) begin
             state_next = STATE_BIAS;
             timer_next = BIAS_LAST;
-        end else if (restart) begin
+        // a restart in BIAS is dropped, because the ring may not run yet
+        end else if (restart && state != STATE_BIAS) begin
             recal_next = '0;
             start_search = !band_force_next;
             start_acquire = band_force_next;
