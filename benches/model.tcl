@@ -265,6 +265,16 @@ if {![dict size $failures]} {
     }
 }
 
+# the logic around the model at this corner
+if {[file exists $folder/params.json]} {
+    source $root/benches/model/logic.tcl
+    if {[catch {model::logic $root $folder $python} figures]} {
+        dict set failures logic $figures
+    } else {
+        dict for {figure value} $figures { puts "$figure = $value" }
+    }
+}
+
 # CPU and wall time
 set total 0.0
 dict for {name pair} $times {

@@ -15,6 +15,7 @@ SCALARS = {
     "feedback": {"delay_s": NON_NEGATIVE},
     "startup": {"time_s": POSITIVE},
 }
+OPTIONAL_SCALARS = {"startup": {"ring_s": POSITIVE}}
 REQUIRED = {"corner", "reference_hz", "control_limit_v", "ring", "pump", "filter", "feedback"}
 OPTIONAL = {"startup", "noise", "sources", "fit"}
 MINIMUM_POINTS = 5
@@ -59,9 +60,14 @@ def validate(data):
         if section not in data:
             continue
         table = dict_of(data, section)
-        check_keys(section, table, keys)
-        for key, bound in keys.items():
-            number(table, key, bound, section)
+        optional = OPTIONAL_SCALARS.get(section, {})
+        check_keys(section, table, keys, optional)
+        for key, bound in {**keys, **optional}.items():
+            if key in table:
+                number(table, key, bound, section)
+    startup = data.get("startup", {})
+    if startup.get("ring_s", 0.0) > startup.get("time_s", 0.0):
+        raise ParameterError(f"startup.ring_s = {startup['ring_s']} is beyond startup.time_s = {startup['time_s']}")
 
     ring = dict_of(data, "ring")
     check_keys("ring", ring, {"bands": None})
@@ -86,11 +92,11 @@ def dict_of(table, key, where=None):
     return value
 
 
-def check_keys(section, table, keys):
+def check_keys(section, table, keys, optional=()):
     missing = set(keys) - set(table)
     if missing:
         raise ParameterError(f"{section} lacks {sorted(missing)}")
-    unknown = set(table) - set(keys)
+    unknown = set(table) - set(keys) - set(optional)
     if unknown:
         raise ParameterError(f"{section} has unknown keys {sorted(unknown)}")
 

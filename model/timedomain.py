@@ -171,18 +171,23 @@ class EventLoop:
     # changes of word, fast and hold, keyed by the reference edge they apply at
     def run(self, cycles, changes=None):
         changes = changes or {}
-        stop = cycles * self.tref + self.tref / 2
-        edge = 0
-        while self.time < stop:
-            next_reference = edge * self.tref if edge <= cycles else math.inf
-            events = [next_reference, stop]
+        for edge in range(cycles + 1):
+            self.until(edge * self.tref)
+            self.reference(changes.get(edge, {}))
+        self.until(cycles * self.tref + self.tref / 2)
+        return self.result
+
+    # ring crossings, the end of the PFD reset and feedback edges up to then
+    def until(self, then):
+        while True:
+            events = [then]
             if self.pending:
                 events.append(self.pending[0])
             if self.reset_end is not None:
                 events.append(self.reset_end)
-            then = min(events)
+            end = min(events)
 
-            span = then - self.time
+            span = end - self.time
             gain = self.phase_gain(span)
             if self.phase + gain >= self.target:
                 self.advance(self.crossing(span, gain))
@@ -190,7 +195,7 @@ class EventLoop:
                 self.target += self.word / 8
                 continue
             self.advance(span, gain)
-            self.time = then
+            self.time = end
 
             if self.reset_end is not None and self.time >= self.reset_end:
                 self.up = self.down = False
@@ -198,18 +203,19 @@ class EventLoop:
             while self.pending and self.pending[0] <= self.time:
                 self.pending.pop(0)
                 self.feedback_edge()
-            if self.time >= next_reference:
-                change = changes.get(edge, {})
-                release = self.hold and not change.get("hold", True)
-                self.apply(change)
-                self.result.reference.append(self.time)
-                self.result.phase.append(self.phase)
-                self.result.control.append(self.v2)
-                # the PFD leaves reset just after the edge that releases hold
-                if not release:
-                    self.reference_edge()
-                edge += 1
-        return self.result
+            if end == then:
+                return
+
+    # the reference edge now, with the changes that apply at it
+    def reference(self, change):
+        release = self.hold and not change.get("hold", True)
+        self.apply(change)
+        self.result.reference.append(self.time)
+        self.result.phase.append(self.phase)
+        self.result.control.append(self.v2)
+        # the PFD leaves reset just after the edge that releases hold
+        if not release:
+            self.reference_edge()
 
 
 # nearest feedback edge minus each reference edge, as the loop bench takes it

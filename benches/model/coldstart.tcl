@@ -529,7 +529,8 @@ proc coldstart::measure {folder header netlist corner} {
         set total [expr {$total + $seconds}]
     }
     dict set figures cpu_s $total
-    return [dict create startup [dict create time_s [expr {[dict get $figures startup_settled_us] * 1e-6}]] figures $figures \
+    return [dict create startup [dict create time_s [expr {[dict get $figures startup_settled_us] * 1e-6}] \
+        ring_s [expr {[dict get $figures startup_ring_us] * 1e-6}]] figures $figures \
         over [over_lines $log] \
         source "cold-start decks coldstart_supply.sp, coldstart_ring.sp and coldstart_ring_shifted.sp, $corner, schematic, ngspice-44.2"]
 }

@@ -5,8 +5,8 @@ from model.params import ParameterError, load
 from model.tests.common import Written, case_path, raw
 
 
-def broken(change):
-    data = raw("typical")
+def broken(change, name="typical"):
+    data = raw(name)
     change(data)
     return json.dumps(data)
 
@@ -81,6 +81,19 @@ class LoadTest(unittest.TestCase):
 
     def test_curve_short_of_the_control_limit(self):
         self.refused(broken(lambda d: d.update(control_limit_v=0.5)), "does not cover")
+
+    def test_ring_start(self):
+        with Written(broken(lambda d: d["startup"].update(ring_s=2.7e-7), "retuned_slow")) as path:
+            startup = load(path)["startup"]
+        self.assertEqual(startup, {"time_s": 1.193110696e-06, "ring_s": 2.7e-7})
+        self.assertNotIn("ring_s", load(case_path("retuned_slow"))["startup"])
+
+    def test_ring_start_refused(self):
+        self.refused(broken(lambda d: d["startup"].update(ring_s=0.0), "retuned_slow"), "ring_s .* must be positive")
+        self.refused(broken(lambda d: d["startup"].update(ring_s="2.7e-7"), "retuned_slow"), "ring_s .* not a number")
+        self.refused(broken(lambda d: d["startup"].update(ring_s=1.2e-6), "retuned_slow"), "ring_s .* beyond startup.time_s")
+        self.refused(broken(lambda d: d["startup"].update(ring_us=2.7e-7), "retuned_slow"), "unknown keys")
+        self.refused(broken(lambda d: d["startup"].pop("time_s"), "retuned_slow"), r"startup lacks \['time_s'\]")
 
     def test_noise_passes_through(self):
         with Written(broken(lambda d: d.update(noise={"anything": [1, "two"]}))) as path:
