@@ -1,4 +1,6 @@
+import contextlib
 import importlib.util
+import io
 import json
 import os
 import shutil
@@ -54,8 +56,12 @@ class ParameterSetsTest(unittest.TestCase):
     def test_same_corner_twice_fails(self):
         first = self.run_folder("one", "startup_ring_us = 0.3\n")
         second = self.run_folder("two", "startup_ring_us = 0.3\n")
-        self.assertEqual(parameter_sets.main(["--commit", "abc1234", "-o", self.output, first, second]), 1)
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            self.assertEqual(parameter_sets.main(["--commit", "abc1234", "-o", self.output, first, second]), 1)
+        self.assertIn("repeat", errors.getvalue())
 
     def test_missing_folder_fails(self):
-        self.assertEqual(parameter_sets.main(["--commit", "abc1234", "-o", self.output,
-                                              os.path.join(self.folder, "none")]), 1)
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            self.assertEqual(parameter_sets.main(["--commit", "abc1234", "-o", self.output,
+                                                  os.path.join(self.folder, "none")]), 1)
+        self.assertIn("No such file", errors.getvalue())
