@@ -55,6 +55,7 @@ module serfrac_lock_detect #(
         .rst_logic_n(rst_logic_n),
         .ring_div16(ring_div16),
         .rst_ring_n(rst_ring_n),
+        .acknowledge(stalled_sync2),
         .stalled(stalled)
     );
 

@@ -28,6 +28,9 @@ module serfrac_logic #(
 );
     // the ring is ready 21 cycles after the supply at the slow corner (cold-start bench)
     localparam BIAS_CYCLES = 24;
+    // with a forced band hold falls at the end of BIAS, after the control common
+    // mode has settled, 61 cycles after the supply at slow (cold-start bench)
+    localparam BIAS_FORCE_CYCLES = 64;
     localparam SETTLE_CYCLES = 8;
     // a search window counts 2W at the word's frequency, a detector window 16W
     localparam COUNT_CYCLES = 64;
@@ -86,6 +89,7 @@ module serfrac_logic #(
     serfrac_regs regs (
         .clk_logic(clk_logic),
         .rst_logic_n(rst_logic_n),
+        .reset_n(reset_n),
         .psel(psel),
         .penable(penable),
         .pwrite(pwrite),
@@ -113,6 +117,7 @@ module serfrac_logic #(
 
     serfrac_sequencer #(
         .BIAS_CYCLES(BIAS_CYCLES),
+        .BIAS_FORCE_CYCLES(BIAS_FORCE_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES),
         .COUNT_CYCLES(COUNT_CYCLES),
         .FAST_CYCLES(FAST_CYCLES),

@@ -1,6 +1,7 @@
 module serfrac_regs (
     input  logic       clk_logic,
     input  logic       rst_logic_n,
+    input  logic       reset_n,
     input  logic       psel,
     input  logic       penable,
     input  logic       pwrite,
@@ -57,7 +58,9 @@ module serfrac_regs (
 
     // the synchronised reset gates the bus, so x on the bus gives 0 here while reset
     assign pready = 1'b1;
-    assign pslverr = rst_logic_n && psel && penable && refused;
+    // an access in the two cycles that the reset synchroniser still holds is
+    // refused rather than dropped; while reset_n is low the bus is ignored
+    assign pslverr = psel && penable && (rst_logic_n ? refused : reset_n);
     assign write_accepted = rst_logic_n && psel && penable && pwrite && !refused;
     assign read_phase = rst_logic_n && psel && !pwrite;
 

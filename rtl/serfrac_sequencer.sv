@@ -1,5 +1,6 @@
 module serfrac_sequencer #(
     parameter int BIAS_CYCLES,
+    parameter int BIAS_FORCE_CYCLES,
     parameter int SETTLE_CYCLES,
     parameter int COUNT_CYCLES,
     parameter int FAST_CYCLES,
@@ -48,6 +49,7 @@ module serfrac_sequencer #(
         : (COUNT_CYCLES > SETTLE_CYCLES ? COUNT_CYCLES : SETTLE_CYCLES);
     localparam int TIMER_BITS = $clog2(LONGEST);
     localparam logic [TIMER_BITS-1:0] BIAS_LAST = TIMER_BITS'(BIAS_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] FORCE_EXTRA_LAST = TIMER_BITS'(BIAS_FORCE_CYCLES - BIAS_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] COUNT_LAST = TIMER_BITS'(COUNT_CYCLES - 1);
     localparam int FAST_BITS = $clog2(FAST_CYCLES + 2);
@@ -63,6 +65,8 @@ module serfrac_sequencer #(
     logic       timer_done;
     logic       counting;
     logic       counting_next;
+    logic       bias_extended;
+    logic       bias_extended_next;
     logic [2:0] bits;
     logic [2:0] bits_next;
     logic [2:0] trial;
@@ -80,8 +84,8 @@ module serfrac_sequencer #(
     // keep the trial bit unless the target lies nearer the centre of the band below
     logic [2:0]  trial_band;
     logic [4:0]  step;
-    logic [17:0] count_q8;
-    logic [17:0] keep_limit;
+    logic [21:0] keep_left;
+    logic [21:0] keep_right;
     logic        keep;
     logic [2:0]  search_bits;
     logic [9:0]  search_best;
@@ -89,9 +93,10 @@ module serfrac_sequencer #(
     assign timer_done = timer == '0;
     assign trial_band = bits | trial;
     assign step = STEP_Q8[5 * trial_band +: 5];
-    assign count_q8 = {count, 8'd0};
-    assign keep_limit = 18'(word) * (18'd512 + 18'(step));
-    assign keep = trial != 3'd0 && count_q8 < keep_limit;
+    // below the midpoint of the two centres, 4W (1 + s) / (2 + s)
+    assign keep_left = 22'(count) * (22'd512 + 22'(step));
+    assign keep_right = 22'(word) * (22'd1024 + 22'(step) * 22'd4);
+    assign keep = trial != 3'd0 && keep_left < keep_right;
     assign search_bits = keep ? trial_band : bits;
     assign search_best = keep || trial == 3'd0 ? count : best;
 
@@ -112,6 +117,7 @@ module serfrac_sequencer #(
         state_next = state;
         timer_next = timer_done ? timer : timer - 1'b1;
         counting_next = counting;
+        bias_extended_next = bias_extended;
         bits_next = bits;
         trial_next = trial;
         best_next = best;
@@ -133,6 +139,7 @@ module serfrac_sequencer #(
         end else if (state == STATE_RESET) begin
             state_next = STATE_BIAS;
             timer_next = BIAS_LAST;
+            bias_extended_next = 1'b0;
         // a restart in BIAS is dropped, because the ring may not run yet
         end else if (restart && state != STATE_BIAS) begin
             recal_next = '0;
@@ -149,15 +156,28 @@ module serfrac_sequencer #(
             endcase
         end else begin
             case (state)
+                // A stall restarts the bias wait. A forced band skips the search, so
+                // BIAS waits on for the control common mode before hold falls, and
+                // never ends on a word write, whose k and n5 would change as run rises.
                 STATE_BIAS: begin
-                    if (timer_done) begin
-                        start_search = !band_force_next;
-                        start_acquire = band_force_next;
+                    if (stall_event) begin
+                        timer_next = BIAS_LAST;
+                        bias_extended_next = 1'b0;
+                    end else if (timer_done && !word_write) begin
+                        if (band_force_next && !bias_extended) begin
+                            timer_next = FORCE_EXTRA_LAST;
+                            bias_extended_next = 1'b1;
+                        end else begin
+                            start_search = !band_force_next;
+                            start_acquire = band_force_next;
+                        end
                     end
                 end
 
                 STATE_SEARCH: begin
-                    if (timer_done && !counting) begin
+                    if (stall_event) begin
+                        start_search = 1'b1;
+                    end else if (timer_done && !counting) begin
                         counting_next = 1'b1;
                         timer_next = COUNT_LAST;
                         search_start = 1'b1;
@@ -174,8 +194,16 @@ module serfrac_sequencer #(
                             trial_next = 3'd0;
                         end else if (trial == 3'b001 || trial == 3'd0) begin
                             trial_next = 3'd0;
-                            if (far) state_next = STATE_FAIL;
-                            else start_acquire = 1'b1;
+
+                            // with auto_recal a far band counts as one more search
+                            if (far && auto_recal_next && recal_count != RECAL_LAST) begin
+                                recal_next = recal_count + 1'b1;
+                                start_search = 1'b1;
+                            end else if (far) begin
+                                state_next = STATE_FAIL;
+                            end else begin
+                                start_acquire = 1'b1;
+                            end
                         end
                     end
                 end
@@ -247,6 +275,7 @@ module serfrac_sequencer #(
             state <= STATE_RESET;
             timer <= '0;
             counting <= 1'b0;
+            bias_extended <= 1'b0;
             bits <= 3'd0;
             trial <= 3'd0;
             best <= 10'd0;
@@ -263,6 +292,7 @@ module serfrac_sequencer #(
             state <= state_next;
             timer <= timer_next;
             counting <= counting_next;
+            bias_extended <= bias_extended_next;
             bits <= bits_next;
             trial <= trial_next;
             best <= best_next;
