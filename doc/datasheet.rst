@@ -308,14 +308,14 @@ written.
      - W
      - 0
      - Writing 1 starts a new search, or ACQUIRE while band_force is set,
-       from any state but RESET. Reads 0.
+       from any state but RESET and BIAS. Reads 0.
    * - 0
      - CTRL
      - 2 auto_recal
      - RW
      - 1
-     - A loss of lock starts a new search, up to three without a lock in
-       between.
+     - A loss of lock, or a band found beyond its reach, starts a new
+       search, up to three without a lock in between.
    * - 0
      - CTRL
      - 3 band_force
@@ -393,7 +393,9 @@ pslverr is asserted, and a write changes nothing, for these accesses:
 * a write to WORD of a byte outside 32 to 40,
 * a write to STATUS with any bit set other than lol (bit 1),
 * a write to COUNT_LO or COUNT_HI,
-* a read or a write at address 6 or 7, which reads 0.
+* a read or a write at address 6 or 7, which reads 0,
+* any access whose access phase ends in the two clk_logic cycles after
+  reset_n rises, while the reset synchroniser still holds the logic.
 
 A search trial counts ring_div16 over 64 cycles and a detector window over
 512, so COUNT reads near 2W during the search and near 16W once the detector
@@ -437,8 +439,9 @@ restart during BIAS is dropped, because the ring may not run yet, and BIAS
 leads to the search as usual.
 
 To run on a fixed band, write BAND with the band and CTRL with 0x09 (enable
-and band_force). BIAS and every restart then lead straight to ACQUIRE on that
-band, with no search and no reach check. In ACQUIRE and LOCKED a write of
+and band_force). BIAS then lasts 64 cycles, so that the control common mode
+has settled before hold falls, and it and every restart lead straight to
+ACQUIRE on that band, with no search and no reach check. In ACQUIRE and LOCKED a write of
 BAND or of band_force changes the band output at once without a new
 acquisition, so such a write is followed by a restart (0x0B). A word write in
 SEARCH or FAIL, and a loss of lock with auto_recal, still run a search, whose
@@ -480,7 +483,9 @@ state.
      - 0
      - 0
      - 0
-     - To SEARCH after 24 cycles, or to ACQUIRE with band_force.
+     - To SEARCH after 24 cycles, or to ACQUIRE after 64 with band_force,
+       never on a cycle that takes a word write. A stall starts the wait
+       again.
    * - 2
      - SEARCH
      - 1
@@ -490,7 +495,8 @@ state.
      - 0
      - 0
      - To ACQUIRE when the search ends, or to FAIL when the band found
-       cannot reach the word. To SEARCH from the MSB on a word write.
+       cannot reach the word (with auto_recal, after three more searches).
+       To SEARCH from the MSB on a word write or a stall.
    * - 3
      - ACQUIRE
      - 1
@@ -526,15 +532,18 @@ From every state but RESET and BIAS a restart leads to SEARCH, or to ACQUIRE
 with band_force, and from every state a clear enable leads to RESET. A word write
 in BIAS is taken but leaves BIAS to run its course. Without auto_recal a
 missed window in ACQUIRE sets lol while the detector goes on with its next
-window. The searches that auto_recal starts are counted, and a lock, a
+window. The searches that auto_recal starts, after a loss of lock or after a
+band found beyond its reach, are counted, and a lock, a
 restart, a word write in FAIL and a clear enable set the count back to zero.
-A loss of lock after three such searches enters FAIL. The band output is 0
+A loss of lock or a far band after three such searches enters FAIL. The band output is 0
 in RESET and BIAS, the trial band in SEARCH, the band found (or BAND with
 band_force) in ACQUIRE and LOCKED, and the last band found in FAIL. Codes 6
 and 7 are not used.
 
 BIAS holds bias_en and hold high for 24 cycles (307 ns) before the first
-search trial, which waits 8 cycles more before it counts. The cold-start
+search trial, which waits 8 cycles more before it counts. With band_force it
+lasts 64 cycles (819 ns), because hold then falls at its end, and the control
+common mode settles 61 cycles after the supply ramp at slow. The cold-start
 bench's ring starts 21 cycles after the supply ramp at slow, and 13 and 12
 at typical and fast (Phase-domain loop model).
 
@@ -545,10 +554,13 @@ In SEARCH hold is high, so the control sits at vcm with no differential and
 the PFD is held in reset, and each count measures a band's centre. The search
 sets the band bits from the MSB down. Each trial sets its bit, waits 8 cycles
 for the ring to settle and counts ring_div16 over the next 64, which gives 2W
-at the word's frequency (Frequency plan). The bit is kept when the count is
-below 2W + W·s_b, where s_b is the step from band b - 1 to the trial band b.
-That threshold lies about halfway between the two band centres, so the search
-ends on the band whose centre is nearest the target. s_b is held as STEP_Q8
+at the word's frequency (Frequency plan). The count's synchroniser delays
+both samples by two cycles, so the counted interval begins 6 cycles (77 ns)
+after the band switch. The bit is kept when the count is below
+4W(1 + s_b)/(2 + s_b), where s_b is the step from band b - 1 to the trial
+band b. That threshold is the midpoint of the two band centres, so the search
+ends on the band whose centre is nearest the target, or on its neighbour
+when the target lies within one count of the midpoint. s_b is held as STEP_Q8
 in 1/256, from the band centres of the ring bench at typical (Ring tuning).
 
 .. list-table:: Band steps of the search
@@ -591,8 +603,11 @@ Three trials take 216 cycles (2.76 us). When none keeps its bit the search
 ends on band 0, which no trial has counted, so band 0 is counted once more
 (288 cycles, 3.69 us in all). The count of the band found is then compared
 with 2W. When they differ by more than 9.4% of 2W (24/256, just under the
-least fine span of any band at slow, ±9.5%), the band cannot reach the word
-and the sequencer enters FAIL. Otherwise it enters ACQUIRE on that band.
+least fine span of any band at slow, ±9.5%), the band cannot reach the word.
+With auto_recal that counts as one more search, and the sequencer enters FAIL
+when three such searches have been made without a lock; without auto_recal it
+enters FAIL at once. Otherwise it enters ACQUIRE on that band. A stall of
+clk_logic during the search starts it again from the MSB.
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -618,14 +633,19 @@ Watchdog
 ~~~~~~~~
 
 A stopped reference stops clk_logic, and with it the sequencer and the
-detector, while the ring runs on (Ring tuning). clk_logic toggles a flag in
-every cycle, which the ring_div16 domain samples through two flip-flops. When
+detector, while the ring runs on (Ring tuning). clk_logic toggles a flag
+every fourth cycle, which the ring_div16 domain samples through two
+flip-flops. A flag that toggled every cycle would, at W = 32, where the locked
+ring_div16 runs at the clk_logic frequency, be sampled at a fixed phase and
+could read the same level 16 times in a row. When
 the flag has not changed for 16 ring_div16 cycles (205 ns at W = 32), the
 watchdog raises a stall, which clears the locked output and sets the lol
 output directly, without clk_logic. When clk_logic returns, the stall reaches
 the sequencer through a two-flop synchroniser and counts as a missed window in
-ACQUIRE and LOCKED, which sets STATUS.lol. In the other states it shows on
-the lol output only while it lasts.
+ACQUIRE and LOCKED, which sets STATUS.lol. In BIAS it starts the wait again
+and in SEARCH the search. The stall is held until the clk_logic side has seen
+it and the flag moves again, so a stop just past the limit gives no runt
+pulse on locked or lol.
 
 Word load
 ~~~~~~~~~

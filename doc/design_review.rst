@@ -11,8 +11,9 @@ the test or run that covers it. A test marked pending is listed in the pending
 list (signoff/pending) until its part is built. The first transistor build
 was then reviewed as a whole, which added findings B1 to B17 in the second
 table, and the second build added B18 to B27 in the third. Faults that the
-project's own runs found after that are F1 to F6 in the fourth, and the
-review of the model build added R1 to R6 in the fifth.
+project's own runs found after that are F1 to F6 in the fourth, the
+review of the model build added R1 to R6 in the fifth, and the review of the
+logic added L1 to L8 in the sixth.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,10 @@ review of the model build added R1 to R6 in the fifth.
        of about 8%, nearest-band search, FAIL judged on the fine reach, band
        0 counted once more.
      - Ring bench rows range_low, range_high and band_overlap at three
-       corners. Model bench coldstart and logic bench cases of band 0 and 7
-       are pending.
+       corners. Model bench coldstart at every word through the logic
+       (coldstart_us, model, with the logic in Icarus), and logic bench cold
+       starts at every word and corner set, which end on band 0 at fast and
+       on band 7 at slow.
    * - 2
      - W = 39 to 33 at slow: the slowest pole of about 170 ns gives 1.1 us
        and the PFD slips cycles.
@@ -59,7 +62,8 @@ review of the model build added R1 to R6 in the fifth.
      - serious
      - The detector's first window starts 128 cycles after ACQUIRE or a
        word write.
-     - Logic bench case and model bench lol_pass (pending, logic not built).
+     - Logic bench case of the widest in-band change with auto_recal (no
+       lol, no search), and model bench lol_pass at every word and corner.
    * - 6
      - Single-level CML gates put 1.4 to 1.85 V across an LV tail.
      - serious
@@ -71,7 +75,9 @@ review of the model build added R1 to R6 in the fifth.
      - A stopped reference freezes the logic with locked high.
      - serious
      - Watchdog in the ring_div16 domain.
-     - Logic bench case (pending, logic not built).
+     - Logic bench case of a stopped reference while locked at every corner
+       set: locked falls and lol rises within 20 ring_div16 cycles while
+       clk_logic is stopped (review finding L1 changed the watchdog).
    * - 8
      - Continuous differential currents were left out of the static phase
        budget; the worst of 10 seeds is about 29 ps.
@@ -97,7 +103,8 @@ review of the model build added R1 to R6 in the fifth.
      - A word written during SEARCH leaves a wrong band and no cal_fail.
      - minor
      - A word written during BIAS or SEARCH restarts the search.
-     - Logic bench case (pending, logic not built).
+     - Logic bench cases of word writes in BIAS and SEARCH, each ending on
+       the new word's band.
    * - 12
      - The power count left out emitter followers (45 mA, 113 mW).
      - minor
@@ -134,7 +141,8 @@ review of the model build added R1 to R6 in the fifth.
      - serious
      - An accepted word write clears locked before the new word reaches the
        divider, and only a good detector window for that word sets it again.
-     - Logic bench case (pending, logic not built).
+     - Logic bench cases of word writes in ACQUIRE and LOCKED: locked falls
+       on the edge that takes the write, before k, n5 and load move.
    * - 17
      - The accumulator clears its k and n5 synchronisers with run, so the
        first feedback period after the divider is released is 4T at every
@@ -151,10 +159,11 @@ review of the model build added R1 to R6 in the fifth.
        slow and W = 38 can end on band 6 with 3.4% of fine span left, under
        the 4% that drift needs.
      - serious
-     - Not fixed yet. A threshold for each trial band from its measured
-       step, or capacitor banks with equal frequency ratios.
-     - Search over every word and corner in the model or logic bench
-       (pending, not built).
+     - A threshold for each trial band from the measured step below it, at
+       the midpoint of the two centres (review finding L2).
+     - Model bench search_span_left_pct at every corner and logic bench
+       cold starts at every word and corner set, each checking at least 4%
+       of span left.
    * - 19
      - During SEARCH the divider is held, so the PFD holds UP and the pump
        drives 24 uA through the hold switches: 23 mV of differential control
@@ -317,8 +326,9 @@ who read the schematics and benches and ran short simulations of their own.
        clears the strobe's synchroniser into its asserted state and never
        the register.
      - Accumulator bench: the word written before the release gives its own
-       first period (39 eighths) at typical, slow and fast. The logic bench
-       case is pending with the logic.
+       first period (39 eighths) at typical, slow and fast. Logic bench
+       cases of words written in BIAS and SEARCH, with the analog word
+       register transparent while run is low and no load until run rises.
    * - B14
      - The PFD pumps before run is released.
      - serious
@@ -344,9 +354,10 @@ who read the schematics and benches and ran short simulations of their own.
    * - B17
      - The search no longer leaves 4% for drift.
      - serious
-     - Not fixed yet.
-     - Model or logic bench search over every word and corner (pending row
-       search_thresholds).
+     - The threshold of each trial band comes from the step below it, at the
+       midpoint of the two centres (review finding L2).
+     - Model bench search_span_left_pct at every corner, and the logic
+       bench's cold starts at every word and corner set.
 
 Review of the second build
 --------------------------
@@ -601,9 +612,11 @@ model and its benches were built. Figures are from the schematic on Debian's ngs
      - The ring is ready 21 clk_logic cycles after the ramp at slow, and the
        BIAS state lasts 16.
      - minor
-     - The search's first trial waits 8 cycles before it counts, so the RTL
-       must make BIAS 24 cycles or count that wait.
-     - Logic bench cold start (pending row bias_state_length).
+     - BIAS lasts 24 cycles, and 64 with a forced band, which skips the
+       search (review finding L5).
+     - Logic bench cold starts at every word and corner set, with the ring
+       started at the cold-start decks' ring time after bias_en and hold
+       released no earlier than their settled time.
 
 Review of the model build
 -------------------------
@@ -674,6 +687,90 @@ worked on the committed parameter sets with the committed model.
        bench 6.1 to 6.8 and each spur sample at most 74 s of CPU. signoff
        starts the loop benches 13 minutes in, after the ring, model, spur
        and pump jobs.
+
+Review of the logic
+-------------------
+
+The logic (rtl/) was reviewed once it was built by a reviewer who had no part
+in it and read the specification, the plan's logic, the RTL and the
+datasheet's Logic section. It worked the user's sequences, the clock-domain
+crossings and the band search cycle by cycle, and showed each fault below in
+short Icarus runs of its own on commit 89b3090. Commit 71a795c carries the
+fixes, and each has a case in the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At W = 32 the locked ring_div16 runs at the clk_logic frequency with a
+       fixed phase. With its edges within a picosecond of the watchdog's flag,
+       which toggled every clk_logic cycle, two samples can read the same
+       level, and 16 in a row flag a running clock as stopped: a stall within
+       40 cycles with edges alternating 1 ps either side, and 9 in 10^6 cycles
+       with random ±1 ps.
+     - serious
+     - The flag toggles every fourth clk_logic cycle, so a late sample only
+       delays a change by one ring_div16 cycle.
+     - Logic bench case of the watchdog at W = 32 with aligned edges.
+   * - L2
+     - Slow, W = 37: the band 7 trial counts 78.64, and the threshold
+       2W + W·s = 78.05 keeps band 7 on a reading of 78, which leaves 3.83%
+       of span against the 4% that drift needs (21 of 96 start phases).
+     - serious
+     - The threshold is the midpoint of the two centres, 4W(1 + s)/(2 + s),
+       which leaves at least 4.12% over every word, reading and corner set.
+     - Logic bench case of the search at slow, W = 37, over several ring
+       phases, and search_span_left_pct of the model bench.
+   * - L3
+     - A stop of clk_logic just past the watchdog's limit raised the stall
+       for one ring_div16 period after the clock had resumed, which gave
+       runt pulses on locked and lol (19 of 100 stop lengths) and in 3 cases
+       never reached STATUS.
+     - minor
+     - The stall is held until the clk_logic side has seen it and the flag
+       moves again.
+     - Logic bench case of stops from 150 to 260 ns.
+   * - L4
+     - A 150 ns stop of the reference during the first trial's count, too
+       short for the watchdog, made the search drop band 4 at W = 40 and end
+       in FAIL with no record of the gap.
+     - minor
+     - A stall restarts the bias wait or the search, and with auto_recal a
+       band beyond its reach counts as one more search before FAIL.
+     - Logic bench cases of a reference gap during the search and of the
+       four searches before FAIL.
+   * - L5
+     - With band_force, hold fell 24 cycles after bias_en, before the
+       control common mode has settled (61 cycles at slow).
+     - minor
+     - With a forced band BIAS lasts 64 cycles.
+     - Logic bench band_force cold start at every corner set, with the
+       start-up check.
+   * - L6
+     - With band_force, a word written on the last BIAS cycle changed k and
+       raised run on the same edge, when the analog word register closes.
+     - minor
+     - BIAS never ends on a cycle that carries a word write.
+     - Logic bench case of that write.
+   * - L7
+     - A write whose access phase ends in the two cycles after reset_n rises
+       was dropped with pslverr low.
+     - minor
+     - Such an access is refused with pslverr.
+     - Logic bench case of writes right after reset.
+   * - L8
+     - The datasheet gave the restart as working in BIAS, and the search's
+       wait as 8 cycles, while the synchronised count starts the counted
+       interval 6 cycles after the band switch.
+     - minor
+     - Datasheet corrected.
+     - None needed.
 
 Changes found sound
 -------------------
