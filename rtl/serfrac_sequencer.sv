@@ -208,7 +208,9 @@ module serfrac_sequencer #(
                     end
                 end
 
-                STATE_ACQUIRE: begin
+                // without auto_recal a miss in ACQUIRE goes on to the next window,
+                // and one in LOCKED acquires again with fast mode and blanking
+                STATE_ACQUIRE, STATE_LOCKED: begin
                     if (window_miss || stall_event) begin
                         miss = 1'b1;
                         if (auto_recal_next && recal_count == RECAL_LAST) begin
@@ -216,24 +218,12 @@ module serfrac_sequencer #(
                         end else if (auto_recal_next) begin
                             recal_next = recal_count + 1'b1;
                             start_search = 1'b1;
-                        end
-                    end else if (window_lock) begin
-                        state_next = STATE_LOCKED;
-                        recal_next = '0;
-                    end
-                end
-
-                STATE_LOCKED: begin
-                    if (window_miss || stall_event) begin
-                        miss = 1'b1;
-                        if (auto_recal_next && recal_count == RECAL_LAST) begin
-                            state_next = STATE_FAIL;
-                        end else if (auto_recal_next) begin
-                            recal_next = recal_count + 1'b1;
-                            start_search = 1'b1;
-                        end else begin
+                        end else if (state == STATE_LOCKED) begin
                             start_acquire = 1'b1;
                         end
+                    end else if (window_lock && state == STATE_ACQUIRE) begin
+                        state_next = STATE_LOCKED;
+                        recal_next = '0;
                     end
                 end
 
