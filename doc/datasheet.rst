@@ -638,14 +638,17 @@ every fourth cycle, which the ring_div16 domain samples through two
 flip-flops. A flag that toggled every cycle would, at W = 32, where the locked
 ring_div16 runs at the clk_logic frequency, be sampled at a fixed phase and
 could read the same level 16 times in a row. When
-the flag has not changed for 16 ring_div16 cycles (205 ns at W = 32), the
-watchdog raises a stall, which clears the locked output and sets the lol
+the flag has not changed for 16 ring_div16 cycles, the watchdog raises a
+stall, which clears the locked output and sets the lol
 output directly, without clk_logic. When clk_logic returns, the stall reaches
 the sequencer through a two-flop synchroniser and counts as a missed window in
 ACQUIRE and LOCKED, which sets STATUS.lol. In BIAS it starts the wait again
 and in SEARCH the search. The stall is held until the clk_logic side has seen
 it and the flag moves again, so a stop just past the limit gives no runt
-pulse on locked or lol.
+pulse on locked or lol. Since the flag last changed up to four clk_logic
+cycles before the clock stopped, a stop is flagged 15 or 16 ring_div16
+cycles after the last clk_logic edge in the logic bench, and at W = 32 a stop
+of 160 ns already raised lol there.
 
 Word load
 ~~~~~~~~~

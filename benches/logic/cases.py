@@ -1,28 +1,44 @@
 import contextlib
+import copy
 import json
 import os
+import random
 import traceback
 
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (AUTO_RECAL, BAND, COUNT_HI, COUNT_LO, CTRL, ENABLE, FAIL, STATUS, WORD, Harness, Timeout)
+from harness import (AUTO_RECAL, BAND, BAND_FORCE, COUNT_HI, COUNT_LO, CTRL, ENABLE, FAIL, STATUS, WORD, Harness,
+                     Timeout)
 from measure import (BLANK_CYCLES, COLDSTART_LIMIT_S, DETECT_CYCLES, LOL_LIMIT_CYCLES, RESET_VALUES, SPAN_LEFT_PCT,
                      WIDTH, band_choices, decode, flag_latency_cycles, flagged_in_time, label, load_protocol_errors,
-                     load_sequence_errors, unknown_fields)
-from model.analog import parameter_set, span_left_pct
+                     load_sequence_errors, run_rise_errors, search_starts, unknown_fields)
+from model.analog import parameter_set, span_left_pct, word_of
 from model.loop import tuning, usable_bands, word_frequency
-from model.timedomain import Unsettled, widest_change
+from model.timedomain import Unsettled, nearest_band, widest_change
 
 WORDS = range(32, 41)
+BIAS_CYCLES = 24
+BIAS_FORCE_CYCLES = 64
+SETTLE_CYCLES = 8
+COUNT_CYCLES = 64
 SEARCH_CYCLES = 3 * (8 + 64)
 COLDSTART_CYCLES = 24 + 4 * (8 + 64) + BLANK_CYCLES + 3 * DETECT_CYCLES
 RELOCK_CYCLES = BLANK_CYCLES + 3 * DETECT_CYCLES
 CAL_FAIL_CYCLES = 24 + 3 * (4 * (8 + 64) + BLANK_CYCLES + 2 * DETECT_CYCLES)
+CAL_FAIL_SEARCHES = 4
 STALL_RING_CYCLES = 20
 LOL_ERROR = 0.005
 ERROR_LEAD_CYCLES = 64
 REPEAT_WINDOWS = 4
+ALIGNED_CYCLES = 2048
+OFFSET_SEED = 1
+SEARCH_PHASES = 16
+# reference periods, 150.4 to 262.4 ns one period apart
+STOP_PERIODS = range(47, 83)
+GAP_PERIODS = 125
+SHORT_GAP_PERIODS = 47
+RELEASE_CYCLES = 8
 
 
 class Record:
@@ -290,6 +306,9 @@ async def cal_fail_case(bench, record, running, set_name, word, scale, dead):
                          f"hold {sample.hold}, run {sample.run}"),
         ]
         record.value("flagged", int(all(checks)))
+        searches = search_starts(harness.trace)
+        record.value("searches", searches)
+        record.check(f"{CAL_FAIL_SEARCHES} searches before FAIL", searches == CAL_FAIL_SEARCHES, f"{searches} searches")
 
 
 # Ring scales at which no band reaches W = 40 and W = 32 with 10% to spare, 0.6
@@ -585,6 +604,236 @@ async def reset_case(bench, record, running, set_name):
     record.value("outputs_bits", WIDTH)
 
 
+# edges of locked and lol between two readings of the bench's counters
+def edge_counts(before, after):
+    return {key: (after[key] - before[key]) % 65536 for key in after}
+
+
+# ring_div16 within 1 ps of clk_logic at W = 32
+
+def aligned_offsets(cycles, seed):
+    chooser = random.Random(seed)
+
+    def offset(index):
+        if index < cycles:
+            return -1 if index % 2 == 0 else 1
+        return chooser.choice((-1, 1))
+    return offset
+
+
+async def aligned_case(bench, record, running, set_name):
+    word = 32
+    async with running(bench.params(set_name)) as harness:
+        await cold_start(record, harness, word)
+        await harness.cycles(16)
+        before = harness.edges()
+        harness.drive_ring(aligned_offsets(ALIGNED_CYCLES, OFFSET_SEED))
+        await harness.cycles(2 * ALIGNED_CYCLES + 16)
+        counts = edge_counts(before, harness.edges())
+        first = harness.driven_first
+        if not record.check("ring_div16 driven from the bench", first is not None, "the model's edges kept"):
+            return
+        record.check("no fall of locked nor rise of lol", not counts["locked_falls"] and not counts["lol_rises"],
+                     f"locked fell {counts['locked_falls']} and lol rose {counts['lol_rises']} times")
+        for name, segment in (("alternating", harness.trace[first:first + ALIGNED_CYCLES]),
+                              ("random", harness.trace[first + ALIGNED_CYCLES:])):
+            lost = [sample.cycle - first for sample in segment if not sample.locked or sample.lol]
+            record.check(f"locked 1 and lol 0 over {ALIGNED_CYCLES} cycles of {name} 1 ps offsets",
+                         len(segment) >= ALIGNED_CYCLES and not lost,
+                         f"{len(segment)} cycles, locked 0 or lol 1 from cycle {lost[:1]} of them")
+        status = await read(record, harness, STATUS)
+        record.check("STATUS reads LOCKED without lol", status & 0x77 == 0x41, f"STATUS 0x{status:02x}")
+        count = await read(record, harness, COUNT_LO) + 256 * await read(record, harness, COUNT_HI)
+        record.check("the last window counts 16W within one", abs(count - 16 * word) <= 1, f"COUNT {count}")
+        record.value("aligned_cycles", len(harness.trace) - first)
+
+
+# search threshold at every phase of the ring
+
+def ring_delayed(params, fraction):
+    shifted = copy.deepcopy(params)
+    centre = float(tuning(params, 0).at(0.0))
+    shifted["startup"]["ring_s"] += fraction * 16 / centre
+    return shifted
+
+
+async def search_phase_case(bench, record, running, set_name, word, phase):
+    params = ring_delayed(bench.params(set_name), phase / SEARCH_PHASES)
+    nearest = nearest_band(params, word)
+    async with running(params) as harness:
+        await after_reset(harness)
+        await written(record, harness, WORD, word)
+        await written(record, harness, CTRL, ENABLE | AUTO_RECAL)
+        sample = await harness.until(lambda sample: sample.run or sample.cal_fail, COLDSTART_CYCLES,
+                                     "the end of the search")
+        count = await read(record, harness, COUNT_LO) + 256 * await read(record, harness, COUNT_HI)
+        record.value("band", sample.band)
+        record.value("last_count", count)
+        record.value("span_left_pct", span_left_pct(params, sample.band, word))
+        record.check(f"search ends on band {nearest}, the nearest centre", sample.run and sample.band == nearest,
+                     f"band {sample.band}, cal_fail {sample.cal_fail}, last trial counted {count}")
+
+
+# a stop of clk_logic near the watchdog's limit while LOCKED
+
+async def stop_case(bench, record, running, set_name, word):
+    params = bench.params(set_name)
+    async with running(params) as harness:
+        await cold_start(record, harness, word, ENABLE)
+
+        # The ring holds the word's frequency through every stop, so that
+        # each stop length gives the watchdog a fixed number of ring cycles.
+        harness.side.force(word_frequency(params, word))
+        raised, quiet = [], []
+        for periods in STOP_PERIODS:
+            stop_ns = periods * harness.tref * 1e9
+            name = f"{stop_ns:.1f} ns stop"
+            if not harness.trace[-1].locked:
+                await harness.until(lambda sample: sample.locked, RELOCK_CYCLES, f"LOCKED before the {name}")
+            before = harness.edges()
+            await harness.pause(periods)
+            await harness.cycles(8)
+            status = await read(record, harness, STATUS)
+            counts = edge_counts(before, harness.edges())
+            if counts["lol_rises"]:
+                raised.append(stop_ns)
+                record.check(f"locked falls and stays low from the {name} until STATUS is read",
+                             counts["locked_falls"] and not counts["locked_rises"],
+                             f"locked fell {counts['locked_falls']} and rose {counts['locked_rises']} times")
+                record.check(f"STATUS.lol after the {name}, which raised the lol pin", status & 0x02,
+                             f"STATUS 0x{status:02x}")
+            else:
+                quiet.append(stop_ns)
+
+            # back to LOCKED at once, lol cleared
+            await written(record, harness, WORD, word)
+            await harness.until(lambda sample: sample.locked, RELOCK_CYCLES, f"LOCKED after the {name}")
+            await clear_lol(record, harness)
+        record.check("stops on both sides of the watchdog's limit", raised and quiet,
+                     f"lol raised by {len(raised)} of {len(STOP_PERIODS)} stops")
+        if raised:
+            record.value("shortest_lol_stop_ns", min(raised))
+        if quiet:
+            record.value("longest_quiet_stop_ns", max(quiet))
+
+
+# a reference gap in the first search trial
+
+# A gap past the watchdog's limit must start the search again from the MSB.
+# A shorter one can go unseen, and the band it gives must then count as one
+# more search rather than end in FAIL.
+async def gap_case(bench, record, running, set_name, word, periods, seen):
+    params = bench.params(set_name)
+    async with running(params) as harness:
+        await after_reset(harness)
+        await written(record, harness, WORD, word)
+        await written(record, harness, CTRL, ENABLE | AUTO_RECAL)
+        trial = await harness.until(lambda sample: sample.hold and sample.bias_en and sample.band == 4,
+                                    BIAS_CYCLES + 16, "the first trial")
+        middle = trial.cycle + SETTLE_CYCLES + COUNT_CYCLES // 2
+        await harness.until(lambda sample: sample.cycle >= middle, SETTLE_CYCLES + COUNT_CYCLES,
+                            "the middle of the first count")
+        resumed = (await harness.pause(periods)).cycle
+        end = await harness.until(lambda sample: sample.run or sample.cal_fail, COLDSTART_CYCLES,
+                                  "the end of the search")
+        choices = band_choices(params, word)
+        if seen:
+            moved = next((sample.cycle for sample in harness.trace[resumed:] if sample.band != 4),
+                         harness.trace[-1].cycle)
+            record.check("search starts again from the MSB after the gap",
+                         moved - resumed >= SETTLE_CYCLES + COUNT_CYCLES,
+                         f"band 4 left {moved - resumed} cycles after clk_logic returned")
+            record.check("search ends on the nearest band", end.run and end.band in choices,
+                         f"band {end.band}, cal_fail {end.cal_fail}, {sorted(choices)} expected")
+        locked = await harness.until(lambda sample: sample.locked or sample.cal_fail, COLDSTART_CYCLES, "LOCKED")
+        record.value("band", locked.band)
+        record.check("LOCKED on the nearest band without FAIL", locked.locked and locked.band in choices,
+                     f"locked {locked.locked}, cal_fail {locked.cal_fail}, band {locked.band}, "
+                     f"{sorted(choices)} expected")
+
+
+# cold start on a forced band
+
+async def force_start_case(bench, record, running, set_name, word):
+    params = bench.params(set_name)
+    band = nearest_band(params, word)
+    async with running(params) as harness:
+        await after_reset(harness)
+        await written(record, harness, WORD, word)
+        await written(record, harness, BAND, band)
+        enable = (await written(record, harness, CTRL, ENABLE | AUTO_RECAL | BAND_FORCE)).cycle
+        locked = (await harness.until(lambda sample: sample.locked, COLDSTART_CYCLES, "LOCKED")).cycle
+        release = release_after(harness, enable)
+        bands = sorted({sample.band for sample in harness.trace[enable:release]})
+        searches = search_starts(harness.trace[enable:])
+        record.check("no search", bands == [0] and not searches,
+                     f"bands {bands} before hold fell, {searches} searches")
+        record.check(f"LOCKED on band {band}", harness.trace[locked].band == band, f"band {harness.trace[locked].band}")
+        record.check("locked rises only after the first detector window",
+                     locked - release >= BLANK_CYCLES + DETECT_CYCLES,
+                     f"locked {locked - release} cycles after hold fell, {BLANK_CYCLES + DETECT_CYCLES} needed")
+        if harness.bias_rise is not None:
+            record.value("hold_cycles", release - harness.bias_rise)
+
+
+# a word write at the end of BIAS with a forced band
+
+async def force_write_case(bench, record, running, set_name, shift):
+    params = bench.params(set_name)
+    first, second = 33, 40
+    band = nearest_band(params, second)
+
+    async def start(harness):
+        await after_reset(harness)
+        await written(record, harness, WORD, first)
+        await written(record, harness, BAND, band)
+        return (await written(record, harness, CTRL, ENABLE | AUTO_RECAL | BAND_FORCE)).cycle
+
+    # the edge where run rises without a write
+    async with running(params) as harness:
+        enable = await start(harness)
+        rise = (await harness.until(lambda sample: sample.run, 2 * BIAS_FORCE_CYCLES, "run")).cycle
+
+    target = rise + shift
+    async with running(params) as harness:
+        again = await start(harness)
+        record.check("the same start as without the write", again == enable, f"CTRL at {again}, {enable} before")
+        await harness.until(lambda sample: sample.cycle >= target - 2, target - again + 2, "the cycle of the write")
+        accepted = (await written(record, harness, WORD, second)).cycle
+        record.check(f"write accepted {shift:+d} cycles from the end of BIAS", accepted == target,
+                     f"accepted at {accepted}, {target} intended")
+        await harness.until(lambda sample: sample.run, 2 * BIAS_FORCE_CYCLES, "run")
+        await harness.cycles(6)
+        rose = next(sample.cycle for sample in harness.trace[again:] if sample.run)
+        errors = run_rise_errors(harness.trace)
+        record.check("k and n5 steady at the edge where run rises", not errors, "; ".join(errors[:3]))
+        if accepted <= rose:
+            record.check("run rises at least a cycle after the word changes", rose > accepted,
+                         f"run rose {rose - accepted} cycles after the write")
+        final = harness.trace[-1]
+        record.check(f"W = {second} on k and n5", word_of(final.k, final.n5) == second,
+                     f"W = {word_of(final.k, final.n5)}")
+
+
+# a write while the reset synchroniser still holds
+
+async def reset_access_case(bench, record, running, set_name, edge):
+    word = 36
+    async with running(bench.params(set_name), reset_cycles=RELEASE_CYCLES) as harness:
+        target = RELEASE_CYCLES + edge
+        await harness.until(lambda sample: sample.cycle >= target - 2, target + 2, "the cycle of the write")
+        transfer = await harness.write(WORD, word)
+        refused = edge < 2
+        record.check(f"access ends on edge {edge + 1} after reset_n rises", transfer.cycle == target,
+                     f"edge {transfer.cycle - RELEASE_CYCLES + 1}")
+        record.check("pslverr 1" if refused else "pslverr 0", transfer.pslverr == refused,
+                     f"pslverr {transfer.pslverr}")
+        await harness.cycles(2)
+        value = await read(record, harness, WORD)
+        record.check("write not taken" if refused else "write taken", value == (40 if refused else word),
+                     f"WORD reads {value}")
+
+
 # case sets
 
 def typical_name(sets):
@@ -614,6 +863,29 @@ async def logic_set(bench):
     await bench.case(Record("relock", typical), relock_case, typical)
     for word in WORDS:
         await bench.case(Record("lol", typical, word=word), lol_case, typical, word)
+
+    for edge in range(4):
+        await bench.case(Record("reset_access", typical, variant=f"access ends on edge {edge + 1} after reset_n rises"),
+                         reset_access_case, typical, edge)
+    for name in sets:
+        await bench.case(Record("band_force", name, word=36), force_start_case, name, 36)
+    for shift in (-2, -1, 0, 1):
+        await bench.case(Record("band_force_write", typical, variant=f"write {shift:+d} cycles from the end of BIAS"),
+                         force_write_case, typical, shift)
+    if "slow" in sets:
+        for phase in range(SEARCH_PHASES):
+            record = Record("search_phase", "slow", word=37, variant=f"ring start +{phase}/{SEARCH_PHASES}")
+            await bench.case(record, search_phase_case, "slow", 37, phase)
+    else:
+        record = Record("search_phase", typical)
+        record.check("a slow parameter set", False, f"sets {sorted(sets)}")
+        bench.records.append(record.data)
+    for name in sets:
+        await bench.case(Record("gap", name, word=36, variant="400 ns"), gap_case, name, 36, GAP_PERIODS, True)
+    await bench.case(Record("gap", typical, word=40, variant="150 ns"), gap_case, typical, 40, SHORT_GAP_PERIODS,
+                     False)
+    await bench.case(Record("aligned", typical, word=32), aligned_case, typical)
+    await bench.case(Record("stop", typical, word=32), stop_case, typical, 32)
 
 
 async def model_set(bench):

@@ -8,7 +8,7 @@ from measure import decode
 from model.analog import LOGIC_DIVIDE, Analog, Outputs
 
 CTRL, WORD, BAND, STATUS, COUNT_LO, COUNT_HI = range(6)
-ENABLE, AUTO_RECAL = 1, 4
+ENABLE, AUTO_RECAL, BAND_FORCE = 1, 4, 8
 FAIL = 5
 
 BUS_CYCLES = 16
@@ -31,9 +31,10 @@ class Waiter:
 
 
 # One coroutine drives every input of the logic: clk_logic rises on every
-# fourth reference edge, ring_div16 follows the analog side, and reset_n and
-# the bus change between rising edges. The outputs are read one reference
-# period after each rising edge and applied to the analog side at that edge.
+# fourth reference edge, ring_div16 follows the analog side unless the bench
+# drives it, and reset_n and the bus change between rising edges. The outputs
+# are read one reference period after each rising edge and applied to the
+# analog side at that edge.
 class Harness:
 
     def __init__(self, dut, params, scale=1.0, dead=False):
@@ -56,6 +57,18 @@ class Harness:
         self.ring_rises = 0
         self.clock_rises = 0
         self.unknown_mask = 0
+        self.skew = 0
+        self.pause_asked = None
+        self.pause_left = None
+        self.pause_length = 0
+        self.pauses = 0
+        self.ring_level = 0
+        self.last_rise_ps = None
+        self.last_fall_ps = None
+        self.ring_offsets = None
+        self.driven = None
+        self.driven_next = None
+        self.driven_first = None
         self.bias_rise = None
         self.releases = []
         self.idle_errors = []
@@ -72,6 +85,13 @@ class Harness:
 
     def now(self):
         return self.side.time()
+
+    # the clk_logic cycle under way, which does not advance while paused
+    def cycle_now(self):
+        return (self.side.edge - self.skew) // LOGIC_DIVIDE
+
+    def clock_ps(self, cycle):
+        return self.start_ps + (cycle * LOGIC_DIVIDE + self.skew) * self.period_ps
 
     # driving
 
@@ -114,17 +134,24 @@ class Harness:
     async def periods(self):
         while True:
             edge = self.side.edge
-            phase = edge % LOGIC_DIVIDE
-            cycle = edge // LOGIC_DIVIDE
+            phase = (edge - self.skew) % LOGIC_DIVIDE
+            cycle = (edge - self.skew) // LOGIC_DIVIDE
             edge_ps = self.start_ps + edge * self.period_ps
 
             if not self.reference:
                 await self.at(edge_ps)
                 self.watch(self.outputs(cycle))
                 toggles = self.side.step(None, reference=False)
+                if self.pause_left is not None:
+                    self.pause_left -= 1
+                    if not self.pause_left:
+                        self.end_pause()
             else:
-                if self.stop_asked and phase == 3:
+                if phase == 3 and (self.stop_asked or self.pause_asked):
                     self.reference = False
+                    if not self.stop_asked:
+                        self.pause_left = self.pause_length = self.pause_asked
+                        self.pause_asked = None
                     continue
                 outputs = None
                 if phase == 0:
@@ -147,25 +174,85 @@ class Harness:
                 elif self.bus_state == "access" or self.reset_level is not None or \
                         (self.release_cycle is not None and cycle + 1 == self.release_cycle):
                     await self.at(edge_ps)
+                    changed = False
+                    if self.release_cycle is not None and cycle + 1 == self.release_cycle:
+                        self.dut.reset_n.value = 1
+                        self.release_cycle = None
+                        changed = True
+                    if self.reset_level is not None:
+                        self.dut.reset_n.value = self.reset_level
+                        self.reset_level = None
+                        changed = True
+
+                    # The completer sees reset_n at the edge that ends the
+                    # access, so the bus is read after a change of reset_n.
                     if self.bus_state == "access":
+                        if changed:
+                            await self.at(edge_ps + 1)
                         sample = self.outputs(cycle)
                         self.bus["pslverr"], self.bus["prdata"] = sample.pslverr, sample.prdata
                         self.unknown_mask |= sample.unknown
                         self.bus_state = "sampled"
-                    if self.release_cycle is not None and cycle + 1 == self.release_cycle:
-                        self.dut.reset_n.value = 1
-                        self.release_cycle = None
-                    if self.reset_level is not None:
-                        self.dut.reset_n.value = self.reset_level
-                        self.reset_level = None
                 toggles = self.side.step(outputs)
                 self.check_deadlines()
 
-            for time, level in toggles:
-                ps = self.start_ps + round(time * 1e12)
-                await self.at(max(ps, self.now_ps + 1))
+            events = [(self.start_ps + round(time * 1e12), level) for time, level in toggles]
+            if self.ring_offsets is not None:
+                events = self.driven_events(events, edge_ps + self.period_ps)
+            for ps, level in events:
+                ps = max(ps, self.now_ps + 1)
+                await self.at(ps)
                 self.dut.ring_div16.value = level
+                self.ring_level = level
                 self.ring_rises += level
+                if level:
+                    self.last_rise_ps = ps
+                else:
+                    self.last_fall_ps = ps
+
+    def end_pause(self):
+        self.skew += self.pause_length
+        self.pause_left = None
+        self.reference = True
+        self.pauses += 1
+
+    # The model's edges run on until its pulse in progress has ended. The
+    # first driven rise then belongs to the first clk_logic edge more than half
+    # a cycle after the model's last rise, so that no edge is lost or doubled
+    # and each window counts within one of the model's rate.
+    def driven_events(self, events, end):
+        if self.driven is None:
+            kept = []
+            level = self.ring_level
+            for ps, next_level in events:
+                if not level:
+                    break
+                kept.append((ps, next_level))
+                level = next_level
+            if level:
+                return kept
+            after = max(self.last_rise_ps or 0, self.last_fall_ps or 0, *(ps for ps, _ in kept))
+            half = LOGIC_DIVIDE * self.period_ps // 2
+            first = self.cycle_now()
+            while self.clock_ps(first) - 1 <= max((self.last_rise_ps or 0) + half, after):
+                first += 1
+            self.driven_first = first
+            self.driven = self.clock_edges(first)
+            self.driven_next = next(self.driven)
+            return kept + self.driven_events([], end)
+        found = []
+        while self.driven_next[0] < end:
+            found.append(self.driven_next)
+            self.driven_next = next(self.driven)
+        return found
+
+    def clock_edges(self, first):
+        cycle = first
+        while True:
+            rise = self.clock_ps(cycle)
+            yield rise + self.ring_offsets(cycle - first), 1
+            yield rise + 5 * self.period_ps // 2, 0
+            cycle += 1
 
     def bus_edge(self):
         if self.bus_state == "ended":
@@ -244,7 +331,7 @@ class Harness:
         return waiter.result
 
     async def cycles(self, count):
-        end = self.side.edge // LOGIC_DIVIDE + count
+        end = self.cycle_now() + count
         return await self.until(lambda sample: sample.cycle >= end, count + 2, f"{count} cycles")
 
     async def ring_until(self, predicate, rises, what):
@@ -287,3 +374,23 @@ class Harness:
 
     def assert_reset(self):
         self.reset_level = 0
+
+    # The reference stops after a falling edge of clk_logic for a number of
+    # its periods and then runs on where it stopped, so that clk_logic misses
+    # no cycle and the cycle count stands still through the pause.
+    async def pause(self, periods):
+        if periods < 1:
+            raise ValueError(f"a pause of {periods} reference periods")
+        self.pause_asked = periods
+        done = self.pauses + 1
+        return await self.until(lambda sample: self.pauses >= done, periods // LOGIC_DIVIDE + 4,
+                                f"clk_logic back after a pause of {periods} reference periods")
+
+    # ring_div16 rises offsets(n) ps from the nth rising edge of clk_logic that
+    # it follows, n from 0
+    def drive_ring(self, offsets):
+        self.ring_offsets = offsets
+
+    # the bench's counts of edges of locked and lol
+    def edges(self):
+        return {name: int(getattr(self.dut, name).value) for name in ("locked_rises", "locked_falls", "lol_rises")}

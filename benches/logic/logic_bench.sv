@@ -25,4 +25,14 @@ module logic_bench (
     );
 
     assign outputs = {prdata, pready, pslverr, locked, lol, cal_fail, band, k, n5, load, hold, fast, run, bias_en};
+
+    // Edges of locked and lol are counted as well, because the watchdog drives
+    // both without clk_logic and a pulse can fall between two samples.
+    logic [15:0] locked_rises = '0;
+    logic [15:0] locked_falls = '0;
+    logic [15:0] lol_rises = '0;
+
+    always @(posedge locked) locked_rises <= locked_rises + 1'b1;
+    always @(negedge locked) locked_falls <= locked_falls + 1'b1;
+    always @(posedge lol) lol_rises <= lol_rises + 1'b1;
 endmodule

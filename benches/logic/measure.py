@@ -116,6 +116,32 @@ def load_protocol_errors(samples):
     return errors
 
 
+# k and n5 must not change at the edge where run rises, which would give
+# the word register a new word with no load.
+def run_rise_errors(samples):
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} samples")
+    errors = []
+    for earlier, sample in zip(samples, samples[1:]):
+        if sample.run and not earlier.run and (sample.k, sample.n5) != (earlier.k, earlier.n5):
+            errors.append(f"k and n5 change at cycle {sample.cycle}, where run rises")
+    return errors
+
+
+# Searches begun in a trace, each seen as its first trial (band 4 with hold
+# and bias_en high, outside FAIL) after a cycle that was not. A restart inside
+# the first trial is not told apart from the search it restarts.
+def search_starts(samples):
+    if not samples:
+        raise ValueError("no samples")
+
+    def trial(sample):
+        return sample.bias_en and sample.hold and not sample.cal_fail and sample.band == 4
+
+    return sum(trial(sample) and not trial(earlier) for earlier, sample in zip(samples, samples[1:])) + \
+        int(trial(samples[0]))
+
+
 # the largest value and its key, the lowest key on a tie
 def worst(values):
     if not values:

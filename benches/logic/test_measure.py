@@ -122,6 +122,61 @@ class LoadTest(unittest.TestCase):
         self.assertIn("not complete", measure.load_sequence_errors(trace, 2, 36, 38)[0])
 
 
+class RunRiseTest(unittest.TestCase):
+    def test_word_steady_as_run_rises(self):
+        trace = sequence([33, 40, 40, 40], [0, 0, 0, 0], run=0)
+        trace[2:] = [item._replace(run=1) for item in trace[2:]]
+        self.assertEqual(measure.run_rise_errors(trace), [])
+
+    def test_word_change_with_run(self):
+        trace = sequence([33, 33, 40, 40], [0, 0, 0, 0], run=0)
+        trace[2:] = [item._replace(run=1) for item in trace[2:]]
+        self.assertEqual(measure.run_rise_errors(trace), ["k and n5 change at cycle 2, where run rises"])
+        # a change one cycle after run rises is the load sequence's, not this one's
+        late = sequence([33, 33, 33, 40], [0, 0, 0, 0], run=0)
+        late[2:] = [item._replace(run=1) for item in late[2:]]
+        self.assertEqual(measure.run_rise_errors(late), [])
+
+    def test_falling_run_is_not_taken(self):
+        trace = sequence([33, 33, 40, 40], [0, 0, 0, 0], run=0)
+        trace[:2] = [item._replace(run=1) for item in trace[:2]]
+        self.assertEqual(measure.run_rise_errors(trace), [])
+
+    def test_short_trace(self):
+        with self.assertRaises(ValueError):
+            measure.run_rise_errors(sequence([33], [0], run=0))
+
+
+def search_trace(bands, hold=1, cal_fail=0):
+    return [sample(cycle, bias_en=1, hold=hold, band=band, cal_fail=cal_fail) for cycle, band in enumerate(bands)]
+
+
+class SearchStartsTest(unittest.TestCase):
+    def test_known_count(self):
+        # BIAS, a search ending on band 0 with its recount, and one ending on band 7
+        bands = [0] * 3 + [4] * 3 + [2] * 3 + [1] * 3 + [0] * 3 + [4] * 3 + [6] * 3 + [7] * 3
+        self.assertEqual(measure.search_starts(search_trace(bands)), 2)
+        self.assertEqual(measure.search_starts(search_trace([4, 4, 6, 7])), 1)
+
+    def test_after_acquire_on_band_4(self):
+        trace = search_trace([4] * 4, hold=0) + search_trace([4] * 4)
+        self.assertEqual(measure.search_starts(trace), 1)
+        self.assertEqual(measure.search_starts(search_trace([4] * 8, hold=0)), 0)
+
+    def test_fail_on_band_4_is_not_a_search(self):
+        trace = search_trace([4, 4, 6, 5]) + search_trace([4, 4], cal_fail=1) + search_trace([4, 4])
+        self.assertEqual(measure.search_starts(trace), 2)
+        self.assertEqual(measure.search_starts(search_trace([4, 4], cal_fail=1)), 0)
+
+    def test_no_bias_no_search(self):
+        trace = [sample(cycle, band=4) for cycle in range(4)]
+        self.assertEqual(measure.search_starts(trace), 0)
+
+    def test_empty(self):
+        with self.assertRaises(ValueError):
+            measure.search_starts([])
+
+
 class WorstTest(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(measure.worst({32: 3.5, 33: 4.1}), (33, 4.1))
