@@ -200,7 +200,7 @@ cycles of 12.8 ns, four reference cycles each.
 
 rtl/synth.tcl (``make rtl-synth``) maps serfrac_logic with Yosys 0.69 onto the
 kit's sg13g2 standard cells at the typical Liberty (1.20 V, 25 C). On commit
-509bcab it gives 1000 cells, 154 of them flip-flops, and 15680.7 um² of cell
+510c5aa it gives 1308 cells, 159 of them flip-flops, and 19076.9 um² of cell
 area, with no latch and no unmapped cell. The logic has not been placed,
 routed or timed.
 
@@ -684,44 +684,86 @@ serfrac_logic.
 Figures of the logic
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic's testbench, its reset test and the model bench's runs around the
-RTL have given no figure yet, so the last column below is left empty until
-they are run.
+The logic is judged by two benches that run it in Icarus (cocotb 2.1.0)
+around the phase-domain model. The logic bench (benches/logic.tcl) takes the
+model's parameter sets of the three corners in tests/cases/logic, which
+benches/logic/parameter_sets.py wrote from the model bench's runs on commit
+ba30e21, and runs 102 cases: cold start at every word and corner set, nine
+calibrations that cannot succeed (the ring at 0.6 and 1.7 times its
+frequency and a dead ring), word writes in every state, the widest in-band
+change with auto_recal, a stopped reference, stops just past the watchdog's
+limit, reference gaps during the search, the watchdog at W = 32 with aligned
+edges, the search at slow over sixteen ring phases, band_force cold starts,
+bad bus accesses, reset, and loss of lock at every word at typical, where
+every detector window under a 0.5% error must flag it. The model bench runs
+the logic around its own parameter set at its corner: cold start at every
+word, then at each word two locked windows and a +0.5% and a -0.5% error.
+The figures below come from ``signoff sim`` of both benches on commit
+855d31e (model with the logic in Icarus, on the schematic's blocks).
 
-.. list-table:: Rows of the logic (no figure yet)
+.. list-table:: Rows of the logic
    :header-rows: 1
-   :widths: 14 46 12 28
+   :widths: 14 40 10 12 12 12
 
    * - Row
      - Definition
      - Limit
-     - Figure, run
+     - Typical
+     - Slow
+     - Fast
    * - logic_bench
-     - failed checks of the self-checking logic bench
+     - failed checks of the logic bench, over the three corner sets
      - 0 max
+     - 0
+     -
      -
    * - cal_fail
-     - cases that cannot calibrate and are flagged with cal_fail
+     - calibrations that cannot succeed and end with cal_fail, over the
+       three corner sets
      - 1 min
+     - 9 of 9
+     -
      -
    * - reset
-     - outputs unknown after reset (Icarus)
+     - output bits unknown while reset is held and after it (Icarus)
      - 0 max
+     - 0
+     -
      -
    * - coldstart
      - cold start through bias, band search and acquisition until the
-       output stays within 100 ppm, worst word (model with the RTL)
+       output stays within 100 ppm, worst word (model bench)
      - 5 us max
-     -
+     - 3.47 (W = 35)
+     - 3.59 (W = 34)
+     - 4.28 (W = 32)
    * - lol_flag
-     - frequency errors of +0.5% and -0.5% not flagged, every word (model
-       with the RTL)
+     - frequency errors of +0.5% and -0.5% not flagged in the first full
+       detector window, every word (model bench)
      - 0 max
-     -
+     - 0
+     - 0
+     - 0
    * - lol_pass
-     - locked loops flagged, every word (model with the RTL)
+     - locked loops flagged, every word (model bench)
      - 0 max
-     -
+     - 0
+     - 0
+     - 0
+   * - search_span_left_pct
+     - least fine span left for drift on the band that the search chose,
+       every word (model bench; the project's own row search_span)
+     - 4 min
+     - 6.92
+     - 5.43
+     - 9.72
+
+The cold start is longest at fast, where the search ends on band 0 for W = 32
+and counts it once more. The planted fault of a loss-of-lock threshold of 3
+counts was applied to a copy of commit 510c5aa and made the logic bench
+report 14 failures, every one a detector window under a 0.5% error at W = 32
+to 36 that did not set lol. The logic bench took 98 s of one core, and the
+logic part of the model bench 49 to 51 s a corner.
 
 Blocks
 ------
@@ -1706,18 +1748,18 @@ row not met stands in the pending list.
      - 15.5
      - 18.0
      - loop step runs against the model started locked, not met at typical
-   * - coldstart, lol_flag, lol_pass
+   * - coldstart, lol_flag, lol_pass, logic_bench, cal_fail, reset
      - as specified
      - no figure
      - no figure
      - no figure
-     - model with the RTL, built after that run
-   * - logic_bench, cal_fail, reset, route_drc, antenna, setup_slack, hold_slack
+     - the logic was built after that run (Figures of the logic)
+   * - route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
      - no bench
      - no bench
-     - logic bench (RTL built after that run) and flow (not built)
+     - flow (not built)
 
 Every pump bench sample now starts from a transient power-up of its own
 mismatch sample, and all thirty give a figure (Pump bench: static phase
@@ -1799,12 +1841,11 @@ Not built and not met
 Every item below stands in the pending list (signoff/pending), and no release
 is made while one does.
 
-* The logic's self-checking bench, its Icarus reset test and its OpenROAD
-  flow, and the cold start with band search and the loss-of-lock rows that
-  the model bench is to run around the RTL. The RTL is built (Logic). Its
-  load sequence, built to the word register's timing, and its BIAS state of
-  24 cycles, built to the ring's start-up at slow, have not been run in any
-  bench.
+* The logic's OpenROAD flow (route_drc, antenna, setup_slack and
+  hold_slack). The logic is built, synthesised with Yosys and run in its
+  benches (Logic).
+* A top level that joins the logic to the analog top level. The loop benches
+  drive band, word, load, hold, fast and run from the testbench.
 * The closed-loop bandwidth, 3.67 to 9.23 MHz over the corners against 2.5 to
   7.5 MHz, set by the spread of the tuning slope within each band. A filter
   scaled to centre it was tried and not taken.
@@ -1817,11 +1858,10 @@ is made while one does.
 * The settling run on transistors in CI. The loop runs' start holds every
   node at the dc state of a sweep by .ic, which the design review does not
   yet accept.
-* The planted fault of a loss-of-lock threshold of 3 counts, whose patch is
-  in place but which needs the logic bench to catch it, and that of the ring
-  contact, which comes with the drawn ring. The faults of the reversed
-  band bits and of the filter resistor entered ten times too long are in
-  place and move band_overlap and bandwidth.
+* The planted fault of the ring contact, which comes with the drawn ring.
+  The faults of the reversed band bits, of the filter resistor entered ten
+  times too long and of the loss-of-lock threshold of 3 counts are in place
+  and move band_overlap, bandwidth and logic_bench.
 * Each block's shortest bench run once slow and cold, fast and hot at
   2.375 V, and with passives against transistors.
 
@@ -1835,11 +1875,6 @@ the design review. The main ones are these.
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.
-* The band search ends on the band whose centre is nearest the target by the
-  typical steps, which can be half of an 11% step and one count away. With
-  the ±9.5% fine span of the top bands at slow it can then leave less than
-  the 4% that temperature drift needs, and no search over every word and
-  corner has been run.
 * In the closed loop the charge of each cycle fits a point of zero charge
   about 22 ps from the measured zero of offset, not yet traced.
 * The relock at slow drives the control beyond the measured ±0.4 V, so its

@@ -10,6 +10,11 @@ eight flip-flops retime the terminal count on every phase, and an 8:1 selector
 whose pointer advances by k each feedback cycle passes one window to the PFD.
 The ring is band-switched and tuned differentially by a charge pump and RC
 filter with common-mode feedback. HBT blocks run at 2.5 V and logic at 1.2 V.
+The logic (SystemVerilog, on ref/4) brings the PLL up by itself: it biases
+the ring, finds the band nearest the word by a binary search, acquires in fast
+mode, flags lock and loss of lock from a count of the ring over 512 cycles,
+recalibrates on a loss of lock, and takes the word and control through an APB
+register block.
 
 ```
 ref_in -> refbuf -> pfd -> pump, cmfb, loop_filter == vctl_p/vctl_n ==> ring (8 bands)
@@ -18,6 +23,8 @@ ref_in -> refbuf -> pfd -> pump, cmfb, loop_filter == vctl_p/vctl_n ==> ring (8 
                               ^ P[2:0] <- accumulator P <= P + k (carry sets M = 5)
 tap0 -> out_driver -> clk_p/clk_n      tap0 -> div16 -> cml2cmos -> ring_div16
 bias (bandgap, V/R current, vcm) -> every block     ref_in -> refdiv4 -> clk_logic
+logic (clk_logic): sequencer, band search, lock detector and watchdog, APB registers
+      -> band[2:0], k[2:0], n5, load, hold, fast, run, bias_en;  <- ring_div16
 ```
 
 ## Results
@@ -47,10 +54,17 @@ listed in signoff/pending.
 | random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.87 | 2.57 | 1.44 | model bench, CI of 5f5728a, estimate from simulated sensitivities and device noise |
 | fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -51.9 | -51.9 | -52.7 | spur bench, CI of 5f5728a, schematic offsets through the model's loop |
 | model against the 40-cycle transistor step run (%) | 20 max | 23.3 | 15.5 | 18.0 | loop bench step runs of the CI of 5f5728a against the model started locked, worked by hand as the bench now runs it (not met) |
+| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
+| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
+| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
+| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, signoff sim on 855d31e, logic in Icarus around the model |
+| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, signoff sim on 855d31e, logic in Icarus around the model |
+| outputs unknown after reset | 0 max | 0 | | | logic bench, signoff sim on 855d31e, logic in Icarus |
 
-Every row comes from the `signoff run` that .ci/run made on a clean clone of
-commit 5f5728a in 66 minutes on eight cores, except the settling run on
-transistors. That run ended in SIGNOFF FAIL on its faults check, since the
+Every row of the analog blocks comes from the `signoff run` that .ci/run made
+on a clean clone of commit 5f5728a in 66 minutes on eight cores, except the
+settling run on transistors, and the rows of the logic come from `signoff sim`
+of the logic and model benches on commit 855d31e. That run ended in SIGNOFF FAIL on its faults check, since the
 planted filter-resistor fault cannot be caught while the bandwidth row
 fails without it and its schematic was not netlisted again; the fault now
 remakes the netlists and is listed as pending.
@@ -72,8 +86,14 @@ device noise, and the start-up from 0 V. Bandwidth misses its limit at
 typical and fast, because the ring's tuning slope varies by up to 2.6:1
 within a band, and the model misses the transistor step run at typical by
 23%, because the ring slows once run is released and the model does not.
-The figures, the runs behind them and what is not met are in
-doc/datasheet.rst.
+The logic is judged in Icarus with cocotb around the same model: the logic
+bench (benches/logic.tcl) runs 102 cases on the model's parameter sets of
+the three corners (tests/cases/logic, written from the model bench by
+benches/logic/parameter_sets.py), and the model bench runs the logic around
+its own parameter set for the cold start and the loss-of-lock rows. The logic
+is synthesised with Yosys onto the kit's standard cells; its OpenROAD flow is
+not built yet, and no top level joins it to the analog top level. The
+figures, the runs behind them and what is not met are in doc/datasheet.rst.
 
 ## Setting up and testing
 
@@ -84,21 +104,25 @@ bash .ci/run
 ```
 
 installs the packages the project uses, builds every netlist from its
-schematic and runs the test command, which is
+schematic and the logic's netlist from its RTL, and runs the test command,
+which is
 
 ```
 make test
 ```
 
-It runs the project's own unit tests (`tclsh tests/all.tcl`) and then
-`signoff run` on each configuration in signoff/. `make sim DECK=... CORNER=...`
+It runs the project's own unit tests (`tclsh tests/all.tcl`, with the
+logic's Verilator lint, Icarus compile and Yosys synthesis, and the model's
+Python tests) and then `signoff run` on each configuration in signoff/. `make sim DECK=... CORNER=...`
 runs one bench by hand at one corner.
 
 ## Required tools
 
 Python 3 with NumPy, SciPy and Matplotlib at the versions pinned in
-model/requirements.txt, which `make venv` installs into .venv from PyPI for
-the phase-domain model, ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop, accumulator
+model/requirements.txt for the phase-domain model and cocotb at the version
+pinned in benches/logic/requirements.txt for the logic bench, which `make
+venv` installs into .venv from PyPI, Icarus Verilog (.ci/run installs
+Debian's when the image has none), Verilator, Yosys with read_slang built in, ngspice 45, Debian's ngspice 44.2 at /usr/bin/ngspice (the loop, accumulator
 and cmfb benches run their decks on it, because the image's ngspice 45 is
 built with the predictor and stops decks of several CML blocks; .ci/run
 installs it), xschem, Tcl 8.6
@@ -113,6 +137,7 @@ specification is built and met.
 |---|---|
 | cells | xschem leaf schematics, one folder a block |
 | spice | hand-written SPICE above the leaves, and the top level serfrac |
+| rtl | the logic in SystemVerilog, top level serfrac_logic, and its Yosys script |
 | benches | ngspice decks and the Tcl bench scripts |
 | model | phase-domain loop model (NumPy and SciPy) and its unit tests |
 | signoff | configuration, the locked limits and the pending list |
