@@ -696,7 +696,9 @@ in it and read the specification, the plan's logic, the RTL and the
 datasheet's Logic section. It worked the user's sequences, the clock-domain
 crossings and the band search cycle by cycle, and showed each fault below in
 short Icarus runs of its own on commit 89b3090. Commit 71a795c carries the
-fixes, and each has a case in the logic bench.
+fixes. Each has a case in the logic bench since commit 855d31e, and the
+bench run on a copy with the logic of 89b3090 failed every one of them (40
+failed checks), while on the fixed logic all 102 cases pass.
 
 .. list-table::
    :header-rows: 1
