@@ -56,10 +56,10 @@ module serfrac_regs (
         endcase
     end
 
-    // the synchronised reset gates the bus, so x on the bus gives 0 here while reset
+    // While reset_n is low the bus is ignored, so x on it gives 0 here. An
+    // access in the two cycles that the reset synchroniser still holds is
+    // refused rather than dropped.
     assign pready = 1'b1;
-    // an access in the two cycles that the reset synchroniser still holds is
-    // refused rather than dropped; while reset_n is low the bus is ignored
     assign pslverr = psel && penable && (rst_logic_n ? refused : reset_n);
     assign write_accepted = rst_logic_n && psel && penable && pwrite && !refused;
     assign read_phase = rst_logic_n && psel && !pwrite;
