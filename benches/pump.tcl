@@ -108,7 +108,7 @@ proc write_deck {name offsets measured options} {
 # nodesets. In the power-up, supplies, bias currents and vcm rise together in
 # 200 ns with the pfd held, and the held state is read at 6 us, since the
 # sinks of the class AB cmfb are still coming up at 2.5 us. From there
-# hold falls and the leak deck's initial conditions are pulled onto the filter
+# hold falls and one end of the control range is pulled onto the filter
 # in a short run at the 10 ps step of the measuring decks, because a longer step
 # stops as the reset releases, and a last run settles the idle state for
 # 2 us. Each state must have settled over its last 0.5 us.
@@ -198,53 +198,86 @@ proc worst {figure runs} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# filter nodes at a differential control, for the clamps and the .ic line
+proc control_state {positive negative} {
+    set state [dict create vctl_p $positive vctl_n $negative]
+    foreach side {p n} value [list $positive $negative] {
+        foreach node {mid c1} { dict set state xdut.xfilter.${node}_$side $value }
+    }
+    return $state
+}
+
+# start lines of a deck from the idle state settled with the filter clamped
+# at a control, reached from the held state
+proc idle_start {name control held} {
+    write_start release_$name release $control $held
+    set released [pump::state_lines .ic [run_start release_$name 3e-9]]
+    write_start settle_$name settle $control $released
+    set idle [run_start settle_$name 2e-6 1.5e-6]
+    set ic ".ic"
+    dict for {node value} $control { append ic " v($node)=$value" }
+    return [concat [list $ic] [pump::state_lines .ic $idle [dict keys $control]]]
+}
+
+# offset of zero net charge from -20 and +20 ps in cycles 2 and 3 of a
+# bracket deck and the first estimate in cycle 2 of a refine deck; each deck
+# can append offsets, measured cycles, options and figures of its own
+proc zero_charge {name options bracket_more refine_more} {
+    lassign $bracket_more offsets measured more figures
+    set measured [concat {2 3} $measured]
+    write_deck ${name}_bracket [concat {0 0 -20e-12 20e-12} $offsets] $measured [dict merge $options $more]
+    set bracket [run_deck ${name}_bracket [concat [lmap k $measured {string cat q $k}] $figures]]
+    set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
+    set guess [pump::zero_offset $points]
+
+    lassign $refine_more offsets measured more figures
+    set measured [concat {2} $measured]
+    write_deck ${name}_refine [concat [list 0 0 $guess] $offsets] $measured [dict merge $options $more]
+    set refine [run_deck ${name}_refine [concat [lmap k $measured {string cat q $k}] $figures]]
+    lappend points [list $guess [dict get $refine q2]]
+    return [list [pump::zero_offset $points] $bracket $refine]
+}
+
 set normal {0 0}
 set hold_release {0 {{vdd}} 3.0e-9 {{vdd}} 3.1e-9 0}
 set stress {worst_lv_v worst_vce_v worst_hv_vdb_v}
 cd $dir
 
 if {[catch {
-    # bracket and pump gain
-    set offsets {0 0 -20e-12 20e-12 200e-12 -200e-12}
-    # the free pfd has a latch state for each output, so the bracket and refine
-    # decks start from the held state and the leak deck from the idle one, both
-    # with the outputs low; every node is held there while ngspice solves the
-    # operating point of the deck's own circuit
-    set leak_ic [dict create vctl_p 1.4 vctl_n 1.0]
-    foreach side {p n} value {1.4 1.0} {
-        foreach node {mid c1} { dict set leak_ic xdut.xfilter.${node}_$side $value }
-    }
-    write_start power_up power_up $leak_ic {}
+    # the free pfd has a latch state for each output, so the centre decks
+    # start from the held state and the others from an idle one, all with the
+    # outputs low; every node is held there while ngspice solves the operating
+    # point of the deck's own circuit
+    set controls [dict create high [control_state 1.4 1.0] low [control_state 1.0 1.4]]
+    write_start power_up power_up [dict get $controls high] {}
     set held_state [run_start power_up 6e-6 5.5e-6]
     set held [pump::state_lines .ic $held_state]
-    write_start release release $leak_ic $held
-    set released [pump::state_lines .ic [run_start release 3e-9]]
-    write_start settle settle $leak_ic $released
-    set idle_state [run_start settle 2e-6 1.5e-6]
-    write_deck pump_bracket $offsets {2 3 4 5} [dict create fast $normal hold $hold_release supply 1 start $held]
-    set bracket [run_deck pump_bracket [concat q2 q3 q4 q5 i_pfd i_pump $stress]]
-    set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
-    set guess [pump::zero_offset $points]
+    dict for {end control} $controls { dict set idle $end [idle_start $end $control $held] }
 
-    # refine at the first estimate, then fast mode
+    # centre of the control with pump gain, fast mode in the refine deck
     set edge [expr {$first + 4 * $period - 1.0e-9}]
     set fast [list 0 0 [format %.4g $edge] 0 [format %.4g [expr {$edge + 0.1e-9}]] "{vdd}"]
-    set offsets [list 0 0 $guess 0 0 200e-12 -200e-12]
-    write_deck pump_refine $offsets {2 5 6} [dict create fast $fast hold $hold_release supply 1 start $held]
-    set refine [run_deck pump_refine [concat q2 q5 q6 $stress]]
-    lappend points [list $guess [dict get $refine q2]]
-    set offset [pump::zero_offset $points]
+    lassign [zero_charge pump [dict create fast $normal hold $hold_release supply 1 start $held] \
+                 [list {200e-12 -200e-12} {4 5} {} [concat i_pfd i_pump $stress]] \
+                 [list {0 0 200e-12 -200e-12} {5 6} [dict create fast $fast] $stress]] \
+        offset bracket refine
 
-    # offset and idle drift with the control at one end of its range; the clocks
-    # stop after three cycles, so the pfd stays idle in the leak window
-    set idle [pump::state_lines .ic $idle_state [dict keys $leak_ic]]
-    set ic ".ic"
-    dict for {node value} $leak_ic { append ic " v($node)=$value" }
+    # offset and idle drift at the high end; the clocks stop after three
+    # cycles, so the pfd stays idle in the leak window
     set leak_from [expr {$first + 3 * $period + 0.8e-9}]
     set leak_to [expr {$leak_from + 3 * $period}]
     write_deck pump_leak {0 0 0} {2} [dict create fast $normal hold {0 0} supply 1 cycles 7 \
-        leak [list $leak_from $leak_to] start [concat [list $ic] $idle]]
+        leak [list $leak_from $leak_to] start [dict get $idle high]]
     set leak [run_deck pump_leak [concat q2 qleak $stress]]
+
+    # zero charge at both ends of the control range
+    set runs [list $bracket $refine $leak]
+    foreach end {low high} {
+        set options [dict create fast $normal hold {0 0} supply 1 start [dict get $idle $end]]
+        lassign [zero_charge pump_$end $options [list {} {} {} $stress] [list {} {} {} $stress]] \
+            offset_$end end_bracket end_refine
+        lappend runs $end_bracket $end_refine
+    }
 } message]} {
     puts stderr "pump.tcl: $message"
     exit 1
@@ -265,6 +298,9 @@ if {$icp_up <= 0 || $icp_dn <= 0 || $icp_fast <= 0} {
 puts [format "offset_ps = %.3f" [expr {$offset * 1e12}]]
 puts [format "spe_ps = %.3f" [expr {abs($offset) * 1e12}]]
 puts [format "offset_edge_ps = %.3f" [expr {$offset_edge * 1e12}]]
+puts [format "offset_low_ps = %.3f" [expr {$offset_low * 1e12}]]
+puts [format "offset_high_ps = %.3f" [expr {$offset_high * 1e12}]]
+puts [format "spe_worst_ps = %.3f" [expr {[pump::largest_magnitude [list $offset $offset_low $offset_high]] * 1e12}]]
 puts [format "icp_up_ua = %.3f" [expr {$icp_up * 1e6}]]
 puts [format "icp_dn_ua = %.3f" [expr {$icp_dn * 1e6}]]
 puts [format "icp_fast_ua = %.3f" [expr {$icp_fast * 1e6}]]
@@ -272,5 +308,5 @@ puts [format "leak_pct = %.4f" $leak_pct]
 puts [format "iavdd_pfd_ma = %.4f" [expr {-[dict get $bracket i_pfd] * 1e3}]]
 puts [format "iavdd_pump_ma = %.4f" [expr {-[dict get $bracket i_pump] * 1e3}]]
 foreach figure $stress {
-    puts [format "%s = %.4f" $figure [worst $figure [list $bracket $refine $leak]]]
+    puts [format "%s = %.4f" $figure [worst $figure $runs]]
 }

@@ -58,6 +58,33 @@ test zero-garbled {a point that is not numeric fails} -body {
     pump::zero_offset {{-20e-12 nan-ish} {20e-12 1e-15}}
 } -returnCodes error -match glob -result {point * is not numeric}
 
+# worst offset of the three controls
+
+test largest-known {offsets of -12.5, 3 and 20 ps give 20 ps} -body {
+    format %.3f [expr {[pump::largest_magnitude {-12.5e-12 3e-12 20e-12}] * 1e12}]
+} -result 20.000
+
+test largest-orders {the worst wins negative or positive, first or last} -body {
+    lmap values {{-40e-12 30e-12 10e-12} {10e-12 30e-12 -40e-12} {40e-12 -30e-12 10e-12}
+                 {-10e-12 -30e-12 40e-12} {-30e-12 40e-12 -10e-12}} {
+        format %.1f [expr {[pump::largest_magnitude $values] * 1e12}]
+    }
+} -result {40.0 40.0 40.0 40.0 40.0}
+
+test largest-empty {no offset at all fails} -body {
+    pump::largest_magnitude {}
+} -returnCodes error -result {no values}
+
+test largest-missing {an empty offset among the others fails} -body {
+    pump::largest_magnitude {-12e-12 {} 20e-12}
+} -returnCodes error -result {value '' is not a finite number}
+
+test largest-garbled {an offset that is not a number fails, nan and inf included} -body {
+    lmap value {abc nan inf} {
+        list [catch {pump::largest_magnitude [list 1e-12 $value]} message] $message
+    }
+} -result {{1 {value 'abc' is not a finite number}} {1 {value 'nan' is not a finite number}} {1 {value 'inf' is not a finite number}}}
+
 # pump gain from two offsets
 
 # up of 26 uA, dn of 24 uA, reset pulse of 200 ps

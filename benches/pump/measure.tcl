@@ -51,6 +51,19 @@ proc pump::zero_offset {points} {
     return [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
 }
 
+# the largest magnitude of a list of offsets, which must be finite numbers
+proc pump::largest_magnitude {values} {
+    if {![llength $values]} { error "no values" }
+    set worst 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs($value)}} magnitude] || $magnitude == Inf} {
+            error "value '$value' is not a finite number"
+        }
+        if {$magnitude > $worst} { set worst $magnitude }
+    }
+    return $worst
+}
+
 # pump gain as the slope of the net charge between two offsets
 proc pump::slope {first second} {
     foreach point [list $first $second] {
