@@ -111,7 +111,8 @@ proc write_deck {name offsets measured options} {
 # hold falls and one end of the control range is pulled onto the filter
 # in a short run at the 10 ps step of the measuring decks, because a longer step
 # stops as the reset releases, and a last run settles the idle state for
-# 2 us. Each state must have settled over its last 0.5 us.
+# 3 us, since the cmfb's common-mode node settles with a time constant of
+# about 0.3 us at slow. Each state must have settled over its last 0.5 us.
 set settle_nodes {vctl_p vctl_n xdut.xfilter.c1_p xdut.xfilter.c1_n xdut.cmg xdut.cmn
                   up_p up_n dn_p dn_n xpfd.rst}
 set settle_limit 50e-6
@@ -154,7 +155,7 @@ proc write_start {name stage clamps start} {
     switch -- $stage {
         power_up { lappend deck ".tran 0.5u 6u 0 5n" }
         release { lappend deck ".tran 0.5n 3n 0 10p" }
-        settle { lappend deck ".tran 0.5u 2u 0 5n" }
+        settle { lappend deck ".tran 0.5u 3u 0 5n" }
     }
     lappend deck ".option method=trap interp" ".control" "run" \
         "set filetype=ascii" "write $name.raw" ".endc" ".end"
@@ -213,7 +214,7 @@ proc idle_start {name control held} {
     write_start release_$name release $control $held
     set released [pump::state_lines .ic [run_start release_$name 3e-9]]
     write_start settle_$name settle $control $released
-    set idle [run_start settle_$name 2e-6 1.5e-6]
+    set idle [run_start settle_$name 3e-6 2.5e-6]
     set ic ".ic"
     dict for {node value} $control { append ic " v($node)=$value" }
     return [concat [list $ic] [pump::state_lines .ic $idle [dict keys $control]]]
