@@ -13,55 +13,115 @@ C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=rst}
 C {devices/opin.sym} -400 -480 0 0 {name=p7 lab=q_p}
 C {devices/opin.sym} -400 -460 0 0 {name=p8 lab=q_n}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QF1p model=npn13G2 spiceprefix=X Nx=1}
-T {clock follower half, two devices average the vbe mismatch} 40 -60 0 0 0.2 0.2 {}
+T {clock follower quarter, four devices average the vbe mismatch} 40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=avdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ck_p}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=cke_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QF2p model=npn13G2 spiceprefix=X Nx=1}
-T {clock follower half, two devices average the vbe mismatch} 340 -60 0 0 0.2 0.2 {}
+T {clock follower quarter, four devices average the vbe mismatch} 340 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=avdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ck_p}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=cke_p}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=0.5e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 3000 0 0 {name=QF4p model=npn13G2 spiceprefix=X Nx=1}
+T {clock follower quarter, four devices average the vbe mismatch} 340 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 2970 0 0 {name=l161 lab=avdd}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l162 lab=ck_p}
+C {devices/lab_pin.sym} 320 3030 0 0 {name=l163 lab=cke_p}
+C {devices/lab_pin.sym} 320 3000 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 2800 0 0 {name=QF3p model=npn13G2 spiceprefix=X Nx=1}
+T {clock follower quarter, four devices average the vbe mismatch} 340 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l157 lab=avdd}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l158 lab=ck_p}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l159 lab=cke_p}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=1e-6 l=18.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset, 1 um wide for its match} 640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=cke_p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=ckl_p}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QTp model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, 50 uA} 940 -60 0 0 0.2 0.2 {}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 940 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l11 lab=ckl_p}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=nb}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=tf_p}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.1 V} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 2400 0 0 {name=QT4p model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 940 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=l141 lab=ckl_p}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l142 lab=nb}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=l143 lab=tf_p}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 2200 0 0 {name=QT3p model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 940 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 2170 0 0 {name=l137 lab=ckl_p}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l138 lab=nb}
+C {devices/lab_pin.sym} 920 2230 0 0 {name=l139 lab=tf_p}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 2000 0 0 {name=QT2p model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 940 1940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l133 lab=ckl_p}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l134 lab=nb}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l135 lab=tf_p}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=2e-6 l=21.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.15 V under four sinks at a quarter of the reference density, 2 um wide for its match} 1240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 lab=tf_p}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QF1n model=npn13G2 spiceprefix=X Nx=1}
-T {clock follower half, two devices average the vbe mismatch} 1540 -60 0 0 0.2 0.2 {}
+T {clock follower quarter, four devices average the vbe mismatch} 1540 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l17 lab=avdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l18 lab=ck_n}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l19 lab=cke_n}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QF2n model=npn13G2 spiceprefix=X Nx=1}
-T {clock follower half, two devices average the vbe mismatch} 40 140 0 0 0.2 0.2 {}
+T {clock follower quarter, four devices average the vbe mismatch} 40 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 lab=avdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=ck_n}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=cke_n}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=0.5e-6 l=9.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset} 340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3200 0 0 {name=QF4n model=npn13G2 spiceprefix=X Nx=1}
+T {clock follower quarter, four devices average the vbe mismatch} 40 3140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l169 lab=avdd}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l170 lab=ck_n}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l171 lab=cke_n}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 3000 0 0 {name=QF3n model=npn13G2 spiceprefix=X Nx=1}
+T {clock follower quarter, four devices average the vbe mismatch} 40 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l165 lab=avdd}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l166 lab=ck_n}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l167 lab=cke_n}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=1e-6 l=18.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {extra 0.24 V drop puts the clock high 0.24 V under the asserted reset, 1 um wide for its match} 340 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l25 lab=cke_n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l26 lab=ckl_n}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QTn model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, 50 uA} 640 140 0 0 0.2 0.2 {}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 640 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l27 lab=ckl_n}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l28 lab=nb}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l29 lab=tf_n}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.1 V} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 2600 0 0 {name=QT4n model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 640 2540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=l153 lab=ckl_n}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l154 lab=nb}
+C {devices/lab_pin.sym} 620 2630 0 0 {name=l155 lab=tf_n}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 2400 0 0 {name=QT3n model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 640 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l149 lab=ckl_n}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l150 lab=nb}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l151 lab=tf_n}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 2200 0 0 {name=QT2n model=npn13G2 spiceprefix=X Nx=1}
+T {follower source, one of four that share 50 uA, so the clock high level averages their vbe mismatch} 640 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2170 0 0 {name=l145 lab=ckl_n}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l146 lab=nb}
+C {devices/lab_pin.sym} 620 2230 0 0 {name=l147 lab=tf_n}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=2e-6 l=21.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.15 V under four sinks at a quarter of the reference density, 2 um wide for its match} 940 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l31 lab=tf_n}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RM1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -133,29 +193,53 @@ T {load, 0.3 V at 200 uA, 2 um wide because its match sets the output offset} 12
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l73 lab=avdd}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l74 lab=q_n}
 C {sg13g2_pr/npn13G2.sym} 1500 600 0 0 {name=QS11 model=npn13G2 spiceprefix=X Nx=1}
-T {track while the clock is high, half, sets the timing offset} 1540 540 0 0 0.2 0.2 {}
+T {track while the clock is high, quarter, sets the timing offset, four devices average the vbe mismatch} 1540 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l75 lab=ds}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l76 lab=ckl_p}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l77 lab=ts}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QS21 model=npn13G2 spiceprefix=X Nx=1}
-T {hold while the clock is low, half} 40 740 0 0 0.2 0.2 {}
+T {hold while the clock is low, quarter, as many as the track devices} 40 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l79 lab=hs}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l80 lab=ckl_n}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l81 lab=ts}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 800 0 0 {name=QS12 model=npn13G2 spiceprefix=X Nx=1}
-T {track while the clock is high, half, sets the timing offset} 340 740 0 0 0.2 0.2 {}
+T {track while the clock is high, quarter, sets the timing offset, four devices average the vbe mismatch} 340 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l83 lab=ds}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l84 lab=ckl_p}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l85 lab=ts}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 3800 0 0 {name=QS14 model=npn13G2 spiceprefix=X Nx=1}
+T {track while the clock is high, quarter, sets the timing offset, four devices average the vbe mismatch} 340 3740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 3770 0 0 {name=l177 lab=ds}
+C {devices/lab_pin.sym} 280 3800 0 0 {name=l178 lab=ckl_p}
+C {devices/lab_pin.sym} 320 3830 0 0 {name=l179 lab=ts}
+C {devices/lab_pin.sym} 320 3800 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 3600 0 0 {name=QS13 model=npn13G2 spiceprefix=X Nx=1}
+T {track while the clock is high, quarter, sets the timing offset, four devices average the vbe mismatch} 340 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 3570 0 0 {name=l173 lab=ds}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l174 lab=ckl_p}
+C {devices/lab_pin.sym} 320 3630 0 0 {name=l175 lab=ts}
+C {devices/lab_pin.sym} 320 3600 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QS22 model=npn13G2 spiceprefix=X Nx=1}
-T {hold while the clock is low, half} 640 740 0 0 0.2 0.2 {}
+T {hold while the clock is low, quarter, as many as the track devices} 640 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l87 lab=hs}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l88 lab=ckl_n}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l89 lab=ts}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 3800 0 0 {name=QS24 model=npn13G2 spiceprefix=X Nx=1}
+T {hold while the clock is low, quarter, as many as the track devices} 640 3740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3770 0 0 {name=l185 lab=hs}
+C {devices/lab_pin.sym} 580 3800 0 0 {name=l186 lab=ckl_n}
+C {devices/lab_pin.sym} 620 3830 0 0 {name=l187 lab=ts}
+C {devices/lab_pin.sym} 620 3800 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 3600 0 0 {name=QS23 model=npn13G2 spiceprefix=X Nx=1}
+T {hold while the clock is low, quarter, as many as the track devices} 640 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3570 0 0 {name=l181 lab=hs}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l182 lab=ckl_n}
+C {devices/lab_pin.sym} 620 3630 0 0 {name=l183 lab=ts}
+C {devices/lab_pin.sym} 620 3600 0 0 {name=l184 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 800 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
 T {data} 940 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 770 0 0 {name=l91 lab=q_n}
@@ -218,11 +302,11 @@ C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW_q_n model=cparasitic C=5f spic
 T {wire estimate} 640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l127 lab=q_n}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CFp model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-T {carries the clock edge past RFp, which alone would slow it to 200 ps at slow} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CFp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {carries the clock edge past RFp and the four sinks, which alone would slow it to over 200 ps at slow} 940 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l129 lab=cke_p}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l130 lab=ckl_p}
-C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CFn model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-T {carries the clock edge past RFn, which alone would slow it to 200 ps at slow} 1240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CFn model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {carries the clock edge past RFn and the four sinks, which alone would slow it to over 200 ps at slow} 1240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l131 lab=cke_n}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l132 lab=ckl_n}

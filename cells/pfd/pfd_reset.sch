@@ -70,33 +70,33 @@ C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RA3 w=0.5e-6 l=1.67e-6 model=rppd body
 T {degeneration 0.1 V} 1540 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l33 lab=sa}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD1 w=0.5e-6 l=13.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, 0.7 V at 100 uA} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD1 w=2e-6 l=13.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.7 V at 400 uA, low so that rst still rises fast where it crosses the clock high level of the flops} 40 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l35 lab=avdd}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l36 lab=r_p}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RD2 w=0.5e-6 l=13.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, 0.7 V at 100 uA} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RD2 w=2e-6 l=13.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.7 V at 400 uA, as RD1} 340 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l37 lab=avdd}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l38 lab=r_n}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-T {buffer adds reset delay, driven a vbe down because its load swings 0.7 V} 640 340 0 0 0.2 0.2 {}
+T {buffer, driven a vbe down because its load swings 0.7 V} 640 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l39 lab=x_p}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=e_n}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l41 lab=tr}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-T {buffer adds reset delay, driven a vbe down because its load swings 0.7 V} 940 340 0 0 0.2 0.2 {}
+T {buffer, driven a vbe down because its load swings 0.7 V} 940 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l43 lab=x_n}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l44 lab=e_p}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l45 lab=tr}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=2}
-T {tail 100 uA} 1540 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=8}
+T {tail 400 uA} 1540 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l49 lab=tr}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l50 lab=nb}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l51 lab=sr}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RD3 w=0.5e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RD3 w=2e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {degeneration 0.1 V} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l53 lab=sr}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l54 lab=vss}
@@ -238,3 +238,15 @@ C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RR3 w=0.5e-6 l=2.97e-6 model=rppd body
 T {takes 0.25 V off the rst followers, which see the whole rst swing} 940 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 1570 0 0 {name=l139 lab=avdd}
 C {devices/lab_pin.sym} 900 1630 0 0 {name=l140 lab=cf}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CR model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {holds cf while a fast fall of rst cuts QR1 off, which would put avdd less the low rst across it at -40 C} 1240 1740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1770 0 0 {name=l901 lab=cf}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=l902 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CA_p model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {slows the gate so that the reset pulse, and with it the pump gain, stays as it was with a 100 uA buffer} 1540 1940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 1970 0 0 {name=l903 lab=a_p}
+C {devices/lab_pin.sym} 1500 2030 0 0 {name=l904 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CA_n model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {as CA_p} 40 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l905 lab=a_n}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l906 lab=vss}

@@ -52,46 +52,58 @@ C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=pbias}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l23 lab=avdd}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=avdd}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=2}
-T {drain rail one vbe below avdd keeps the followers under 1.32 V} 40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=4}
+T {drain rail one vbe below avdd keeps the followers under 1.32 V, one unit per 100 uA} 40 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=avdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=avdd}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=rail}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=QE1_up_p model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 340 140 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 340 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=avdd}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l30 lab=up_p}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=ga_up_p}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QE2_up_p model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 640 140 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 640 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l33 lab=avdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l34 lab=up_p}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l35 lab=ga_up_p}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RD_up_p w=2e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {dump gates 50 mV lower keep the idle output switch further off} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 3400 0 0 {name=QE4_up_p model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 640 3340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3370 0 0 {name=l257 lab=avdd}
+C {devices/lab_pin.sym} 580 3400 0 0 {name=l258 lab=up_p}
+C {devices/lab_pin.sym} 620 3430 0 0 {name=l259 lab=ga_up_p}
+C {devices/lab_pin.sym} 620 3400 0 0 {name=l260 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 3200 0 0 {name=QE3_up_p model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 640 3140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l253 lab=avdd}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l254 lab=up_p}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l255 lab=ga_up_p}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l256 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RD_up_p w=4e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {dump gates 50 mV lower at 150 uA keep the idle output switch further off} 940 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l37 lab=ga_up_p}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l38 lab=gd_up_p}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RE_up_p w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RE_up_p w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {keeps MNE under 1.32 V} 1240 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l39 lab=gd_up_p}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l40 lab=ea_up_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MNE_up_p l=2u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 75 uA for a fast falling edge} 1540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MNE_up_p l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 150 uA for a fast falling edge at the output switch gate} 1540 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l41 lab=ea_up_p}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l42 lab=ib}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNB_up_p l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source follower, one vgs down to the sink bases} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNB_up_p l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source follower, one vgs down to the sink bases, 8 um for its match} 40 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l45 lab=rail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l46 lab=ga_up_p}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l47 lab=gb_up_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNG_up_p l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 50 uA} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNG_up_p l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 100 uA, the density of a 4 um follower at 50 uA} 340 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l49 lab=gb_up_p}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l51 lab=vss}
@@ -109,39 +121,51 @@ T {wire estimate} 1240 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l57 lab=gd_up_p}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=QE1_up_n model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 1540 340 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 1540 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l59 lab=avdd}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l60 lab=up_n}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l61 lab=ga_up_n}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QE2_up_n model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 40 540 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 40 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l63 lab=avdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l64 lab=up_n}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l65 lab=ga_up_n}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RD_up_n w=2e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {dump gates 50 mV lower keep the idle output switch further off} 340 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3800 0 0 {name=QE4_up_n model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 40 3740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3770 0 0 {name=l265 lab=avdd}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l266 lab=up_n}
+C {devices/lab_pin.sym} 20 3830 0 0 {name=l267 lab=ga_up_n}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=l268 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=QE3_up_n model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 40 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3570 0 0 {name=l261 lab=avdd}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l262 lab=up_n}
+C {devices/lab_pin.sym} 20 3630 0 0 {name=l263 lab=ga_up_n}
+C {devices/lab_pin.sym} 20 3600 0 0 {name=l264 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RD_up_n w=4e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {dump gates 50 mV lower at 150 uA keep the idle output switch further off} 340 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l67 lab=ga_up_n}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l68 lab=gd_up_n}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RE_up_n w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RE_up_n w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {keeps MNE under 1.32 V} 640 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l69 lab=gd_up_n}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l70 lab=ea_up_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNE_up_n l=2u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 75 uA for a fast falling edge} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNE_up_n l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 150 uA for a fast falling edge at the output switch gate} 940 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l71 lab=ea_up_n}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l72 lab=ib}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNB_up_n l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source follower, one vgs down to the sink bases} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNB_up_n l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source follower, one vgs down to the sink bases, 8 um for its match} 1240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l75 lab=rail}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l76 lab=ga_up_n}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l77 lab=gb_up_n}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNG_up_n l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 50 uA} 1540 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNG_up_n l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 100 uA, the density of a 4 um follower at 50 uA} 1540 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l79 lab=gb_up_n}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l80 lab=ib}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l81 lab=vss}
@@ -159,39 +183,51 @@ T {wire estimate} 640 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 770 0 0 {name=l87 lab=gd_up_n}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 800 0 0 {name=QE1_dn_p model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 940 740 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 940 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 770 0 0 {name=l89 lab=avdd}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l90 lab=dn_p}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l91 lab=ga_dn_p}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QE2_dn_p model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 1240 740 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 1240 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l93 lab=avdd}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=dn_p}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l95 lab=ga_dn_p}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RD_dn_p w=2e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {dump gates 50 mV lower keep the idle output switch further off} 1540 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 4000 0 0 {name=QE4_dn_p model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 1240 3940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 3970 0 0 {name=l273 lab=avdd}
+C {devices/lab_pin.sym} 1180 4000 0 0 {name=l274 lab=dn_p}
+C {devices/lab_pin.sym} 1220 4030 0 0 {name=l275 lab=ga_dn_p}
+C {devices/lab_pin.sym} 1220 4000 0 0 {name=l276 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 3800 0 0 {name=QE3_dn_p model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 1240 3740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 3770 0 0 {name=l269 lab=avdd}
+C {devices/lab_pin.sym} 1180 3800 0 0 {name=l270 lab=dn_p}
+C {devices/lab_pin.sym} 1220 3830 0 0 {name=l271 lab=ga_dn_p}
+C {devices/lab_pin.sym} 1220 3800 0 0 {name=l272 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RD_dn_p w=4e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {dump gates 50 mV lower at 150 uA keep the idle output switch further off} 1540 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 770 0 0 {name=l97 lab=ga_dn_p}
 C {devices/lab_pin.sym} 1500 830 0 0 {name=l98 lab=gd_dn_p}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RE_dn_p w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RE_dn_p w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {keeps MNE under 1.32 V} 40 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l99 lab=gd_dn_p}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l100 lab=ea_dn_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNE_dn_p l=2u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 75 uA for a fast falling edge} 340 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNE_dn_p l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 150 uA for a fast falling edge at the output switch gate} 340 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l101 lab=ea_dn_p}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l102 lab=ib}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNB_dn_p l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source follower, one vgs down to the sink bases} 640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNB_dn_p l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source follower, one vgs down to the sink bases, 8 um for its match} 640 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l105 lab=rail}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l106 lab=ga_dn_p}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l107 lab=gb_dn_p}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNG_dn_p l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 50 uA} 940 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNG_dn_p l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 100 uA, the density of a 4 um follower at 50 uA} 940 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l109 lab=gb_dn_p}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l110 lab=ib}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l111 lab=vss}
@@ -209,39 +245,51 @@ T {wire estimate} 40 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l117 lab=gd_dn_p}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 1200 0 0 {name=QE1_dn_n model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 340 1140 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 340 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l119 lab=avdd}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l120 lab=dn_n}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l121 lab=ga_dn_n}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=QE2_dn_n model=npn13G2 spiceprefix=X Nx=1}
-T {follower half, two devices average the vbe mismatch} 640 1140 0 0 0.2 0.2 {}
+T {follower quarter, four devices average the vbe mismatch} 640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l123 lab=avdd}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l124 lab=dn_n}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l125 lab=ga_dn_n}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RD_dn_n w=2e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {dump gates 50 mV lower keep the idle output switch further off} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 4400 0 0 {name=QE4_dn_n model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 640 4340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 4370 0 0 {name=l281 lab=avdd}
+C {devices/lab_pin.sym} 580 4400 0 0 {name=l282 lab=dn_n}
+C {devices/lab_pin.sym} 620 4430 0 0 {name=l283 lab=ga_dn_n}
+C {devices/lab_pin.sym} 620 4400 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 4200 0 0 {name=QE3_dn_n model=npn13G2 spiceprefix=X Nx=1}
+T {follower quarter, four devices average the vbe mismatch} 640 4140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 4170 0 0 {name=l277 lab=avdd}
+C {devices/lab_pin.sym} 580 4200 0 0 {name=l278 lab=dn_n}
+C {devices/lab_pin.sym} 620 4230 0 0 {name=l279 lab=ga_dn_n}
+C {devices/lab_pin.sym} 620 4200 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RD_dn_n w=4e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {dump gates 50 mV lower at 150 uA keep the idle output switch further off} 940 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l127 lab=ga_dn_n}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l128 lab=gd_dn_n}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RE_dn_n w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RE_dn_n w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {keeps MNE under 1.32 V} 1240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l129 lab=gd_dn_n}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l130 lab=ea_dn_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNE_dn_n l=2u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 75 uA for a fast falling edge} 1540 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNE_dn_n l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 150 uA for a fast falling edge at the output switch gate} 1540 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l131 lab=ea_dn_n}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l132 lab=ib}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB_dn_n l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source follower, one vgs down to the sink bases} 40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB_dn_n l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source follower, one vgs down to the sink bases, 8 um for its match} 40 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l135 lab=rail}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l136 lab=ga_dn_n}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l137 lab=gb_dn_n}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MNG_dn_n l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {follower source 50 uA} 340 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MNG_dn_n l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {follower source 100 uA, the density of a 4 um follower at 50 uA} 340 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=l139 lab=gb_dn_n}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l140 lab=ib}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l141 lab=vss}
