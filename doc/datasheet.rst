@@ -826,17 +826,17 @@ feed the other blocks through their ib pins. The planned column is the current o
    * - pfd
      - two CML flip-flops, AND, reset delay, held in reset while hold is
        high or run is low
-     - 1.258
+     - 1.53
      - 0
      - 1.2
-     - pfd_tran
+     - pump bench at typical, 66c0a00
    * - pump_filter
      - charge pump, cmfb with class AB sources and sinks on C1, loop
        filter, fast and hold switches
-     - 0.677
+     - 1.26
      - 0
      - 0.7
-     - pump bench
+     - pump bench at typical, 66c0a00
    * - out_driver
      - two CML stages into 150 fF per side
      - 4.30
@@ -1660,10 +1660,16 @@ row not met stands in the pending list.
      - ring, schematic (the project's own row)
    * - static_phase, worst sample
      - 25 ps max
-     - 13.13
-     - 19.64
-     - 10.57
-     - pump, 10 mismatch samples, schematic
+     - 9.42
+     - 15.72
+     - 7.74
+     - pump, signoff sim on 66c0a00 (40 samples at slow, 10 at typical and fast), schematic
+   * - static_phase_controls, worst sample and control
+     - 25 ps max
+     - 14.78
+     - 19.08
+     - 15.18
+     - pump, signoff sim on 66c0a00, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged at slow)
    * - word_register
      - 0 max
      - 0
@@ -1869,9 +1875,14 @@ Design faults known and not fixed yet stand in the pending list as cases of
 the design review. The main ones are these.
 
 * Releasing the divider's clears still steps its bias line by 18 to 25 mV.
-* At ss, 2.375 V and -40 C the PFD's tails dip to 0.230 V of VCE while the
-  clock pair crosses, and the PFD's reset pulse runs from 158 ps at fast to
-  304 ps at slow.
+* At ss, 2.375 V and -40 C the PFD's tails dip to 0.269 V of VCE while the
+  clock pair crosses, and the PFD's reset pulse runs from 126 ps at fast to
+  249 ps at slow.
+* The PFD and pump draw 1.53 and 1.26 mA at typical, above the 1.2 and
+  0.7 mA planned, since the static phase repair (Static phase offset under
+  mismatch at the slow corner). The static phase error over 40 samples at
+  slow is met, with an rms of 8.2 ps that leaves the limit about 2.7 sigma
+  away, so another set of samples may miss it.
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.
@@ -1886,8 +1897,8 @@ the design review. The main ones are these.
   cml2cmos follower stops some runs with NaN in its self-heating. Such a run
   is made once more at a shorter step, and the delay fit of the settling
   run starts once more from another sweep, but the cause is not traced.
-* The idle leak of two fast pump samples is just over the 0.3% of Icp that
-  the plan allows.
+* The idle leak of the pump reaches 0.552% of Icp in a fast sample, above
+  the 0.3% of Icp that the plan allows.
 
 Plots
 -----

@@ -247,15 +247,11 @@ who read the schematics and benches and ran short simulations of their own.
        strobe taken from the synchroniser's master reads a mixed period of
        41 eighths and exits 1.
    * - B5
-     - A series resistor slows the PFD clock edge, which turns HBT mismatch
-       into static phase error (36.8 ps at slow, seed 3).
+     - Device offsets in the PFD flops and pump input followers move switching
+       instants into static phase error (37.1 ps at slow).
      - serious
-     - Not fixed yet. A level shift with no slow RC. After the held reset
-       went into the PFD, with the clock path unchanged, the worst of ten
-       seeds at slow is 19.0 ps (pump bench, schematic, sign-off run of
-       commit 773bf1f).
-     - Pump bench spe_ps, ten seeds a corner (static_phase pending, three
-       fast seeds give no figure).
+     - Faster reset edge, four-device clock paths and pump followers.
+     - Project row static_phase_controls, 40 samples at slow.
    * - B6
      - The pump's dumps return to vcm rather than to a replica of the
        control, which moves charge when the control sits off centre.

@@ -1,94 +1,113 @@
 Static phase offset under mismatch at the slow corner
 =====================================================
 
-The offset of the PFD and pump is set by how far a device offset moves a switching instant, which is the
-offset divided by the slope of the signal at that switch. The kit draws the HBT emitter area of every
-npn13G2 instance with a 10% sigma whatever its Nx, which is about 3.4 mV of VBE at 125 C, so a larger device
-does not help and only parallel instances average it out. At the slow corner, with no mismatch, a 5 mV
-offset moved the static phase offset by the following amounts (pump bench decks, schematic).
+Cause
+-----
 
-=====================================================  ==========
-Offset of 5 mV at                                      Shift (ps)
-=====================================================  ==========
-one clock follower of the reference flip-flop          7.4
-one slave clock transistor of the reference flip-flop  6.5
-one of the two input followers of up_p in the pump     3.0
-the source follower of up_p in the pump                3.2
-one PMOS output switch gate                            2.8
-one of the two sink switch halves                      1.9
-=====================================================  ==========
+The static phase offset of the PFD and pump is set by how far a device
+offset moves a switching instant, which is the offset divided by the slope
+of the signal at that switch. The kit draws the emitter area of every npn13G2
+instance with a 10% sigma whatever its Nx (about 3.4 mV of VBE at 125 C) and
+the MOS threshold with 3.9 mV (NMOS) and 2.2 mV (PMOS) over the square root
+of the area in square micrometres, so only parallel instances or a larger
+MOS area average it out. The end of each PFD pulse is set where rst overtakes
+the flop's own high clock on the shared tails. In the circuit of commit
+2107106, rst crossed that clock level at 1.07 mV/ps, on the slow RC tail of
+a 100 uA reset buffer. Every offset that moved a flop's clock high level
+(clock followers, the level sink and its level shift resistor) therefore
+moved the end of its pulse by about 1 ps a millivolt. In the pump the output
+switches turn on at the falling edge of the input followers, which a 75 uA
+follower source slew-limits. Over 40 mismatch samples at slow the offset at
+the control's centre had an rms of 12.8 ps. Two samples exceeded 25 ps at
+the worst of -0.4, 0 and +0.4 V of control: 37.117 ps (sample 14) and
+32.905 ps (sample 37). These figures come from signoff sim of bench pump on
+the circuit of 2107106 (schematic, Debian's ngspice 44.2), as do all the
+figures below.
 
-The pump input followers and sink switches were split into two parallel devices each, and so were the
-clock followers and slave clock transistors of the flip-flops. Doubling the clock follower current moved the
-first figure only from 7.4 to 6.6 ps and was not kept.
+Fix
+---
 
-This is not closed. With seeds 1 to 6 at the slow corner the magnitude was 6.5, 26.3, 43.3, 24.9, 19.9
-and 13.6 ps, so two of six samples exceed the 25 ps of the specification. After the reset pulse was trimmed
-back to 200 ps at typical, seeds 1 to 3 gave 6.6, 23.4 and 36.8 ps at the slow corner and seeds 1 and 2 gave
-3.1 and 16.0 ps at typical. Faster clock edges inside the
-flip-flops and a larger swing at the pump switches are the next steps.
+* The reset buffer's load is 0.7 V at 400 uA, a quarter of the resistance
+  of the 100 uA load. rst now crosses the clock high level at 2.4 mV/ps at
+  slow. That slope was read off a hand run of the refine deck of an
+  intermediate circuit with the same reset buffer but without the
+  capacitors on the AND outputs.
+* Each flop's clock followers, clock level sinks and slave clock pairs are
+  four parallel devices. The sinks run under 0.15 V of degeneration (RT
+  2 um wide), RF is 1 um wide, and CF is 10 um square.
+* The pump's input followers are four devices at 150 uA, with RD and RE
+  halved in resistance so that the dump gates stay 50 mV lower. The sink
+  followers MNB are 8 um wide at 100 uA.
+* CR (8 um square) on cf keeps QR1 under 1.6 V. Without it, a fast fall of
+  rst cut QR1 off and put avdd less the low rst across it: 1.597 V at ss,
+  2.375 V and -40 C, then 1.463 V with CR (PFD tristate bench).
+* CA_p and CA_n (2.4 um square) on the AND outputs lengthen the reset
+  pulse again. The pump gain that the bench measures, the charge per
+  picosecond of offset, rises as the reset pulse shortens. A reset pulse
+  about 57 ps shorter at fast raised it by 2.2% and at slow by 3.4%. The
+  model's peaking at fast sits at 1.99 dB against 2 dB, and lower gain
+  raises it (1% less gives 2.008 dB). The bandwidth at slow sits at
+  7.32 MHz against 7.5 MHz, and more gain raises it. The gain therefore has
+  to stay within about 0% to -0.3% at fast and within +2% at slow.
+
+Result
+------
+
+The figures are from signoff sim of bench pump on the circuit of commit
+66c0a00 (schematic), 40 samples at slow and 10 at typical and fast.
+
+* At slow, all 40 samples stay within 25 ps. The worst of -0.4, 0 and +0.4 V
+  is 19.084 ps (sample 37), and the worst at the centre is 15.718 ps. The rms
+  at the centre is 8.2 ps, so the limit sits at about 2.7 sigma beyond the
+  systematic 3 ps at the control's ends. With a Gaussian spread, a set of 40
+  samples would then hold a sample over 25 ps about one time in four. The spread is smaller than before but not yet wide of the limit.
+* The worst at the centre is 9.423 ps at typical and 7.742 ps at fast. The
+  worst of the three controls is 14.78 ps at typical and 15.176 ps at fast.
+* The nominal pump gain moved from 25.617 and 25.348 uA (up and down) to
+  25.573 and 25.485 uA at fast, and from 24.768 and 24.868 uA to 24.85 and
+  25.214 uA at slow.
+* The PFD draws 1.53 mA and the pump 1.26 mA at typical, above the 1.2 and
+  0.7 mA planned.
+* The idle leak of the mismatch samples rose to at most 0.552% of Icp at
+  fast (from 0.325%), for a reason not traced (pending pump_leak_budget).
+
+Attempts
+--------
+
+Each attempt was judged by signoff sim of bench pump over 40 samples at
+slow (schematic), with its nominal pump gain at fast and slow.
+
+1. The reset buffer at 200 uA, four clock level sinks, the wider RF and RT,
+   the 10 um CF, the pump followers at 150 uA, and the sink followers at
+   twice the width and current. Worst 20.366 ps, rms 8.5 ps. The fast gain
+   fell 1.2%, which puts the model's peaking at fast over 2 dB, and QR1
+   reached 1.597 V at -40 C. Not kept.
+2. Attempt 1 with the sink followers as before and CR on cf. Worst
+   27.340 ps (sample 18), rms 7.8 ps.
+3. Attempt 2 with the sink followers at four times the area and current.
+   Worst 26.208 ps (sample 18), rms 6.8 ps. The fast gain fell 1.1%.
+4. Attempt 3 with the reset buffer at 400 uA and the pump's unit sources
+   3.6% wider. Worst 24.207 ps, rms 6.3 ps. The slow gain rose 2.6%, which
+   would take the bandwidth at slow over 7.5 MHz. Not kept. The PFD
+   tristate bench found no operating point at fast with these sink
+   followers.
+5. Attempt 2 with the reset buffer at 400 uA and the CA capacitors. Worst
+   27.997 ps (sample 19), rms 8.9 ps.
+6. Attempt 5 with four clock followers and four devices in each slave clock
+   half, and the sink followers at 8 um and 100 uA. This is the circuit
+   built now (Result).
+
+Attempts add devices, and adding devices changes which mismatch draw each
+device receives under a fixed seed. The rms of one set of 40 samples is
+therefore known to about 11%, and the worst sample differs from set to set
+by more than the attempts differ in their rms. A larger swing at the pump's
+switching pairs, for example a gain stage in place of the input followers,
+is the step that would put the limit well beyond the spread.
 
 Every sample with the class AB cmfb
 -----------------------------------
 
-With the class AB cmfb, three of the thirty samples gave no figure (fast 6 and
-7, typical 6) until the pump bench started its decks from a transient power-up
-of each sample. None of the three was a fault of the circuit. The note on the
-operating points of the pump bench's mismatch samples gives the causes and the
-start. The table gives every sample of the present design (`signoff sim` of
-bench pump with two samples at a time, commit a44b03c, schematic, start runs
-on Debian's ngspice 44.2 and decks on the image's ngspice 45, run folders
-runs/static-phase-typical, runs/static-phase-slow and runs/static-phase-fast).
-
-======== ====== ======== ======= ======= ========= ======== ============= ============
-corner   sample spe (ps) up (uA) dn (uA) fast (uA) leak (%) worst vce (V) worst lv (V)
-======== ====== ======== ======= ======= ========= ======== ============= ============
-typical  1      12.456   25.319  25.200  104.960   0.0096   1.5521        1.2121
-typical  2      0.797    25.081  25.134  105.163   0.0374   1.5256        1.2275
-typical  3      5.394    25.243  25.005  106.601   0.0444   1.5428        1.2201
-typical  4      1.428    25.032  24.462  102.983   0.2120   1.5228        1.2142
-typical  5      1.034    25.156  25.059  105.031   0.1220   1.5316        1.2296
-typical  6      2.713    24.948  24.646  104.027   0.0878   1.5193        1.2186
-typical  7      3.353    24.957  24.982  105.337   0.1958   1.5391        1.2291
-typical  8      4.419    25.291  24.865  104.947   0.0579   1.5061        1.2252
-typical  9      12.342   24.950  25.382  105.430   0.0678   1.5301        1.2169
-typical  10     13.126   24.941  24.816  104.542   0.1170   1.5471        1.2205
-slow     1      19.639   24.822  24.895  93.866    0.0404   1.5541        1.1556
-slow     2      4.746    24.566  24.889  94.205    0.0583   1.5236        1.1714
-slow     3      11.956   24.939  24.826  95.958    0.0050   1.5499        1.1655
-slow     4      0.703    24.617  24.239  92.208    0.1476   1.5265        1.1584
-slow     5      0.562    24.745  24.845  94.106    0.1011   1.5381        1.1733
-slow     6      1.796    24.501  24.431  93.063    0.0126   1.5211        1.1631
-slow     7      4.203    24.625  24.866  94.667    0.0489   1.5362        1.1717
-slow     8      10.639   24.912  24.699  94.422    0.0893   1.4974        1.1691
-slow     9      16.347   24.556  25.197  94.743    0.0865   1.5344        1.1617
-slow     10     18.633   24.563  24.688  93.740    0.0268   1.5371        1.1645
-fast     1      8.973    25.761  25.557  110.409   0.0240   1.5429        1.3273
-fast     2      1.503    25.509  25.422  110.471   0.0336   1.5463        1.3266
-fast     3      2.847    25.560  25.248  111.153   0.0867   1.5231        1.3305
-fast     4      2.983    25.480  24.706  108.028   0.3247   1.5521        1.3270
-fast     5      3.195    25.516  25.383  110.148   0.1516   1.5428        1.3287
-fast     6      3.289    25.321  24.876  109.190   0.1812   1.5416        1.3329
-fast     7      1.998    25.265  25.120  110.234   0.3059   1.5214        1.3288
-fast     8      2.204    25.628  25.093  109.702   0.1001   1.5622        1.3275
-fast     9      9.650    25.326  25.613  110.292   0.1018   1.5289        1.3380
-fast     10     10.567   25.268  25.091  109.605   0.2021   1.5272        1.3295
-======== ====== ======== ======= ======= ========= ======== ============= ============
-
-The worst sample gives 13.126 ps at typical (sample 10), 19.639 ps at slow
-(sample 1) and 10.567 ps at fast (sample 10), within the 25 ps of the
-specification at every corner on the schematic. The three samples that had
-failed give 2.713 ps (typical 6), 3.289 ps (fast 6) and 1.998 ps (fast 7).
-Where a sample also ran with the earlier start (typical 1 to 5 and 7 to 10,
-fast 1 to 5 and 8 to 10, on commit c35a6c1 in runs/static-phase-typical0 and
-runs/static-phase-fast0), its static phase error agrees within 0.011 ps.
-
-The leak figure is taken with the control at 1.4 and 1.0 V, the end of its
-range. It exceeds the 0.3% of Icp that the serfrac architecture, Budgets,
-gives all continuous differential currents together in fast samples 4
-(0.325%) and 7 (0.306%). Every fast sample puts an LV device at 1.327 to
-1.338 V, above the 1.32 V rule. The highest is the drain to source voltage of
-MN3 in the pump (fast sample 9, refine deck, runs/static-phase-dbg/fast9).
-The worst HBT, at 1.562 V, is QV1 of the PFD reset (fast sample 8, bracket
-deck, runs/static-phase-dbg/fast8). The runs
-took 441 s at typical, 423 s at slow and 280 s at fast of wall time.
+With the class AB cmfb, three pump bench samples of an earlier circuit gave
+no figure until the bench started its decks from a transient power-up of
+each sample. The note on the operating points of the pump bench's mismatch
+samples gives the causes and the start.

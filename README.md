@@ -40,7 +40,8 @@ listed in signoff/pending.
 | lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 5f5728a, schematic |
 | highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 5f5728a, schematic |
 | least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 5f5728a, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.13 | 19.64 | 10.57 | pump bench, CI of 5f5728a, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 9.42 | 15.72 | 7.74 | pump bench, signoff sim on 66c0a00 (40 samples at slow), schematic |
+| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 14.78 | 19.08 | 15.18 | pump bench, signoff sim on 66c0a00 (40 samples at slow, 10 at typical and fast), schematic |
 | word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 5f5728a, schematic |
 | control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 5f5728a, schematic |
 | control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 5f5728a, schematic |
