@@ -243,7 +243,7 @@ T {holds cf while a fast fall of rst cuts QR1 off, which would put avdd less the
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l901 lab=cf}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l902 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CA_p model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
-T {slows the gate so that the reset pulse, and with it the pump gain, stays as it was with a 100 uA buffer} 1540 1940 0 0 0.2 0.2 {}
+T {lengthens the reset pulse, which the 400 uA buffer shortened, so that the pump gain stays within 0.5% at fast and 1.4% at slow of its value with a 100 uA buffer} 1540 1940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l903 lab=a_p}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l904 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CA_n model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
