@@ -242,11 +242,11 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CR model=cap_cmim w=8e-6 l=8e-6 m
 T {holds cf while a fast fall of rst cuts QR1 off, which would put avdd less the low rst across it at -40 C} 1240 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l901 lab=cf}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l902 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CA_p model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
-T {lengthens the reset pulse, which the 400 uA buffer shortened, so that the pump gain stays within 0.5% at fast and 1.4% at slow of its value with a 100 uA buffer} 1540 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CA_p model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+T {lengthens the reset pulse, which sets the pump gain: 3.2 um square gives 25.2 uA at slow and 27.2 uA at fast (model bench, schematic), which keep the bandwidth at slow under 7.5 MHz and the peaking at fast under 2 dB} 1540 1940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l903 lab=a_p}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l904 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CA_n model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CA_n model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 T {as CA_p} 40 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l905 lab=a_n}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l906 lab=vss}
