@@ -826,17 +826,17 @@ feed the other blocks through their ib pins. The planned column is the current o
    * - pfd
      - two CML flip-flops, AND, reset delay, held in reset while hold is
        high or run is low
-     - 1.53
+     - 1.99
      - 0
      - 1.2
-     - pump bench at typical, 66c0a00
+     - pump bench at typical, CI of cfac477, mean of 10 samples
    * - pump_filter
      - charge pump, cmfb with class AB sources and sinks on C1, loop
        filter, fast and hold switches
      - 1.26
      - 0
      - 0.7
-     - pump bench at typical, 66c0a00
+     - pump bench at typical, CI of cfac477, mean of 10 samples
    * - out_driver
      - two CML stages into 150 fF per side
      - 4.30
@@ -1328,7 +1328,7 @@ count of reference cycles that the model chooses (the smallest of 16 to 512
 after which the return to normal mode stays within 100 ppm), timed until the
 output stays within 100 ppm of the new word.
 
-.. list-table:: Parameters measured by the model bench in the sign-off run of 5f5728a (schematic, Debian's ngspice 44.2)
+.. list-table:: Parameters measured by the model bench in the sign-off run of cfac477 (schematic, Debian's ngspice 44.2)
    :header-rows: 1
 
    * - Parameter
@@ -1337,19 +1337,19 @@ output stays within 100 ppm of the new word.
      - Fast
      - Deck
    * - Pump gain, normal (uA)
-     - 25.96
-     - 25.16
-     - 26.65
+     - 26.39
+     - 25.18
+     - 27.19
      - model_pump_normal
    * - Pump gain, fast mode (uA)
-     - 94.39
-     - 86.91
-     - 98.27
+     - 95.20
+     - 86.45
+     - 99.69
      - model_pump_fast
    * - PFD reset pulse (ps)
-     - 213.2
-     - 304.0
-     - 157.6
+     - 184.8
+     - 273.1
+     - 135.4
      - model_pump_normal
    * - R a side (kohm)
      - 6.360
@@ -1382,12 +1382,12 @@ output stays within 100 ppm of the new word.
      - 1.7697
      - model_ring_b4
    * - Start-up from 0 V (us)
-     - 0.512
-     - 0.783
+     - 0.521
+     - 0.787
      - 0.245
      - coldstart_supply, coldstart_ring
 
-.. list-table:: Model figures on the parameters above (model, sign-off run of 5f5728a)
+.. list-table:: Model figures on the parameters above (model, sign-off run of cfac477)
    :header-rows: 1
 
    * - Figure
@@ -1397,24 +1397,24 @@ output stays within 100 ppm of the new word.
      - Fast
    * - bandwidth_min_mhz
      - 2.5 MHz min
-     - 3.94
+     - 4.00
      - 4.15
-     - 3.67
+     - 3.74
    * - bandwidth_max_mhz
      - 7.5 MHz max
-     - 8.57
+     - 8.72
      - 7.32
-     - 9.23
+     - 9.43
    * - peaking_db
      - 2 dB max
-     - 1.59
+     - 1.57
      - 1.32
-     - 1.99
+     - 1.97
    * - phase_margin_deg
      -
-     - 66.5
      - 66.6
-     - 63.4
+     - 66.6
+     - 63.7
    * - slope_spread
      -
      - 2.16
@@ -1422,14 +1422,14 @@ output stays within 100 ppm of the new word.
      - 2.62
    * - icp_r_v
      -
-     - 0.165
+     - 0.168
      - 0.179
-     - 0.152
+     - 0.155
    * - relock_us
      - 1 us max
      - 0.496
      - 0.662
-     - 0.374
+     - 0.378
    * - fast_cycles
      -
      - 192
@@ -1437,14 +1437,14 @@ output stays within 100 ppm of the new word.
      - 128
    * - jitter_ps
      - 8 ps max at slow
-     - 1.87
+     - 1.86
      - 2.57
-     - 1.44
+     - 1.42
    * - jitter_share_ring_pct
      -
-     - 82.4
+     - 82.5
      - 85.7
-     - 81.1
+     - 81.3
    * - jitter_share_bias_pct
      -
      - 11.1
@@ -1457,27 +1457,27 @@ output stays within 100 ppm of the new word.
      - 7.6
    * - jitter_share_pump_pct
      -
-     - 1.3
-     - 0.9
-     - 1.7
+     - 1.1
+     - 0.8
+     - 1.5
    * - jitter_share_reference_pct
      -
      - 0.28
      - 0.25
-     - 0.31
+     - 0.32
    * - cpu_s
      -
-     - 485
-     - 518
-     - 560
+     - 190
+     - 202
+     - 211
    * - wall_s
      -
-     - 369
-     - 402
-     - 411
+     - 183
+     - 186
+     - 189
 
-The bandwidth misses its limit at typical and fast. Icp·R is 0.165, 0.179 and
-0.152 V, which centres the crossover on each corner's slopes, but the
+The bandwidth misses its limit at typical and fast. Icp·R is 0.168, 0.179 and
+0.155 V, which centres the crossover on each corner's slopes, but the
 steering pair's tuning curve is S-shaped. Its slope at ±0.4 V is 0.5 to 0.6 of
 its value at the centre, and a 4% drift moves the lock point that far, so
 Kvco/N varies by 1.7 to 2.6:1 within one band and a pump current code from
@@ -1528,7 +1528,7 @@ the step run's UP and DN), starts the model locked with the run's measured
 first offset, and prints the largest difference per reference cycle as a
 share of that offset (step_error_pct).
 
-.. list-table:: Model against the 40-cycle step runs of the sign-off run of 5f5728a
+.. list-table:: Model against the 40-cycle step runs of the sign-off run of cfac477
    :header-rows: 1
 
    * - Corner
@@ -1537,30 +1537,28 @@ share of that offset (step_error_pct).
      - step_error_pct, model locked
      - Release shift on C1 (mV)
    * - typical
-     - 78.1
-     - 7.5
-     - 23.3
-     - -1.61
-   * - slow
-     - 79.2
-     - 2.2
-     - 15.5
-     - -1.63
-   * - fast
      - 78.0
-     - 3.8
-     - 18.0
-     - -1.27
+     - 5.6
+     - 20.25
+     - -1.64
+   * - slow
+     - 79.3
+     - 5.5
+     - 19.73
+     - -1.62
+   * - fast
+     - 78.1
+     - 2.1
+     - 15.24
+     - -1.29
 
 The model falls faster over the first 15 cycles and then settles through
 zero to about -8 ps, while the transistor run keeps a slow positive tail. Once run is released the ring in the whole IP runs slower than the
 preset made before the release, which the loop meets with about 1.3 to
-1.6 mV more on C1, and the model has no such shift. That sign-off run
-started the model from the shift and printed 7.37, 7.08 and 7.58%, but the
-shift read off C1 holds part of the step's own charge and let a model with
-1.5 times the pump gain pass, so the bench no longer uses it. The figures in
-the table were worked from that run's step runs and parameter sets with the
-bench's own procedures and the model started locked, as the bench now runs
+1.6 mV more on C1, and the model has no such shift. An earlier sign-off run
+(commit 5f5728a) started the model from the shift and printed 7.37, 7.08
+and 7.58%, but the shift read off C1 holds part of the step's own charge and
+let a model with 1.5 times the pump gain pass, so the bench no longer uses
 it. The limit is 20%, so the row stands unmet at typical.
 
 .. figure:: step_response.png
@@ -1580,7 +1578,7 @@ each sample gives the feedback edge offset of every pointer value less its
 eighth of a ring period. The model turns the eight offsets into the periodic
 phase error of every fractional word and its sidebands through the loop.
 
-.. list-table:: Fractional spur in the sign-off run of 5f5728a (schematic offsets, model loop)
+.. list-table:: Fractional spur in the sign-off run of cfac477 (schematic offsets, model loop)
    :header-rows: 1
 
    * - Corner
@@ -1589,7 +1587,7 @@ phase error of every fractional word and its sidebands through the loop.
      - Limit
    * - typical
      - 2.59 to 6.37
-     - -51.9
+     - -51.8
      - -35 dBc max
    * - slow
      - 3.92 to 9.08
@@ -1597,7 +1595,7 @@ phase error of every fractional word and its sidebands through the loop.
      - -35 dBc max
    * - fast
      - 1.89 to 4.75
-     - -52.7
+     - -52.6
      - -35 dBc max
 
 The spread is over the 3 ps per phase that the noise budget allows at every
@@ -1608,21 +1606,16 @@ Sign-off results
 ----------------
 
 The figures below come from the ``signoff run`` made by .ci/run on a clean
-clone of commit 5f5728a, which took 66 minutes on eight cores. Its spec check
-ended open with 17 of 29 rows met after 57 minutes. Its faults check failed,
-because the bandwidth row that the filter-resistor fault is to move fails
-without the fault too, and because the fault's patched schematic was not
-netlisted again, so that run judged the unpatched filter. The fault now
-remakes the netlists and stands in the pending list until the bandwidth row
-is met. Every transistor figure is from the
-schematic with estimated wire loads, lock comes from the settling run with
-behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb,
-filter and bias, and the loop rows of the model come from the model on block
-parameters measured in the same run. That run started the model of the
-agreement row from a release shift that the loop bench no longer uses, so
-that row's figures are worked from its step runs as the bench now runs them
-(Phase-domain loop model). A row with no bench yet has no figure, and every
-row not met stands in the pending list.
+clone of commit cfac477, which took 44 minutes on eight cores. Its spec
+check ended open with 24 of 31 items met after 41 minutes, and its faults
+check ended open, because the bandwidth row that the filter-resistor fault is
+to move fails without the fault too. Every item that failed stands in the
+pending list, so the run ended in SIGNOFF OPEN. Every transistor figure is
+from the schematic with estimated wire loads, lock comes from the settling
+run with behavioural ring and dividers around the transistor refbuf, PFD,
+pump, cmfb, filter and bias, and the loop rows of the model come from the
+model on block parameters measured in the same run. A row with no bench yet
+has no figure, and every row not met stands in the pending list.
 
 .. list-table:: Sign-off results
    :header-rows: 1
@@ -1660,16 +1653,16 @@ row not met stands in the pending list.
      - ring, schematic (the project's own row)
    * - static_phase, worst sample
      - 25 ps max
-     - 9.42
-     - 15.72
-     - 7.74
-     - pump, signoff sim on 66c0a00 (40 samples at slow, 10 at typical and fast), schematic
+     - 11.08
+     - 17.54
+     - 9.29
+     - pump, 10 samples a corner, schematic
    * - static_phase_controls, worst sample and control
      - 25 ps max
-     - 14.78
-     - 19.08
-     - 15.18
-     - pump, signoff sim on 66c0a00, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged at slow)
+     - 16.70
+     - 21.79
+     - 16.92
+     - pump, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged over 40 samples at slow)
    * - word_register
      - 0 max
      - 0
@@ -1678,21 +1671,21 @@ row not met stands in the pending list.
      - accumulator, schematic (the project's own row)
    * - control_common_mode
      - 10 mV max
-     - 2.37
-     - 0.24
-     - 3.38
+     - 2.29
+     - 0.28
+     - 3.32
      - cmfb, schematic (the project's own row)
    * - control_common_drift
      - 1 mV/us max
-     - 0.010
-     - 0.008
+     - 0.009
+     - 0.009
      - 0.006
      - cmfb, schematic (the project's own row)
    * - lock
      - 100 ppm max
-     - 48.81
-     - 11.12
-     - 76.72
+     - 44.63
+     - 9.24
+     - 77.08
      - loop, settling run with behavioural ring and dividers, 128 cycles
    * - lock_count
      - 0 max
@@ -1708,7 +1701,7 @@ row not met stands in the pending list.
      - loop, transistor runs, schematic
    * - power
      - 120 mW max
-     - 90.62
+     - 94.10
      -
      -
      - loop, power run at W = 40, schematic
@@ -1720,46 +1713,64 @@ row not met stands in the pending list.
      - loop, settling run on transistors, commit e5b80b6, schematic
    * - bandwidth, least to largest
      - 2.5 to 7.5 MHz
-     - 3.94 to 8.57
+     - 4.00 to 8.72
      - 4.15 to 7.32
-     - 3.67 to 9.23
+     - 3.74 to 9.43
      - model, not met at typical and fast
    * - peaking
      - 2 dB max
-     - 1.59
+     - 1.57
      - 1.32
-     - 1.99
+     - 1.97
      - model
    * - relock
      - 1 us max
      - 0.496
      - 0.662
-     - 0.374
+     - 0.378
      - model, fast mode of 192, 256 and 128 cycles
    * - jitter
      - 8 ps max at slow
-     - 1.87
+     - 1.86
      - 2.57
-     - 1.44
+     - 1.42
      - model, estimate from simulated sensitivities and device noise
    * - spur, worst sample
      - -35 dBc max
+     - -51.8
      - -51.9
-     - -51.9
-     - -52.7
+     - -52.6
      - spur, 10 mismatch samples, schematic offsets, model loop
    * - model_agreement
      - 20% max
-     - 23.3
-     - 15.5
-     - 18.0
+     - 20.25
+     - 19.73
+     - 15.24
      - loop step runs against the model started locked, not met at typical
-   * - coldstart, lol_flag, lol_pass, logic_bench, cal_fail, reset
-     - as specified
-     - no figure
-     - no figure
-     - no figure
-     - the logic was built after that run (Figures of the logic)
+   * - coldstart
+     - 5 us max
+     - 3.47
+     - 3.59
+     - 4.28
+     - model with the logic in Icarus, worst word
+   * - lol_flag and lol_pass
+     - 0 max
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - model with the logic in Icarus, every word
+   * - search_span
+     - 4% min
+     - 6.92
+     - 5.43
+     - 9.72
+     - model with the logic in Icarus (the project's own row)
+   * - logic_bench, cal_fail, reset
+     - 0 max, 1 min, 0 max
+     - 0, 9 and 0
+     -
+     -
+     - logic in Icarus around the model
    * - route_drc, antenna, setup_slack, hold_slack
      - as specified
      - no bench
@@ -1768,15 +1779,15 @@ row not met stands in the pending list.
      - flow (not built)
 
 Every pump bench sample now starts from a transient power-up of its own
-mismatch sample, and all thirty give a figure (Pump bench: static phase
+mismatch sample, and all sixty (40 at slow, 10 at typical and fast) give a
+figure (Pump bench: static phase
 error, among the failure notes).
 
-In that run the loop bench took 43.7 minutes of wall time at typical (five
-decks at once), 40.6 at slow and 38.5 at fast (two each), with the three
-corners side by side and the other benches sharing the cores for its first
-quarter hour.
+In that run the loop bench took 32.6 minutes of wall time at typical (five
+decks at once), 31.9 at slow and 31.3 at fast (two each), with the three
+corners side by side and the other benches sharing the cores.
 
-.. list-table:: Loop bench runs in the sign-off run of 5f5728a (schematic)
+.. list-table:: Loop bench runs in the sign-off run of cfac477 (schematic)
    :header-rows: 1
 
    * - Corner and run
@@ -1784,57 +1795,56 @@ quarter hour.
      - Last offset (ps)
      - CPU (s)
    * - typical, W = 39, lead, 40 cycles
-     - 78.1
-     - 7.5
-     - 1320
+     - 78.0
+     - 5.6
+     - 891
    * - typical, W = 39, lag
-     - -81.8
-     - -5.0
-     - 551
+     - -82.0
+     - -4.5
+     - 375
    * - typical, W = 32, lead
      - 79.6
-     - 28.7
-     - 517
+     - 26.6
+     - 338
    * - typical, W = 33, lead
      - 77.0
-     - 23.8
-     - 505
+     - 20.9
+     - 335
    * - typical, W = 34, lead
      - 78.3
-     - 26.7
-     - 537
+     - 24.6
+     - 346
    * - typical, W = 36, lead
      - 77.2
-     - 24.2
-     - 550
+     - 21.4
+     - 354
    * - typical, W = 40, lead, power
-     - 77.2
-     - 23.0
-     - 573
+     - 77.3
+     - 21.5
+     - 396
    * - slow, W = 39, lead, 40 cycles
-     - 79.2
-     - 2.2
-     - 1277
+     - 79.3
+     - 5.5
+     - 819
    * - slow, W = 39, lag
-     - -81.0
-     - -26.5
-     - 512
+     - -80.9
+     - -24.3
+     - 340
    * - fast, W = 39, lead, 40 cycles
-     - 78.0
-     - 3.8
-     - 1354
+     - 78.1
+     - 2.1
+     - 869
    * - fast, W = 39, lag
-     - -82.3
-     - 3.1
-     - 478
+     - -82.1
+     - 2.8
+     - 310
 
 No run had a count or a sign error, and every judged cycle had one UP and
-one DN pulse. The pre-runs took 340 to 377 s of CPU at typical and slow and
-247 s at fast. The behavioural settling runs fitted window delays of 41.4 to
-41.9, 57.0 to 57.4 and 30.6 to 31.0 ps (typical, slow, fast), and their
-windows of 16 reference cycles were 917, 297, 100, 67.0, 48.8, 34.8, 28.8
-and 21.2 ppm at typical, 1252, 399, 41.6, -8.2, -11.1, -8.2, -5.8 and -5.7
-ppm at slow, and 2086, -55.6, -172, -124, -76.7, -53.4, -37.3 and -23.2 ppm
+one DN pulse. The behavioural settling runs fitted window delays of 42.9 to
+43.3, 58.7 to 59.5 and 31.7 to 32.2 ps (typical, slow, fast), and their
+windows of 16 reference cycles were 980, 286, 87.5, 59.2, 44.6, 35.4, 22.3
+and 18.3 ppm at typical, 1214, 382, 34.9, -8.4, -9.2, -7.0, -5.9 and -4.9
+ppm at slow, and 2164, -105, -169, -113, -77.1, -57.3, -35.3 and -22.3 ppm
 at fast, where the run is still settling at its end and its lock figure is
 the closest to the limit.
 
@@ -1875,19 +1885,23 @@ Design faults known and not fixed yet stand in the pending list as cases of
 the design review. The main ones are these.
 
 * Releasing the divider's clears still steps its bias line by 18 to 25 mV.
-* At ss, 2.375 V and -40 C the PFD's tails dip to 0.269 V of VCE while the
-  clock pair crosses, and the PFD's reset pulse runs from 126 ps at fast to
-  249 ps at slow.
-* The PFD and pump draw 1.53 and 1.26 mA at typical, above the 1.2 and
-  0.7 mA planned, since the static phase repair (Static phase offset under
-  mismatch at the slow corner). The static phase error over 40 samples at
-  slow is met, with an rms of 8.2 ps that leaves the limit about 2.7 sigma
-  away, so another set of samples may miss it.
+* At ss, 2.375 V and -40 C the PFD's tails dip to 0.195 V of VCE while the
+  clock pair crosses, and the PFD's reset pulse runs from 138 ps at fast to
+  278 ps at slow (PFD tristate bench, hand runs on 363f463, schematic).
+* The PFD and pump draw 1.99 and 1.26 mA at typical, above the 1.2 and
+  0.7 mA planned, since the static phase repair and the faster clock level
+  shift (Static phase offset under mismatch at the slow corner; PFD clock
+  level shift and the feedback duty cycle). The static phase error over 40
+  samples at slow is met, with an rms of 8.8 ps that leaves the limit about
+  2.5 sigma away, so another set of samples may miss it.
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.
-* In the closed loop the charge of each cycle fits a point of zero charge
-  about 22 ps from the measured zero of offset, not yet traced.
+* In the closed loop the charge of each cycle fitted a point of zero charge
+  about 22 ps from the measured zero of offset on an earlier circuit, for a
+  cause not traced. On 363f463 the lead and lag runs at W = 39 fit it at
+  -1.9, -4.4 and +2.0 ps at typical, slow and fast (hand runs of the loop
+  bench, schematic).
 * The relock at slow drives the control beyond the measured ±0.4 V, so its
   figure rests on the model's extension of the tuning curve, and relock is
   timed on the widest in-band change rather than on every pair.
@@ -1897,7 +1911,7 @@ the design review. The main ones are these.
   cml2cmos follower stops some runs with NaN in its self-heating. Such a run
   is made once more at a shorter step, and the delay fit of the settling
   run starts once more from another sweep, but the cause is not traced.
-* The idle leak of the pump reaches 0.552% of Icp in a fast sample, above
+* The idle leak of the pump reaches 0.555% of Icp in a fast sample, above
   the 0.3% of Icp that the plan allows.
 
 Plots

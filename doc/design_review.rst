@@ -247,11 +247,12 @@ who read the schematics and benches and ran short simulations of their own.
        strobe taken from the synchroniser's master reads a mixed period of
        41 eighths and exits 1.
    * - B5
-     - Device offsets in the PFD flops and pump input followers move switching
-       instants into static phase error (37.1 ps at slow).
+     - Device offsets in the PFD flops and pump followers move switching
+       instants (37.1 ps at slow).
      - serious
-     - Faster reset edge, four-device clock paths and pump followers.
-     - Project row static_phase_controls, 40 samples at slow.
+     - Faster reset edge, four-device clock paths and pump followers, a
+       fast clock level shift.
+     - Row static_phase_controls (40 samples, slow); lock_sign.
    * - B6
      - The pump's dumps return to vcm rather than to a replica of the
        control, which moves charge when the control sits off centre.
@@ -582,10 +583,10 @@ model and its benches were built. Figures are from the schematic on Debian's ngs
        centred on the measured tuning slopes records both attempts.
    * - F4
      - The model started locked misses the 40-cycle step run at W = 39 by
-       23.3% of the step at typical (15.6% at slow, 18.0% at fast), against
-       20%. Once run is released the ring in the whole IP runs slower than
-       its preset, which the loop meets with 1.3 to 1.6 mV more on C1, and
-       the model has no such shift.
+       20.25% of the step at typical (19.73% at slow, 15.24% at fast),
+       against 20%. Once run is released the ring in the whole IP runs
+       slower than its preset, which the loop meets with 1.3 to 1.6 mV more
+       on C1, and the model has no such shift.
      - serious
      - Not fixed. Starting the model from the shift read off C1 gave about
        7% at every corner, but that shift holds part of the step's own
@@ -593,8 +594,8 @@ model and its benches were built. Figures are from the schematic on Debian's ngs
        40-cycle lead and lag runs cancels the release error and is the next
        attempt.
      - Loop bench (row model_agreement, pending with its figures). The
-       figures above compare the earlier sign-off run's step runs with the
-       model bench's parameter sets by hand; runs/loop-agree-fast (commit
+       figures above are hand runs of the loop bench's step runs on commit
+       363f463 (schematic against model); runs/loop-agree-fast (commit
        80c0cd0) gave 18.0% and, with the shift, 7.58%.
    * - F5
      - During the supply ramp LV devices of the cmfb, pump and vcm buffer

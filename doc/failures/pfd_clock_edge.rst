@@ -1,6 +1,10 @@
 PFD clock edge at the latch pairs
 =================================
 
+The values below are those of this repair. The clock followers and level
+sinks are now four devices each, and the level shift runs at 200 uA through
+1.2 kohm (PFD clock level shift and the feedback duty cycle).
+
 Each flop of the PFD takes its clock from a pair of followers (QF1p and QF2p,
 QF1n and QF2n) through a series resistor (RFp, RFn, rppd 0.5 by 9.07 um) that
 drops 0.24 V at the 50 uA of the follower source. The drop keeps the clock

@@ -33,43 +33,51 @@ Fix
   intermediate circuit with the same reset buffer but without the
   capacitors on the AND outputs.
 * Each flop's clock followers, clock level sinks and slave clock pairs are
-  four parallel devices. The sinks run under 0.15 V of degeneration (RT
-  2 um wide), RF is 1 um wide, and CF is 10 um square.
+  four parallel devices. This repair first ran the level shift at 50 uA
+  through 4.8 kohm with CF 10 um square, which made the point of zero
+  charge follow the feedback's duty cycle in the loop; it now runs at
+  200 uA through 1.2 kohm with CF 7 um square (PFD clock level shift and
+  the feedback duty cycle).
 * The pump's input followers are four devices at 150 uA, with RD and RE
   halved in resistance so that the dump gates stay 50 mV lower. The sink
   followers MNB are 8 um wide at 100 uA.
 * CR (8 um square) on cf keeps QR1 under 1.6 V. Without it, a fast fall of
   rst cut QR1 off and put avdd less the low rst across it: 1.597 V at ss,
   2.375 V and -40 C, then 1.463 V with CR (PFD tristate bench).
-* CA_p and CA_n (2.4 um square) on the AND outputs lengthen the reset
-  pulse again. The pump gain that the bench measures, the charge per
-  picosecond of offset, rises as the reset pulse shortens. A reset pulse
-  about 57 ps shorter at fast raised it by 2.2% and at slow by 3.4%. The
-  model's peaking at fast sits at 1.99 dB against 2 dB, and lower gain
-  raises it (1% less gives 2.008 dB). The bandwidth at slow sits at
-  7.32 MHz against 7.5 MHz, and more gain raises it. The gain therefore has
-  to stay within about 0% to -0.3% at fast and within +2% at slow.
+* CA_p and CA_n on the AND outputs lengthen the reset pulse again. The
+  pump gain that the bench measures, the charge per picosecond of offset,
+  rises as the reset pulse shortens. A reset pulse about 57 ps shorter at
+  fast raised it by 2.2% and at slow by 3.4%. Lower gain raises the
+  model's peaking at fast, and more gain raises the bandwidth at slow,
+  both close to their limits, so CA holds the gain between them. It was
+  2.4 um square in this repair and is 3.2 um square with the faster clock
+  level shift (that note gives the trials).
 
 Result
 ------
 
-The figures are from signoff sim of bench pump on the circuit of commit
-66c0a00 (schematic), 40 samples at slow and 10 at typical and fast.
+The figures are from the pump bench in the sign-off run of commit cfac477
+(schematic), which holds this repair and the faster clock level shift, 40
+samples at slow and 10 at typical and fast.
 
 * At slow, all 40 samples stay within 25 ps. The worst of -0.4, 0 and +0.4 V
-  is 19.084 ps (sample 37), and the worst at the centre is 15.718 ps. The rms
-  at the centre is 8.2 ps, so the limit sits at about 2.7 sigma beyond the
+  is 21.787 ps (sample 2), and the worst at the centre is 17.536 ps. The rms
+  at the centre is 8.8 ps, so the limit sits at about 2.5 sigma beyond the
   systematic 3 ps at the control's ends. With a Gaussian spread, a set of 40
-  samples would then hold a sample over 25 ps about one time in four. The spread is smaller than before but not yet wide of the limit.
-* The worst at the centre is 9.423 ps at typical and 7.742 ps at fast. The
-  worst of the three controls is 14.78 ps at typical and 15.176 ps at fast.
-* The nominal pump gain moved from 25.617 and 25.348 uA (up and down) to
-  25.573 and 25.485 uA at fast, and from 24.768 and 24.868 uA to 24.85 and
-  25.214 uA at slow.
-* The PFD draws 1.53 mA and the pump 1.26 mA at typical, above the 1.2 and
+  samples would then hold a sample over 25 ps about one time in three. The
+  spread is smaller than before the repair but not yet wide of the limit.
+* The worst at the centre is 11.082 ps at typical and 9.29 ps at fast. The
+  worst of the three controls is 16.696 ps at typical and 16.916 ps at fast.
+* The PFD draws 1.99 mA and the pump 1.26 mA at typical, above the 1.2 and
   0.7 mA planned.
-* The idle leak of the mismatch samples rose to at most 0.552% of Icp at
-  fast (from 0.325%), for a reason not traced (pending pump_leak_budget).
+* The idle leak of the mismatch samples reaches 0.555% of Icp at fast (from
+  0.325% before the repair), for a reason not traced (pending
+  pump_leak_budget).
+
+On the circuit of commit 66c0a00, before the clock level shift was made
+faster, the same bench gave a worst of 19.084 ps over the three controls at
+slow with an rms of 8.2 ps at the centre (signoff sim of bench pump,
+schematic).
 
 Attempts
 --------
@@ -94,8 +102,9 @@ slow (schematic), with its nominal pump gain at fast and slow.
 5. Attempt 2 with the reset buffer at 400 uA and the CA capacitors. Worst
    27.997 ps (sample 19), rms 8.9 ps.
 6. Attempt 5 with four clock followers and four devices in each slave clock
-   half, and the sink followers at 8 um and 100 uA. This is the circuit
-   built now (Result).
+   half, and the sink followers at 8 um and 100 uA. Worst 19.084 ps,
+   rms 8.2 ps. With the faster clock level shift and CA at 3.2 um that
+   followed, this is the circuit built now (Result).
 
 Attempts add devices, and adding devices changes which mismatch draw each
 device receives under a fixed seed. The rms of one set of 40 samples is

@@ -37,38 +37,37 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of 5f5728a, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of 5f5728a, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of 5f5728a, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 9.42 | 15.72 | 7.74 | pump bench, signoff sim on 66c0a00 (40 samples at slow), schematic |
-| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 14.78 | 19.08 | 15.18 | pump bench, signoff sim on 66c0a00 (40 samples at slow, 10 at typical and fast), schematic |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of 5f5728a, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.37 | 0.24 | 3.38 | cmfb bench, CI of 5f5728a, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.006 | cmfb bench, CI of 5f5728a, schematic |
-| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 48.81 | 11.12 | 76.72 | loop bench, CI of 5f5728a, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of cfac477, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of cfac477, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of cfac477, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 11.08 | 17.54 | 9.29 | pump bench, CI of cfac477, schematic |
+| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 16.70 | 21.79 | 16.92 | pump bench, CI of cfac477 (40 samples at slow, 10 at typical and fast), schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of cfac477, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.29 | 0.28 | 3.32 | cmfb bench, CI of cfac477, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.009 | 0.009 | 0.006 | cmfb bench, CI of cfac477, schematic |
+| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 44.63 | 9.24 | 77.08 | loop bench, CI of cfac477, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
 | lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
-| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of 5f5728a, schematic |
-| power at W = 40, locked (mW) | 120 max | 90.62 | | | loop bench, CI of 5f5728a, schematic |
-| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 3.94 to 8.57 | 4.15 to 7.32 | 3.67 to 9.23 | model bench, CI of 5f5728a, model on schematic blocks (not met) |
-| closed-loop peaking (dB) | 2 max | 1.59 | 1.32 | 1.99 | model bench, CI of 5f5728a, model |
-| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.662 | 0.374 | model bench, CI of 5f5728a, model |
-| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.87 | 2.57 | 1.44 | model bench, CI of 5f5728a, estimate from simulated sensitivities and device noise |
-| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -51.9 | -51.9 | -52.7 | spur bench, CI of 5f5728a, schematic offsets through the model's loop |
-| model against the 40-cycle transistor step run (%) | 20 max | 23.3 | 15.5 | 18.0 | loop bench step runs of the CI of 5f5728a against the model started locked, worked by hand as the bench now runs it (not met) |
-| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
-| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
-| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, signoff sim on 855d31e, model with the logic in Icarus |
-| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, signoff sim on 855d31e, logic in Icarus around the model |
-| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, signoff sim on 855d31e, logic in Icarus around the model |
-| outputs unknown after reset | 0 max | 0 | | | logic bench, signoff sim on 855d31e, logic in Icarus |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of cfac477, schematic |
+| power at W = 40, locked (mW) | 120 max | 94.10 | | | loop bench, CI of cfac477, schematic |
+| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.00 to 8.72 | 4.15 to 7.32 | 3.74 to 9.43 | model bench, CI of cfac477, model on schematic blocks (not met) |
+| closed-loop peaking (dB) | 2 max | 1.57 | 1.32 | 1.97 | model bench, CI of cfac477, model |
+| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.662 | 0.378 | model bench, CI of cfac477, model |
+| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.86 | 2.57 | 1.42 | model bench, CI of cfac477, estimate from simulated sensitivities and device noise |
+| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -51.8 | -51.9 | -52.6 | spur bench, CI of cfac477, schematic offsets through the model's loop |
+| model against the 40-cycle transistor step run (%) | 20 max | 20.25 | 19.73 | 15.24 | loop bench, CI of cfac477, transistor step runs against the model started locked (not met at typical) |
+| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of cfac477, model with the logic in Icarus |
+| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of cfac477, model with the logic in Icarus |
+| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of cfac477, model with the logic in Icarus |
+| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, CI of cfac477, logic in Icarus around the model |
+| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, CI of cfac477, logic in Icarus around the model |
+| outputs unknown after reset | 0 max | 0 | | | logic bench, CI of cfac477, logic in Icarus |
 
-Every row of the analog blocks comes from the `signoff run` that .ci/run made
-on a clean clone of commit 5f5728a in 66 minutes on eight cores, except the
-settling run on transistors, and the rows of the logic come from `signoff sim`
-of the logic and model benches on commit 855d31e. That run ended in SIGNOFF FAIL on its faults check, since the
-planted filter-resistor fault cannot be caught while the bandwidth row
-fails without it and its schematic was not netlisted again; the fault now
-remakes the netlists and is listed as pending.
+Every row comes from the `signoff run` that .ci/run made on a clean clone
+of commit cfac477 in 44 minutes on eight cores, except the settling run on
+transistors. That run ended in SIGNOFF OPEN: every row that failed stands in
+signoff/pending with its reason (bandwidth, model agreement at typical, the
+transistor settling run, the logic flow's rows and the planted
+filter-resistor fault).
 
 The loop bench (benches/loop.tcl) runs the whole IP on transistors at every
 corner: a 40-cycle step run with a lead of 80 ps and a
