@@ -1663,6 +1663,24 @@ has no figure, and every row not met stands in the pending list.
      - 21.79
      - 16.92
      - pump, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged over 40 samples at slow)
+   * - static_phase_3sigma_low
+     - -25 to 25 ps
+     -
+     - -32.04 to 22.43
+     -
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
+   * - static_phase_3sigma_centre
+     - -25 to 25 ps
+     -
+     - -27.76 to 25.50
+     -
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
+   * - static_phase_3sigma_high
+     - -25 to 25 ps
+     -
+     - -23.48 to 29.31
+     -
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
    * - word_register
      - 0 max
      - 0
@@ -1891,9 +1909,12 @@ the design review. The main ones are these.
 * The PFD and pump draw 1.99 and 1.26 mA at typical, above the 1.2 and
   0.7 mA planned, since the static phase repair and the faster clock level
   shift (Static phase offset under mismatch at the slow corner; PFD clock
-  level shift and the feedback duty cycle). The static phase error over 40
-  samples at slow is met, with an rms of 8.8 ps that leaves the limit about
-  2.5 sigma away, so another set of samples may miss it.
+  level shift and the feedback duty cycle).
+* The static phase error fails at the slow corner in part of the mismatch
+  samples. Each of the 40 samples at slow holds 25 ps (21.79 ps at worst),
+  but the mean plus and minus three standard deviations of the signed error
+  spans -32.04 to 22.43, -27.76 to 25.50 and -23.48 to 29.31 ps at -0.4, 0
+  and +0.4 V of control (signoff sim of bench pump on 72f8d12, schematic).
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.

@@ -42,6 +42,7 @@ listed in signoff/pending.
 | least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of cfac477, schematic |
 | static phase error, worst of 10 mismatch samples (ps) | 25 max | 11.08 | 17.54 | 9.29 | pump bench, CI of cfac477, schematic |
 | static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 16.70 | 21.79 | 16.92 | pump bench, CI of cfac477 (40 samples at slow, 10 at typical and fast), schematic |
+| static phase error at slow, mean plus and minus three standard deviations of 40 mismatch samples, worst control (ps) | -25 to 25 | | -32.04 to 29.31 | | pump bench, signoff sim on 72f8d12, schematic (not met) |
 | word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of cfac477, schematic |
 | control common mode from vcm in lock (mV) | 10 max | 2.29 | 0.28 | 3.32 | cmfb bench, CI of cfac477, schematic |
 | control common-mode drift in lock (mV/us) | 1 max | 0.009 | 0.009 | 0.006 | cmfb bench, CI of cfac477, schematic |
@@ -68,6 +69,12 @@ transistors. That run ended in SIGNOFF OPEN: every row that failed stands in
 signoff/pending with its reason (bandwidth, model agreement at typical, the
 transistor settling run, the logic flow's rows and the planted
 filter-resistor fault).
+
+The static phase error fails at the slow corner in part of the mismatch
+samples. The 40 samples of the sign-off run all hold 25 ps, but their spread
+puts the limit about 2.5 standard deviations from the mean, so the rows that
+judge the mean plus and minus three standard deviations at each control miss
+it (-32.04 ps at -0.4 V, signoff sim of bench pump on 72f8d12, schematic).
 
 The loop bench (benches/loop.tcl) runs the whole IP on transistors at every
 corner: a 40-cycle step run with a lead of 80 ps and a
