@@ -250,9 +250,10 @@ who read the schematics and benches and ran short simulations of their own.
      - Device offsets in the PFD flops and pump followers move switching
        instants (37.1 ps at slow).
      - serious
-     - Faster reset edge, four-device clock paths and pump followers, a
-       fast clock level shift.
-     - Row static_phase_controls (40 samples, slow); lock_sign.
+     - Faster reset edge, a fast clock level shift with eight sinks, eight
+       pump followers and a gain stage driving the pump's sink pair.
+     - Rows static_phase_controls and static_phase_3sigma (40 samples,
+       slow); lock_sign.
    * - B6
      - The pump's dumps return to vcm rather than to a replica of the
        control, which moves charge when the control sits off centre.

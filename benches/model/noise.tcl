@@ -153,6 +153,10 @@ proc noise::pump_deck {folder header netlist} {
             "rtie_$side vctl_$side vcm_source 100"
     }
     lappend lines "hsense_p sense_p 0 vshort_p 1" "hsense sense sense_p vshort_n -1"
+
+    # without a start on the reference diode the operating point at fast
+    # stopped on a NaN in an HBT's thermal node
+    lappend lines ".nodeset v(ib_pump)=0.75"
     lappend lines ".control" "set filetype=ascii"
     set run 0
     foreach state {idle reset up} {

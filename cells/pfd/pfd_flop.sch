@@ -36,36 +36,36 @@ C {devices/lab_pin.sym} 320 2770 0 0 {name=l157 lab=avdd}
 C {devices/lab_pin.sym} 280 2800 0 0 {name=l158 lab=ck_p}
 C {devices/lab_pin.sym} 320 2830 0 0 {name=l159 lab=cke_p}
 C {devices/lab_pin.sym} 320 2800 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=2e-6 l=8.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.24 V at 200 uA puts the clock high 0.24 V under the asserted reset; 1.2 kohm keeps the level shift settling within a reference half period, so the clock duty cycle does not move the edge} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFp w=4e-6 l=17.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {clock level shift 1.2 kohm at 200 uA, 4 um wide for its match} 640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=cke_p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=ckl_p}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QTp model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 940 -60 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 940 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l11 lab=ckl_p}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=nb}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=tf_p}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 2400 0 0 {name=QT4p model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 940 2340 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 940 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 2370 0 0 {name=l141 lab=ckl_p}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l142 lab=nb}
 C {devices/lab_pin.sym} 920 2430 0 0 {name=l143 lab=tf_p}
 C {devices/lab_pin.sym} 920 2400 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 2200 0 0 {name=QT3p model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 940 2140 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 940 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 2170 0 0 {name=l137 lab=ckl_p}
 C {devices/lab_pin.sym} 880 2200 0 0 {name=l138 lab=nb}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l139 lab=tf_p}
 C {devices/lab_pin.sym} 920 2200 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 2000 0 0 {name=QT2p model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 940 1940 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 940 1940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 1970 0 0 {name=l133 lab=ckl_p}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l134 lab=nb}
 C {devices/lab_pin.sym} 920 2030 0 0 {name=l135 lab=tf_p}
 C {devices/lab_pin.sym} 920 2000 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.1 V under four sinks at the reference density, as four reference resistors in parallel} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTp w=4e-6 l=9.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.12 V at 200 uA in eight sinks, 4 um wide for its match} 1240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 lab=tf_p}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QF1n model=npn13G2 spiceprefix=X Nx=1}
@@ -92,36 +92,36 @@ C {devices/lab_pin.sym} 20 2970 0 0 {name=l165 lab=avdd}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l166 lab=ck_n}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l167 lab=cke_n}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=2e-6 l=8.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.24 V at 200 uA puts the clock high 0.24 V under the asserted reset; 1.2 kohm keeps the level shift settling within a reference half period, so the clock duty cycle does not move the edge} 340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RFn w=4e-6 l=17.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {clock level shift 1.2 kohm at 200 uA, 4 um wide for its match} 340 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l25 lab=cke_n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l26 lab=ckl_n}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QTn model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 640 140 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 640 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l27 lab=ckl_n}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l28 lab=nb}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l29 lab=tf_n}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 2600 0 0 {name=QT4n model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 640 2540 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 640 2540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 2570 0 0 {name=l153 lab=ckl_n}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l154 lab=nb}
 C {devices/lab_pin.sym} 620 2630 0 0 {name=l155 lab=tf_n}
 C {devices/lab_pin.sym} 620 2600 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 2400 0 0 {name=QT3n model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 640 2340 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 640 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 2370 0 0 {name=l149 lab=ckl_n}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l150 lab=nb}
 C {devices/lab_pin.sym} 620 2430 0 0 {name=l151 lab=tf_n}
 C {devices/lab_pin.sym} 620 2400 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 2200 0 0 {name=QT2n model=npn13G2 spiceprefix=X Nx=1}
-T {follower source, one of four that share 200 uA at the reference density, so the clock high level averages their vbe mismatch} 640 2140 0 0 0.2 0.2 {}
+T {level sink eighth, eight devices average the vbe mismatch} 640 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 2170 0 0 {name=l145 lab=ckl_n}
 C {devices/lab_pin.sym} 580 2200 0 0 {name=l146 lab=nb}
 C {devices/lab_pin.sym} 620 2230 0 0 {name=l147 lab=tf_n}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 0.1 V under four sinks at the reference density, as four reference resistors in parallel} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RTn w=4e-6 l=9.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 0.12 V at 200 uA in eight sinks, 4 um wide for its match} 940 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l31 lab=tf_n}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RM1 w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -303,10 +303,58 @@ T {wire estimate} 640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l127 lab=q_n}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CFp model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-T {carries the clock edge past RFp and the four sinks, 7 um square with RFp at 1.2 kohm} 940 1140 0 0 0.2 0.2 {}
+T {carries the clock edge past RFp and the eight sinks, 7 um square with RFp at 1.2 kohm} 940 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l129 lab=cke_p}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l130 lab=ckl_p}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CFn model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-T {carries the clock edge past RFn and the four sinks, 7 um square with RFn at 1.2 kohm} 1240 1140 0 0 0.2 0.2 {}
+T {carries the clock edge past RFn and the eight sinks, 7 um square with RFn at 1.2 kohm} 1240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l131 lab=cke_n}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l132 lab=ckl_n}
+C {sg13g2_pr/npn13G2.sym} 0 4030 0 0 {name=QT5p model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 40 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 4000 0 0 {name=l189 lab=ckl_p}
+C {devices/lab_pin.sym} -20 4030 0 0 {name=l190 lab=nb}
+C {devices/lab_pin.sym} 20 4060 0 0 {name=l191 lab=tf_p}
+C {devices/lab_pin.sym} 20 4030 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 4030 0 0 {name=QT6p model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 340 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 4000 0 0 {name=l193 lab=ckl_p}
+C {devices/lab_pin.sym} 280 4030 0 0 {name=l194 lab=nb}
+C {devices/lab_pin.sym} 320 4060 0 0 {name=l195 lab=tf_p}
+C {devices/lab_pin.sym} 320 4030 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 4030 0 0 {name=QT7p model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 640 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 4000 0 0 {name=l197 lab=ckl_p}
+C {devices/lab_pin.sym} 580 4030 0 0 {name=l198 lab=nb}
+C {devices/lab_pin.sym} 620 4060 0 0 {name=l199 lab=tf_p}
+C {devices/lab_pin.sym} 620 4030 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 4030 0 0 {name=QT8p model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 940 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 4000 0 0 {name=l201 lab=ckl_p}
+C {devices/lab_pin.sym} 880 4030 0 0 {name=l202 lab=nb}
+C {devices/lab_pin.sym} 920 4060 0 0 {name=l203 lab=tf_p}
+C {devices/lab_pin.sym} 920 4030 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 4030 0 0 {name=QT5n model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 1240 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 4000 0 0 {name=l205 lab=ckl_n}
+C {devices/lab_pin.sym} 1180 4030 0 0 {name=l206 lab=nb}
+C {devices/lab_pin.sym} 1220 4060 0 0 {name=l207 lab=tf_n}
+C {devices/lab_pin.sym} 1220 4030 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 4030 0 0 {name=QT6n model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 1540 3970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 4000 0 0 {name=l209 lab=ckl_n}
+C {devices/lab_pin.sym} 1480 4030 0 0 {name=l210 lab=nb}
+C {devices/lab_pin.sym} 1520 4060 0 0 {name=l211 lab=tf_n}
+C {devices/lab_pin.sym} 1520 4030 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 4230 0 0 {name=QT7n model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 40 4170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 4200 0 0 {name=l213 lab=ckl_n}
+C {devices/lab_pin.sym} -20 4230 0 0 {name=l214 lab=nb}
+C {devices/lab_pin.sym} 20 4260 0 0 {name=l215 lab=tf_n}
+C {devices/lab_pin.sym} 20 4230 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 4230 0 0 {name=QT8n model=npn13G2 spiceprefix=X Nx=1}
+T {level sink eighth, eight devices average the vbe mismatch} 340 4170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 4200 0 0 {name=l217 lab=ckl_n}
+C {devices/lab_pin.sym} 280 4230 0 0 {name=l218 lab=nb}
+C {devices/lab_pin.sym} 320 4260 0 0 {name=l219 lab=tf_n}
+C {devices/lab_pin.sym} 320 4230 0 0 {name=l220 lab=vss}

@@ -7,83 +7,144 @@ Cause
 The static phase offset of the PFD and pump is set by how far a device
 offset moves a switching instant, which is the offset divided by the slope
 of the signal at that switch. The kit draws the emitter area of every npn13G2
-instance with a 10% sigma whatever its Nx (about 3.4 mV of VBE at 125 C) and
-the MOS threshold with 3.9 mV (NMOS) and 2.2 mV (PMOS) over the square root
-of the area in square micrometres, so only parallel instances or a larger
-MOS area average it out. The end of each PFD pulse is set where rst overtakes
-the flop's own high clock on the shared tails. In the circuit of commit
-2107106, rst crossed that clock level at 1.07 mV/ps, on the slow RC tail of
-a 100 uA reset buffer. Every offset that moved a flop's clock high level
-(clock followers, the level sink and its level shift resistor) therefore
-moved the end of its pulse by about 1 ps a millivolt. In the pump the output
-switches turn on at the falling edge of the input followers, which a 75 uA
-follower source slew-limits. Over 40 mismatch samples at slow the offset at
-the control's centre had an rms of 12.8 ps. Two samples exceeded 25 ps at
-the worst of -0.4, 0 and +0.4 V of control: 37.117 ps (sample 14) and
-32.905 ps (sample 37). These figures come from signoff sim of bench pump on
-the circuit of 2107106 (schematic, Debian's ngspice 44.2), as do all the
-figures below.
+instance with a 10% sigma whatever its Nx (about 3.4 mV of VBE at 125 C), the
+MOS threshold with 3.9 mV (NMOS) and 2.2 mV (PMOS) over the square root of
+the area in square micrometres, and rppd with about 1.5% over the square
+root of its area in square micrometres. Only parallel instances or a larger
+area average an offset out.
+
+On the circuit of commit 72f8d12 the 40 samples at slow of the sign-off run
+all held 25 ps (21.79 ps at worst), but the signed offset had a standard
+deviation of 8.8 to 9.1 ps at the three controls, so the mean plus and minus
+three standard deviations reached -32.04 ps at -0.4 V and 29.31 ps at
++0.4 V (signoff sim of bench pump, schematic). A set of 40 samples drawn
+apart from the bench's own seeds held two samples over 25 ps.
+
+Each group of devices was then given a 3 mV offset at its base or gate in
+a copy of the nominal circuit at slow, and the pump bench found the shift
+of the zero of charge at the control's centre. With the group's own sigma
+this splits the spread as follows.
+
+.. list-table:: Static phase spread by device group, circuit of 72f8d12, slow (pump bench on hand-edited copies, schematic)
+   :header-rows: 1
+
+   * - Group, each side of each flop or pump input
+     - ps per mV
+     - Sigma of the group (mV)
+     - Share of the spread (ps rms)
+   * - PFD clock level sinks QT, four
+     - 1.21
+     - 1.7
+     - 4.1
+   * - pump input followers QE, four
+     - 1.20
+     - 1.7
+     - 4.1
+   * - pump sink pair QO or QD, two
+     - 0.72
+     - 2.4
+     - 3.5
+   * - pump sink followers MNB, 8 um
+     - 0.62
+     - 2.3
+     - 2.9
+   * - PFD clock followers QF, four
+     - 0.62
+     - 1.7
+     - 2.1
+   * - PFD slave clock pair half, four
+     - 0.56
+     - 1.7
+     - 1.9
+   * - pump output switch MPO or MPD
+     - 0.62
+     - 1.5
+     - 1.9
+   * - PFD slave reset device QS7
+     - 0.33
+     - 3.4
+     - 1.6
+   * - pump unit sink MNT
+     - 0.96
+     - 1.0
+     - 1.3
+
+The PFD's master devices and the pump's unit sources add less than 0.4 ps,
+and the resistors of the clock level shift (RT and RF) about 1.4 and 1.2 ps.
+Together these give about 9 ps rms, as the mismatch samples did.
+
+The pump's terms are large because its switch pairs switch on a slow edge.
+At slow the PFD output crosses at 4.8 mV/ps, but the output switch pair
+switches 36 ps later at 3.1 mV/ps, since its dump gate sits 50 mV lower, and
+the sink pair 53 ps later at 2.3 mV/ps behind the NMOS followers. An offset
+of an input follower moves both pairs. The PFD's terms are set by the clock
+edge at the slave clock pair (4.4 mV/ps), which starts each pulse, and by the
+reset crossing the flop's clock high level (2.4 mV/ps), which ends it. A
+sink offset moves the clock level by the current error times RF and so moves
+both ends of the pulse.
 
 Fix
 ---
 
-* The reset buffer's load is 0.7 V at 400 uA, a quarter of the resistance
-  of the 100 uA load. rst now crosses the clock high level at 2.4 mV/ps at
-  slow. That slope was read off a hand run of the refine deck of an
-  intermediate circuit with the same reset buffer but without the
-  capacitors on the AND outputs.
-* Each flop's clock followers, clock level sinks and slave clock pairs are
-  four parallel devices. This repair first ran the level shift at 50 uA
-  through 4.8 kohm with CF 10 um square, which made the point of zero
-  charge follow the feedback's duty cycle in the loop; it now runs at
-  200 uA through 1.2 kohm with CF 7 um square (PFD clock level shift and
-  the feedback duty cycle).
-* The pump's input followers are four devices at 150 uA, with RD and RE
-  halved in resistance so that the dump gates stay 50 mV lower. The sink
-  followers MNB are 8 um wide at 100 uA.
-* CR (8 um square) on cf keeps QR1 under 1.6 V. Without it, a fast fall of
-  rst cut QR1 off and put avdd less the low rst across it: 1.597 V at ss,
-  2.375 V and -40 C, then 1.463 V with CR (PFD tristate bench).
-* CA_p and CA_n on the AND outputs lengthen the reset pulse again. The
-  pump gain that the bench measures, the charge per picosecond of offset,
-  rises as the reset pulse shortens. A reset pulse about 57 ps shorter at
-  fast raised it by 2.2% and at slow by 3.4%. Lower gain raises the
-  model's peaking at fast, and more gain raises the bandwidth at slow,
-  both close to their limits, so CA holds the gain between them. It was
-  2.4 um square in this repair and is 3.2 um square with the faster clock
-  level shift (that note gives the trials).
+* The pump's sink pair is driven by a gain stage. Eight HBTs a side at
+  400 uA switch at the crossing of the input followers and drive 0.35 V
+  into loads from the drain rail. The sink followers MNB follow its outputs
+  at 200 uA and 16 um, so the sink pair now switches on a fast edge.
+* Each pump input node has eight followers in place of four. The output
+  switch pair keeps its drive from the followers and the 50 mV lower dump
+  gate.
+* The unit sources and sinks of the pump are 7% narrower (MPT and MPF
+  22.3 um, MNT and MNF 7.63 um). With the sink pair switched faster the
+  charge per picosecond of offset rose, and the model bench's pump gain
+  sets both the bandwidth at slow and the peaking at fast, which sit close
+  to their limits. The trim holds the gain of the model bench's deck within
+  0.3% at slow and 1.8% at fast of the circuit before (hand runs of its
+  normal-mode deck, schematic).
+* Each PFD flop has eight clock level sinks with RT 4 um wide, so the sinks
+  carry 0.12 V of degeneration, and RF is 4 um wide at the same 1.2 kohm.
+* The earlier part of the repair stays: the reset buffer at 400 uA, four
+  clock followers and four devices in each slave clock half, the 150 uA
+  pump followers, CR on cf and CA on the AND outputs.
+
+The gain stages add 0.8 mA and the sink followers 0.4 mA to the pump.
 
 Result
 ------
 
-The figures are from the pump bench in the sign-off run of commit cfac477
-(schematic), which holds this repair and the faster clock level shift, 40
-samples at slow and 10 at typical and fast.
+.. list-table:: Signed static phase error over 40 mismatch samples at slow (signoff sim of bench pump on the repaired circuit, schematic)
+   :header-rows: 1
 
-* At slow, all 40 samples stay within 25 ps. The worst of -0.4, 0 and +0.4 V
-  is 21.787 ps (sample 2), and the worst at the centre is 17.536 ps. The rms
-  at the centre is 8.8 ps, so the limit sits at about 2.5 sigma beyond the
-  systematic 3 ps at the control's ends. With a Gaussian spread, a set of 40
-  samples would then hold a sample over 25 ps about one time in three. The
-  spread is smaller than before the repair but not yet wide of the limit.
-* The worst at the centre is 11.082 ps at typical and 9.29 ps at fast. The
-  worst of the three controls is 16.696 ps at typical and 16.916 ps at fast.
-* The PFD draws 1.99 mA and the pump 1.26 mA at typical, above the 1.2 and
-  0.7 mA planned.
-* The idle leak of the mismatch samples reaches 0.555% of Icp at fast (from
-  0.325% before the repair), for a reason not traced (pending
-  pump_leak_budget).
+   * - Control
+     - Mean (ps)
+     - Standard deviation (ps)
+     - Mean less and plus three deviations (ps)
+   * - -0.4 V
+     - -3.25
+     - 5.76
+     - -20.52 to 14.03
+   * - 0 V
+     - 0.24
+     - 5.67
+     - -16.78 to 17.26
+   * - +0.4 V
+     - 3.97
+     - 5.89
+     - -13.71 to 21.64
 
-On the circuit of commit 66c0a00, before the clock level shift was made
-faster, the same bench gave a worst of 19.084 ps over the three controls at
-slow with an rms of 8.2 ps at the centre (signoff sim of bench pump,
-schematic).
+These figures cover 39 of the 40 samples. In sample 10 the zero of
+charge lay within 0.1 ps of the bracket's +20 ps point, the refine point
+fell on that point and the bench stopped; the refine point now steps
+0.5 ps aside.
+
+The worst sample of the 39 is 19.59 ps at +0.4 V. The mean of -3.3 and
++4.0 ps at the control's ends is the dump's return to vcm (design review
+B6).
 
 Attempts
 --------
 
-Each attempt was judged by signoff sim of bench pump over 40 samples at
-slow (schematic), with its nominal pump gain at fast and slow.
+Attempts 1 to 6 were judged by signoff sim of bench pump over 40 samples at
+slow (schematic) on the circuit before the faster clock level shift.
 
 1. The reset buffer at 200 uA, four clock level sinks, the wider RF and RT,
    the 10 um CF, the pump followers at 150 uA, and the sink followers at
@@ -91,27 +152,42 @@ slow (schematic), with its nominal pump gain at fast and slow.
    fell 1.2%, which puts the model's peaking at fast over 2 dB, and QR1
    reached 1.597 V at -40 C. Not kept.
 2. Attempt 1 with the sink followers as before and CR on cf. Worst
-   27.340 ps (sample 18), rms 7.8 ps.
+   27.340 ps, rms 7.8 ps.
 3. Attempt 2 with the sink followers at four times the area and current.
-   Worst 26.208 ps (sample 18), rms 6.8 ps. The fast gain fell 1.1%.
+   Worst 26.208 ps, rms 6.8 ps. The fast gain fell 1.1%.
 4. Attempt 3 with the reset buffer at 400 uA and the pump's unit sources
-   3.6% wider. Worst 24.207 ps, rms 6.3 ps. The slow gain rose 2.6%, which
-   would take the bandwidth at slow over 7.5 MHz. Not kept. The PFD
-   tristate bench found no operating point at fast with these sink
-   followers.
+   3.6% wider. Worst 24.207 ps, rms 6.3 ps. The slow gain rose 2.6%. Not
+   kept.
 5. Attempt 2 with the reset buffer at 400 uA and the CA capacitors. Worst
-   27.997 ps (sample 19), rms 8.9 ps.
+   27.997 ps, rms 8.9 ps.
 6. Attempt 5 with four clock followers and four devices in each slave clock
-   half, and the sink followers at 8 um and 100 uA. Worst 19.084 ps,
-   rms 8.2 ps. With the faster clock level shift and CA at 3.2 um that
-   followed, this is the circuit built now (Result).
+   half, and the sink followers at 8 um and 100 uA. Worst 19.084 ps, rms
+   8.2 ps, kept with the faster clock level shift that followed. Its
+   spread gave the rows of the mean and three deviations their miss.
+7. A gain stage ahead of the input followers, driven by the PFD outputs.
+   Its input capacitance, multiplied by its gain, slowed the PFD output
+   crossing from 4.8 to 2.3 mV/ps, and an input follower offset still
+   moved the charge by 3.0 ps for 3 mV (pump bench, nominal slow). Not
+   kept.
+8. The reset buffer at 800 uA with half the load. The reset crossed the
+   clock high level at 2.2 mV/ps, as at 400 uA, because the AND's CA
+   sets its edge, and a sink offset moved the charge further (4.6 ps for
+   3 mV). Not kept.
+9. The gain stage behind the followers driving both switch pairs, with
+   eight followers, eight level sinks and a 0.5 V swing. The pump bench's
+   gain rose 23% at slow; at 0.35 V swing it rose 8%, and the model
+   bench's gain at 80 ps of offset 13.7% with the unit currents 7% lower,
+   which puts the bandwidth at slow at 8.39 MHz. The charge per picosecond
+   grew at small offsets, so trimming the currents would not have held the
+   loop's gain near lock. Over the first 15 samples the deviation was 6.4
+   ps against 8.2 to 8.6 ps of the same seeds before, with a mean of
+   +3.8 ps at the centre. Not kept.
+10. The gain stage on the sink pair alone, which is the circuit built
+    (Result).
 
-Attempts add devices, and adding devices changes which mismatch draw each
-device receives under a fixed seed. The rms of one set of 40 samples is
-therefore known to about 11%, and the worst sample differs from set to set
-by more than the attempts differ in their rms. A larger swing at the pump's
-switching pairs, for example a gain stage in place of the input followers,
-is the step that would put the limit well beyond the spread.
+Attempts change which mismatch draw each device receives under a fixed
+seed, since they add devices. The rows judge the mean and the deviation of
+40 samples, which move far less from draw to draw than the worst sample.
 
 Every sample with the class AB cmfb
 -----------------------------------
