@@ -826,17 +826,17 @@ feed the other blocks through their ib pins. The planned column is the current o
    * - pfd
      - two CML flip-flops, AND, reset delay, held in reset while hold is
        high or run is low
-     - 1.99
+     - 2.00
      - 0
      - 1.2
-     - pump bench at typical, CI of cfac477, mean of 10 samples
+     - pump bench at typical, CI of ffd7231, mean of 10 samples
    * - pump_filter
      - charge pump, cmfb with class AB sources and sinks on C1, loop
        filter, fast and hold switches
-     - 1.26
+     - 2.62
      - 0
      - 0.7
-     - pump bench at typical, CI of cfac477, mean of 10 samples
+     - pump bench at typical, CI of ffd7231, mean of 10 samples
    * - out_driver
      - two CML stages into 150 fF per side
      - 4.30
@@ -1653,34 +1653,34 @@ has no figure, and every row not met stands in the pending list.
      - ring, schematic (the project's own row)
    * - static_phase, worst sample
      - 25 ps max
-     - 11.08
-     - 17.54
-     - 9.29
+     - 13.61
+     - 20.10
+     - 11.62
      - pump, 10 samples a corner, schematic
    * - static_phase_controls, worst sample and control
      - 25 ps max
-     - 16.70
-     - 21.79
-     - 16.92
+     - 18.87
+     - 24.21
+     - 18.84
      - pump, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged over 40 samples at slow)
    * - static_phase_3sigma_low
      - -25 to 25 ps
      -
-     - -32.04 to 22.43
+     - -22.23 to 16.73
      -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
    * - static_phase_3sigma_centre
      - -25 to 25 ps
      -
-     - -27.76 to 25.50
+     - -18.53 to 20.00
      -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
    * - static_phase_3sigma_high
      - -25 to 25 ps
      -
-     - -23.48 to 29.31
+     - -15.44 to 24.39
      -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, signoff sim on 72f8d12, schematic (the project's own row, not met)
+     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
    * - word_register
      - 0 max
      - 0
@@ -1689,15 +1689,15 @@ has no figure, and every row not met stands in the pending list.
      - accumulator, schematic (the project's own row)
    * - control_common_mode
      - 10 mV max
-     - 2.29
-     - 0.28
-     - 3.32
+     - 2.39
+     - 0.27
+     - 3.26
      - cmfb, schematic (the project's own row)
    * - control_common_drift
      - 1 mV/us max
-     - 0.009
-     - 0.009
-     - 0.006
+     - 0.010
+     - 0.008
+     - 0.007
      - cmfb, schematic (the project's own row)
    * - lock
      - 100 ppm max
@@ -1719,7 +1719,7 @@ has no figure, and every row not met stands in the pending list.
      - loop, transistor runs, schematic
    * - power
      - 120 mW max
-     - 94.10
+     - 97.50
      -
      -
      - loop, power run at W = 40, schematic
@@ -1731,33 +1731,33 @@ has no figure, and every row not met stands in the pending list.
      - loop, settling run on transistors, commit e5b80b6, schematic
    * - bandwidth, least to largest
      - 2.5 to 7.5 MHz
-     - 4.00 to 8.72
-     - 4.15 to 7.32
-     - 3.74 to 9.43
+     - 4.06 to 8.86
+     - 4.17 to 7.36
+     - 3.80 to 9.62
      - model, not met at typical and fast
    * - peaking
      - 2 dB max
-     - 1.57
-     - 1.32
-     - 1.97
+     - 1.56
+     - 1.31
+     - 1.94
      - model
    * - relock
      - 1 us max
      - 0.496
-     - 0.662
-     - 0.378
+     - 0.685
+     - 0.374
      - model, fast mode of 192, 256 and 128 cycles
    * - jitter
      - 8 ps max at slow
-     - 1.86
+     - 1.85
      - 2.57
-     - 1.42
+     - 1.41
      - model, estimate from simulated sensitivities and device noise
    * - spur, worst sample
      - -35 dBc max
-     - -51.8
-     - -51.9
-     - -52.6
+     - -52.2
+     - -52.3
+     - -52.9
      - spur, 10 mismatch samples, schematic offsets, model loop
    * - model_agreement
      - 20% max
@@ -1906,15 +1906,17 @@ the design review. The main ones are these.
 * At ss, 2.375 V and -40 C the PFD's tails dip to 0.195 V of VCE while the
   clock pair crosses, and the PFD's reset pulse runs from 138 ps at fast to
   278 ps at slow (PFD tristate bench, hand runs on 363f463, schematic).
-* The PFD and pump draw 1.99 and 1.26 mA at typical, above the 1.2 and
-  0.7 mA planned, since the static phase repair and the faster clock level
-  shift (Static phase offset under mismatch at the slow corner; PFD clock
-  level shift and the feedback duty cycle).
-* The static phase error fails at the slow corner in part of the mismatch
-  samples. Each of the 40 samples at slow holds 25 ps (21.79 ps at worst),
-  but the mean plus and minus three standard deviations of the signed error
-  spans -32.04 to 22.43, -27.76 to 25.50 and -23.48 to 29.31 ps at -0.4, 0
-  and +0.4 V of control (signoff sim of bench pump on 72f8d12, schematic).
+* The PFD and pump draw 2.00 and 2.62 mA at typical, above the 1.2 and
+  0.7 mA planned, for the static phase repair: the pump's gain stage and
+  sink followers take 1.2 mA of it (Static phase offset under mismatch at
+  the slow corner; PFD clock level shift and the feedback duty cycle).
+* The static phase error at slow holds 25 ps with 0.6 ps to spare, both in
+  its worst sample (24.21 ps) and in the mean plus three standard
+  deviations at +0.4 V of control (24.39 ps). At fast the ten samples
+  spread wider, with a standard deviation of 8.4 ps at +0.4 V, which puts
+  the mean plus three deviations near 32 ps, although the worst of them is
+  18.8 ps. At ss, 2.375 V and -40 C the tail of the pump's sink pair nearly
+  loses its headroom while UP crosses (dc sweep, schematic).
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and
   HBTs of the bandgap and vcm buffer exceed their limits.

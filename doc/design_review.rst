@@ -12,8 +12,9 @@ list (signoff/pending) until its part is built. The first transistor build
 was then reviewed as a whole, which added findings B1 to B17 in the second
 table, and the second build added B18 to B27 in the third. Faults that the
 project's own runs found after that are F1 to F6 in the fourth, the
-review of the model build added R1 to R6 in the fifth, and the review of the
-logic added L1 to L8 in the sixth.
+review of the model build added R1 to R6 in the fifth, the review of the
+logic added L1 to L8 in the sixth, and the review of the static phase
+repair added P1 to P6 in the seventh.
 
 .. list-table::
    :header-rows: 1
@@ -771,6 +772,66 @@ failed checks), while on the fixed logic all 102 cases pass.
      - minor
      - Datasheet corrected.
      - None needed.
+
+Review of the static phase repair
+---------------------------------
+
+The gain stage on the pump's sink pair, the eight input followers and the
+eight PFD clock level sinks were reviewed by a reviewer who had no part in
+them, from the diff, the netlists, the failure note and two dc sweeps of the
+pump at ss and 2.375 V from -40 to 125 C (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - At ss, 2.375 V and -40 C the sink pair's tail sits 5 mV above ground
+       while UP crosses (19 mV before the change), so its unit sink carries
+       1.6 uA there.
+     - serious
+     - Not fixed. The sink drive is referenced to avdd through three
+       junctions; a ground-referenced replica is the repair.
+     - Pending (pump_cold_sink_headroom); no bench runs the pump cold.
+   * - P2
+     - The first result left out sample 10, whose zero lies near +20 ps;
+       with it the mean plus three deviations at +0.4 V is about 24.3 ps.
+     - serious
+     - The refine point steps aside from the bracket's points, and every
+       sample gives a figure.
+     - Rows static_phase_3sigma at slow over all 40 samples.
+   * - P3
+     - The trim holds the pump gain at 80 ps of offset, while the gain
+       within 20 ps of the zero rose about 4% at slow.
+     - serious
+     - Not fixed. The model takes its gain at 80 ps.
+     - Pending (pump_gain_near_lock); model_agreement compares the model
+       with the transistor step runs.
+   * - P4
+     - The PFD output crossing at the pump slowed from 4.96 to 3.74 mV/ps at
+       slow, since the same 150 uA drives eight followers and the gain
+       stage.
+     - minor
+     - Not changed; the result over 40 samples includes it.
+     - Rows static_phase_3sigma.
+   * - P5
+     - The 1 Tohm shunt alone let the gain deck start at fast on one netlist
+       and not on the other.
+     - minor
+     - Nodesets on the bias diodes as well; the gain decks of both netlists
+       start at every corner.
+     - Model bench and loop bench at fast.
+   * - P6
+     - At 125 C the gain stage's on side has 0.18 V of VCE.
+     - minor
+     - Not changed. Driving it from the lower follower tap raised the pump
+       gain 4% at slow, past the bandwidth's margin.
+     - Model bench bandwidth at slow.
 
 Changes found sound
 -------------------

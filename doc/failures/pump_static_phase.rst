@@ -106,12 +106,14 @@ Fix
   clock followers and four devices in each slave clock half, the 150 uA
   pump followers, CR on cf and CA on the AND outputs.
 
-The gain stages add 0.8 mA and the sink followers 0.4 mA to the pump.
+The gain stages add 0.8 mA and the sink followers 0.4 mA to the pump. The
+eight followers and the gain stage load the PFD outputs more, so their
+crossing at the pump slowed from 4.96 to 3.74 mV/ps at slow.
 
 Result
 ------
 
-.. list-table:: Signed static phase error over 40 mismatch samples at slow (signoff sim of bench pump on the repaired circuit, schematic)
+.. list-table:: Signed static phase error over 40 mismatch samples at slow (pump bench in the sign-off run of ffd7231, schematic)
    :header-rows: 1
 
    * - Control
@@ -119,26 +121,30 @@ Result
      - Standard deviation (ps)
      - Mean less and plus three deviations (ps)
    * - -0.4 V
-     - -3.25
-     - 5.76
-     - -20.52 to 14.03
+     - -2.75
+     - 6.49
+     - -22.23 to 16.73
    * - 0 V
-     - 0.24
-     - 5.67
-     - -16.78 to 17.26
+     - 0.73
+     - 6.42
+     - -18.53 to 20.00
    * - +0.4 V
-     - 3.97
-     - 5.89
-     - -13.71 to 21.64
+     - 4.47
+     - 6.64
+     - -15.44 to 24.39
 
-These figures cover 39 of the 40 samples. In sample 10 the zero of
-charge lay within 0.1 ps of the bracket's +20 ps point, the refine point
-fell on that point and the bench stopped; the refine point now steps
-0.5 ps aside.
+The worst sample is sample 10, at 20.10 ps at the centre and 24.21 ps at
++0.4 V. Its zero lay within 0.1 ps of the bracket's +20 ps point, so the
+refine point fell on that point and the bench stopped until the refine
+point was made to step 0.5 ps aside. The mean of -2.8 and +4.5 ps at the
+control's ends is mostly the dump's return to vcm (design review B6). The
+limit is held with 0.6 ps to spare at +0.4 V.
 
-The worst sample of the 39 is 19.59 ps at +0.4 V. The mean of -3.3 and
-+4.0 ps at the control's ends is the dump's return to vcm (design review
-B6).
+At fast the ten samples of the same run give standard deviations of 6.2,
+7.2 and 8.4 ps at 0, -0.4 and +0.4 V, against 4.2, 6.1 and 6.2 ps for the
+same seeds before the repair (hand runs of the pump bench), and idle leaks
+of up to 0.47% of Icp. Their worst is 18.84 ps. At typical the worst is
+18.87 ps. The PFD draws 2.00 mA and the pump 2.62 mA at typical.
 
 Attempts
 --------

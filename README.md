@@ -37,44 +37,48 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of cfac477, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of cfac477, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of cfac477, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 11.08 | 17.54 | 9.29 | pump bench, CI of cfac477, schematic |
-| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 16.70 | 21.79 | 16.92 | pump bench, CI of cfac477 (40 samples at slow, 10 at typical and fast), schematic |
-| static phase error at slow, mean plus and minus three standard deviations of 40 mismatch samples, worst control (ps) | -25 to 25 | | -32.04 to 29.31 | | pump bench, signoff sim on 72f8d12, schematic (not met) |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of cfac477, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.29 | 0.28 | 3.32 | cmfb bench, CI of cfac477, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.009 | 0.009 | 0.006 | cmfb bench, CI of cfac477, schematic |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of ffd7231, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of ffd7231, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of ffd7231, schematic |
+| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.61 | 20.10 | 11.62 | pump bench, CI of ffd7231 (40 samples at slow), schematic |
+| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 18.87 | 24.21 | 18.84 | pump bench, CI of ffd7231 (40 samples at slow, 10 at typical and fast), schematic |
+| static phase error at slow, mean plus and minus three standard deviations of 40 mismatch samples, worst control (ps) | -25 to 25 | | -22.23 to 24.39 | | pump bench, CI of ffd7231, schematic |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of ffd7231, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.39 | 0.27 | 3.26 | cmfb bench, CI of ffd7231, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.007 | cmfb bench, CI of ffd7231, schematic |
 | lock, settling run with behavioural ring and dividers (ppm) | 100 max | 44.63 | 9.24 | 77.08 | loop bench, CI of cfac477, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
 | lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
 | count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of cfac477, schematic |
-| power at W = 40, locked (mW) | 120 max | 94.10 | | | loop bench, CI of cfac477, schematic |
-| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.00 to 8.72 | 4.15 to 7.32 | 3.74 to 9.43 | model bench, CI of cfac477, model on schematic blocks (not met) |
-| closed-loop peaking (dB) | 2 max | 1.57 | 1.32 | 1.97 | model bench, CI of cfac477, model |
-| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.662 | 0.378 | model bench, CI of cfac477, model |
-| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.86 | 2.57 | 1.42 | model bench, CI of cfac477, estimate from simulated sensitivities and device noise |
-| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -51.8 | -51.9 | -52.6 | spur bench, CI of cfac477, schematic offsets through the model's loop |
+| power at W = 40, locked (mW) | 120 max | 97.50 | | | loop bench, CI of ffd7231, schematic |
+| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.06 to 8.86 | 4.17 to 7.36 | 3.80 to 9.62 | model bench, CI of ffd7231, model on schematic blocks (not met) |
+| closed-loop peaking (dB) | 2 max | 1.56 | 1.31 | 1.94 | model bench, CI of ffd7231, model |
+| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.685 | 0.374 | model bench, CI of ffd7231, model |
+| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.85 | 2.57 | 1.41 | model bench, CI of ffd7231, estimate from simulated sensitivities and device noise |
+| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -52.2 | -52.3 | -52.9 | spur bench, CI of ffd7231, schematic offsets through the model's loop |
 | model against the 40-cycle transistor step run (%) | 20 max | 20.25 | 19.73 | 15.24 | loop bench, CI of cfac477, transistor step runs against the model started locked (not met at typical) |
-| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of cfac477, model with the logic in Icarus |
-| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of cfac477, model with the logic in Icarus |
-| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of cfac477, model with the logic in Icarus |
-| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, CI of cfac477, logic in Icarus around the model |
-| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, CI of cfac477, logic in Icarus around the model |
-| outputs unknown after reset | 0 max | 0 | | | logic bench, CI of cfac477, logic in Icarus |
+| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of ffd7231, model with the logic in Icarus |
+| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of ffd7231, model with the logic in Icarus |
+| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of ffd7231, model with the logic in Icarus |
+| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, CI of ffd7231, logic in Icarus around the model |
+| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, CI of ffd7231, logic in Icarus around the model |
+| outputs unknown after reset | 0 max | 0 | | | logic bench, CI of ffd7231, logic in Icarus |
 
-Every row comes from the `signoff run` that .ci/run made on a clean clone
-of commit cfac477 in 44 minutes on eight cores, except the settling run on
-transistors. That run ended in SIGNOFF OPEN: every row that failed stands in
-signoff/pending with its reason (bandwidth, model agreement at typical, the
-transistor settling run, the logic flow's rows and the planted
-filter-resistor fault).
+The rows that name ffd7231 come from the `signoff run` that .ci/run made on
+a clean clone of that commit in 104 minutes on eight cores, beyond the 90
+minutes that the plan aims at, since the pump bench's 60 samples now take
+longer. That run ended in SIGNOFF FAIL, because the loop bench at fast
+stopped on the operating point of its pump gain deck, so lock, count and
+sign and the model comparison have no figure at fast from it. The deck now
+starts from nodesets on the control as well, and the loop rows still naming
+cfac477 are that earlier run's. Every other row that failed stands in
+signoff/pending with its reason (bandwidth, the transistor settling run, the
+logic flow's rows and the planted filter-resistor fault).
 
-The static phase error fails at the slow corner in part of the mismatch
-samples. The 40 samples of the sign-off run all hold 25 ps, but their spread
-puts the limit about 2.5 standard deviations from the mean, so the rows that
-judge the mean plus and minus three standard deviations at each control miss
-it (-32.04 ps at -0.4 V, signoff sim of bench pump on 72f8d12, schematic).
+The static phase error at slow is judged by the worst of its 40 mismatch
+samples and by the mean plus and minus three standard deviations at each
+control, and both hold 25 ps (24.21 and 24.39 ps at +0.4 V) since a gain
+stage drives the pump's sink pair. At fast the ten samples spread wider than
+at slow, which stands in the pending list.
 
 The loop bench (benches/loop.tcl) runs the whole IP on transistors at every
 corner: a 40-cycle step run with a lead of 80 ps and a
@@ -91,8 +95,10 @@ corner in the same run: ring tuning of every band, pump gain in both modes,
 PFD reset, the filter, the feedback delay, the ring's impulse sensitivity and
 device noise, and the start-up from 0 V. Bandwidth misses its limit at
 typical and fast, because the ring's tuning slope varies by up to 2.6:1
-within a band, and the model misses the transistor step run at typical by
-23%, because the ring slows once run is released and the model does not.
+within a band. The model met the transistor step runs at typical and slow
+with 17.68% and 19.03% of the step (loop bench, CI of ffd7231), close to the
+20% limit, because the ring slows once run is released and the model does
+not.
 The logic is judged in Icarus with cocotb around the same model: the logic
 bench (benches/logic.tcl) runs 102 cases on the model's parameter sets of
 the three corners (tests/cases/logic, written from the model bench by
