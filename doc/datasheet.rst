@@ -1606,11 +1606,14 @@ Sign-off results
 ----------------
 
 The figures below come from the ``signoff run`` made by .ci/run on a clean
-clone of commit cfac477, which took 44 minutes on eight cores. Its spec
-check ended open with 24 of 31 items met after 41 minutes, and its faults
-check ended open, because the bandwidth row that the filter-resistor fault is
-to move fails without the fault too. Every item that failed stands in the
-pending list, so the run ended in SIGNOFF OPEN. Every transistor figure is
+clone of commit ffd7231, which took 104 minutes on eight cores. Its spec
+check met 24 of 34 items after 89 minutes. The loop bench at fast stopped on
+the operating point of its pump gain deck, so the run ended in SIGNOFF FAIL,
+and the loop rows at fast come from signoff sim of bench loop at fast on
+5f0a1ae, whose deck starts from nodesets on the control as well. The faults
+check ended open, because the bandwidth row that the filter-resistor fault
+is to move fails without the fault too. Figures of tables elsewhere in this
+document that name cfac477 are that earlier run's. Every transistor figure is
 from the schematic with estimated wire loads, lock comes from the settling
 run with behavioural ring and dividers around the transistor refbuf, PFD,
 pump, cmfb, filter and bias, and the loop rows of the model come from the
@@ -1701,9 +1704,9 @@ has no figure, and every row not met stands in the pending list.
      - cmfb, schematic (the project's own row)
    * - lock
      - 100 ppm max
-     - 44.63
+     - 43.35
      - 9.24
-     - 77.08
+     - 71.09
      - loop, settling run with behavioural ring and dividers, 128 cycles
    * - lock_count
      - 0 max
@@ -1761,10 +1764,10 @@ has no figure, and every row not met stands in the pending list.
      - spur, 10 mismatch samples, schematic offsets, model loop
    * - model_agreement
      - 20% max
-     - 20.25
-     - 19.73
-     - 15.24
-     - loop step runs against the model started locked, not met at typical
+     - 17.68
+     - 19.03
+     - 13.74
+     - loop step runs against the model started locked; fast from signoff sim of bench loop on 5f0a1ae
    * - coldstart
      - 5 us max
      - 3.47

@@ -46,16 +46,16 @@ listed in signoff/pending.
 | word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of ffd7231, schematic |
 | control common mode from vcm in lock (mV) | 10 max | 2.39 | 0.27 | 3.26 | cmfb bench, CI of ffd7231, schematic |
 | control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.007 | cmfb bench, CI of ffd7231, schematic |
-| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 44.63 | 9.24 | 77.08 | loop bench, CI of cfac477, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
+| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 43.35 | 9.24 | 71.09 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
 | lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
-| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of cfac477, schematic |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), schematic |
 | power at W = 40, locked (mW) | 120 max | 97.50 | | | loop bench, CI of ffd7231, schematic |
 | closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.06 to 8.86 | 4.17 to 7.36 | 3.80 to 9.62 | model bench, CI of ffd7231, model on schematic blocks (not met) |
 | closed-loop peaking (dB) | 2 max | 1.56 | 1.31 | 1.94 | model bench, CI of ffd7231, model |
 | relock after the largest in-band word change (us) | 1 max | 0.496 | 0.685 | 0.374 | model bench, CI of ffd7231, model |
 | random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.85 | 2.57 | 1.41 | model bench, CI of ffd7231, estimate from simulated sensitivities and device noise |
 | fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -52.2 | -52.3 | -52.9 | spur bench, CI of ffd7231, schematic offsets through the model's loop |
-| model against the 40-cycle transistor step run (%) | 20 max | 20.25 | 19.73 | 15.24 | loop bench, CI of cfac477, transistor step runs against the model started locked (not met at typical) |
+| model against the 40-cycle transistor step run (%) | 20 max | 17.68 | 19.03 | 13.74 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), transistor step runs against the model started locked |
 | cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of ffd7231, model with the logic in Icarus |
 | 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of ffd7231, model with the logic in Icarus |
 | least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of ffd7231, model with the logic in Icarus |
@@ -69,10 +69,11 @@ minutes that the plan aims at, since the pump bench's 60 samples now take
 longer. That run ended in SIGNOFF FAIL, because the loop bench at fast
 stopped on the operating point of its pump gain deck, so lock, count and
 sign and the model comparison have no figure at fast from it. The deck now
-starts from nodesets on the control as well, and the loop rows still naming
-cfac477 are that earlier run's. Every other row that failed stands in
-signoff/pending with its reason (bandwidth, the transistor settling run, the
-logic flow's rows and the planted filter-resistor fault).
+starts from nodesets on the control as well, and those rows at fast come from
+signoff sim of bench loop at fast on 5f0a1ae, whose whole sign-off run has
+not been made. Every other row that failed stands in signoff/pending with
+its reason (bandwidth, the transistor settling run, the logic flow's rows
+and the planted filter-resistor fault).
 
 The static phase error at slow is judged by the worst of its 40 mismatch
 samples and by the mean plus and minus three standard deviations at each
@@ -95,9 +96,9 @@ corner in the same run: ring tuning of every band, pump gain in both modes,
 PFD reset, the filter, the feedback delay, the ring's impulse sensitivity and
 device noise, and the start-up from 0 V. Bandwidth misses its limit at
 typical and fast, because the ring's tuning slope varies by up to 2.6:1
-within a band. The model met the transistor step runs at typical and slow
-with 17.68% and 19.03% of the step (loop bench, CI of ffd7231), close to the
-20% limit, because the ring slows once run is released and the model does
+within a band. The model met the transistor step runs at typical, slow and
+fast with 17.68%, 19.03% and 13.74% of the step (loop bench, schematic against
+model), within the 20% limit, because the ring slows once run is released and the model does
 not.
 The logic is judged in Icarus with cocotb around the same model: the logic
 bench (benches/logic.tcl) runs 102 cases on the model's parameter sets of
