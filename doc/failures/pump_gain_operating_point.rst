@@ -25,7 +25,8 @@ shunt carries picoamperes and the nodesets only guide the first iteration,
 so neither moves a figure: the gain decks gave the same gain with and
 without the shunt wherever both ran.
 
-Over 46 hand runs of the model bench's gain decks at the three corners, in
-both modes, at three values of vcm and on both netlists, every deck found
-its operating point with these nodesets. The loop bench at fast then ran
+In 20 hand runs of the model bench's gain decks with these nodesets (the
+repaired netlist at the three corners, in both modes and at three values of
+vcm, and the earlier netlist at fast at two values of vcm) every deck found
+its operating point. The loop bench at fast then ran
 whole (signoff sim of bench loop on 5f0a1ae, schematic).
