@@ -229,19 +229,7 @@ proc zero_charge {name options bracket_more refine_more} {
     write_deck ${name}_bracket [concat {0 0 -20e-12 20e-12} $offsets] $measured [dict merge $options $more]
     set bracket [run_deck ${name}_bracket [concat [lmap k $measured {string cat q $k}] $figures]]
     set points [list [list -20e-12 [dict get $bracket q2]] [list 20e-12 [dict get $bracket q3]]]
-    # the refine point sits on a 0.5 ps grid and beside the bracket's points:
-    # a feedback edge a few femtoseconds from its reference edge put two
-    # breakpoints so close that ngspice stopped with a time step too small,
-    # while edges at one instant run, and the zero is interpolated from where
-    # the point lies
-    set estimate [pump::zero_offset $points]
-    set guess [expr {round($estimate / 0.5e-12) * 0.5e-12}]
-    foreach point $points {
-        set x [lindex $point 0]
-        if {abs($guess - $x) < 0.25e-12} {
-            set guess [expr {$estimate >= $x ? $x + 0.5e-12 : $x - 0.5e-12}]
-        }
-    }
+    set guess [pump::refine_point [pump::zero_offset $points] [lmap point $points {lindex $point 0}]]
 
     lassign $refine_more offsets measured more figures
     set measured [concat {2} $measured]

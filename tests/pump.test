@@ -28,6 +28,21 @@ test zero-known {charge of 25 uA per second of offset crossing at +7 ps} -body {
     format %.3f [expr {[pump::zero_offset $points] * 1e12}]
 } -result 7.000
 
+test refine-grid {the refine point lies on the 0.5 ps grid nearest the estimate} -body {
+    list [format %.2f [expr {[pump::refine_point 3.1e-12 {-20e-12 20e-12}] * 1e12}]] \
+        [format %.2f [expr {[pump::refine_point -0.024e-12 {-20e-12 20e-12}] * 1e12}]]
+} -result {3.00 0.00}
+
+test refine-aside {a refine point on a bracket point steps 0.5 ps towards the estimate} -body {
+    list [format %.2f [expr {[pump::refine_point 19.94e-12 {-20e-12 20e-12}] * 1e12}]] \
+        [format %.2f [expr {[pump::refine_point 20.1e-12 {-20e-12 20e-12}] * 1e12}]] \
+        [format %.2f [expr {[pump::refine_point -20.1e-12 {-20e-12 20e-12}] * 1e12}]]
+} -result {19.50 20.50 -20.50}
+
+test refine-garbled {a missing or garbled estimate or offset fails} -body {
+    list [catch {pump::refine_point {} {0}}] [catch {pump::refine_point Inf {0}}] [catch {pump::refine_point 1e-12 {x}}]
+} -result {1 1 1}
+
 test zero-order {the order of the points does not matter} -body {
     set points {{20e-12 3e-16} {-20e-12 -1e-16} {200e-12 5e-15}}
     set forward [pump::zero_offset $points]

@@ -605,9 +605,8 @@ proc pump_gain_deck {name common offsets} {
     lappend lines "xpfd avdd 0 ib_pfd ref_p ref_n fb_p fb_n hold run up_p up_n dn_p dn_n pfd"
     lappend lines "xdut avdd 0 ib_pump vcm up_p up_n dn_p dn_n fast hold vctl_p vctl_n pump_filter"
     # a 1 Tohm shunt on every node and nodesets on the bias diodes and the
-    # control: without them the operating point at fast stopped on a NaN in
-    # an HBT's thermal node for some values of vcm, on the circuit before the
-    # gain stage as well as after it
+    # control: without them the operating point at fast can stop on a NaN in
+    # an HBT's thermal node
     lappend lines ".option method=trap rshunt=1e12" \
         {.nodeset v(ib_pfd)=0.9 v(ib_pump)=0.75 v(vcm)=1.2 v(vctl_p)=1.2 v(vctl_n)=1.2} ".save v(vctl_p) v(vctl_n) v(xdut.xfilter.c1_p) v(xdut.xfilter.c1_n)" \
         ".control" "tran 1p $stop 0 5p" "rusage time" \

@@ -51,6 +51,25 @@ proc pump::zero_offset {points} {
     return [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
 }
 
+# refine point for an estimated zero: on a 0.5 ps grid, and 0.5 ps aside
+# from any offset already simulated. A feedback edge a few femtoseconds from
+# its reference edge put two breakpoints so close that ngspice stopped with a
+# time step too small, while edges at one instant run, and a refine point on
+# a bracket point leaves the zero search two points at one offset.
+proc pump::refine_point {estimate offsets} {
+    if {![string is double -strict $estimate] || [catch {expr {abs($estimate)}} magnitude] || $magnitude == Inf} {
+        error "estimate '$estimate' is not a finite number"
+    }
+    set point [expr {round($estimate / 0.5e-12) * 0.5e-12}]
+    foreach offset $offsets {
+        if {![string is double -strict $offset]} { error "offset '$offset' is not numeric" }
+        if {abs($point - $offset) < 0.25e-12} {
+            set point [expr {$estimate >= $offset ? $offset + 0.5e-12 : $offset - 0.5e-12}]
+        }
+    }
+    return $point
+}
+
 # the largest magnitude of a list of offsets, which must be finite numbers
 proc pump::largest_magnitude {values} {
     if {![llength $values]} { error "no values" }
