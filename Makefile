@@ -13,7 +13,7 @@ HEADERS := $(addprefix build/header/,typical.spice slow.spice fast.spice)
 
 vpath %.sch $(sort $(dir $(SCHEMATICS)))
 
-.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow venv rtl-lint rtl-synth
+.PHONY: all netlists headers test unit signoff sim clean loop-long loop-slow static-phase venv rtl-lint rtl-synth
 all: netlists headers build/spice/.spiceinit rtl-synth
 
 netlists: $(NETLISTS)
@@ -83,6 +83,28 @@ loop-slow: all
 	  grep -E '^loop: ' $(LOOP_SLOW)/command.log | sed 's/^/# /'; } > $(LOOP_SLOW_RECORD); \
 	echo "figures and CPU time in $(LOOP_SLOW_RECORD)"; exit $$status
 
+# The static phase error over the control range, -0.4, 0 and +0.4 V, on 40
+# mismatch samples at slow and 10 at fast, outside CI for its length (about 20
+# minutes of eight cores at slow). signoff sim judges the rows of
+# sweeps/static_phase.toml; the record holds its verdicts and each sample's
+# figures, failures too.
+STATIC_PHASE_RECORD := doc/records/static_phase.txt
+STATIC_PHASE_JOBS ?= 8
+static-phase: all
+	@mkdir -p runs doc/records
+	status=0; \
+	for run in slow:40 fast:10; do corner=$${run%:*}; \
+	  signoff sim sweeps/static_phase.toml pump_controls --corner $$corner --schematic --samples $${run#*:} \
+	    -j $(STATIC_PHASE_JOBS) --out runs/static-phase-$$corner > runs/static-phase-$$corner.log 2>&1 || status=1; \
+	done; \
+	{ echo "# written by make static-phase from runs/static-phase-slow and runs/static-phase-fast, schematic, Debian's ngspice 44.2"; \
+	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
+	  for corner in slow fast; do echo "## $$corner"; sed 's/^/# /' runs/static-phase-$$corner.log; \
+	    for log in runs/static-phase-$$corner/spec/pump_controls/*_sample_*/command.log; do \
+	      echo "$$(basename $$(dirname $$log)): $$(grep -E '^(offset_ps|offset_low_ps|offset_high_ps|spe_worst_ps) = ' $$log | tr '\n' ' ')"; \
+	    done | sort -t_ -k3 -n; done; } > $(STATIC_PHASE_RECORD); \
+	echo "verdicts and figures in $(STATIC_PHASE_RECORD)"; exit $$status
+
 # the model's interpreter, with the pinned packages; clean leaves it
 PYTHON := $(CURDIR)/.venv/bin/python
 venv: .venv/.installed
@@ -93,6 +115,7 @@ venv: .venv/.installed
 	touch $@
 
 unit: all venv
+	for config in sweeps/*.toml; do signoff validate $$config || exit 1; done
 	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s model/tests -t . -q
 

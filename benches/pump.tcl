@@ -9,6 +9,15 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         exit 1
     }
 }
+# With the argument "controls" the bench also finds the zero charge at both
+# ends of the control range, -0.4 and +0.4 V, each from an idle state of its
+# own: make static-phase runs it so over its sweep of samples, and the
+# sign-off run takes the centre of the control alone.
+if {$argv ni {{} controls}} {
+    puts stderr "pump.tcl: usage: tclsh benches/pump.tcl ?controls?"
+    exit 1
+}
+set ends [expr {$argv eq "controls" ? {low high} : {}}]
 set dir $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
@@ -253,7 +262,10 @@ if {[catch {
     write_start power_up power_up [dict get $controls high] {}
     set held_state [run_start power_up 6e-6 5.5e-6]
     set held [pump::state_lines .ic $held_state]
-    dict for {end control} $controls { dict set idle $end [idle_start $end $control $held] }
+    # the high end's idle state starts the leak deck too
+    dict for {end control} $controls {
+        if {$end eq "high" || $end in $ends} { dict set idle $end [idle_start $end $control $held] }
+    }
 
     # centre of the control with pump gain, fast mode in the refine deck
     set edge [expr {$first + 4 * $period - 1.0e-9}]
@@ -273,7 +285,7 @@ if {[catch {
 
     # zero charge at both ends of the control range
     set runs [list $bracket $refine $leak]
-    foreach end {low high} {
+    foreach end $ends {
         set options [dict create fast $normal hold {0 0} supply 1 start [dict get $idle $end]]
         lassign [zero_charge pump_$end $options [list {} {} {} $stress] [list {} {} {} $stress]] \
             offset_$end end_bracket end_refine
@@ -299,9 +311,11 @@ if {$icp_up <= 0 || $icp_dn <= 0 || $icp_fast <= 0} {
 puts [format "offset_ps = %.3f" [expr {$offset * 1e12}]]
 puts [format "spe_ps = %.3f" [expr {abs($offset) * 1e12}]]
 puts [format "offset_edge_ps = %.3f" [expr {$offset_edge * 1e12}]]
-puts [format "offset_low_ps = %.3f" [expr {$offset_low * 1e12}]]
-puts [format "offset_high_ps = %.3f" [expr {$offset_high * 1e12}]]
-puts [format "spe_worst_ps = %.3f" [expr {[pump::largest_magnitude [list $offset $offset_low $offset_high]] * 1e12}]]
+if {[llength $ends]} {
+    puts [format "offset_low_ps = %.3f" [expr {$offset_low * 1e12}]]
+    puts [format "offset_high_ps = %.3f" [expr {$offset_high * 1e12}]]
+    puts [format "spe_worst_ps = %.3f" [expr {[pump::largest_magnitude [list $offset $offset_low $offset_high]] * 1e12}]]
+}
 puts [format "icp_up_ua = %.3f" [expr {$icp_up * 1e6}]]
 puts [format "icp_dn_ua = %.3f" [expr {$icp_dn * 1e6}]]
 puts [format "icp_fast_ua = %.3f" [expr {$icp_fast * 1e6}]]
