@@ -33,10 +33,10 @@ set judged 10
 set release 9e-9
 set early 1e-9
 
-# decks at once: the three corners run side by side, five at typical, which
-# has the most runs (9864 s of CPU in the sign-off run of 2ece6d6 against
-# 4060 s at slow), and two at slow and fast, so that all three end together
-set width [expr {$corner eq "typical" ? 5 : 2}]
+# decks at once: six at typical, where the six pre-runs then start together,
+# and three at slow and fast, where the behavioural run, the step run and the
+# lag run then go side by side once the one pre-run has ended
+set width [expr {$corner eq "typical" ? 6 : 3}]
 
 # runs by name: word, sign of the offset, reference cycles and kind
 set runs [dict create step_w39_lead {39 1 40 step} ten_w39_lag {39 -1 10 ten}]
@@ -192,18 +192,8 @@ proc preset_frequency {wave} {
 # One pre-run a word gives the preset's frequency before the release, the
 # first feedback edges after it, and the delay of the reference path from an
 # early pulse while run is low.
-set names {}
-foreach word $run_words {
-    set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
-    dict set options body [transient_body first_w$word $options [loop_saves] [loop_vectors]]
-    write_deck first_w$word $options
-    lappend names first_w$word
-}
-if {[llength $names]} {
-    set times [dict merge $times [run_loop_decks $names $width]]
-}
-set drift 0.0
-foreach word $run_words {
+proc read_first {word} {
+    global release fref tref preset tuning corrections first delay drift
     set wave [read_loop first_w$word]
     set target [expr {$word * $fref / 8}]
     set frequency [preset_frequency $wave]
@@ -218,7 +208,7 @@ foreach word $run_words {
     if {![llength $reference] || [lindex $reference 0] > $release} {
         error "the early reference pulse never reached the PFD at word $word"
     }
-    dict set delay $word [expr {[lindex $reference 0] - $early - 25e-12}]
+    dict set delay $word [expr {[lindex $reference 0] - $::early - 25e-12}]
 
     # control up to the first feedback edge, which the held PFD must leave alone
     set time [dict get $wave time]
@@ -249,10 +239,6 @@ foreach word $run_words {
     puts "preset_corrected_w${word}_v = $corrected"
     puts "release_shift_w${word}_ps = [expr {$release * ($scale - 1) * 1e12}]"
 }
-if {[llength $run_words]} {
-    puts "reference_delay_ps = [expr {[dict get $delay [lindex $run_words 0]] * 1e12}]"
-    puts "preset_drift_mv = [expr {$drift * 1e3}]"
-}
 
 # One lead-in reference edge is placed on the first feedback edge and the
 # train on the second, each with the same lead or lag, so that the placement
@@ -271,10 +257,66 @@ proc placed_options {word sign cycles} {
         lead_in [list $lead_in] first $start stop [expr {$start + ($cycles + 0.5) * $::tref}]]]
 }
 
+# Each word's decks form a chain: the supply sweep, the pre-run from its dc
+# state, and the word's runs, which start as soon as the pre-run has been
+# read, so that no chain waits for another. The chain of W = 39 goes first,
+# since its step run is the longest of the bench, then the behavioural
+# settling run, then the other words. Within a chain the step and settling
+# runs go ahead of the ten-cycle runs.
+proc chain_priority {word stage} {
+    return [expr {($word == 39 ? 0 : 10) + $stage}]
+}
+
+# a deck from its sweep's dc state, with the sweep ahead of it if that has
+# not run
+proc chain_deck {name priority {then {}}} {
+    global folder ngspice
+    set sweep $::sweep_of($name)
+    if {[file exists $folder/$sweep.raw]} {
+        write_start $name
+        graph_add $name $priority [list $ngspice -b $folder/$name.sp] $then
+        return
+    }
+    if {![dict exists $::sweep_waiting $sweep]} {
+        graph_add $sweep $priority [list $ngspice -b $folder/$sweep.sp] [list sweep_ended $sweep]
+    }
+    dict lappend ::sweep_waiting $sweep [list $name $priority $then]
+}
+
+proc sweep_ended {sweep} {
+    check_log $sweep
+    set waiting [dict get $::sweep_waiting $sweep]
+    dict unset ::sweep_waiting $sweep
+    foreach entry $waiting { chain_deck {*}$entry }
+}
+
+# the word's runs, once its pre-run has ended
+proc first_ended {word} {
+    check_log first_w$word
+    read_first $word
+    dict for {name run} $::runs {
+        lassign $run run_word sign cycles kind
+        if {$run_word != $word} { continue }
+        set options [placed_options $word $sign $cycles]
+        dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
+        write_deck $name $options
+        chain_deck $name [chain_priority $word [expr {$kind in {step settle} ? 2 : 4}]]
+    }
+}
+
+set ::graph {}
+set sweep_waiting {}
+set drift 0.0
+foreach word $run_words {
+    set options [loop_options $word [dict create stop [expr {$release + 3.5 * $tref}]]]
+    dict set options body [transient_body first_w$word $options [loop_saves] [loop_vectors]]
+    write_deck first_w$word $options
+    chain_deck first_w$word [chain_priority $word 1] [list first_ended $word]
+}
+
 # The behavioural settling run is a job of its own, in a child tclsh, so that
 # it shares the lanes with the decks. It runs at 1/50 of the ring period,
 # the longest step at which it was found to run.
-set jobs {}
 if {$behavioural} {
     lassign [dict get $preset 39] band differential
     set settings [dict create ngspice $ngspice root $root header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
@@ -284,33 +326,24 @@ if {$behavioural} {
     set file [open behavioural.settings w]
     puts $file $settings
     close $file
-    dict set jobs behavioural [list tclsh $root/benches/loop/behavioural_job.tcl $folder/behavioural.settings $folder/behavioural.result]
-}
-dict for {name run} $runs {
-    lassign $run word sign cycles kind
-    set options [placed_options $word $sign $cycles]
-    dict set options body [transient_body $name $options [loop_saves] [loop_vectors]]
-    write_deck $name $options
+    graph_add behavioural [chain_priority 39 3] \
+        [list tclsh $root/benches/loop/behavioural_job.tcl $folder/behavioural.settings $folder/behavioural.result]
 }
 
-# The settling run goes first, so that it holds one lane throughout.
-set names [lsort [dict keys $runs]]
-set settle [lsearch -all -inline -glob $names settle*]
-set names [concat $settle [lsearch -all -inline -not -glob $names settle*]]
-set times [dict merge $times [run_decks [pending_sweeps $names] $width]]
-set order $settle
-if {$behavioural} { lappend order behavioural }
-foreach name $names {
-    write_start $name
-    dict set jobs $name [list $ngspice -b $folder/$name.sp]
-    if {$name ni $settle} { lappend order $name }
-}
+# Every sweep, pre-run and run; a sweep or pre-run that fails leaves its
+# word's runs unrun, and each of them fails below.
 set failures {}
-dict for {name result} [run_jobs [dict create {*}[concat {*}[lmap name $order {list $name [dict get $jobs $name]}]]] $width] {
+dict for {name result} [run_graph $width] {
     lassign $result cpu wall status
     dict set times $name [list $cpu $wall]
     if {$status eq "" && $name ne "behavioural"} { catch {check_log $name} status }
     if {$status ne ""} { dict set failures $name $status }
+}
+if {[llength $run_words] && [catch {
+    puts "reference_delay_ps = [expr {[dict get $delay [lindex $run_words 0]] * 1e12}]"
+    puts "preset_drift_mv = [expr {$drift * 1e3}]"
+} message]} {
+    dict set failures first $message
 }
 
 # every transistor run: offsets, common mode, feedback periods and the sign test

@@ -297,6 +297,88 @@ test loop-jobs {two jobs in one lane, one of which fails, each with its times} -
     file delete [file join $::folder good.log] [file join $::folder bad.log]
 } -result {1 {} it's 1}
 
+# a job of the graph that writes its name to the folder's order file
+proc order_job {name} {
+    return [list sh -c "echo $name >> [file join $::folder order]"]
+}
+
+proc read_order {} {
+    set file [open [file join $::folder order]]
+    set text [read $file]
+    close $file
+    return [string trim [string map {\n " "} $text]]
+}
+
+test loop-graph-priority {one lane takes the lowest priority first, whatever the order of adding} -setup {
+    set ::folder [file join [temporaryDirectory] graph]
+    file mkdir $::folder
+} -body {
+    set ::graph {}
+    graph_add c 5 [order_job c]
+    graph_add a 1 [order_job a]
+    graph_add b 3 [order_job b]
+    run_graph 1
+    read_order
+} -cleanup {
+    file delete -force $::folder
+} -result {a b c}
+
+test loop-graph-equal {equal priorities keep the order of adding, either way round} -setup {
+    set ::folder [file join [temporaryDirectory] graph]
+    file mkdir $::folder
+} -body {
+    set ::graph {}
+    graph_add y 2 [order_job y]
+    graph_add x 2 [order_job x]
+    run_graph 1
+    set first [read_order]
+    file delete [file join $::folder order]
+    graph_add x 2 [order_job x]
+    graph_add y 2 [order_job y]
+    run_graph 1
+    list $first [read_order]
+} -cleanup {
+    file delete -force $::folder
+} -result {{y x} {x y}}
+
+test loop-graph-then {a job's script adds a job, which goes ahead of a waiting one of lower priority} -setup {
+    set ::folder [file join [temporaryDirectory] graph]
+    file mkdir $::folder
+} -body {
+    set ::graph {}
+    graph_add first 0 [order_job first] {graph_add second 1 [order_job second]}
+    graph_add waiting 2 [order_job waiting]
+    set results [run_graph 1]
+    list [read_order] [lsort [dict keys $results]] [lmap name {first second waiting} {lindex [dict get $results $name] 2}]
+} -cleanup {
+    file delete -force $::folder
+} -result {{first second waiting} {first second waiting} {{} {} {}}}
+
+test loop-graph-then-fails {a script that fails is its job's failure, and the other jobs still run} -setup {
+    set ::folder [file join [temporaryDirectory] graph]
+    file mkdir $::folder
+} -body {
+    set ::graph {}
+    graph_add broken 0 [order_job broken] {error "no edges"}
+    graph_add other 1 [order_job other]
+    set results [run_graph 1]
+    list [read_order] [lindex [dict get $results broken] 2] [lindex [dict get $results other] 2]
+} -cleanup {
+    file delete -force $::folder
+} -result {{broken other} {no edges} {}}
+
+test loop-graph-failed-job {a job that fails runs no script} -setup {
+    set ::folder [file join [temporaryDirectory] graph]
+    file mkdir $::folder
+} -body {
+    set ::graph {}
+    graph_add bad 0 {sh -c {exit 3}} {graph_add after 1 [order_job after]}
+    set results [run_graph 2]
+    list [expr {[lindex [dict get $results bad] 2] ne ""}] [dict exists $results after] [file exists [file join $::folder order]]
+} -cleanup {
+    file delete -force $::folder
+} -result {1 0 0}
+
 # a stand-in simulator that stops with a time step too small while the
 # deck's maximum step is 10 ps, and runs through at any other step
 proc fake_ngspice {folder} {

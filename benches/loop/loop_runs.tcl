@@ -251,20 +251,50 @@ proc run_decks {names width} {
     return $times
 }
 
-# Runs each job (a name and its command), at most width at once, and returns
-# the CPU time, wall time and failure (empty if none) of each.
+# Runs each job (a name and its command), at most width at once, in the
+# order given, and returns the CPU time, wall time and failure (empty if
+# none) of each.
 proc run_jobs {jobs width} {
+    set ::graph {}
+    dict for {name command} $jobs { graph_add $name 0 $command }
+    return [run_graph $width]
+}
+
+# A job waiting in the graph: its priority, its place in the order of adding,
+# its command and a script to run once it has ended well, which may add jobs.
+proc graph_add {name priority command {then {}}} {
+    dict set ::graph $name [list $priority [incr ::graph_order] $command $then]
+}
+
+# the waiting job with the lowest priority, the first added among equals
+proc graph_next {} {
+    set best ""
+    dict for {name entry} $::graph {
+        lassign $entry priority order
+        if {$best eq "" || $priority < $best_priority || ($priority == $best_priority && $order < $best_order)} {
+            lassign [list $name $priority $order] best best_priority best_order
+        }
+    }
+    return $best
+}
+
+# Runs the jobs of the graph, at most width at once, and those that their
+# scripts add, and returns the CPU time, wall time and failure (empty if
+# none) of each. A script that fails is its job's failure.
+proc run_graph {width} {
     global folder
-    set waiting [dict keys $jobs]
     set ::running 0
     set ::finished {}
     set results {}
     set retried {}
-    while {[llength $waiting] || $::running} {
-        while {[llength $waiting] && $::running < $width} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set script "[join [lmap word [dict get $jobs $name] {shell_quote $word}]]; status=\$?; times; exit \$status"
+    set started {}
+    while {[dict size $::graph] || $::running} {
+        while {[dict size $::graph] && $::running < $width} {
+            set name [graph_next]
+            dict set started $name [dict get $::graph $name]
+            set ::graph [dict remove $::graph $name]
+            set command [lindex [dict get $started $name] 2]
+            set script "[join [lmap word $command {shell_quote $word}]]; status=\$?; times; exit \$status"
             set pipe [open |[list sh -c $script 2>@1] r]
             fconfigure $pipe -blocking 0
             set log [open $folder/$name.log w]
@@ -272,7 +302,9 @@ proc run_jobs {jobs width} {
             incr ::running
         }
         vwait ::running
-        foreach {name status wall} $::finished {
+        set ended $::finished
+        set ::finished {}
+        foreach {name status wall} $ended {
             if {[catch {job_cpu $folder/$name.log} cpu]} {
                 if {$status eq ""} { set status $cpu }
                 set cpu 0.0
@@ -281,14 +313,17 @@ proc run_jobs {jobs width} {
                 lassign [dict get $retried $name] first_cpu first_wall
                 set cpu [expr {$cpu + $first_cpu}]
                 set wall [expr {$wall + $first_wall}]
-            } elseif {$status ne "" && [retry_deck $name [dict get $jobs $name]]} {
+            } elseif {$status ne "" && [retry_deck $name [lindex [dict get $started $name] 2]]} {
                 dict set retried $name [list $cpu $wall]
-                set waiting [linsert $waiting 0 $name]
+                dict set ::graph $name [dict get $started $name]
                 continue
+            }
+            set then [lindex [dict get $started $name] 3]
+            if {$status eq "" && $then ne "" && [catch {uplevel #0 $then} message]} {
+                set status $message
             }
             dict set results $name [list $cpu $wall $status]
         }
-        set ::finished {}
     }
     return $results
 }
