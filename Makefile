@@ -92,13 +92,13 @@ STATIC_PHASE_RECORD := doc/records/static_phase.txt
 STATIC_PHASE_JOBS ?= 8
 static-phase: all
 	@mkdir -p runs doc/records
-	status=0; \
+	commit=$$(git rev-parse HEAD); status=0; \
 	for run in slow:40 fast:10; do corner=$${run%:*}; \
 	  signoff sim sweeps/static_phase.toml pump_controls --corner $$corner --schematic --samples $${run#*:} \
 	    -j $(STATIC_PHASE_JOBS) --out runs/static-phase-$$corner > runs/static-phase-$$corner.log 2>&1 || status=1; \
 	done; \
 	{ echo "# written by make static-phase from runs/static-phase-slow and runs/static-phase-fast, schematic, Debian's ngspice 44.2"; \
-	  echo "commit $$(git rev-parse HEAD)"; echo "exit $$status"; \
+	  echo "commit $$commit"; echo "exit $$status"; \
 	  for corner in slow fast; do echo "## $$corner"; sed 's/^/# /' runs/static-phase-$$corner.log; \
 	    for log in runs/static-phase-$$corner/spec/pump_controls/*_sample_*/command.log; do \
 	      echo "$$(basename $$(dirname $$log)): $$(grep -E '^(offset_ps|offset_low_ps|offset_high_ps|spe_worst_ps) = ' $$log | tr '\n' ' ')"; \

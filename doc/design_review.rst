@@ -253,8 +253,9 @@ who read the schematics and benches and ran short simulations of their own.
      - serious
      - Faster reset edge, a fast clock level shift with eight sinks, eight
        pump followers and a gain stage driving the pump's sink pair.
-     - Rows static_phase_controls and static_phase_3sigma (40 samples,
-       slow); lock_sign.
+     - Rows static_phase_controls and static_phase_3sigma of make
+       static-phase (40 samples at slow, 10 at fast); static_phase (10
+       samples a corner, sign-off run); lock_sign.
    * - B6
      - The pump's dumps return to vcm rather than to a replica of the
        control, which moves charge when the control sits off centre.
@@ -804,7 +805,8 @@ pump at ss and 2.375 V from -40 to 125 C (schematic).
      - serious
      - The refine point steps aside from the bracket's points, and every
        sample gives a figure.
-     - Rows static_phase_3sigma at slow over all 40 samples.
+     - Rows static_phase_3sigma of make static-phase, over all 40 samples at
+       slow.
    * - P3
      - The trim holds the pump gain at 80 ps of offset, while the gain
        within 20 ps of the zero rose about 4% at slow.
@@ -818,7 +820,7 @@ pump at ss and 2.375 V from -40 to 125 C (schematic).
        stage.
      - minor
      - Not changed; the result over 40 samples includes it.
-     - Rows static_phase_3sigma.
+     - Rows static_phase_3sigma of make static-phase.
    * - P5
      - The 1 Tohm shunt alone let the gain deck start at fast on one netlist
        and not on the other.
