@@ -87,13 +87,14 @@ loop-slow: all
 # mismatch samples at slow and 10 at fast, outside CI for its length (about 20
 # minutes of eight cores at slow). signoff sim judges the rows of
 # sweeps/static_phase.toml; the record holds its verdicts and each sample's
-# figures, failures too.
+# figures, failures too, and names the commit it started on, marked dirty
+# when the tree had changes.
 STATIC_PHASE_RECORD := doc/records/static_phase.txt
 STATIC_PHASE_JOBS ?= 8
 static-phase: all
 	@mkdir -p runs doc/records
-	commit=$$(git rev-parse HEAD); status=0; \
-	for run in slow:40 fast:10; do corner=$${run%:*}; \
+	commit=$$(git describe --always --dirty --abbrev=40); status=0; \
+	for run in slow:40 fast:10; do corner=$${run%:*}; rm -rf runs/static-phase-$$corner; \
 	  signoff sim sweeps/static_phase.toml pump_controls --corner $$corner --schematic --samples $${run#*:} \
 	    -j $(STATIC_PHASE_JOBS) --out runs/static-phase-$$corner > runs/static-phase-$$corner.log 2>&1 || status=1; \
 	done; \

@@ -33,9 +33,9 @@ set judged 10
 set release 9e-9
 set early 1e-9
 
-# decks at once: six at typical, where the six pre-runs then start together,
-# and three at slow and fast, where the behavioural run, the step run and the
-# lag run then go side by side once the one pre-run has ended
+# decks at once: six at typical, which has six pre-runs and the behavioural
+# run, and three at slow and fast, where the behavioural run, the step run
+# and the lag run go side by side once the one pre-run has ended
 set width [expr {$corner eq "typical" ? 6 : 3}]
 
 # runs by name: word, sign of the offset, reference cycles and kind
@@ -285,6 +285,9 @@ proc chain_deck {name priority {then {}}} {
 
 proc sweep_ended {sweep} {
     check_log $sweep
+    if {![file exists $::folder/$sweep.raw]} {
+        error "$sweep wrote no $sweep.raw"
+    }
     set waiting [dict get $::sweep_waiting $sweep]
     dict unset ::sweep_waiting $sweep
     foreach entry $waiting { chain_deck {*}$entry }
@@ -330,14 +333,21 @@ if {$behavioural} {
         [list tclsh $root/benches/loop/behavioural_job.tcl $folder/behavioural.settings $folder/behavioural.result]
 }
 
-# Every sweep, pre-run and run; a sweep or pre-run that fails leaves its
-# word's runs unrun, and each of them fails below.
+# Every sweep, pre-run and run. A sweep or pre-run that fails leaves its
+# word's runs unrun, and each of them fails, since a hand run's folder may
+# still hold an earlier run's waves.
 set failures {}
-dict for {name result} [run_graph $width] {
+set results [run_graph $width]
+dict for {name result} $results {
     lassign $result cpu wall status
     dict set times $name [list $cpu $wall]
     if {$status eq "" && $name ne "behavioural"} { catch {check_log $name} status }
     if {$status ne ""} { dict set failures $name $status }
+}
+foreach name [concat [dict keys $runs] [expr {$behavioural ? "behavioural" : ""}]] {
+    if {![dict exists $results $name]} {
+        dict set failures $name "not run, since its sweep or pre-run failed"
+    }
 }
 if {[llength $run_words] && [catch {
     puts "reference_delay_ps = [expr {[dict get $delay [lindex $run_words 0]] * 1e12}]"

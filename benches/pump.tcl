@@ -9,15 +9,18 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         exit 1
     }
 }
-# With the argument "controls" the bench also finds the zero charge at both
-# ends of the control range, -0.4 and +0.4 V, each from an idle state of its
-# own: make static-phase runs it so over its sweep of samples, and the
-# sign-off run takes the centre of the control alone.
+# The zero charge at both ends of the control range, -0.4 and +0.4 V, each
+# from an idle state of its own, costs about as much again as the centre, so
+# the bench finds it at slow, where the project's row judges it, and at every
+# corner with the argument controls (make static-phase).
 if {$argv ni {{} controls}} {
     puts stderr "pump.tcl: usage: tclsh benches/pump.tcl ?controls?"
     exit 1
 }
-set ends [expr {$argv eq "controls" ? {low high} : {}}]
+set ends {}
+if {$argv eq "controls" || [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) eq "slow"} {
+    set ends {low high}
+}
 set dir $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)

@@ -1113,7 +1113,9 @@ ten-cycle run with a lag. At typical it adds ten-cycle lead runs at W = 32,
 run of 128 reference cycles with behavioural ring and dividers fitted at the
 corner, around the transistor refbuf, PFD, pump, cmfb, filter and bias, and
 the line lock_run names that run (Behavioural loop, Settling run at a
-corner). Three decks run at once at typical and two at slow and fast. The
+corner). Each word's supply sweep, pre-run and runs go as a chain, whose
+runs start once their own pre-run has been read, the chain of W = 39 first,
+with six decks at once at typical and three at slow and fast. The
 settling run on transistors at typical, which alone prints
 transistor_lock_ppm, is left out of a whole run. A sign-off run with it
 has not been made, so whether CI would stay within its 90 minutes with it
@@ -1665,25 +1667,25 @@ has no figure, and every row not met stands in the pending list.
      - 18.87
      - 24.21
      - 18.84
-     - pump, the worst of -0.4, 0 and +0.4 V, schematic (the project's own row, judged over 40 samples at slow)
+     - make static-phase on 88adb3c, outside CI: pump, the worst of -0.4, 0 and +0.4 V over 40 samples at slow and 10 at fast, schematic (the project's own row); typical from the pump bench of the sign-off run of ffd7231, 10 samples
    * - static_phase_3sigma_low
      - -25 to 25 ps
      -
      - -22.23 to 16.73
-     -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
+     - -25.91 to 17.52 (missed)
+     - make static-phase on 88adb3c, outside CI: pump, mean plus and minus three standard deviations over 40 samples at slow and 10 at fast, schematic (the project's own row)
    * - static_phase_3sigma_centre
      - -25 to 25 ps
      -
      - -18.53 to 20.00
-     -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
+     - -17.27 to 20.10
+     - make static-phase on 88adb3c, outside CI, as above
    * - static_phase_3sigma_high
      - -25 to 25 ps
      -
      - -15.44 to 24.39
-     -
-     - pump, mean plus and minus three standard deviations over 40 samples at slow, schematic (the project's own row)
+     - -18.41 to 32.24 (missed)
+     - make static-phase on 88adb3c, outside CI, as above
    * - word_register
      - 0 max
      - 0
@@ -1799,10 +1801,14 @@ has no figure, and every row not met stands in the pending list.
      - no bench
      - flow (not built)
 
-Every pump bench sample now starts from a transient power-up of its own
-mismatch sample, and all sixty (40 at slow, 10 at typical and fast) give a
-figure (Pump bench: static phase
-error, among the failure notes).
+Every pump bench sample starts from a transient power-up of its own
+mismatch sample, and every sample gives a figure, the thirty of the sign-off
+run and the fifty of make static-phase (Pump bench: static phase error,
+among the failure notes). The static phase rows over the control range are
+those of sweeps/static_phase.toml, which make static-phase judges with
+signoff sim and records in doc/records/static_phase.txt; they left the
+sign-off run for its length (Sign-off run: past the two-hour limit of
+landing, among the failure notes).
 
 In that run the loop bench took 32.6 minutes of wall time at typical (five
 decks at once), 31.9 at slow and 31.3 at fast (two each), with the three
@@ -1915,10 +1921,11 @@ the design review. The main ones are these.
   the slow corner; PFD clock level shift and the feedback duty cycle).
 * The static phase error at slow holds 25 ps with 0.6 ps to spare, both in
   its worst sample (24.21 ps) and in the mean plus three standard
-  deviations at +0.4 V of control (24.39 ps). At fast the ten samples
-  spread wider, with a standard deviation of 8.4 ps at +0.4 V, which puts
-  the mean plus three deviations near 32 ps, although the worst of them is
-  18.8 ps. At ss, 2.375 V and -40 C the tail of the pump's sink pair nearly
+  deviations at +0.4 V of control (24.39 ps; make static-phase, schematic).
+  At fast the ten samples spread wider, with a standard deviation of 8.4 ps
+  at +0.4 V, which puts the mean plus and minus three deviations at 32.24
+  and -25.91 ps at the two ends of the control, although the worst of them
+  is 18.8 ps. At ss, 2.375 V and -40 C the tail of the pump's sink pair nearly
   loses its headroom while UP crosses (dc sweep, schematic).
 * LV devices of the charge pump exceed 1.32 V to their bulk at fast, and
   during the supply ramp LV devices of the cmfb, pump and vcm buffer and

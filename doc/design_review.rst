@@ -476,7 +476,9 @@ unless a row says otherwise.
        bench at every corner (Closed loop: run time of the loop testbench).
        With five decks at once at typical, the sign-off run of 5f5728a
        took 43.7, 40.6 and 38.5 minutes, and the whole run 66 minutes with
-       the model and spur benches added.
+       the model and spur benches added. The bench now runs each word's
+       decks as a chain, six at once at typical and three at slow and fast
+       (Sign-off run: past the two-hour limit of landing).
    * - B24
      - The selector's 60 ps bound was left over from the old window chain.
      - serious

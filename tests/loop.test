@@ -207,12 +207,12 @@ test loop-shared-sweep {runs of one word and band share a sweep at their time-ze
     set file [open [file join $::folder sweep_w39_b4.sp]]
     set text [read $file]
     close $file
-    list $::sweep_of(lead) $::sweep_of(lag) $::sweep_of(other) [pending_sweeps {lead lag other}] \
+    list $::sweep_of(lead) $::sweep_of(lag) $::sweep_of(other) [lsort [lmap path [glob -directory $::folder sweep_*.sp] {file tail $path}]] \
         [regexp {vrun run 0 0\n} $text] [regexp {vref ref_source 0 pwl\(0 0\)} $text] [regexp {\.ic} $text] \
         [regexp {vhold hold 0 1.2\n} $text]
 } -cleanup {
     file delete -force $::folder
-} -result {sweep_w39_b4 sweep_w39_b4 sweep_w39_b5 {sweep_w39_b4 sweep_w39_b5} 1 1 0 1}
+} -result {sweep_w39_b4 sweep_w39_b4 sweep_w39_b5 {sweep_w39_b4.sp sweep_w39_b5.sp} 1 1 0 1}
 
 test loop-band-bits {band bits at dvdd, low bit first} -setup {
     set ::dvdd 1.2

@@ -143,17 +143,6 @@ proc write_deck {name options} {
     set ::held($name) [dict keys [preset_conditions $options]]
 }
 
-# sweeps of the given runs that have not run yet
-proc pending_sweeps {names} {
-    global folder
-    set sweeps {}
-    foreach name $names {
-        set sweep $::sweep_of($name)
-        if {$sweep ni $sweeps && ![file exists $folder/$sweep.raw]} { lappend sweeps $sweep }
-    }
-    return $sweeps
-}
-
 proc sweep_body {name} {
     global vdd
     return [list ".control" "dc vavdd 0.5 $vdd [measure::sweep_step $vdd]" "rusage time" "write $name.raw" ".endc"]
@@ -225,14 +214,6 @@ proc device_node {point node} {
     }
     if {$leaf eq "dt" && [dict exists $point v(n.$device.nr1#i1)]} { return resistor_temperature }
     return ""
-}
-
-# Sweeps first, then the runs from their held operating points. Returns each
-# deck's CPU and wall time.
-proc run_loop_decks {names width} {
-    set times [run_decks [pending_sweeps $names] $width]
-    foreach name $names { write_start $name }
-    return [dict merge $times [run_decks $names $width]]
 }
 
 proc run_decks {names width} {

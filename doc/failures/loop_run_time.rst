@@ -1,9 +1,10 @@
 Closed loop: run time of the loop testbench
 ===========================================
 
-The loop testbench runs at most three decks at once at typical, where the
-settling run on transistors takes one lane, and two at slow and fast. Its
-decks were timed at typical in two hand runs of commit 63058b8 (schematic,
+When this note was written the loop testbench ran at most three decks at
+once at typical, where the settling run on transistors took one lane, and
+two at slow and fast (it now runs six and three, Sign-off run: past the
+two-hour limit of landing). Its decks were timed at typical in two hand runs of commit 63058b8 (schematic,
 Debian's ngspice 44.2, run folders runs/loop-bench-sign-typical and
 runs/loop-bench-settle-typical), each with one deck at a time, side by side,
 while the other designers' runs kept the load of the eight cores near 8. CPU
