@@ -829,14 +829,14 @@ feed the other blocks through their ib pins. The planned column is the current o
      - 2.00
      - 0
      - 1.2
-     - pump bench at typical, CI of ffd7231, mean of 10 samples
+     - pump bench at typical, CI of b801bca, mean of 10 samples
    * - pump_filter
      - charge pump, cmfb with class AB sources and sinks on C1, loop
        filter, fast and hold switches
      - 2.62
      - 0
      - 0.7
-     - pump bench at typical, CI of ffd7231, mean of 10 samples
+     - pump bench at typical, CI of b801bca, mean of 10 samples
    * - out_driver
      - two CML stages into 150 fF per side
      - 4.30
@@ -1608,12 +1608,11 @@ Sign-off results
 ----------------
 
 The figures below come from the ``signoff run`` made by .ci/run on a clean
-clone of commit ffd7231, which took 104 minutes on eight cores. Its spec
-check met 24 of 34 items after 89 minutes. The loop bench at fast stopped on
-the operating point of its pump gain deck, so the run ended in SIGNOFF FAIL,
-and the loop rows at fast come from signoff sim of bench loop at fast on
-5f0a1ae, whose deck starts from nodesets on the control as well. The faults
-check ended open, because the bandwidth row that the filter-resistor fault
+clone of commit b801bca, which took 95 minutes on eight cores and ended in
+SIGNOFF OPEN. Its spec check met 25 of 31 items after 83 minutes, and every
+failed item stands in the pending list. The rows over the control range on
+more samples come from make static-phase, outside CI. The faults check
+ended open, because the bandwidth row that the filter-resistor fault
 is to move fails without the fault too. Figures of tables elsewhere in this
 document that name cfac477 are that earlier run's. Every transistor figure is
 from the schematic with estimated wire loads, lock comes from the settling
@@ -1664,10 +1663,16 @@ has no figure, and every row not met stands in the pending list.
      - pump, 10 samples a corner, schematic
    * - static_phase_controls, worst sample and control
      - 25 ps max
+     -
+     - 24.21
+     -
+     - pump, the worst of -0.4, 0 and +0.4 V over 10 samples at slow, schematic (the project's own row)
+   * - static_phase_controls_sweep, worst sample and control
+     - 25 ps max
      - 18.87
      - 24.21
      - 18.84
-     - make static-phase on 88adb3c, outside CI: pump, the worst of -0.4, 0 and +0.4 V over 40 samples at slow and 10 at fast, schematic (the project's own row); typical from the pump bench of the sign-off run of ffd7231, 10 samples
+     - make static-phase on 88adb3c, outside CI: pump, the worst of -0.4, 0 and +0.4 V over 40 samples at slow and 10 at fast, schematic (the project's own row, named static_phase_controls in that run); typical from the pump bench of the sign-off run of ffd7231, 10 samples
    * - static_phase_3sigma_low
      - -25 to 25 ps
      -
@@ -1769,7 +1774,7 @@ has no figure, and every row not met stands in the pending list.
      - 17.68
      - 19.03
      - 13.74
-     - loop step runs against the model started locked; fast from signoff sim of bench loop on 5f0a1ae
+     - loop step runs against the model started locked
    * - coldstart
      - 5 us max
      - 3.47
@@ -1803,16 +1808,22 @@ has no figure, and every row not met stands in the pending list.
 
 Every pump bench sample starts from a transient power-up of its own
 mismatch sample, and every sample gives a figure, the thirty of the sign-off
-run and the fifty of make static-phase (Pump bench: static phase error,
-among the failure notes). The static phase rows over the control range are
-those of sweeps/static_phase.toml, which make static-phase judges with
-signoff sim and records in doc/records/static_phase.txt; they left the
-sign-off run for its length (Sign-off run: past the two-hour limit of
-landing, among the failure notes).
+run of b801bca and the fifty of make static-phase on 88adb3c (Pump bench:
+static phase error, among the failure notes). The static phase rows over the
+control range on more samples are those of sweeps/static_phase.toml, which
+make static-phase judges with signoff sim and records in
+doc/records/static_phase.txt. Its run was made on 88adb3c, and the record
+names 8ad874b, the head when the run ended, which changed the loop bench
+alone. Those rows left the sign-off run for its length (Sign-off run: past
+the two-hour limit of landing, among the failure notes).
 
-In that run the loop bench took 32.6 minutes of wall time at typical (five
-decks at once), 31.9 at slow and 31.3 at fast (two each), with the three
-corners side by side and the other benches sharing the cores.
+In the sign-off run of b801bca the loop bench took 59.2 minutes of wall time
+at typical (six decks at once), 61.5 at slow and 60.0 at fast (three each),
+with the three corners side by side and the other benches sharing the cores.
+
+In the earlier sign-off run of cfac477 the loop bench took 32.6 minutes of
+wall time at typical (five decks at once), 31.9 at slow and 31.3 at fast
+(two each).
 
 .. list-table:: Loop bench runs in the sign-off run of cfac477 (schematic)
    :header-rows: 1

@@ -146,6 +146,12 @@ same seeds before the repair (hand runs of the pump bench), and idle leaks
 of up to 0.47% of Icp. Their worst is 18.84 ps. At typical the worst is
 18.87 ps. The PFD draws 2.00 mA and the pump 2.62 mA at typical.
 
+These rows have since left the sign-off run for its length, and make
+static-phase judges them with signoff sim. Its run on 88adb3c gave the same
+figures at slow and at fast, with the mean plus and minus three deviations at
+fast at -25.91 ps at -0.4 V and 32.24 ps at +0.4 V, which miss 25 ps (record
+doc/records/static_phase.txt, schematic).
+
 Attempts
 --------
 

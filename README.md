@@ -37,49 +37,50 @@ listed in signoff/pending.
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of ffd7231, schematic |
-| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of ffd7231, schematic |
-| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of ffd7231, schematic |
-| static phase error, worst of 10 mismatch samples (ps) | 25 max | 13.61 | 20.10 | 11.62 | pump bench, CI of ffd7231 (40 samples at slow), schematic |
-| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 18.87 | 24.21 | 18.84 | pump bench, CI of ffd7231 (40 samples at slow, 10 at typical and fast), schematic |
-| static phase error at slow, mean plus and minus three standard deviations of 40 mismatch samples, worst control (ps) | -25 to 25 | | -22.23 to 24.39 | | pump bench, CI of ffd7231, schematic |
-| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of ffd7231, schematic |
-| control common mode from vcm in lock (mV) | 10 max | 2.39 | 0.27 | 3.26 | cmfb bench, CI of ffd7231, schematic |
-| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.007 | cmfb bench, CI of ffd7231, schematic |
-| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 43.35 | 9.24 | 71.09 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
+| lowest frequency, band 0 at -0.4 V (GHz) | 1.25 max | 0.911 | 0.750 | 1.116 | ring bench, CI of b801bca, schematic |
+| highest frequency, band 7 at +0.4 V (GHz) | 1.5625 min | 2.136 | 1.682 | 2.692 | ring bench, CI of b801bca, schematic |
+| least band overlap (%) | 10 min | 55.7 | 50.0 | 60.5 | ring bench, CI of b801bca, schematic |
+| static phase error at the control's centre, worst of 10 mismatch samples (ps) | 25 max | 13.61 | 20.10 | 11.62 | pump bench, CI of b801bca, schematic |
+| static phase error, worst of -0.4, 0 and +0.4 V of control (ps) | 25 max | 18.87 | 24.21 | 18.84 | slow: pump bench, CI of b801bca (10 samples), and make static-phase on 88adb3c (40 samples, not in CI); fast: make static-phase on 88adb3c (10 samples, not in CI); typical: pump bench in the CI of ffd7231 (10 samples); schematic |
+| static phase error, mean plus and minus three standard deviations, worst control (ps) | -25 to 25 | | -22.23 to 24.39 | -25.91 to 32.24 (not met) | make static-phase on 88adb3c (40 samples at slow, 10 at fast), schematic, not in CI |
+| word register periods wrong across word changes | 0 max | 0 | 0 | 0 | accumulator bench, CI of b801bca, schematic |
+| control common mode from vcm in lock (mV) | 10 max | 2.39 | 0.27 | 3.26 | cmfb bench, CI of b801bca, schematic |
+| control common-mode drift in lock (mV/us) | 1 max | 0.010 | 0.008 | 0.007 | cmfb bench, CI of b801bca, schematic |
+| lock, settling run with behavioural ring and dividers (ppm) | 100 max | 43.35 | 9.24 | 71.09 | loop bench, CI of b801bca, behavioural ring and dividers around the transistor refbuf, PFD, pump, cmfb, filter and bias |
 | lock, settling run on transistors, 320 cycles (ppm) | 100 max | 0.77 | | | make loop-long on e5b80b6, schematic, not in CI |
-| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), schematic |
-| power at W = 40, locked (mW) | 120 max | 97.50 | | | loop bench, CI of ffd7231, schematic |
-| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.06 to 8.86 | 4.17 to 7.36 | 3.80 to 9.62 | model bench, CI of ffd7231, model on schematic blocks (not met) |
-| closed-loop peaking (dB) | 2 max | 1.56 | 1.31 | 1.94 | model bench, CI of ffd7231, model |
-| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.685 | 0.374 | model bench, CI of ffd7231, model |
-| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.85 | 2.57 | 1.41 | model bench, CI of ffd7231, estimate from simulated sensitivities and device noise |
-| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -52.2 | -52.3 | -52.9 | spur bench, CI of ffd7231, schematic offsets through the model's loop |
-| model against the 40-cycle transistor step run (%) | 20 max | 17.68 | 19.03 | 13.74 | loop bench, CI of ffd7231 (fast: signoff sim of bench loop on 5f0a1ae), transistor step runs against the model started locked |
-| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of ffd7231, model with the logic in Icarus |
-| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of ffd7231, model with the logic in Icarus |
-| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of ffd7231, model with the logic in Icarus |
-| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, CI of ffd7231, logic in Icarus around the model |
-| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, CI of ffd7231, logic in Icarus around the model |
-| outputs unknown after reset | 0 max | 0 | | | logic bench, CI of ffd7231, logic in Icarus |
+| count and sign errors of the transistor runs | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | loop bench, CI of b801bca, schematic |
+| power at W = 40, locked (mW) | 120 max | 97.50 | | | loop bench, CI of b801bca, schematic |
+| closed-loop bandwidth, least to largest over every word, band and drift (MHz) | 2.5 to 7.5 | 4.06 to 8.86 | 4.17 to 7.36 | 3.80 to 9.62 | model bench, CI of b801bca, model on schematic blocks (not met) |
+| closed-loop peaking (dB) | 2 max | 1.56 | 1.31 | 1.94 | model bench, CI of b801bca, model |
+| relock after the largest in-band word change (us) | 1 max | 0.496 | 0.685 | 0.374 | model bench, CI of b801bca, model |
+| random jitter, 100 kHz to 100 MHz (ps) | 8 max at slow | 1.85 | 2.57 | 1.41 | model bench, CI of b801bca, estimate from simulated sensitivities and device noise |
+| fractional spur, worst of 10 mismatch samples (dBc) | -35 max | -52.2 | -52.3 | -52.9 | spur bench, CI of b801bca, schematic offsets through the model's loop |
+| model against the 40-cycle transistor step run (%) | 20 max | 17.68 | 19.03 | 13.74 | loop bench, CI of b801bca, transistor step runs against the model started locked |
+| cold start with band search, worst word (us) | 5 max | 3.47 | 3.59 | 4.28 | model bench, CI of b801bca, model with the logic in Icarus |
+| 0.5% frequency errors missed, and locked loops flagged, every word | 0 max | 0 and 0 | 0 and 0 | 0 and 0 | model bench, CI of b801bca, model with the logic in Icarus |
+| least span left for drift after the search (%) | 4 min | 6.92 | 5.43 | 9.72 | model bench, CI of b801bca, model with the logic in Icarus |
+| failed checks of the logic bench, over three corner sets | 0 max | 0 | | | logic bench, CI of b801bca, logic in Icarus around the model |
+| calibrations that cannot succeed flagged with cal_fail | 1 min | 9 of 9 | | | logic bench, CI of b801bca, logic in Icarus around the model |
+| outputs unknown after reset | 0 max | 0 | | | logic bench, CI of b801bca, logic in Icarus |
 
-The rows that name ffd7231 come from the `signoff run` that .ci/run made on
-a clean clone of that commit in 104 minutes on eight cores, beyond the 90
-minutes that the plan aims at, since the pump bench's 60 samples now take
-longer. That run ended in SIGNOFF FAIL, because the loop bench at fast
-stopped on the operating point of its pump gain deck, so lock, count and
-sign and the model comparison have no figure at fast from it. The deck now
-starts from nodesets on the control as well, and those rows at fast come from
-signoff sim of bench loop at fast on 5f0a1ae, whose whole sign-off run has
-not been made. Every other row that failed stands in signoff/pending with
-its reason (bandwidth, the transistor settling run, the logic flow's rows
-and the planted filter-resistor fault).
+The rows that name b801bca come from the `signoff run` that .ci/run made on
+a clean clone of that commit in 95 minutes on eight cores, which ended in
+SIGNOFF OPEN, beyond the 90 minutes that the plan aims at. Every row that
+failed stands in signoff/pending with its reason (bandwidth, the transistor
+settling run, the logic flow's rows and the planted filter-resistor fault).
 
-The static phase error at slow is judged by the worst of its 40 mismatch
-samples and by the mean plus and minus three standard deviations at each
-control, and both hold 25 ps (24.21 and 24.39 ps at +0.4 V) since a gain
-stage drives the pump's sink pair. At fast the ten samples spread wider than
-at slow, which stands in the pending list.
+The sign-off run judges the static phase error at the control's centre on
+10 mismatch samples a corner, and the worst of -0.4, 0 and +0.4 V of control
+on the same samples at slow. Over the control range on more samples it is
+judged by `make static-phase`, outside CI for its length (about 20
+minutes of eight cores at slow): signoff sim of the rows in
+sweeps/static_phase.toml over 40 samples at slow and 10 at fast, by the worst
+sample and by the mean plus and minus three standard deviations at each
+control, recorded in doc/records/static_phase.txt. At slow both hold 25 ps
+(24.21 and 24.39 ps at +0.4 V) since a gain stage drives the pump's sink
+pair. At fast the ten samples spread wider, and their mean plus and minus
+three deviations miss 25 ps at both ends of the control, which stands in the
+pending list.
 
 The loop bench (benches/loop.tcl) runs the whole IP on transistors at every
 corner: a 40-cycle step run with a lead of 80 ps and a
@@ -128,7 +129,10 @@ make test
 It runs the project's own unit tests (`tclsh tests/all.tcl`, with the
 logic's Verilator lint, Icarus compile and Yosys synthesis, and the model's
 Python tests) and then `signoff run` on each configuration in signoff/. `make sim DECK=... CORNER=...`
-runs one bench by hand at one corner.
+runs one bench by hand at one corner. `make static-phase` (the static phase
+error over the control range on 40 samples at slow and 10 at fast) and
+`make loop-long` (the settling run on transistors at typical) run outside CI
+for their length, and each writes its record, failures too, in doc/records.
 
 ## Required tools
 
@@ -155,5 +159,6 @@ specification is built and met.
 | benches | ngspice decks and the Tcl bench scripts |
 | model | phase-domain loop model (NumPy and SciPy) and its unit tests |
 | signoff | configuration, the locked limits and the pending list |
+| sweeps | configurations of the sweeps that make targets run with signoff sim, outside CI |
 | tests | unit tests, cases, fixtures and planted faults |
 | doc | datasheet, design review, design failure notes |
